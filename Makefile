@@ -1,0 +1,50 @@
+# ============================================================================
+# Makefile  netlists, tests and sign-off of the ASDM macro
+# ============================================================================
+
+ifndef PDK_ROOT
+$(error PDK_ROOT must point at the folder holding ihp-sg13g2)
+endif
+export PDK := ihp-sg13g2
+
+CELLS    := asdm_bias asdm_ota asdm_osc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG   := signoff/asdm.toml
+
+.PHONY: all netlists tcltest signoff sim test clean
+
+all: netlists
+
+# ----------------------------------------------------------------------------
+# Netlists from the xschem sources
+# ----------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# xschem exits 0 even when it writes nothing, so the netlist is checked.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+tcltest:
+	tclsh tests/run.tcl
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+test: netlists tcltest signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+sim: netlists
+	signoff sim $(CONFIG) modulate --corner tt
+	signoff sim $(CONFIG) power --corner tt
+	signoff sim $(CONFIG) trim --corner tt --samples 0
+
+clean:
+	rm -rf build

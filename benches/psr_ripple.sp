@@ -1,0 +1,45 @@
+ASDM psr_ripple: duty shift for 20 mVpp, 1 MHz square supply ripple
+* ============================================================================
+* psr_ripple.sp  supply ripple rejection with the slope of the same run
+* ============================================================================
+
+.param freq_code=6 bal_code=16
+
+* ----------------------------------------------------------------------------
+* Supplies and stimulus
+* ----------------------------------------------------------------------------
+vsup     vdd       rip  pwl(0 {vdd} 250u {vdd} 250.001u {vdd-10m})
+vrip     rip       0    pulse(0 20m 250u 1n 1n 499n 1u)
+vload    vdd_load  0    {vdd}
+vid_src  vid       0    dc 0
+
+.include benches/fixture.spice
+
+* every record starts from its own operating point, beside the trip point
+.ic v(xdut.p)=0.27
+
+
+.control
+save v(y) v(vid) v(vdd)
+set wr_singlescale
+set wr_vecnames
+
+* slope at -10 mV
+alter @vid_src[dc] = -0.01
+tran 0.1u 120u
+wrdata wave_1_neg.txt v(y) v(vid) v(vdd)
+destroy all
+
+* slope at +10 mV
+alter @vid_src[dc] = 0.01
+tran 0.1u 120u
+wrdata wave_2_pos.txt v(y) v(vid) v(vdd)
+destroy all
+
+* ripple from 250 us, centred on the supply, 1 ns edges
+alter @vid_src[dc] = 0
+tran 0.1u 500u
+wrdata wave_3_zero.txt v(y) v(vid) v(vdd)
+destroy all
+.endc
+.end

@@ -1,0 +1,38 @@
+ASDM slope: duty slope between DC inputs of -10 and +10 mV
+* ============================================================================
+* slope.sp  duty slope per volt of the whole macro
+* ============================================================================
+
+.param freq_code=6 bal_code=16
+
+* ----------------------------------------------------------------------------
+* Supplies and stimulus
+* ----------------------------------------------------------------------------
+vsup     vdd       0    {vdd}
+vload    vdd_load  0    {vdd}
+vid_src  vid       0    dc 0
+
+.include benches/fixture.spice
+
+* every record starts from its own operating point, beside the trip point
+.ic v(xdut.p)=0.27
+
+
+.control
+save v(y) v(vid) v(vdd)
+set wr_singlescale
+set wr_vecnames
+
+* input at -10 mV
+alter @vid_src[dc] = -0.01
+tran 0.1u 120u
+wrdata wave_1_neg.txt v(y) v(vid) v(vdd)
+destroy all
+
+* input at +10 mV
+alter @vid_src[dc] = 0.01
+tran 0.1u 120u
+wrdata wave_3_pos.txt v(y) v(vid) v(vdd)
+destroy all
+.endc
+.end

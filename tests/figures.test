@@ -1,0 +1,119 @@
+# ============================================================================
+# figures.test  bench figures on synthetic modulator waveforms
+# ============================================================================
+
+source [file join [file dirname [info script]] .. tcl figures.tcl]
+source [file join [file dirname [info script]] synthetic.tcl]
+
+# near-ideal edges, so that the answers below are exact
+set ::synthetic::edge 1e-12
+
+# Segment of a modulator with a known slope of 22 /V at 50 kHz.
+proc dc_segment {duration vin vdd {slope 22.0} {shift 0.0}} {
+    set duty [expr {0.5 + $slope * $vin + $shift}]
+    list $duration $vin $vdd [expr {$duty * 20e-6}] [expr {(1 - $duty) * 20e-6}]
+}
+
+# One record a DC input.
+proc dc_records {levels {slope 22.0}} {
+    set tables {}
+    foreach level $levels {
+        lappend tables [::synthetic::table [list [dc_segment 100e-6 $level 0.6 $slope]]]
+    }
+    return $tables
+}
+
+test figures-modulate-1 {duty swing of a known modulator} -body {
+    set figures [::asdm::figures::modulate [dc_records {-0.01 0.0 0.01}]]
+    list [format %.4f [dict get $figures duty_swing]] \
+        [format %.4f [dict get $figures duty_neg]] \
+        [format %.4f [dict get $figures duty_pos]] \
+        [format %.1f [dict get $figures freq_khz]]
+} -result {0.4400 0.2800 0.7200 50.0}
+
+test figures-modulate-2 {records in any order} -body {
+    set figures [::asdm::figures::modulate [dc_records {0.01 -0.01 0.0}]]
+    format %.4f [dict get $figures duty_swing]
+} -result 0.4400
+
+test figures-slope-1 {slope per volt, sign kept} -body {
+    format %.2f [dict get [::asdm::figures::slope [dc_records {0.01 -0.01} -18.0]] \
+        duty_slope_per_v]
+} -result -18.00
+
+test figures-slope-2 {missing input point fails} -body {
+    ::asdm::figures::slope [dc_records {0.01}]
+} -returnCodes error -match glob -result {*no DC input point at -0.01*}
+
+test figures-dc-1 {a record whose input moves fails} -body {
+    ::asdm::figures::dc_point [::synthetic::table [list \
+        [dc_segment 100e-6 0.0 0.6] [dc_segment 100e-6 0.01 0.6]]]
+} -returnCodes error -match glob -result {*input of a DC record moves*}
+
+test figures-dc-2 {a record with one cycle fails} -body {
+    ::asdm::figures::dc_point [::synthetic::table [list [dc_segment 30e-6 0.0 0.6]]]
+} -returnCodes error -match glob -result {*too few for two cycles*}
+
+# Step up shifts the duty by up, step down by down, in duty.
+proc step_records {up down} {
+    list {*}[dc_records {-0.01 0.01}] [::synthetic::table [list \
+        [dc_segment 200e-6 0.0 0.55] \
+        [dc_segment 240e-6 0.0 0.65 22.0 $up] \
+        [dc_segment 240e-6 0.0 0.55 22.0 [expr {$up + $down}]]]]
+}
+
+test figures-psr-step-1 {larger shift when the second step is worse} -body {
+    set figures [::asdm::figures::psr_step [step_records 0.011 -0.022]]
+    list [format %.3f [dict get $figures shift_up_mv]] \
+        [format %.3f [dict get $figures shift_down_mv]] \
+        [format %.3f [dict get $figures shift_mv]]
+} -result {0.500 -1.000 -1.000}
+
+test figures-psr-step-2 {larger shift when the first step is worse} -body {
+    set figures [::asdm::figures::psr_step [step_records -0.022 0.011]]
+    list [format %.3f [dict get $figures shift_up_mv]] \
+        [format %.3f [dict get $figures shift_mv]]
+} -result {-1.000 -1.000}
+
+test figures-psr-step-3 {a supply with no step fails} -body {
+    ::asdm::figures::psr_step [list {*}[dc_records {-0.01 0.01}] \
+        [::synthetic::table [list [dc_segment 600e-6 0.0 0.6]]]]
+} -returnCodes error -match glob -result {*no step*}
+
+test figures-psr-step-4 {too few cycles before the step fails} -body {
+    ::asdm::figures::psr_step [list {*}[dc_records {-0.01 0.01}] \
+        [::synthetic::table [list \
+            [dc_segment 100e-6 0.0 0.55] \
+            [dc_segment 240e-6 0.0 0.65] \
+            [dc_segment 240e-6 0.0 0.55]]]]
+} -returnCodes error -match glob -result {*rising edges before*}
+
+test figures-psr-ripple-1 {shift after ripple onset} -body {
+    set records [list {*}[dc_records {-0.01 0.01}] [::synthetic::table [list \
+        [dc_segment 200e-6 0.0 0.6] \
+        [dc_segment 240e-6 0.0 0.62 22.0 0.0044]]]]
+    format %.3f [dict get [::asdm::figures::psr_ripple $records] shift_mv]
+} -result 0.200
+
+test figures-psr-ripple-2 {a supply with no ripple fails} -body {
+    ::asdm::figures::psr_ripple [list {*}[dc_records {-0.01 0.01}] \
+        [::synthetic::table [list [dc_segment 400e-6 0.0 0.6]]]]
+} -returnCodes error -match glob -result {*no ripple*}
+
+test figures-power-1 {100 nA at 0.6 V is 60 nW} -body {
+    set table [::synthetic::table [list [dc_segment 200e-6 0.0 0.6]] 100e-9]
+    format %.2f [dict get [::asdm::figures::power [list $table]] power_nw]
+} -result 60.00
+
+test figures-startup-1 {third rising edge after the ramp} -body {
+    set table [::synthetic::table [list [dc_segment 100e-6 0.0 0.6]]]
+    format %.3f [dict get [::asdm::figures::startup [list $table]] startup_us]
+} -result 50.000
+
+test figures-startup-2 {an oscillator that never starts fails} -body {
+    set table [dict create time {0 1e-6 2e-6} v(y) {0 0 0} v(vid) {0 0 0} \
+        v(vdd) {0 0.6 0.6}]
+    ::asdm::figures::startup [list $table]
+} -returnCodes error -match glob -result {*third edge never came*}
+
+set ::synthetic::edge 10e-9
