@@ -63,12 +63,14 @@ proc characterise {vdd temp freq bal} {
     return [dict create \
         freq_khz  [expr {1e-3 * [dict get $zero freq]}] \
         offset_mv [::asdm::trim::offset_mv [dict get $zero duty] $slope] \
-        slope     $slope]
+        slope     $slope \
+        zero      $zero]
 }
 
 if {[catch {
     set untrimmed [characterise $trim_vdd $trim_temp 6 16]
-    set codes [::asdm::trim::search measure_shorted]
+    set codes [::asdm::trim::search measure_shorted \
+        [dict create 6,16 [dict get $untrimmed zero]]]
     set freq [dict get $codes freq]
     set bal [dict get $codes bal]
     set trimmed [characterise $trim_vdd $trim_temp $freq $bal]

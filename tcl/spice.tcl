@@ -36,6 +36,7 @@ proc ::asdm::spice::init_text {} {
 # one transient for each input level.  Every transient starts from its own
 # operating point with p beside the trip point of the first inverter.
 proc ::asdm::spice::dc_deck {header netlist vdd temp freq bal levels} {
+    variable root
     variable record
     set runs {}
     set index 0

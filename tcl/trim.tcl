@@ -63,14 +63,14 @@ proc ::asdm::trim::duty {times} {
 # ----------------------------------------------------------------------------
 
 # FREQ first, then BAL.  The frequency rises with FREQ and the duty falls
-# with BAL.  Each search keeps the highest code on the near side of its
+# with BAL.  known holds measurements already made, keyed FREQ,BAL.  Each search keeps the highest code on the near side of its
 # target, then takes the nearer of that code and the next one up.
-proc ::asdm::trim::search {measurement} {
+proc ::asdm::trim::search {measurement {known {}}} {
     variable target_khz
     variable freq_bits
     variable bal_bits
     variable bal_center
-    set cache {}
+    set cache $known
 
     # frequency
     set freq 0
@@ -107,7 +107,8 @@ proc ::asdm::trim::search {measurement} {
         }
     }
 
-    return [dict create freq $freq bal $bal runs [dict size $cache]]
+    return [dict create freq $freq bal $bal \
+        runs [expr {[dict size $cache] - [dict size $known]}]]
 }
 
 # ----------------------------------------------------------------------------

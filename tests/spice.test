@@ -44,3 +44,12 @@ test spice-run-4 {a stale waveform is never read} -body {
 } -returnCodes error -match glob -result {*wrote no waveform file*}
 
 file delete -force $scratch
+
+test spice-deck-1 {one transient and one record for each input level} -body {
+    set deck [::asdm::spice::dc_deck header.spice cells.spice 0.55 0 9 21 {-0.01 0 0.01}]
+    list [regexp -all {\ntran 0.1u } $deck] \
+        [regexp -all {\nwrdata wave_[123].txt } $deck] \
+        [regexp {alter @vid_src\[dc\] = -0.01\n} $deck] \
+        [regexp {\.param freq_code=9 bal_code=21\n} $deck] \
+        [regexp {\.temp 0\n\.param vdd=0.55\n} $deck]
+} -result {3 3 1 1 1}

@@ -96,3 +96,14 @@ test trim-measure-2 {garbled phase fails} -body {
 test trim-measure-3 {a failing run stops the search} -body {
     ::asdm::trim::search {apply {{freq bal} {error "ngspice stopped"}}}
 } -returnCodes error -result {ngspice stopped}
+
+# A part at 49.5 kHz on the nominal code, which the search measures.
+test trim-search-5 {a known measurement is not made again} -body {
+    set model [::synthetic::modulator -q [expr {12.2e-9 / (2 * 49.5e3)}] -vos 0.002]
+    set known [dict create 6,16 [::synthetic::phases $model 6 16 0.0]]
+    set plain [::asdm::trim::search [list synthetic_measure $model]]
+    set seeded [::asdm::trim::search [list synthetic_measure $model] $known]
+    list [expr {[dict get $plain runs] - [dict get $seeded runs]}] \
+        [expr {[dict get $plain freq] == [dict get $seeded freq]}] \
+        [expr {[dict get $plain bal] == [dict get $seeded bal]}]
+} -result {1 1 1}
