@@ -64,10 +64,10 @@ xup1   dup bias_up vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 xup2   dup bias_up vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 xup3   dup bias_up vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 xup4   dup bias_up vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
-xdown1 ddown bias_down vss vss sg13_lv_nmos w=1u l=20u ng=1 m=1
-xdown2 ddown bias_down vss vss sg13_lv_nmos w=1u l=20u ng=1 m=1
-xdown3 ddown bias_down vss vss sg13_lv_nmos w=1u l=20u ng=1 m=1
-xdown4 ddown bias_down vss vss sg13_lv_nmos w=1u l=20u ng=1 m=1
+xdown1 ddown bias_down vss vss sg13_lv_nmos w=0.3u l=40u ng=1 m=1
+xdown2 ddown bias_down vss vss sg13_lv_nmos w=0.3u l=40u ng=1 m=1
+xdown3 ddown bias_down vss vss sg13_lv_nmos w=0.3u l=40u ng=1 m=1
+xdown4 ddown bias_down vss vss sg13_lv_nmos w=0.3u l=40u ng=1 m=1
 
 .options method=gear reltol=1e-4
 
@@ -95,6 +95,7 @@ let idown_na             = down_nom
 let iref_pin_na          = mean(pin[first,last])
 let im_over_iref         = im_na/iref_pin_na
 let ic_over_im           = (up_nom + down_nom)/im_na
+let ic_over_iref         = (up_nom + down_nom)/iref_pin_na
 let supply_current_na    = mean(block[first,last])
 
 * start-up, last time outside 1 percent of the settled value
@@ -165,6 +166,7 @@ print idown_na
 print iref_pin_na
 print im_over_iref
 print ic_over_im
+print ic_over_iref
 print im_freq0_na
 print iup_freq0_na
 print idown_freq0_na

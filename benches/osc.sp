@@ -17,7 +17,7 @@ xmbu     bias_up   bias_up    vdd  vdd  sg13_lv_pmos w=2.5u l=10u ng=1 m=1
 cup      bias_up   vdd        1p
 
 idown    vdd       bias_down  3.05n
-xmbd     bias_down bias_down  0    0    sg13_lv_nmos w=1u l=20u ng=1 m=1
+xmbd     bias_down bias_down  0    0    sg13_lv_nmos w=0.3u l=40u ng=1 m=1
 cdown    bias_down 0          1p
 
 * ----------------------------------------------------------------------------
@@ -38,29 +38,43 @@ vref     pref 0 pwl(0 {0.4*vdd} {periods*tper} {0.6*vdd})
 +   v(xdut.a3)={vdd} v(xdut.yb)={vdd} v(y)=0
 
 .tran 0.1u {periods*tper}
-.save v(p) v(y) v(vdd) v(pref) v(xref.a1) v(xdut.kick) i(vosc)
+.save v(p) v(y) v(vdd) v(pref) v(xref.a1) i(vosc)
 +     @n.xdut.xmp1.nsg13_lv_pmos[ids] @n.xdut.xmu1.nsg13_lv_pmos[ids]
 +     @n.xdut.xmd1.nsg13_lv_nmos[ids]
 
 .control
 run
 
+* Every measure target starts at -1, so one that fails is caught below and
+* no figure built on it is printed.
+let vsupply = -1
+let trip = -1
+let fall1 = -1
+let rise2 = -1
+let fall2 = -1
+let rise3 = -1
+let fall3 = -1
+let rise4 = -1
+
 * ----------------------------------------------------------------------------
-* Levels
+* Levels and edges
 * ----------------------------------------------------------------------------
-meas tran vsupply avg v(vdd) from=0 to=1u
+meas tran vsupply avg v(vdd) from=0 to=1u > /dev/null
 let vhalf = vsupply/2
-meas tran trip find v(pref) when v(xref.a1)=$&vhalf cross=1
+meas tran trip find v(pref) when v(xref.a1)=$&vhalf cross=1 > /dev/null
+meas tran fall1 when v(y)=$&vhalf fall=1 > /dev/null
+meas tran rise2 when v(y)=$&vhalf rise=2 > /dev/null
+meas tran fall2 when v(y)=$&vhalf fall=2 > /dev/null
+meas tran rise3 when v(y)=$&vhalf rise=3 > /dev/null
+meas tran fall3 when v(y)=$&vhalf fall=3 > /dev/null
+meas tran rise4 when v(y)=$&vhalf rise=4 > /dev/null
+let edges_ok = vsupply gt 0 and trip gt 0 and fall1 gt 0 and rise4 gt 0
+
+if edges_ok
 
 * ----------------------------------------------------------------------------
 * Period and duty over two periods after one settling period
 * ----------------------------------------------------------------------------
-meas tran fall1 when v(y)=$&vhalf fall=1
-meas tran rise2 when v(y)=$&vhalf rise=2
-meas tran fall2 when v(y)=$&vhalf fall=2
-meas tran rise3 when v(y)=$&vhalf rise=3
-meas tran fall3 when v(y)=$&vhalf fall=3
-meas tran rise4 when v(y)=$&vhalf rise=4
 let period = (rise4 - rise2)/2
 let freq_khz = 1e-3/period
 let duty = (fall2 - rise2 + fall3 - rise3)/(rise4 - rise2)
@@ -70,14 +84,19 @@ let duty = (fall2 - rise2 + fall3 - rise3)/(rise4 - rise2)
 * ----------------------------------------------------------------------------
 * Each search for the slow crossing of p starts halfway through the phase, so
 * the jump of p at the previous edge is never taken for it.
+let cross_up2 = -1
+let cross_up3 = -1
+let cross_down2 = -1
+let cross_down3 = -1
 let start_up2 = (fall1 + rise2)/2
 let start_up3 = (fall2 + rise3)/2
 let start_down2 = (rise2 + fall2)/2
 let start_down3 = (rise3 + fall3)/2
-meas tran cross_up2 when v(p)=$&trip rise=1 td=$&start_up2
-meas tran cross_up3 when v(p)=$&trip rise=1 td=$&start_up3
-meas tran cross_down2 when v(p)=$&trip fall=1 td=$&start_down2
-meas tran cross_down3 when v(p)=$&trip fall=1 td=$&start_down3
+meas tran cross_up2 when v(p)=$&trip rise=1 td=$&start_up2 > /dev/null
+meas tran cross_up3 when v(p)=$&trip rise=1 td=$&start_up3 > /dev/null
+meas tran cross_down2 when v(p)=$&trip fall=1 td=$&start_down2 > /dev/null
+meas tran cross_down3 when v(p)=$&trip fall=1 td=$&start_down3 > /dev/null
+let cross_ok = cross_up2 gt 0 and cross_up3 gt 0 and cross_down2 gt 0 and cross_down3 gt 0
 let tau_up_ns = 1e9*(rise2 - cross_up2 + rise3 - cross_up3)/2
 let tau_down_ns = 1e9*(fall2 - cross_down2 + fall3 - cross_down3)/2
 let loop_delay_pct = 100*2*(tau_up_ns + tau_down_ns)*1e-9/period
@@ -87,21 +106,17 @@ let trip_offset_mv = 1e3*(trip - vhalf)
 * Currents and swing
 * ----------------------------------------------------------------------------
 let ifirst = abs(@n.xdut.xmp1.nsg13_lv_pmos[ids])
-meas tran ifirst_avg avg ifirst from=$&rise2 to=$&rise4
-meas tran isupply_avg avg i(vosc) from=$&rise2 to=$&rise4
-meas tran pmin min v(p) from=$&rise2 to=$&rise4
-meas tran pmax max v(p) from=$&rise2 to=$&rise4
 let iunit_up = abs(@n.xdut.xmu1.nsg13_lv_pmos[ids])
 let iunit_down = abs(@n.xdut.xmd1.nsg13_lv_nmos[ids])
-meas tran iup_avg avg iunit_up from=$&fall2 to=$&rise3
-meas tran idown_avg avg iunit_down from=$&rise2 to=$&fall2
-let iup_on_na = 4e9*iup_avg
-let idown_on_na = 4e9*idown_avg
-let duty_expected = iup_on_na/(iup_on_na + idown_on_na)
+meas tran ifirst_avg avg ifirst from=$&rise2 to=$&rise4 > /dev/null
+meas tran isupply_avg avg i(vosc) from=$&rise2 to=$&rise4 > /dev/null
+meas tran p_min_v min v(p) from=$&rise2 to=$&rise4 > /dev/null
+meas tran p_max_v max v(p) from=$&rise2 to=$&rise4 > /dev/null
+meas tran iup_avg avg iunit_up from=$&fall2 to=$&rise3 > /dev/null
+meas tran idown_avg avg iunit_down from=$&rise2 to=$&fall2 > /dev/null
+let duty_expected = iup_avg/(iup_avg + idown_avg)
 let inv1_current_na = 1e9*ifirst_avg
 let supply_current_na = 1e9*isupply_avg
-let p_min_v = pmin
-let p_max_v = pmax
 
 * ----------------------------------------------------------------------------
 * Results
@@ -109,16 +124,18 @@ let p_max_v = pmax
 echo "freq_khz = $&freq_khz"
 echo "duty = $&duty"
 echo "duty_expected = $&duty_expected"
-echo "iup_on_na = $&iup_on_na"
-echo "idown_on_na = $&idown_on_na"
+if cross_ok
 echo "tau_up_ns = $&tau_up_ns"
 echo "tau_down_ns = $&tau_down_ns"
 echo "loop_delay_pct = $&loop_delay_pct"
+end
 echo "trip_offset_mv = $&trip_offset_mv"
 echo "inv1_current_na = $&inv1_current_na"
 echo "supply_current_na = $&supply_current_na"
 echo "p_min_v = $&p_min_v"
 echo "p_max_v = $&p_max_v"
+
+end
 .endc
 
 .end

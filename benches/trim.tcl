@@ -21,15 +21,17 @@ set folder  $env(SIGNOFF_DIR)
 set trim_vdd  0.6
 set trim_temp 27
 set run_count 0
+set rerun_count 0
 
 # One ngspice run with a segment for each input level.  Returns a dict of
 # level to duty statistics.
 proc run_levels {vdd temp freq bal levels} {
-    global header netlist folder run_count
+    global header netlist folder run_count rerun_count
     incr run_count
     set dir [file join $folder [format "run%02d_f%d_b%d" $run_count $freq $bal]]
-    set deck [::asdm::spice::dc_deck $header $netlist $vdd $temp $freq $bal $levels]
-    set tables [::asdm::spice::run $dir $deck]
+    set tables [::asdm::spice::run_retried $dir \
+        [list ::asdm::spice::dc_deck $header $netlist $vdd $temp $freq $bal $levels] \
+        rerun_count]
     if {[llength $tables] != [llength $levels]} {
         error "trim: run in $dir wrote [llength $tables] records for\
             [llength $levels] inputs"
@@ -87,6 +89,7 @@ if {[catch {
 puts "freq_code = $freq"
 puts "bal_code = $bal"
 puts "trim_runs = $run_count"
+puts "trim_reruns = $rerun_count"
 puts [format "offset_untrim_mv = %.5g" [dict get $untrimmed offset_mv]]
 puts [format "freq_trim_khz = %.5g" [dict get $trimmed freq_khz]]
 puts [format "offset_trim_mv = %.5g" [dict get $trimmed offset_mv]]

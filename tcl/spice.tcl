@@ -7,8 +7,10 @@ source [file join [file dirname [info script]] figures.tcl]
 
 namespace eval ::asdm::spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    # one record, long enough for three whole cycles at the slowest corner
-    variable record 120e-6
+    # Records long enough for two whole cycles after the first edge at the
+    # slowest trim point.  The frequency falls as 1 - u*u with the input.
+    variable record_zero  80e-6
+    variable record_input 120e-6
 }
 
 proc ::asdm::spice::write_file {path text} {
@@ -33,18 +35,20 @@ proc ::asdm::spice::init_text {} {
 }
 
 # A deck of the macro at one supply, temperature and pair of codes, with
-# one transient for each input level.  Every transient starts from its own
+# one transient for each input level and the largest step given.  Every transient starts from its own
 # operating point with p beside the trip point of the first inverter.
-proc ::asdm::spice::dc_deck {header netlist vdd temp freq bal levels} {
+proc ::asdm::spice::dc_deck {header netlist vdd temp freq bal levels {max_step 0.1e-6}} {
     variable root
-    variable record
+    variable record_zero
+    variable record_input
     set runs {}
     set index 0
     foreach level $levels {
         incr index
+        set record [expr {$level == 0 ? $record_zero : $record_input}]
         append runs \
             "alter @vid_src\[dc\] = $level\n" \
-            "tran 0.1u [format %.9g $record]\n" \
+            "tran 0.1u [format %.9g $record] 0 [format %.9g $max_step]\n" \
             "wrdata wave_$index.txt v(y) v(vid) v(vdd)\n" \
             "destroy all\n"
     }
@@ -105,6 +109,28 @@ proc ::asdm::spice::run {dir deck} {
         lappend tables [::asdm::wave::read_table $path]
     }
     return $tables
+}
+
+# The kit's MOS models stop about one transient of the macro in a hundred
+# with a timestep too small, at an edge of y, and which one moves with any
+# change of the circuit or the step.  A run that stops so is made again
+# with the largest step cut by 3% and then 15%, and the reruns are counted.
+# Any other failure, or a third stop, is an error.
+proc ::asdm::spice::run_retried {dir make_deck rerun_count} {
+    upvar 1 $rerun_count reruns
+    set attempts {0.1e-6 0.097e-6 0.085e-6}
+    foreach max_step $attempts {
+        set status [catch {run $dir [{*}$make_deck $max_step]} result]
+        if {!$status} {
+            return $result
+        }
+        if {![string match {*imestep too small*} $result]
+                || $max_step == [lindex $attempts end]} {
+            error $result
+        }
+        puts stderr "spice: rerun with a smaller largest step after: $result"
+        incr reruns
+    }
 }
 
 package provide asdm::spice 1.0

@@ -43,7 +43,6 @@ test spice-run-4 {a stale waveform is never read} -body {
     ::asdm::spice::run $dir [string map {{wrdata wave_1.txt v(y) v(vid) v(vdd)} {}} $good]
 } -returnCodes error -match glob -result {*wrote no waveform file*}
 
-file delete -force $scratch
 
 test spice-deck-1 {one transient and one record for each input level} -body {
     set deck [::asdm::spice::dc_deck header.spice cells.spice 0.55 0 9 21 {-0.01 0 0.01}]
@@ -51,5 +50,35 @@ test spice-deck-1 {one transient and one record for each input level} -body {
         [regexp -all {\nwrdata wave_[123].txt } $deck] \
         [regexp {alter @vid_src\[dc\] = -0.01\n} $deck] \
         [regexp {\.param freq_code=9 bal_code=21\n} $deck] \
-        [regexp {\.temp 0\n\.param vdd=0.55\n} $deck]
-} -result {3 3 1 1 1}
+        [regexp {\.temp 0\n\.param vdd=0.55\n} $deck] \
+        [regexp -all {\ntran 0.1u 0.00012 0 1e-07\n} $deck] \
+        [regexp -all {\ntran 0.1u 8e-05 0 1e-07\n} $deck]
+} -result {3 3 1 1 1 2 1}
+
+# A stand-in for ngspice that stops the first attempt as the kit's models do.
+proc stopping_deck {max_step} {
+    if {$max_step > 0.099e-6} {
+        return "stopping run\n.control\necho Timestep too small at 1 us\n.endc\n.end\n"
+    }
+    return $::good
+}
+
+test spice-retry-1 {a timestep stop is run again with a smaller step} -body {
+    set reruns 0
+    set tables [::asdm::spice::run_retried [file join $scratch retry] stopping_deck reruns]
+    list [llength $tables] $reruns
+} -result {1 1}
+
+test spice-retry-2 {any other failure is not run again} -body {
+    set reruns 0
+    ::asdm::spice::run_retried [file join $scratch other] \
+        {apply {{max_step} {return "bad\nxdut y 0 nokit_cell\n.end\n"}}} reruns
+} -returnCodes error -match glob -result {spice: ngspice*}
+
+test spice-retry-3 {three stops are an error} -body {
+    set reruns 0
+    ::asdm::spice::run_retried [file join $scratch always] \
+        {apply {{max_step} {return "stopping run\n.control\necho Timestep too small\n.endc\n.end\n"}}} reruns
+} -returnCodes error -match glob -result {*imestep too small*}
+
+file delete -force $scratch

@@ -137,7 +137,7 @@ C {lab_pin.sym} 420 -330 0 1 {name=l73 lab=iref}
 C {lab_pin.sym} 380 -300 0 0 {name=l74 lab=iref}
 C {lab_pin.sym} 420 -270 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 420 -300 0 1 {name=l76 lab=vss}
-T {single dense device, Vds stays above 4 UT at ff_hot} 340 -255 0 0 0.16 0.16 {}
+T {single dense device, high gate voltage} 340 -255 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -300 0 0 {name=MCA l=30u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -330 0 1 {name=l77 lab=pref}
 C {lab_pin.sym} 640 -300 0 0 {name=l78 lab=iref}
@@ -162,13 +162,14 @@ C {lab_pin.sym} 640 360 0 0 {name=l90 lab=iref}
 C {lab_pin.sym} 680 390 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 680 360 0 1 {name=l92 lab=vss}
 T {four MR units in series, iref/4} 600 405 0 0 0.16 0.16 {}
-T {FREQ legs from pref, each bit steered to nim or to vss} 1000 -410 0 0 0.3 0.3 {}
+T {FREQ reference diode} 1000 -410 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MP l=4u w=6u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -270 0 1 {name=l93 lab=pref}
 C {lab_pin.sym} 980 -300 0 0 {name=l94 lab=pref}
 C {lab_pin.sym} 1020 -330 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 1 {name=l96 lab=vdd}
 T {40 fingers, iref/160 each} 940 -255 0 0 0.16 0.16 {}
+T {FREQ legs from pref, each bit steered to nim or to vss} 1260 -410 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -300 0 0 {name=MPF l=4u w=5.1u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -270 0 1 {name=l97 lab=nim}
 C {lab_pin.sym} 1240 -300 0 0 {name=l98 lab=pref}
@@ -247,283 +248,264 @@ C {lab_pin.sym} 2280 140 0 0 {name=l146 lab=freq3}
 C {lab_pin.sym} 2320 110 0 1 {name=l147 lab=fleg3}
 C {lab_pin.sym} 2320 140 0 1 {name=l148 lab=vdd}
 T {dump, keeps the nim switch reverse biased} 2240 185 0 0 0.16 0.16 {}
-T {nim diode and x4 mirror into the tail diode} 1000 190 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNA l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l149 lab=nim}
-C {lab_pin.sym} 980 300 0 0 {name=l150 lab=nim}
-C {lab_pin.sym} 1020 330 0 1 {name=l151 lab=nimid}
-C {lab_pin.sym} 1020 300 0 1 {name=l152 lab=vss}
-T {two units in series, Im/4, dense} 940 345 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 520 0 0 {name=MNB l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 490 0 1 {name=l153 lab=nimid}
-C {lab_pin.sym} 980 520 0 0 {name=l154 lab=nim}
-C {lab_pin.sym} 1020 550 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 1020 520 0 1 {name=l156 lab=vss}
-T {lower half of the nim diode} 940 565 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 300 0 0 {name=MXA l=30u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 270 0 1 {name=l157 lab=bias_tail}
-C {lab_pin.sym} 1240 300 0 0 {name=l158 lab=nim}
-C {lab_pin.sym} 1280 330 0 1 {name=l159 lab=mxmid}
-C {lab_pin.sym} 1280 300 0 1 {name=l160 lab=vss}
-T {four nim stacks in parallel, Im} 1200 345 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=MXB l=30u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 490 0 1 {name=l161 lab=mxmid}
-C {lab_pin.sym} 1240 520 0 0 {name=l162 lab=nim}
-C {lab_pin.sym} 1280 550 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 1280 520 0 1 {name=l164 lab=vss}
-T {lower half, matches MNB} 1200 565 0 0 0.16 0.16 {}
-T {Tail diode, 4 tail units} 2000 190 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MT0 l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 330 0 1 {name=l165 lab=bias_tail}
-C {lab_pin.sym} 1980 300 0 0 {name=l166 lab=bias_tail}
-C {lab_pin.sym} 2020 270 0 1 {name=l167 lab=vdd}
-C {lab_pin.sym} 2020 300 0 1 {name=l168 lab=vdd}
-T {tail unit, carries Im/4} 1940 345 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2260 300 0 0 {name=MT1 l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 330 0 1 {name=l169 lab=bias_tail}
-C {lab_pin.sym} 2240 300 0 0 {name=l170 lab=bias_tail}
-C {lab_pin.sym} 2280 270 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 2280 300 0 1 {name=l172 lab=vdd}
-T {tail unit, carries Im/4} 2200 345 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 300 0 0 {name=MT2 l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 330 0 1 {name=l173 lab=bias_tail}
-C {lab_pin.sym} 2500 300 0 0 {name=l174 lab=bias_tail}
-C {lab_pin.sym} 2540 270 0 1 {name=l175 lab=vdd}
-C {lab_pin.sym} 2540 300 0 1 {name=l176 lab=vdd}
-T {tail unit, carries Im/4} 2460 345 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2780 300 0 0 {name=MT3 l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2800 330 0 1 {name=l177 lab=bias_tail}
-C {lab_pin.sym} 2760 300 0 0 {name=l178 lab=bias_tail}
-C {lab_pin.sym} 2800 270 0 1 {name=l179 lab=vdd}
-C {lab_pin.sym} 2800 300 0 1 {name=l180 lab=vdd}
-T {tail unit, carries Im/4} 2720 345 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 3100 300 0 0 {name=CT model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 3100 270 0 1 {name=l181 lab=vdd}
-C {lab_pin.sym} 3100 330 0 1 {name=l182 lab=bias_tail}
-T {decap to vdd} 3040 345 0 0 0.16 0.16 {}
-T {BAL reference pbal, a copy of nim, and BAL legs steered to down or up} 400 790 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1340 0 0 {name=MQA l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1310 0 1 {name=l183 lab=pbal}
-C {lab_pin.sym} 380 1340 0 0 {name=l184 lab=nim}
-C {lab_pin.sym} 420 1370 0 1 {name=l185 lab=qmid}
-C {lab_pin.sym} 420 1340 0 1 {name=l186 lab=vss}
-T {copy of the nim diode, Im/4} 340 1385 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1560 0 0 {name=MQB l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1530 0 1 {name=l187 lab=qmid}
-C {lab_pin.sym} 380 1560 0 0 {name=l188 lab=nim}
-C {lab_pin.sym} 420 1590 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 420 1560 0 1 {name=l190 lab=vss}
-T {lower half, matches MNB} 340 1605 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MQ l=4u w=6.15u ng=41 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 930 0 1 {name=l191 lab=pbal}
-C {lab_pin.sym} 380 900 0 0 {name=l192 lab=pbal}
-C {lab_pin.sym} 420 870 0 1 {name=l193 lab=vdd}
-C {lab_pin.sym} 420 900 0 1 {name=l194 lab=vdd}
-T {41 fingers, sets the BAL LSB} 340 945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 900 0 0 {name=MBU l=4u w=4.8u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 930 0 1 {name=l195 lab=fold}
-C {lab_pin.sym} 640 900 0 0 {name=l196 lab=pbal}
-C {lab_pin.sym} 680 870 0 1 {name=l197 lab=vdd}
-C {lab_pin.sym} 680 900 0 1 {name=l198 lab=vdd}
-T {32 fingers, fixed up share} 600 945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 900 0 0 {name=MBD l=4u w=4.35u ng=29 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 930 0 1 {name=l199 lab=bias_down}
-C {lab_pin.sym} 900 900 0 0 {name=l200 lab=pbal}
-C {lab_pin.sym} 940 870 0 1 {name=l201 lab=vdd}
-C {lab_pin.sym} 940 900 0 1 {name=l202 lab=vdd}
-T {29 fingers, fixed down share} 860 945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 900 0 0 {name=MB0 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1200 930 0 1 {name=l203 lab=bleg0}
-C {lab_pin.sym} 1160 900 0 0 {name=l204 lab=pbal}
-C {lab_pin.sym} 1200 870 0 1 {name=l205 lab=vdd}
-C {lab_pin.sym} 1200 900 0 1 {name=l206 lab=vdd}
-T {1 finger} 1120 945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1120 0 0 {name=MSD0 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1200 1090 0 1 {name=l207 lab=bias_down}
-C {lab_pin.sym} 1160 1120 0 0 {name=l208 lab=bal0}
-C {lab_pin.sym} 1200 1150 0 1 {name=l209 lab=bleg0}
-C {lab_pin.sym} 1200 1120 0 1 {name=l210 lab=vss}
-T {steer to down} 1120 1165 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1340 0 0 {name=MSU0 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1200 1310 0 1 {name=l211 lab=fold}
-C {lab_pin.sym} 1160 1340 0 0 {name=l212 lab=bal0_b}
-C {lab_pin.sym} 1200 1370 0 1 {name=l213 lab=bleg0}
-C {lab_pin.sym} 1200 1340 0 1 {name=l214 lab=vss}
-T {steer to up} 1120 1385 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 900 0 0 {name=MB1 l=4u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 930 0 1 {name=l215 lab=bleg1}
-C {lab_pin.sym} 1420 900 0 0 {name=l216 lab=pbal}
-C {lab_pin.sym} 1460 870 0 1 {name=l217 lab=vdd}
-C {lab_pin.sym} 1460 900 0 1 {name=l218 lab=vdd}
-T {2 fingers} 1380 945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1120 0 0 {name=MSD1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 1090 0 1 {name=l219 lab=bias_down}
-C {lab_pin.sym} 1420 1120 0 0 {name=l220 lab=bal1}
-C {lab_pin.sym} 1460 1150 0 1 {name=l221 lab=bleg1}
-C {lab_pin.sym} 1460 1120 0 1 {name=l222 lab=vss}
-T {steer to down} 1380 1165 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1340 0 0 {name=MSU1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 1310 0 1 {name=l223 lab=fold}
-C {lab_pin.sym} 1420 1340 0 0 {name=l224 lab=bal1_b}
-C {lab_pin.sym} 1460 1370 0 1 {name=l225 lab=bleg1}
-C {lab_pin.sym} 1460 1340 0 1 {name=l226 lab=vss}
-T {steer to up} 1380 1385 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 900 0 0 {name=MB2 l=4u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 930 0 1 {name=l227 lab=bleg2}
-C {lab_pin.sym} 1680 900 0 0 {name=l228 lab=pbal}
-C {lab_pin.sym} 1720 870 0 1 {name=l229 lab=vdd}
-C {lab_pin.sym} 1720 900 0 1 {name=l230 lab=vdd}
-T {4 fingers} 1640 945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1120 0 0 {name=MSD2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1090 0 1 {name=l231 lab=bias_down}
-C {lab_pin.sym} 1680 1120 0 0 {name=l232 lab=bal2}
-C {lab_pin.sym} 1720 1150 0 1 {name=l233 lab=bleg2}
-C {lab_pin.sym} 1720 1120 0 1 {name=l234 lab=vss}
-T {steer to down} 1640 1165 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1340 0 0 {name=MSU2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1310 0 1 {name=l235 lab=fold}
-C {lab_pin.sym} 1680 1340 0 0 {name=l236 lab=bal2_b}
-C {lab_pin.sym} 1720 1370 0 1 {name=l237 lab=bleg2}
-C {lab_pin.sym} 1720 1340 0 1 {name=l238 lab=vss}
-T {steer to up} 1640 1385 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 900 0 0 {name=MB3 l=4u w=1.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 930 0 1 {name=l239 lab=bleg3}
-C {lab_pin.sym} 1940 900 0 0 {name=l240 lab=pbal}
-C {lab_pin.sym} 1980 870 0 1 {name=l241 lab=vdd}
-C {lab_pin.sym} 1980 900 0 1 {name=l242 lab=vdd}
-T {8 fingers} 1900 945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 1120 0 0 {name=MSD3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 1090 0 1 {name=l243 lab=bias_down}
-C {lab_pin.sym} 1940 1120 0 0 {name=l244 lab=bal3}
-C {lab_pin.sym} 1980 1150 0 1 {name=l245 lab=bleg3}
-C {lab_pin.sym} 1980 1120 0 1 {name=l246 lab=vss}
-T {steer to down} 1900 1165 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 1340 0 0 {name=MSU3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 1310 0 1 {name=l247 lab=fold}
-C {lab_pin.sym} 1940 1340 0 0 {name=l248 lab=bal3_b}
-C {lab_pin.sym} 1980 1370 0 1 {name=l249 lab=bleg3}
-C {lab_pin.sym} 1980 1340 0 1 {name=l250 lab=vss}
-T {steer to up} 1900 1385 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2220 900 0 0 {name=MB4 l=4u w=2.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2240 930 0 1 {name=l251 lab=bleg4}
-C {lab_pin.sym} 2200 900 0 0 {name=l252 lab=pbal}
-C {lab_pin.sym} 2240 870 0 1 {name=l253 lab=vdd}
-C {lab_pin.sym} 2240 900 0 1 {name=l254 lab=vdd}
-T {16 fingers} 2160 945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 1120 0 0 {name=MSD4 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2240 1090 0 1 {name=l255 lab=bias_down}
-C {lab_pin.sym} 2200 1120 0 0 {name=l256 lab=bal4}
-C {lab_pin.sym} 2240 1150 0 1 {name=l257 lab=bleg4}
-C {lab_pin.sym} 2240 1120 0 1 {name=l258 lab=vss}
-T {steer to down} 2160 1165 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 1340 0 0 {name=MSU4 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2240 1310 0 1 {name=l259 lab=fold}
-C {lab_pin.sym} 2200 1340 0 0 {name=l260 lab=bal4_b}
-C {lab_pin.sym} 2240 1370 0 1 {name=l261 lab=bleg4}
-C {lab_pin.sym} 2240 1340 0 1 {name=l262 lab=vss}
-T {steer to up} 2160 1385 0 0 0.16 0.16 {}
-T {Down diode, fold mirror, up diode} 400 1790 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=MD0A l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1870 0 1 {name=l263 lab=bias_down}
-C {lab_pin.sym} 380 1900 0 0 {name=l264 lab=bias_down}
-C {lab_pin.sym} 420 1930 0 1 {name=l265 lab=dmid}
-C {lab_pin.sym} 420 1900 0 1 {name=l266 lab=vss}
-T {down units, 2 series x 2 parallel} 340 1945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2120 0 0 {name=MD0B l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2090 0 1 {name=l267 lab=dmid}
-C {lab_pin.sym} 380 2120 0 0 {name=l268 lab=bias_down}
-C {lab_pin.sym} 420 2150 0 1 {name=l269 lab=vss}
-C {lab_pin.sym} 420 2120 0 1 {name=l270 lab=vss}
-T {down unit, lower row} 340 2165 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 1900 0 0 {name=MD1A l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 1870 0 1 {name=l271 lab=bias_down}
-C {lab_pin.sym} 640 1900 0 0 {name=l272 lab=bias_down}
-C {lab_pin.sym} 680 1930 0 1 {name=l273 lab=dmid}
-C {lab_pin.sym} 680 1900 0 1 {name=l274 lab=vss}
-T {down units, 2 series x 2 parallel} 600 1945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 2120 0 0 {name=MD1B l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 2090 0 1 {name=l275 lab=dmid}
-C {lab_pin.sym} 640 2120 0 0 {name=l276 lab=bias_down}
-C {lab_pin.sym} 680 2150 0 1 {name=l277 lab=vss}
-C {lab_pin.sym} 680 2120 0 1 {name=l278 lab=vss}
-T {down unit, lower row} 600 2165 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1900 0 0 {name=MK0A l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1870 0 1 {name=l279 lab=fold}
-C {lab_pin.sym} 980 1900 0 0 {name=l280 lab=fold}
-C {lab_pin.sym} 1020 1930 0 1 {name=l281 lab=kmid}
-C {lab_pin.sym} 1020 1900 0 1 {name=l282 lab=vss}
-T {fold diode, 2 series x 2 parallel} 940 1945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2120 0 0 {name=MK0B l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2090 0 1 {name=l283 lab=kmid}
-C {lab_pin.sym} 980 2120 0 0 {name=l284 lab=fold}
-C {lab_pin.sym} 1020 2150 0 1 {name=l285 lab=vss}
-C {lab_pin.sym} 1020 2120 0 1 {name=l286 lab=vss}
-T {fold unit, lower row} 940 2165 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1900 0 0 {name=MK1A l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1870 0 1 {name=l287 lab=fold}
-C {lab_pin.sym} 1240 1900 0 0 {name=l288 lab=fold}
-C {lab_pin.sym} 1280 1930 0 1 {name=l289 lab=kmid}
-C {lab_pin.sym} 1280 1900 0 1 {name=l290 lab=vss}
-T {fold diode, 2 series x 2 parallel} 1200 1945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2120 0 0 {name=MK1B l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2090 0 1 {name=l291 lab=kmid}
-C {lab_pin.sym} 1240 2120 0 0 {name=l292 lab=fold}
-C {lab_pin.sym} 1280 2150 0 1 {name=l293 lab=vss}
-C {lab_pin.sym} 1280 2120 0 1 {name=l294 lab=vss}
-T {fold unit, lower row} 1200 2165 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1900 0 0 {name=MM0A l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1870 0 1 {name=l295 lab=bias_up}
-C {lab_pin.sym} 1580 1900 0 0 {name=l296 lab=fold}
-C {lab_pin.sym} 1620 1930 0 1 {name=l297 lab=mmid}
-C {lab_pin.sym} 1620 1900 0 1 {name=l298 lab=vss}
-T {fold mirror, same array} 1540 1945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2120 0 0 {name=MM0B l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 2090 0 1 {name=l299 lab=mmid}
-C {lab_pin.sym} 1580 2120 0 0 {name=l300 lab=fold}
-C {lab_pin.sym} 1620 2150 0 1 {name=l301 lab=vss}
-C {lab_pin.sym} 1620 2120 0 1 {name=l302 lab=vss}
-T {mirror unit, lower row} 1540 2165 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 1900 0 0 {name=MM1A l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 1870 0 1 {name=l303 lab=bias_up}
-C {lab_pin.sym} 1840 1900 0 0 {name=l304 lab=fold}
-C {lab_pin.sym} 1880 1930 0 1 {name=l305 lab=mmid}
-C {lab_pin.sym} 1880 1900 0 1 {name=l306 lab=vss}
-T {fold mirror, same array} 1800 1945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 2120 0 0 {name=MM1B l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 2090 0 1 {name=l307 lab=mmid}
-C {lab_pin.sym} 1840 2120 0 0 {name=l308 lab=fold}
-C {lab_pin.sym} 1880 2150 0 1 {name=l309 lab=vss}
-C {lab_pin.sym} 1880 2120 0 1 {name=l310 lab=vss}
-T {mirror unit, lower row} 1800 2165 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1900 0 0 {name=MU0A l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1930 0 1 {name=l311 lab=umid}
-C {lab_pin.sym} 2180 1900 0 0 {name=l312 lab=bias_up}
-C {lab_pin.sym} 2220 1870 0 1 {name=l313 lab=vdd}
-C {lab_pin.sym} 2220 1900 0 1 {name=l314 lab=vdd}
-T {up units, 2 series x 2 parallel} 2140 1945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2120 0 0 {name=MU0B l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 2150 0 1 {name=l315 lab=bias_up}
-C {lab_pin.sym} 2180 2120 0 0 {name=l316 lab=bias_up}
-C {lab_pin.sym} 2220 2090 0 1 {name=l317 lab=umid}
-C {lab_pin.sym} 2220 2120 0 1 {name=l318 lab=vdd}
-T {up unit, lower row} 2140 2165 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2460 1900 0 0 {name=MU1A l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2480 1930 0 1 {name=l319 lab=umid}
-C {lab_pin.sym} 2440 1900 0 0 {name=l320 lab=bias_up}
-C {lab_pin.sym} 2480 1870 0 1 {name=l321 lab=vdd}
-C {lab_pin.sym} 2480 1900 0 1 {name=l322 lab=vdd}
-T {up units, 2 series x 2 parallel} 2400 1945 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2460 2120 0 0 {name=MU1B l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2480 2150 0 1 {name=l323 lab=bias_up}
-C {lab_pin.sym} 2440 2120 0 0 {name=l324 lab=bias_up}
-C {lab_pin.sym} 2480 2090 0 1 {name=l325 lab=umid}
-C {lab_pin.sym} 2480 2120 0 1 {name=l326 lab=vdd}
-T {up unit, lower row} 2400 2165 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 1900 0 0 {name=CU model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 1870 0 1 {name=l327 lab=vdd}
-C {lab_pin.sym} 2800 1930 0 1 {name=l328 lab=bias_up}
-T {decap to vdd} 2740 1945 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 2200 0 0 {name=CD model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 2170 0 1 {name=l329 lab=bias_down}
-C {lab_pin.sym} 2800 2230 0 1 {name=l330 lab=vss}
-T {decap to vss} 2740 2245 0 0 0.16 0.16 {}
+T {nim diode and mirror into the tail diode} 400 590 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MNA l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 670 0 1 {name=l149 lab=nim}
+C {lab_pin.sym} 380 700 0 0 {name=l150 lab=nim}
+C {lab_pin.sym} 420 730 0 1 {name=l151 lab=nimid}
+C {lab_pin.sym} 420 700 0 1 {name=l152 lab=vss}
+T {two units in series, Im/4} 340 745 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 920 0 0 {name=MNB l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 890 0 1 {name=l153 lab=nimid}
+C {lab_pin.sym} 380 920 0 0 {name=l154 lab=nim}
+C {lab_pin.sym} 420 950 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 420 920 0 1 {name=l156 lab=vss}
+T {lower half of the nim diode} 340 965 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 700 0 0 {name=MXA l=30u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 670 0 1 {name=l157 lab=bias_tail}
+C {lab_pin.sym} 640 700 0 0 {name=l158 lab=nim}
+C {lab_pin.sym} 680 730 0 1 {name=l159 lab=mxmid}
+C {lab_pin.sym} 680 700 0 1 {name=l160 lab=vss}
+T {four nim stacks in parallel, Im} 600 745 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 920 0 0 {name=MXB l=30u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 890 0 1 {name=l161 lab=mxmid}
+C {lab_pin.sym} 640 920 0 0 {name=l162 lab=nim}
+C {lab_pin.sym} 680 950 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 680 920 0 1 {name=l164 lab=vss}
+T {lower half, matches MNB} 600 965 0 0 0.16 0.16 {}
+T {Tail diode, 4 tail units} 1000 590 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 700 0 0 {name=MT0 l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 730 0 1 {name=l165 lab=bias_tail}
+C {lab_pin.sym} 980 700 0 0 {name=l166 lab=bias_tail}
+C {lab_pin.sym} 1020 670 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} 1020 700 0 1 {name=l168 lab=vdd}
+T {tail unit, carries Im/4} 940 745 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 700 0 0 {name=MT1 l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 730 0 1 {name=l169 lab=bias_tail}
+C {lab_pin.sym} 1240 700 0 0 {name=l170 lab=bias_tail}
+C {lab_pin.sym} 1280 670 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 1280 700 0 1 {name=l172 lab=vdd}
+T {tail unit, carries Im/4} 1200 745 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 700 0 0 {name=MT2 l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 730 0 1 {name=l173 lab=bias_tail}
+C {lab_pin.sym} 1500 700 0 0 {name=l174 lab=bias_tail}
+C {lab_pin.sym} 1540 670 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 1540 700 0 1 {name=l176 lab=vdd}
+T {tail unit, carries Im/4} 1460 745 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 700 0 0 {name=MT3 l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 730 0 1 {name=l177 lab=bias_tail}
+C {lab_pin.sym} 1760 700 0 0 {name=l178 lab=bias_tail}
+C {lab_pin.sym} 1800 670 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 1800 700 0 1 {name=l180 lab=vdd}
+T {tail unit, carries Im/4} 1720 745 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 700 0 0 {name=CT model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 670 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 2100 730 0 1 {name=l182 lab=bias_tail}
+T {decap to vdd} 2040 745 0 0 0.16 0.16 {}
+T {BAL reference pbal, a copy of nim} 400 1090 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1640 0 0 {name=MQA l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1610 0 1 {name=l183 lab=pbal}
+C {lab_pin.sym} 380 1640 0 0 {name=l184 lab=nim}
+C {lab_pin.sym} 420 1670 0 1 {name=l185 lab=qmid}
+C {lab_pin.sym} 420 1640 0 1 {name=l186 lab=vss}
+T {copy of the nim diode, Im/4} 340 1685 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1860 0 0 {name=MQB l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1830 0 1 {name=l187 lab=qmid}
+C {lab_pin.sym} 380 1860 0 0 {name=l188 lab=nim}
+C {lab_pin.sym} 420 1890 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 420 1860 0 1 {name=l190 lab=vss}
+T {lower half, matches MNB} 340 1905 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MQ l=4u w=5.55u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1230 0 1 {name=l191 lab=pbal}
+C {lab_pin.sym} 380 1200 0 0 {name=l192 lab=pbal}
+C {lab_pin.sym} 420 1170 0 1 {name=l193 lab=vdd}
+C {lab_pin.sym} 420 1200 0 1 {name=l194 lab=vdd}
+T {37 fingers, sets the BAL LSB} 340 1245 0 0 0.16 0.16 {}
+T {BAL legs, each steered to the down or the up side} 1000 1090 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=MBU l=4u w=4.5u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1230 0 1 {name=l195 lab=xfold}
+C {lab_pin.sym} 980 1200 0 0 {name=l196 lab=pbal}
+C {lab_pin.sym} 1020 1170 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 1020 1200 0 1 {name=l198 lab=vdd}
+T {30 fingers, fixed up share} 940 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1200 0 0 {name=MBD l=4u w=4.35u ng=29 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1230 0 1 {name=l199 lab=xdown}
+C {lab_pin.sym} 1240 1200 0 0 {name=l200 lab=pbal}
+C {lab_pin.sym} 1280 1170 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 1280 1200 0 1 {name=l202 lab=vdd}
+T {29 fingers, fixed down share} 1200 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 1200 0 0 {name=MB0 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 1230 0 1 {name=l203 lab=bleg0}
+C {lab_pin.sym} 1500 1200 0 0 {name=l204 lab=pbal}
+C {lab_pin.sym} 1540 1170 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 1540 1200 0 1 {name=l206 lab=vdd}
+T {1 finger} 1460 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 1420 0 0 {name=MSD0 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 1450 0 1 {name=l207 lab=xdown}
+C {lab_pin.sym} 1500 1420 0 0 {name=l208 lab=bal0_b}
+C {lab_pin.sym} 1540 1390 0 1 {name=l209 lab=bleg0}
+C {lab_pin.sym} 1540 1420 0 1 {name=l210 lab=vdd}
+T {steer to down, PMOS for headroom} 1460 1465 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 1640 0 0 {name=MSU0 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 1670 0 1 {name=l211 lab=xfold}
+C {lab_pin.sym} 1500 1640 0 0 {name=l212 lab=bal0}
+C {lab_pin.sym} 1540 1610 0 1 {name=l213 lab=bleg0}
+C {lab_pin.sym} 1540 1640 0 1 {name=l214 lab=vdd}
+T {steer to up, PMOS for headroom} 1460 1685 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 1200 0 0 {name=MB1 l=4u w=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 1230 0 1 {name=l215 lab=bleg1}
+C {lab_pin.sym} 1760 1200 0 0 {name=l216 lab=pbal}
+C {lab_pin.sym} 1800 1170 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 1800 1200 0 1 {name=l218 lab=vdd}
+T {2 fingers} 1720 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 1420 0 0 {name=MSD1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 1450 0 1 {name=l219 lab=xdown}
+C {lab_pin.sym} 1760 1420 0 0 {name=l220 lab=bal1_b}
+C {lab_pin.sym} 1800 1390 0 1 {name=l221 lab=bleg1}
+C {lab_pin.sym} 1800 1420 0 1 {name=l222 lab=vdd}
+T {steer to down, PMOS for headroom} 1720 1465 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 1640 0 0 {name=MSU1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 1670 0 1 {name=l223 lab=xfold}
+C {lab_pin.sym} 1760 1640 0 0 {name=l224 lab=bal1}
+C {lab_pin.sym} 1800 1610 0 1 {name=l225 lab=bleg1}
+C {lab_pin.sym} 1800 1640 0 1 {name=l226 lab=vdd}
+T {steer to up, PMOS for headroom} 1720 1685 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 1200 0 0 {name=MB2 l=4u w=0.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 1230 0 1 {name=l227 lab=bleg2}
+C {lab_pin.sym} 2020 1200 0 0 {name=l228 lab=pbal}
+C {lab_pin.sym} 2060 1170 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 2060 1200 0 1 {name=l230 lab=vdd}
+T {4 fingers} 1980 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 1420 0 0 {name=MSD2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 1450 0 1 {name=l231 lab=xdown}
+C {lab_pin.sym} 2020 1420 0 0 {name=l232 lab=bal2_b}
+C {lab_pin.sym} 2060 1390 0 1 {name=l233 lab=bleg2}
+C {lab_pin.sym} 2060 1420 0 1 {name=l234 lab=vdd}
+T {steer to down, PMOS for headroom} 1980 1465 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 1640 0 0 {name=MSU2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 1670 0 1 {name=l235 lab=xfold}
+C {lab_pin.sym} 2020 1640 0 0 {name=l236 lab=bal2}
+C {lab_pin.sym} 2060 1610 0 1 {name=l237 lab=bleg2}
+C {lab_pin.sym} 2060 1640 0 1 {name=l238 lab=vdd}
+T {steer to up, PMOS for headroom} 1980 1685 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1200 0 0 {name=MB3 l=4u w=1.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 1230 0 1 {name=l239 lab=bleg3}
+C {lab_pin.sym} 2280 1200 0 0 {name=l240 lab=pbal}
+C {lab_pin.sym} 2320 1170 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 2320 1200 0 1 {name=l242 lab=vdd}
+T {8 fingers} 2240 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1420 0 0 {name=MSD3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 1450 0 1 {name=l243 lab=xdown}
+C {lab_pin.sym} 2280 1420 0 0 {name=l244 lab=bal3_b}
+C {lab_pin.sym} 2320 1390 0 1 {name=l245 lab=bleg3}
+C {lab_pin.sym} 2320 1420 0 1 {name=l246 lab=vdd}
+T {steer to down, PMOS for headroom} 2240 1465 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1640 0 0 {name=MSU3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 1670 0 1 {name=l247 lab=xfold}
+C {lab_pin.sym} 2280 1640 0 0 {name=l248 lab=bal3}
+C {lab_pin.sym} 2320 1610 0 1 {name=l249 lab=bleg3}
+C {lab_pin.sym} 2320 1640 0 1 {name=l250 lab=vdd}
+T {steer to up, PMOS for headroom} 2240 1685 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1200 0 0 {name=MB4 l=4u w=2.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 1230 0 1 {name=l251 lab=bleg4}
+C {lab_pin.sym} 2540 1200 0 0 {name=l252 lab=pbal}
+C {lab_pin.sym} 2580 1170 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 2580 1200 0 1 {name=l254 lab=vdd}
+T {16 fingers} 2500 1245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1420 0 0 {name=MSD4 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 1450 0 1 {name=l255 lab=xdown}
+C {lab_pin.sym} 2540 1420 0 0 {name=l256 lab=bal4_b}
+C {lab_pin.sym} 2580 1390 0 1 {name=l257 lab=bleg4}
+C {lab_pin.sym} 2580 1420 0 1 {name=l258 lab=vdd}
+T {steer to down, PMOS for headroom} 2500 1465 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1640 0 0 {name=MSU4 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 1670 0 1 {name=l259 lab=xfold}
+C {lab_pin.sym} 2540 1640 0 0 {name=l260 lab=bal4}
+C {lab_pin.sym} 2580 1610 0 1 {name=l261 lab=bleg4}
+C {lab_pin.sym} 2580 1640 0 1 {name=l262 lab=vdd}
+T {steer to up, PMOS for headroom} 2500 1685 0 0 0.16 0.16 {}
+T {Down diode with drain held at the consumer level} 400 2090 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2200 0 0 {name=MD l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2170 0 1 {name=l263 lab=xdown}
+C {lab_pin.sym} 380 2200 0 0 {name=l264 lab=bias_down}
+C {lab_pin.sym} 420 2230 0 1 {name=l265 lab=vss}
+C {lab_pin.sym} 420 2200 0 1 {name=l266 lab=vss}
+T {down unit, carries Idown/4} 340 2245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2200 0 0 {name=MDS l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2170 0 1 {name=l267 lab=vdd}
+C {lab_pin.sym} 640 2200 0 0 {name=l268 lab=xdown}
+C {lab_pin.sym} 680 2230 0 1 {name=l269 lab=bias_down}
+C {lab_pin.sym} 680 2200 0 1 {name=l270 lab=vss}
+T {follower, drain 0.1 V above the gate} 600 2245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2420 0 0 {name=MDH l=80u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2390 0 1 {name=l271 lab=bias_down}
+C {lab_pin.sym} 640 2420 0 0 {name=l272 lab=bias_down}
+C {lab_pin.sym} 680 2450 0 1 {name=l273 lab=vss}
+C {lab_pin.sym} 680 2420 0 1 {name=l274 lab=vss}
+T {follower bias, a quarter unit} 600 2465 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 920 2200 0 0 {name=CDC model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 920 2170 0 1 {name=l275 lab=xdown}
+C {lab_pin.sym} 920 2230 0 1 {name=l276 lab=bias_down}
+T {loop compensation} 860 2245 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 920 2420 0 0 {name=CD model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 920 2390 0 1 {name=l277 lab=bias_down}
+C {lab_pin.sym} 920 2450 0 1 {name=l278 lab=vss}
+T {decap to vss} 860 2465 0 0 0.16 0.16 {}
+T {Fold diode and mirror, built from the down unit} 1260 2090 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2200 0 0 {name=MK l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2170 0 1 {name=l279 lab=xfold}
+C {lab_pin.sym} 1240 2200 0 0 {name=l280 lab=fold}
+C {lab_pin.sym} 1280 2230 0 1 {name=l281 lab=vss}
+C {lab_pin.sym} 1280 2200 0 1 {name=l282 lab=vss}
+T {down unit, carries Iup/4} 1200 2245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 2200 0 0 {name=MKS l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 2170 0 1 {name=l283 lab=vdd}
+C {lab_pin.sym} 1500 2200 0 0 {name=l284 lab=xfold}
+C {lab_pin.sym} 1540 2230 0 1 {name=l285 lab=fold}
+C {lab_pin.sym} 1540 2200 0 1 {name=l286 lab=vss}
+T {follower, drain 0.1 V above the gate} 1460 2245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 2420 0 0 {name=MKH l=80u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 2390 0 1 {name=l287 lab=fold}
+C {lab_pin.sym} 1500 2420 0 0 {name=l288 lab=fold}
+C {lab_pin.sym} 1540 2450 0 1 {name=l289 lab=vss}
+C {lab_pin.sym} 1540 2420 0 1 {name=l290 lab=vss}
+T {follower bias, a quarter unit} 1460 2465 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 1780 2200 0 0 {name=CKC model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1780 2170 0 1 {name=l291 lab=xfold}
+C {lab_pin.sym} 1780 2230 0 1 {name=l292 lab=fold}
+T {loop compensation} 1720 2245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2420 0 0 {name=MM l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2390 0 1 {name=l293 lab=bias_up}
+C {lab_pin.sym} 1240 2420 0 0 {name=l294 lab=fold}
+C {lab_pin.sym} 1280 2450 0 1 {name=l295 lab=vss}
+C {lab_pin.sym} 1280 2420 0 1 {name=l296 lab=vss}
+T {down unit, mirrors Iup/4} 1200 2465 0 0 0.16 0.16 {}
+T {Up diode, 4 up units} 2100 2090 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2200 0 0 {name=MU0A l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2230 0 1 {name=l297 lab=umid}
+C {lab_pin.sym} 2080 2200 0 0 {name=l298 lab=bias_up}
+C {lab_pin.sym} 2120 2170 0 1 {name=l299 lab=vdd}
+C {lab_pin.sym} 2120 2200 0 1 {name=l300 lab=vdd}
+T {up units, 2 series x 2 parallel} 2040 2245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2420 0 0 {name=MU0B l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2450 0 1 {name=l301 lab=bias_up}
+C {lab_pin.sym} 2080 2420 0 0 {name=l302 lab=bias_up}
+C {lab_pin.sym} 2120 2390 0 1 {name=l303 lab=umid}
+C {lab_pin.sym} 2120 2420 0 1 {name=l304 lab=vdd}
+T {up unit, lower row} 2040 2465 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 2200 0 0 {name=MU1A l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 2230 0 1 {name=l305 lab=umid}
+C {lab_pin.sym} 2340 2200 0 0 {name=l306 lab=bias_up}
+C {lab_pin.sym} 2380 2170 0 1 {name=l307 lab=vdd}
+C {lab_pin.sym} 2380 2200 0 1 {name=l308 lab=vdd}
+T {up units, 2 series x 2 parallel} 2300 2245 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 2420 0 0 {name=MU1B l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 2450 0 1 {name=l309 lab=bias_up}
+C {lab_pin.sym} 2340 2420 0 0 {name=l310 lab=bias_up}
+C {lab_pin.sym} 2380 2390 0 1 {name=l311 lab=umid}
+C {lab_pin.sym} 2380 2420 0 1 {name=l312 lab=vdd}
+T {up unit, lower row} 2300 2465 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 2620 2200 0 0 {name=CU model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2620 2170 0 1 {name=l313 lab=vdd}
+C {lab_pin.sym} 2620 2230 0 1 {name=l314 lab=bias_up}
+T {decap to vdd} 2560 2245 0 0 0.16 0.16 {}

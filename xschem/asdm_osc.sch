@@ -230,25 +230,25 @@ C {lab_pin.sym} 1120 -230 0 1 {name=l138 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 -170 0 1 {name=l139 sig_type=std_logic lab=nu}
 C {lab_pin.sym} 1120 -200 0 1 {name=l140 sig_type=std_logic lab=vdd}
 T {up unit, matches the bias line} 1040 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MD1 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MD1 l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 400 0 0 {name=l141 sig_type=std_logic lab=bias_down}
 C {lab_pin.sym} 220 370 0 1 {name=l142 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 220 430 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 400 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {down unit, matches the bias line} 140 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MD2 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MD2 l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 400 0 0 {name=l145 sig_type=std_logic lab=bias_down}
 C {lab_pin.sym} 520 370 0 1 {name=l146 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 520 430 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 400 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {down unit, matches the bias line} 440 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MD3 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MD3 l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 400 0 0 {name=l149 sig_type=std_logic lab=bias_down}
 C {lab_pin.sym} 820 370 0 1 {name=l150 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 820 430 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 400 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {down unit, matches the bias line} 740 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MD4 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MD4 l=40u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 400 0 0 {name=l153 sig_type=std_logic lab=bias_down}
 C {lab_pin.sym} 1120 370 0 1 {name=l154 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1120 430 0 1 {name=l155 sig_type=std_logic lab=vss}

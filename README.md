@@ -1,0 +1,73 @@
+# tayra-pulse: asynchronous sigma-delta modulator for IHP SG13G2
+
+tayra-pulse is an analog macro for an ECG patch chip. It turns a 30 Hz
+biopotential band, a differential input of +-10 mV full scale at a 0.1 V
+common mode, into one duty-cycled digital line `y` near 50 kHz. It runs from
+0.6 V (0.55 V to 0.65 V) over 0 C to 70 C and draws at most 150 nW.
+
+The loop is a first-order asynchronous sigma-delta modulator. A
+weak-inversion OTA injects `Gm*vin` into the node `p` of a relaxation
+oscillator, which is the hysteretic element. Three `cap_cmim` capacitors set
+its hysteresis by charge redistribution: `C1` ties `p` to `vdd`, `C2` ties it
+to `vss`, and the bottom plate of `C3` is driven by the even inverter chain
+`inv1`, so `p` steps by `H = C3*vdd/(C1+C2+C3)` at each crossing and the loop
+needs no comparator bias. The output `y` steers the charge and discharge
+currents, and the duty cycle is `D = (Iup + Gm*vin)/(Iup + Idown)`.
+
+```
+            +-----------+        p        +------------------------------------+
+ inp ------>|           |-------------+-->| inv1 (even) --+--> inv2 (even) --> y
+ inn ------>| asdm_ota  |             |   |               |                    |
+            +-----------+       C1 to vdd, C2 to vss      C3 bottom plate      |
+                  ^             Iup, Idown steered by y <----------------------+
+                  | bias_tail        ^ bias_up  ^ bias_down       asdm_osc
+            +-----+------------------+----------+------+
+ iref ----->| asdm_bias   freq[3:0] master, bal[4:0]   |
+            +------------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+The macro's ports are listed below. In SPICE the trim buses are spelled bit
+by bit (`freq3` to `freq0`, `bal4` to `bal0`).
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 0.6 V nominal |
+| `inp`, `inn` | input | 0.1 V common mode, +-10 mV full scale; `inp` up raises the duty |
+| `iref` | input | 10 nA sunk into the macro |
+| `freq[3:0]` | input | frequency trim, master current `(0.85 + 0.025*FREQ)*iref` |
+| `bal[4:0]` | input | balance trim, offset binary, 16 is no correction |
+| `y` | output | duty-cycled line, high during discharge |
+
+## Tools
+
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem,
+Tcl 8.6 with tcllib, GNU make and `signoff`, the sign-off command of this
+machine. `signoff run signoff/asdm.toml` judges every row of the
+specification, and only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, with its reason.
+
+| Command | What it does |
+|---|---|
+| `make netlists` | netlists the xschem leaf cells into `build/xschem/` |
+| `make sim` | runs the modulator, its power and its trim at the typical corner and prints the figures |
+| `make tcltest` | runs the Tcl tests of the duty extraction, the figures, the trim search and the ngspice driver |
+| `make test` | all of the above, then `signoff run signoff/asdm.toml` and the pending list; `.ci/run` calls it |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf schematics `asdm_bias`, `asdm_ota`, `asdm_osc` |
+| `spice/` | the top cell `asdm.spice` |
+| `benches/` | ngspice testbenches, the testbench fixture, the trim command bench and the figure script |
+| `tcl/` | duty-cycle extraction, bench figures, the production trim and the ngspice driver |
+| `tests/` | Tcl tests and the synthetic modulator they use |
+| `signoff/` | the sign-off configuration, the copied limits and `pending` |
+| `doc/` | datasheet, design review and design notes |
