@@ -119,7 +119,9 @@ proc ::asdm::spice::run {dir deck} {
 proc ::asdm::spice::run_retried {dir make_deck rerun_count} {
     upvar 1 $rerun_count reruns
     set attempts {0.1e-6 0.097e-6 0.085e-6}
+    set attempt 0
     foreach max_step $attempts {
+        incr attempt
         set status [catch {run $dir [{*}$make_deck $max_step]} result]
         if {!$status} {
             return $result
@@ -128,7 +130,11 @@ proc ::asdm::spice::run_retried {dir make_deck rerun_count} {
                 || $max_step == [lindex $attempts end]} {
             error $result
         }
-        puts stderr "spice: rerun with a smaller largest step after: $result"
+        set kept [file join $dir attempt$attempt.log]
+        file rename -force [file join $dir run.log] $kept
+        puts stderr "spice: ngspice stopped early in $dir, rerun with the\
+            largest step cut to [format %.3g [lindex $attempts $attempt]] s\
+            (log kept as $kept)"
         incr reruns
     }
 }
