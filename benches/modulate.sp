@@ -25,19 +25,19 @@ set wr_vecnames
 
 * input at -10 mV
 alter @vid_src[dc] = -0.01
-tran 0.1u 120u
+tran 0.1u 160u
 wrdata wave_1_neg.txt v(y) v(vid) v(vdd)
 destroy all
 
 * input at 0
 alter @vid_src[dc] = 0
-tran 0.1u 120u
+tran 0.1u 160u
 wrdata wave_2_zero.txt v(y) v(vid) v(vdd)
 destroy all
 
 * input at +10 mV
 alter @vid_src[dc] = 0.01
-tran 0.1u 120u
+tran 0.1u 160u
 wrdata wave_3_pos.txt v(y) v(vid) v(vdd)
 destroy all
 .endc

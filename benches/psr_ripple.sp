@@ -8,8 +8,8 @@ ASDM psr_ripple: duty shift for 20 mVpp, 1 MHz square supply ripple
 * ----------------------------------------------------------------------------
 * Supplies and stimulus
 * ----------------------------------------------------------------------------
-vsup     vdd       rip  pwl(0 {vdd} 250u {vdd} 250.001u {vdd-10m})
-vrip     rip       0    pulse(0 20m 250u 1n 1n 499n 1u)
+vsup     vdd       rip  pwl(0 {vdd} 300u {vdd} 300.001u {vdd-10m})
+vrip     rip       0    pulse(0 20m 300u 1n 1n 499n 1u)
 vload    vdd_load  0    {vdd}
 vid_src  vid       0    dc 0
 
@@ -26,19 +26,19 @@ set wr_vecnames
 
 * slope at -10 mV
 alter @vid_src[dc] = -0.01
-tran 0.1u 120u
+tran 0.1u 160u
 wrdata wave_1_neg.txt v(y) v(vid) v(vdd)
 destroy all
 
 * slope at +10 mV
 alter @vid_src[dc] = 0.01
-tran 0.1u 120u
+tran 0.1u 160u
 wrdata wave_2_pos.txt v(y) v(vid) v(vdd)
 destroy all
 
-* ripple from 250 us, centred on the supply, 1 ns edges
+* ripple from 300 us, centred on the supply, 1 ns edges
 alter @vid_src[dc] = 0
-tran 0.1u 500u
+tran 0.1u 660u
 wrdata wave_3_zero.txt v(y) v(vid) v(vdd)
 destroy all
 .endc
