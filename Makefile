@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/asdm.toml
 
-.PHONY: all netlists tcltest signoff sim test clean
+.PHONY: all netlists tcltest signoff sim test plots clean
 
 all: netlists
 
@@ -45,6 +45,12 @@ sim: netlists
 	signoff sim $(CONFIG) modulate --corner tt
 	signoff sim $(CONFIG) power --corner tt
 	signoff sim $(CONFIG) trim --corner tt --samples 0
+
+# The plot needs matplotlib, which CI does not install.
+plots: netlists
+	signoff sim $(CONFIG) waveform --corner tt
+	python3 doc/plot_waveform.py \
+	    build/signoff/asdm.sim.waveform/spec/waveform/tt/waveform.txt doc/waveform_tt.png
 
 clean:
 	rm -rf build

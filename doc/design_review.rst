@@ -54,14 +54,17 @@ cover is not built yet says so and stays open in ``signoff/pending``.
      - 10 nA first stage, regeneration through ``C3``, FREQ range 0.85 to
        1.225.
      - The ``osc`` bench prints ``tau`` and the first stage's current at
-       every corner. Rows ``freq_trimmed`` and ``freq_held``.
+       every corner, judged by the stretch rows ``osc_loop_delay`` and
+       ``osc_first_stage``. Rows ``freq_trimmed`` and ``freq_held``. The
+       delay is 7.2% at ``tt`` and 28% at ``ss_cold``, and ``freq_held``
+       is pending (design notes 2.1).
    * - R5
      - Decks with ``.tran 10n`` cost about 72 s a run and 118 min for the
        trim bench alone.
      - moderate
      - Decks start on the limit cycle with a 0.1 us step.
-     - The timed trim point and the CI wall time in the datasheet's
-       verification section.
+     - The timed trim point (161 s) and the full sign-off run (25 min 23 s
+       on 8 cores) in the datasheet's verification section.
    * - R6
      - A supply step of ``vdd`` +-50 mV takes ``ss_cold`` to 0.50 V, and the
        PSR figures had no slope of their own.

@@ -1,0 +1,293 @@
+.. ===========================================================================
+.. datasheet.rst  datasheet of the ASDM macro
+.. ===========================================================================
+
+==============================================
+tayra-pulse asynchronous sigma-delta modulator
+==============================================
+
+1. Description
+==============
+
+The macro converts a differential biopotential of +-10 mV full scale at a
+0.1 V common mode into one duty-cycled line ``y`` near 50 kHz. It is built
+in ``sg13_lv`` MOS and ``cap_cmim`` of IHP SG13G2 and runs from 0.6 V
+(0.55 V to 0.65 V) over 0 C to 70 C.
+
+A weak-inversion symmetrical OTA (``asdm_ota``) injects ``i = Gm*vin`` into
+the node ``p`` of a relaxation oscillator (``asdm_osc``). The oscillator is
+the hysteretic element. Its capacitor array holds ``C1`` (14 units, ``p`` to
+``vdd``), ``C2`` (14 units, ``p`` to ``vss``) and ``C3`` (4 units, ``p`` to
+the output of the even inverter chain ``inv1``), each unit a 5.7 um square
+``cap_cmim`` of about 50 fF. When ``p`` crosses the trip point of ``inv1``,
+the bottom plate of ``C3`` moves by ``vdd`` and ``p`` steps by
+``H = C3*vdd/(C1+C2+C3) = vdd/8``, so the loop needs no comparator bias. The
+even chain ``inv2`` drives ``y``, which steers the charge current ``Iup``
+into ``p`` while low and the discharge current ``Idown`` out of ``p`` while
+high. A current DAC (``asdm_bias``) forms every current from the reference
+``iref`` under the FREQ and BAL codes.
+
+2. Ports
+========
+
+The ports of the top cell ``asdm`` are listed below, in the order of the
+SPICE subcircuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.6 V nominal, 0.55 V to 0.65 V
+   * - ``inp``, ``inn``
+     - input
+     - 0.1 V common mode, +-10 mV full scale; ``inp`` up raises the duty
+   * - ``iref``
+     - input
+     - 10 nA sunk into the macro
+   * - ``freq3`` to ``freq0``
+     - input
+     - FREQ code, master current ``Im = (0.85 + 0.025*FREQ)*iref``
+   * - ``bal4`` to ``bal0``
+     - input
+     - BAL code, ``Idown - Iup = (BAL - 16)*0.054*Im``, offset binary
+   * - ``y``
+     - output
+     - duty-cycled line, high during discharge
+
+3. Operation
+============
+
+Over one period the kicks of ``C3`` cancel, so the charge that the sources
+and the OTA put into ``p`` while ``y`` is low equals what they take out while
+``y`` is high. After each crossing ``p`` keeps ramping for the loop delay,
+and the next phase recovers that overshoot as well as the step. The
+resulting relations are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Expression
+   * - charge per half period
+     - ``Q = C3*vdd + (Iup + i)*tau_up + (Idown - i)*tau_down``
+   * - charge and discharge phases
+     - ``T_low = Q/(Iup + i)``, ``T_high = Q/(Idown - i)``
+   * - duty cycle
+     - ``D = (Iup + i)/(Iup + Idown)`` for any delay
+   * - offset
+     - ``vos = (Idown - Iup)/(2*Gm) - Ileak/Gm``
+   * - offset-free frequency
+     - ``(1/T_low + 1/T_high)/4 = (Iup + Idown)/(4*Q)``
+   * - duty slope
+     - ``S = Gm/(Iup + Idown)``
+
+The figure below shows ``p``, the bottom plate of ``C3``, ``y`` and the
+drains of the two sources at zero input, from the ``waveform`` testbench at
+``tt`` (``make plots``). The up source's PMOS steering switch holds its
+drain near 0.34 V in both phases, and the down source's drain follows ``p``
+while it discharges and rests on its dump node at 0.24 V otherwise.
+
+.. image:: waveform_tt.png
+   :width: 90%
+
+The loop delay moves only the frequency. Every current derives from ``Im``,
+so FREQ moves ``Gm`` and ``Iup + Idown`` together and leaves the slope
+unchanged. BAL legs are steered between the charge and discharge branches,
+so BAL moves ``Idown - Iup`` and leaves the sum fixed. The BAL step is
+0.5 mV of input offset.
+
+4. Circuit
+==========
+
+4.1 Transconductor
+------------------
+
+The OTA has a PMOS multi-tanh doublet input, two pairs with their own tails
+and input devices in the ratio 4:1, crossed, over NMOS diode loads mirrored
+by 3 to the output. Its main devices are listed below. Every unit is its own
+instance, so that mismatch is drawn per device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Size
+     - Role
+   * - 8 tail units
+     - PMOS 2.5u/10u
+     - two tails of ``Im/2``, gates on ``bias_tail``
+   * - 10 input units
+     - PMOS 5u/10u
+     - doublet, 4:1 each pair, wells at ``vdd``
+   * - 8 loads and mirrors
+     - NMOS 0.8u/150u
+     - diode loads and ``B = 3`` copies, 120 um2 a unit
+   * - 2 output mirror devices
+     - PMOS 10u/10u
+     - 1:1 PMOS mirror into ``p``
+
+4.2 Oscillator
+--------------
+
+The oscillator's devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Size
+     - Role
+   * - 32 capacitor units
+     - ``cap_cmim`` 5.7u x 5.7u
+     - ``C1`` 14, ``C2`` 14, ``C3`` 4
+   * - first stage
+     - PMOS 0.5u/1u over four NMOS 0.15u/3u in series
+     - starved inverter with its trip near ``vdd/2``
+   * - chain stages
+     - minimum to 2u/0.13u
+     - drive ``C3`` (``kick``), ``yb`` and ``y``
+   * - 4 up units
+     - PMOS 2.5u/10u
+     - charge source ``Iup``, gates on ``bias_up``
+   * - 4 down units
+     - NMOS 0.3u/40u
+     - discharge source ``Idown``, gates on ``bias_down``
+   * - steering switches
+     - PMOS 0.5u/0.5u, NMOS 0.3u/0.5u
+     - each source to ``p`` or to its dump node
+   * - dump diodes
+     - PMOS 0.5u/5u, three NMOS 0.15u/15u
+     - hold the dump node near ``p``
+
+4.3 Bias and trim DAC
+---------------------
+
+The reference current enters one NMOS diode, whose quarter copy drives a PMOS
+reference line. PMOS FREQ legs (0.85 plus binary 0.025 to 0.2 of the
+reference) steer into the master line or to ``vss``. ``bias_tail`` carries
+``Im/4`` in one tail unit. A BAL reference built of the same fingers sets
+the BAL legs, which PMOS switches steer between the down branch and the fold
+branch of the up side. The down and fold diodes are 0.3u/40u units whose
+drains are held above their gates by NMOS followers. The bias block draws
+31.4 nA at ``tt``.
+
+5. Performance
+==============
+
+The rows of the specification and their worst values are given in the
+results table of the ``README``, from the full ``signoff run
+signoff/asdm.toml``. The block figures below are from ``signoff sim
+signoff/asdm.toml osc``, ``ota`` and ``bias`` at the three corners, each
+block driven from ideal testbench bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - oscillator frequency at 12.2 nA, kHz
+     - 48.3
+     - 36.7
+     - 53.3
+   * - loop delay ``4*tau``, % of the period
+     - 7.2
+     - 28.0
+     - 2.4
+   * - first stage current, nA
+     - 11.0
+     - 0.47
+     - 74.6
+   * - trip point from ``vdd/2``, mV
+     - -15.5
+     - -19.7
+     - +23.5
+   * - OTA ``Gm``, nS
+     - 603
+     - 655
+     - 507
+   * - OTA in-band noise, 0.5 Hz to 30 Hz, uVrms
+     - 13.2
+     - 12.8
+     - 14.2
+   * - OTA third harmonic at 10 mV peak, dBc
+     - -88.1
+     - -88.3
+     - -84.7
+   * - OTA ``Gm*rout``
+     - 123
+     - 123
+     - 114
+   * - bias ``(Iup + Idown)/(2*Im)``
+     - 1.218
+     - 1.149
+     - 1.346
+   * - BAL step, nA
+     - 0.550
+     - 0.474
+     - 0.661
+   * - FREQ step, % of ``Im``
+     - 2.48
+     - 2.49
+     - 2.33
+
+6. Production trim
+==================
+
+The trim runs at 0.6 V and 27 C with both inputs shorted at 0.1 V, and
+counts the period and the high time of ``y``. FREQ is set first, by
+successive approximation of the offset-free frequency
+``(1/T_low + 1/T_high)/4`` toward 50 kHz, so that the untrimmed offset
+cannot bias it. The nearer of the last code and the next one up is kept.
+BAL is then set by successive approximation of the duty toward 0.5, again
+keeping the nearer of two codes. The search needs about 12 measurements.
+``tcl/trim.tcl`` holds the search, and ``benches/trim.tcl`` drives it
+against ngspice.
+
+7. Verification
+===============
+
+Every testbench is a plain ngspice deck, except the trim, which is a command
+bench. Inputs are driven through 100 kOhm with 1 pF at each pin, ``iref``
+by a 10 nA source with 1 GOhm across it and 1 pF, trim pins through
+1 kOhm, and ``y`` drives ``sg13g2_buf_1`` with 20 fF of wire. Each
+inter-block net carries 10 fF, and every net 1 fF (``cshunt``). Each DC input
+is its own transient from its own operating point, with ``p`` set beside the
+trip point. The testbenches are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - What it runs
+   * - ``modulate``, ``slope``
+     - DC inputs of -10, 0 and +10 mV, 160 us each
+   * - ``startup``
+     - supply ramp over 10 us, every node from 0 V, to the third edge of ``y``
+   * - ``psr_step``
+     - slope records, then 0.55 V to 0.65 V at 300 us and back at 600 us
+   * - ``psr_ripple``, ``psr_ripple_10mhz``
+     - slope records, then 20 mVpp square ripple with 1 ns edges
+   * - ``power``
+     - zero input, 8 cycles after one, supply current with ``iref``
+   * - ``trim``
+     - the production trim, then the held codes at the run's supply and temperature
+   * - ``osc``, ``ota``, ``bias``
+     - the blocks alone, printed as stretch rows
+
+The full ``signoff run signoff/asdm.toml`` took 25 min 23 s of wall time and
+182 min of CPU on 8 cores, before the slow-corner records were lengthened.
+One trim point at ``tt``, run five at a time, took 161 s of wall time. The
+trim rows alone run 55 trims (40 of them mismatch samples).
+
+8. Open items
+=============
+
+Every row not yet met and every part not yet built is listed with its reason
+in ``signoff/pending``. The design failures met so far, with their causes
+and fixes, are in ``doc/design_notes.rst``.

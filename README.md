@@ -89,6 +89,7 @@ specification, and only a last line of `SIGNOFF PASS` is signed off.
 | `make sim` | runs the modulator, its power and its trim at the typical corner and prints the figures |
 | `make tcltest` | runs the Tcl tests of the duty extraction, the figures, the trim search and the ngspice driver |
 | `make test` | all of the above, then `signoff run signoff/asdm.toml` and the pending list; `.ci/run` calls it |
+| `make plots` | runs the `waveform` testbench at `tt` and redraws `doc/waveform_tt.png` (needs matplotlib) |
 
 ## Layout of the repository
 
@@ -100,4 +101,4 @@ specification, and only a last line of `SIGNOFF PASS` is signed off.
 | `tcl/` | duty-cycle extraction, bench figures, the production trim and the ngspice driver |
 | `tests/` | Tcl tests and the synthetic modulator they use |
 | `signoff/` | the sign-off configuration, the copied limits and `pending` |
-| `doc/` | datasheet, design review and design notes |
+| `doc/` | datasheet, design review, design notes and the waveform plot with its script |
