@@ -280,10 +280,10 @@ trip point. The testbenches are listed below.
    * - ``osc``, ``ota``, ``bias``
      - the blocks alone, printed as stretch rows
 
-The full ``signoff run signoff/asdm.toml`` took 25 min 23 s of wall time and
-182 min of CPU on 8 cores, before the slow-corner records were lengthened.
-One trim point at ``tt``, run five at a time, took 161 s of wall time. The
-trim rows alone run 55 trims (40 of them mismatch samples).
+The full ``signoff run signoff/asdm.toml`` in a clean clone (``.ci/run``)
+took 27 min 24 s of wall time and 186 min of CPU on 8 cores. One trim point
+at ``tt``, run five at a time, took 161 s of wall time. The trim rows alone
+run 55 trims (40 of them mismatch samples).
 
 8. Open items
 =============

@@ -63,8 +63,9 @@ cover is not built yet says so and stays open in ``signoff/pending``.
        trim bench alone.
      - moderate
      - Decks start on the limit cycle with a 0.1 us step.
-     - The timed trim point (161 s) and the full sign-off run (25 min 23 s
-       on 8 cores) in the datasheet's verification section.
+     - The timed trim point (161 s) and the full sign-off run in a clean
+       clone (27 min 24 s on 8 cores) in the datasheet's verification
+       section.
    * - R6
      - A supply step of ``vdd`` +-50 mV takes ``ss_cold`` to 0.50 V, and the
        PSR figures had no slope of their own.

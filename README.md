@@ -31,15 +31,14 @@ currents, and the duty cycle is `D = (Iup + Gm*vin)/(Iup + Idown)`.
 The table below gives each row of the specification with its worst value
 over the corners `tt` (0.6 V, 27 C), `ss_cold` (0.55 V, 0 C) and `ff_hot`
 (0.65 V, 70 C). Every figure is from the schematic netlists in ngspice, made
-by `signoff run signoff/asdm.toml` (the full sign-off of `make test`), except
-the three PSR rows at `ss_cold`, which are from `signoff sim
-signoff/asdm.toml BENCH --corner ss_cold` after their testbenches were
-lengthened. No figure is from an extracted layout or from the model yet.
+by `signoff run signoff/asdm.toml`, the full sign-off that `make test` ran in
+a clean clone (27 min 24 s on 8 cores). No figure is from an extracted layout
+or from the model yet.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
 | `function_tt` duty swing, +-10 mV | 0.2 to 0.8 | 0.487 | tt | met |
-| `function` duty swing, +-10 mV | 0.2 to 0.8 | 0.324 (0.567 at ss_cold) | ff_hot | met |
+| `function` duty swing, +-10 mV | 0.2 to 0.8 | 0.359 (0.567 at ss_cold) | ff_hot | met |
 | `startup` to the third edge of `y` | at most 200 us | 196.2 us | ss_cold | met |
 | `freq_trimmed` | 47.5 to 52.5 kHz | 47.73 and 52.44 kHz | ss_cold, ff_hot | met |
 | `freq_held` | 42.5 to 57.5 kHz | 40.97 and 67.78 kHz | ss_cold 0 C 0.55 V, ff_hot 70 C 0.55 V | missed, pending |
@@ -50,10 +49,10 @@ lengthened. No figure is from an extracted layout or from the model yet.
 | `offset_held` | +-3 mV | -0.553 mV | ss_cold 70 C 0.65 V | met |
 | `offset_held_mismatch` | +-3 mV | 0.619 mV | tt 0 C 0.55 V | met |
 | `offset_sigma_untrimmed` (reported) | none | 0.82 mV sigma | tt | reported |
-| `duty_slope` | 15 to 30 /V | 16.2 and 28.3 /V | ff_hot, ss_cold | met |
+| `duty_slope` | 15 to 30 /V | 17.9 and 28.3 /V | ff_hot, ss_cold | met |
 | `psr_step` | +-2 mV | -0.465 mV | ss_cold | met |
-| `psr_ripple`, 1 MHz | +-2 mV | 0.035 mV | tt | met |
-| `psr_ripple_10mhz` (stretch) | +-2 mV | -0.013 mV | tt | met at tt |
+| `psr_ripple`, 1 MHz | +-2 mV | 0.017 mV | tt | met |
+| `psr_ripple_10mhz` (stretch) | +-2 mV | -0.008 mV | tt | met |
 | `power` | at most 150 nW | 99.3 nW | tt | met |
 | `sndr`, `sndr_54`, `model_agreement` | 50 dB, 54 dB, 0.01 | none | | model not built, pending |
 
