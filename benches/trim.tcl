@@ -23,7 +23,7 @@ set trim_temp 27
 set run_count 0
 set rerun_count 0
 
-# One ngspice run with a segment for each input level.  Returns a dict of
+# One ngspice run with a transient for each input level.  Returns a dict of
 # level to duty statistics.
 proc run_levels {vdd temp freq bal levels} {
     global header netlist folder run_count rerun_count

@@ -61,7 +61,7 @@ proc ::asdm::figures::record_at {tables level} {
     error "figures: no record at [format %.4g $level] V"
 }
 
-# The point whose level is nearest to the one asked for, within 1 mV.
+# The point at the level asked for, within 1 mV.
 proc ::asdm::figures::point_at {points level} {
     foreach point $points {
         lassign $point found stats
@@ -72,7 +72,7 @@ proc ::asdm::figures::point_at {points level} {
     error "figures: no DC input point at [format %.4g $level] V"
 }
 
-# Duty slope per volt from the segments at -10 mV and +10 mV.
+# Duty slope per volt from the points at -10 mV and +10 mV.
 proc ::asdm::figures::slope_of {points} {
     lassign [point_at $points -0.01] low low_stats
     lassign [point_at $points 0.01] high high_stats

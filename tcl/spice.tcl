@@ -11,6 +11,8 @@ namespace eval ::asdm::spice {
     # slowest trim point.  The frequency falls as 1 - u*u with the input.
     variable record_zero  80e-6
     variable record_input 120e-6
+    # where reruns are reported
+    variable report stderr
 }
 
 proc ::asdm::spice::write_file {path text} {
@@ -35,8 +37,9 @@ proc ::asdm::spice::init_text {} {
 }
 
 # A deck of the macro at one supply, temperature and pair of codes, with
-# one transient for each input level and the largest step given.  Every transient starts from its own
-# operating point with p beside the trip point of the first inverter.
+# one transient for each input level and the largest step given.  Every
+# transient starts from its own operating point with p beside the trip
+# point of the first inverter.
 proc ::asdm::spice::dc_deck {header netlist vdd temp freq bal levels {max_step 0.1e-6}} {
     variable root
     variable record_zero
@@ -111,12 +114,13 @@ proc ::asdm::spice::run {dir deck} {
     return $tables
 }
 
-# The kit's MOS models stop about one transient of the macro in a hundred
-# with a timestep too small, at an edge of y, and which one moves with any
-# change of the circuit or the step.  A run that stops so is made again
-# with the largest step cut by 3% and then 15%, and the reruns are counted.
-# Any other failure, or a third stop, is an error.
+# The kit's MOS models stop a transient of the macro now and then with a
+# timestep too small at an edge of y, and which one moves with any change
+# of the circuit or the step.  A run that stops so is made again with the
+# largest step cut by 3% and then 15%, and the reruns are counted.  Any
+# other failure, or a third stop, is an error.
 proc ::asdm::spice::run_retried {dir make_deck rerun_count} {
+    variable report
     upvar 1 $rerun_count reruns
     set attempts {0.1e-6 0.097e-6 0.085e-6}
     set attempt 0
@@ -132,7 +136,7 @@ proc ::asdm::spice::run_retried {dir make_deck rerun_count} {
         }
         set kept [file join $dir attempt$attempt.log]
         file rename -force [file join $dir run.log] $kept
-        puts stderr "spice: ngspice stopped early in $dir, rerun with the\
+        puts $report "spice: ngspice stopped early in $dir, rerun with the\
             largest step cut to [format %.3g [lindex $attempts $attempt]] s\
             (log kept as $kept)"
         incr reruns

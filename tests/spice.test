@@ -63,11 +63,21 @@ proc stopping_deck {max_step} {
     return $::good
 }
 
+# reruns are reported to a file here, to be read back
+set report_path [file join $scratch reruns.txt]
+file mkdir $scratch
+set ::asdm::spice::report [open $report_path w]
+
 test spice-retry-1 {a timestep stop is run again with a smaller step} -body {
     set reruns 0
     set tables [::asdm::spice::run_retried [file join $scratch retry] stopping_deck reruns]
-    list [llength $tables] $reruns
-} -result {1 1}
+    flush $::asdm::spice::report
+    set channel [open $report_path r]
+    set text [read $channel]
+    close $channel
+    list [llength $tables] $reruns [regexp {cut to 9.7e-08 s} $text] \
+        [file exists [file join $scratch retry attempt1.log]]
+} -result {1 1 1 1}
 
 test spice-retry-2 {any other failure is not run again} -body {
     set reruns 0
@@ -81,4 +91,6 @@ test spice-retry-3 {three stops are an error} -body {
         {apply {{max_step} {return "stopping run\n.control\necho Timestep too small\n.endc\n.end\n"}}} reruns
 } -returnCodes error -match glob -result {*imestep too small*}
 
+close $::asdm::spice::report
+set ::asdm::spice::report stderr
 file delete -force $scratch
