@@ -63,8 +63,9 @@ proc ::asdm::trim::duty {times} {
 # ----------------------------------------------------------------------------
 
 # FREQ first, then BAL.  The frequency rises with FREQ and the duty falls
-# with BAL.  known holds measurements already made, keyed FREQ,BAL.  Each search keeps the highest code on the near side of its
-# target, then takes the nearer of that code and the next one up.
+# with BAL.  Each search keeps the highest code on the near side of its
+# target, then takes the nearer of that code and the next one up.  known
+# holds measurements already made, keyed FREQ,BAL.
 proc ::asdm::trim::search {measurement {known {}}} {
     variable target_khz
     variable freq_bits
