@@ -26,8 +26,8 @@ set windows {
     startup          {}
     power            {}
     psr_step         {8 2}
-    psr_ripple       {8 2}
-    psr_ripple_10mhz {4 2}
+    psr_ripple       {4 2}
+    psr_ripple_10mhz {1 1}
 }
 if {![dict exists $windows $bench]} {
     puts stderr "post: unknown bench $bench"

@@ -15,9 +15,10 @@ vid_src  vid       0    dc 0
 
 .include benches/fixture.spice
 
-* every record starts from its own operating point, beside the trip point
+* Every record starts from its own operating point beside the trip point.
+* A DC record ends at the second rising edge of y, one whole cycle after
+* the first, and its stop levels bracket vdd/2 at every supply of the range.
 .ic v(xdut.p)=0.27
-
 
 .control
 save v(y) v(vid) v(vdd)
@@ -26,19 +27,53 @@ set wr_vecnames
 
 * slope at -10 mV
 alter @vid_src[dc] = -0.01
-tran 0.1u 160u
+stop when v(y) < 0.15
+tran 0.1u 200u 0 0.1u
+delete all
+stop when v(y) > 0.45
+resume
+delete all
+stop when v(y) < 0.15
+resume
+delete all
+stop when v(y) > 0.45
+resume
+delete all
 wrdata wave_1_neg.txt v(y) v(vid) v(vdd)
 destroy all
 
 * slope at +10 mV
 alter @vid_src[dc] = 0.01
-tran 0.1u 160u
+stop when v(y) < 0.15
+tran 0.1u 200u 0 0.1u
+delete all
+stop when v(y) > 0.45
+resume
+delete all
+stop when v(y) < 0.15
+resume
+delete all
+stop when v(y) > 0.45
+resume
+delete all
 wrdata wave_2_pos.txt v(y) v(vid) v(vdd)
 destroy all
 
 * steps at 300 us and 600 us, 1 ns edges
+* The record ends at the rising edge of y that closes the last cycle of
+* the window after the second step.
 alter @vid_src[dc] = 0
-tran 0.1u 960u
+stop when time > 600.001u
+tran 0.1u 960u 0 0.1u
+repeat 11
+  delete all
+  stop when v(y) < 0.15
+  resume
+  delete all
+  stop when v(y) > 0.45
+  resume
+end
+delete all
 wrdata wave_3_zero.txt v(y) v(vid) v(vdd)
 destroy all
 .endc

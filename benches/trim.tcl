@@ -18,69 +18,83 @@ set netlist $env(SIGNOFF_NETLIST)
 set folder  $env(SIGNOFF_DIR)
 
 # trim point
-set trim_vdd  0.6
-set trim_temp 27
-set run_count 0
-set rerun_count 0
+set trim_vdd    0.6
+set trim_temp   27
+set record_count 0
+set rerun_count  0
 
-# One ngspice run with a transient for each input level.  Returns a dict of
-# level to duty statistics.
-proc run_levels {vdd temp freq bal levels} {
-    global header netlist folder run_count rerun_count
-    incr run_count
-    set dir [file join $folder [format "run%02d_f%d_b%d" $run_count $freq $bal]]
-    set tables [::asdm::spice::run_retried $dir \
-        [list ::asdm::spice::dc_deck $header $netlist $vdd $temp $freq $bal $levels] \
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+# Duty statistics of one record at a DC input.
+proc measure {session vdd freq bal level} {
+    global record_count rerun_count
+    set index [format %02d [incr record_count]]
+    set table [::asdm::spice::record_retried \
+        [list ::asdm::spice::record $session $index $level $freq $bal $vdd] \
         rerun_count]
-    if {[llength $tables] != [llength $levels]} {
-        error "trim: run in $dir wrote [llength $tables] records for\
-            [llength $levels] inputs"
+    lassign [::asdm::figures::dc_point $table] found stats
+    if {abs($found - $level) > 1e-5} {
+        error "trim: record $index sits at $found V, not at $level V"
     }
-    set result {}
-    foreach point [::asdm::figures::dc_points $tables] {
-        lassign $point level stats
-        dict set result [format %.4f $level] $stats
-    }
-    foreach level $levels {
-        if {![dict exists $result [format %.4f $level]]} {
-            error "trim: run in $dir has no record at $level V"
-        }
-    }
-    return $result
+    return $stats
 }
 
-# Inputs shorted at common mode.
+# Inputs shorted at common mode, each code pair measured once.
 proc measure_shorted {freq bal} {
-    global trim_vdd trim_temp
-    return [dict get [run_levels $trim_vdd $trim_temp $freq $bal {0}] 0.0000]
+    global trim_session trim_vdd shorted
+    if {![dict exists $shorted $freq,$bal]} {
+        dict set shorted $freq,$bal [measure $trim_session $trim_vdd $freq $bal 0]
+    }
+    return [dict get $shorted $freq,$bal]
 }
 
-# Frequency at zero input and offset from the slope of the same run.
-proc characterise {vdd temp freq bal} {
-    set points [run_levels $vdd $temp $freq $bal {-0.01 0 0.01}]
-    set low [dict get $points -0.0100]
-    set zero [dict get $points 0.0000]
-    set high [dict get $points 0.0100]
-    set slope [expr {([dict get $high duty] - [dict get $low duty]) / 0.02}]
-    return [dict create \
-        freq_khz  [expr {1e-3 * [dict get $zero freq]}] \
-        offset_mv [::asdm::trim::offset_mv [dict get $zero duty] $slope] \
-        slope     $slope \
-        zero      $zero]
+proc slope_of {low high} {
+    return [expr {([dict get $high duty] - [dict get $low duty]) / 0.02}]
 }
 
+# ----------------------------------------------------------------------------
+# Trim at 0.6 V and 27 C, then the held codes
+# ----------------------------------------------------------------------------
+# The slope Gm/(Iup + Idown) does not depend on the codes, because FREQ
+# scales Gm and the sources together and BAL keeps their sum.  The slope
+# of the trimmed records therefore serves the untrimmed offset too.
 if {[catch {
-    set untrimmed [characterise $trim_vdd $trim_temp 6 16]
-    set codes [::asdm::trim::search measure_shorted \
-        [dict create 6,16 [dict get $untrimmed zero]]]
+    set shorted {}
+    set trim_session [::asdm::spice::open_session [file join $folder trim] \
+        [::asdm::spice::dc_circuit $header $netlist $trim_vdd $trim_temp 6 16]]
+    set untrimmed [measure_shorted 6 16]
+    set codes [::asdm::trim::search measure_shorted [dict create 6,16 $untrimmed]]
     set freq [dict get $codes freq]
     set bal [dict get $codes bal]
-    set trimmed [characterise $trim_vdd $trim_temp $freq $bal]
+    set trimmed [measure_shorted $freq $bal]
+    set slope [slope_of \
+        [measure $trim_session $trim_vdd $freq $bal -0.01] \
+        [measure $trim_session $trim_vdd $freq $bal 0.01]]
+    ::asdm::spice::close_session $trim_session
+
     if {$env(SIGNOFF_VDD) == $trim_vdd && $env(SIGNOFF_TEMP) == $trim_temp} {
         set held $trimmed
+        set held_slope $slope
     } else {
-        set held [characterise $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP) $freq $bal]
+        set held_session [::asdm::spice::open_session [file join $folder held] \
+            [::asdm::spice::dc_circuit $header $netlist \
+                $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP) $freq $bal]]
+        set held [measure $held_session $env(SIGNOFF_VDD) $freq $bal 0]
+        set held_slope [slope_of \
+            [measure $held_session $env(SIGNOFF_VDD) $freq $bal -0.01] \
+            [measure $held_session $env(SIGNOFF_VDD) $freq $bal 0.01]]
+        ::asdm::spice::close_session $held_session
     }
+
+    set figures [dict create \
+        offset_untrim_mv [::asdm::trim::offset_mv [dict get $untrimmed duty] $slope] \
+        freq_trim_khz    [expr {1e-3 * [dict get $trimmed freq]}] \
+        offset_trim_mv   [::asdm::trim::offset_mv [dict get $trimmed duty] $slope] \
+        freq_khz         [expr {1e-3 * [dict get $held freq]}] \
+        offset_mv        [::asdm::trim::offset_mv [dict get $held duty] $held_slope] \
+        slope_per_v      $held_slope]
 } message]} {
     puts stderr "trim: $message"
     exit 1
@@ -88,11 +102,8 @@ if {[catch {
 
 puts "freq_code = $freq"
 puts "bal_code = $bal"
-puts "trim_runs = $run_count"
+puts "trim_records = $record_count"
 puts "trim_reruns = $rerun_count"
-puts [format "offset_untrim_mv = %.5g" [dict get $untrimmed offset_mv]]
-puts [format "freq_trim_khz = %.5g" [dict get $trimmed freq_khz]]
-puts [format "offset_trim_mv = %.5g" [dict get $trimmed offset_mv]]
-puts [format "freq_khz = %.5g" [dict get $held freq_khz]]
-puts [format "offset_mv = %.5g" [dict get $held offset_mv]]
-puts [format "slope_per_v = %.5g" [dict get $held slope]]
+dict for {name value} $figures {
+    puts [format "%s = %.5g" $name $value]
+}

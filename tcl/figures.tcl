@@ -18,10 +18,10 @@ proc ::asdm::figures::edges {table} {
     return [::asdm::wave::crossings $times [::asdm::wave::column $table v(y)] $level]
 }
 
-# Duty and frequency of one record at a DC input, from the first rising
-# edge of y on.  Each record starts from its own operating point, so the
-# transconductor and the bias lines need no settling cycles.  Returns
-# {level stats}.
+# Duty and frequency of one record at a DC input, over the whole cycles
+# from the first rising edge of y on.  Each record starts from its own
+# operating point, so the transconductor and the bias lines need no
+# settling cycles.  Returns {level stats}.
 proc ::asdm::figures::dc_point {table {skip 0}} {
     set stimulus [::asdm::wave::column $table v(vid)]
     set level [lindex $stimulus 0]
@@ -33,9 +33,9 @@ proc ::asdm::figures::dc_point {table {skip 0}} {
     }
     set edges [edges $table]
     set rises [dict get $edges rise]
-    if {[llength $rises] < $skip + 3} {
+    if {[llength $rises] < $skip + 2} {
         error "figures: the record at [format %.4g $level] V holds\
-            [llength $rises] rising edges, too few for two cycles"
+            [llength $rises] rising edges, too few for one cycle"
     }
     set times [::asdm::wave::column $table time]
     set cycles [::asdm::wave::cycles $edges [lindex $rises $skip] [lindex $times end]]

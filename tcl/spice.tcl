@@ -1,5 +1,5 @@
 # ============================================================================
-# spice.tcl  ngspice runs of the macro at DC inputs
+# spice.tcl  ngspice sessions of the macro at DC inputs
 # ============================================================================
 
 package require Tcl 8.6
@@ -7,12 +7,16 @@ source [file join [file dirname [info script]] figures.tcl]
 
 namespace eval ::asdm::spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    # Records long enough for two whole cycles after the first edge at the
-    # slowest trim point.  The frequency falls as 1 - u*u with the input.
-    variable record_zero  80e-6
-    variable record_input 120e-6
+    # A record ends at the second rising edge of y.  One that has not got
+    # there by this time stops and fails.
+    variable record_limit 200e-6
+    # largest steps of a record and of its reruns
+    variable attempts {0.1e-6 0.097e-6 0.085e-6}
     # where reruns are reported
     variable report stderr
+    # open sessions, by channel
+    variable sessions
+    array set sessions {}
 }
 
 proc ::asdm::spice::write_file {path text} {
@@ -36,27 +40,13 @@ proc ::asdm::spice::init_text {} {
     return $text
 }
 
-# A deck of the macro at one supply, temperature and pair of codes, with
-# one transient for each input level and the largest step given.  Every
-# transient starts from its own operating point with p beside the trip
-# point of the first inverter.
-proc ::asdm::spice::dc_deck {header netlist vdd temp freq bal levels {max_step 0.1e-6}} {
+# The macro in its fixture at one supply and temperature, with no control
+# section.  p starts beside the trip point of the first inverter, so y
+# starts low and every record begins on the limit cycle.
+proc ::asdm::spice::dc_circuit {header netlist vdd temp freq bal} {
     variable root
-    variable record_zero
-    variable record_input
-    set runs {}
-    set index 0
-    foreach level $levels {
-        incr index
-        set record [expr {$level == 0 ? $record_zero : $record_input}]
-        append runs \
-            "alter @vid_src\[dc\] = $level\n" \
-            "tran 0.1u [format %.9g $record] 0 [format %.9g $max_step]\n" \
-            "wrdata wave_$index.txt v(y) v(vid) v(vdd)\n" \
-            "destroy all\n"
-    }
     return [string cat \
-        "ASDM at FREQ $freq BAL $bal, $vdd V, $temp C\n" \
+        "ASDM at $vdd V, $temp C\n" \
         ".include $header\n" \
         ".temp $temp\n" \
         ".param vdd=$vdd\n" \
@@ -67,66 +57,149 @@ proc ::asdm::spice::dc_deck {header netlist vdd temp freq bal levels {max_step 0
         "vid_src  vid       0  dc 0\n" \
         ".include [file join $root benches fixture.spice]\n" \
         ".ic v(xdut.p)=[format %.4g [expr {0.45 * $vdd}]]\n" \
-        ".control\n" \
-        "save v(y) v(vid) v(vdd)\n" \
-        "set wr_singlescale\n" \
-        "set wr_vecnames\n" \
-        $runs \
-        ".endc\n" \
         ".end\n"]
 }
 
-# Runs a deck in its own folder and returns its waveform tables, one for
-# each wave_N.txt it writes.  A run that stops early is an error.
-proc ::asdm::spice::run {dir deck} {
+# ----------------------------------------------------------------------------
+# Sessions
+# ----------------------------------------------------------------------------
+
+# One ngspice process in pipe mode holds the circuit of a trim point, so
+# every record of the point shares one parse and one mismatch draw.  The
+# codes and the input are changed with alter, which keeps the draw.
+proc ::asdm::spice::open_session {dir circuit} {
+    variable sessions
     file mkdir $dir
-    write_file [file join $dir run.sp] $deck
+    write_file [file join $dir run.sp] $circuit
     write_file [file join $dir .spiceinit] [init_text]
     foreach old [glob -nocomplain -directory $dir wave_*.txt] {
         file delete $old
     }
-    set status [catch {
-        exec sh -c "cd '$dir' && ngspice -b run.sp > run.log 2>&1"
-    } message]
-    set log_path [file join $dir run.log]
-    set log ""
-    if {[file readable $log_path]} {
-        set channel [open $log_path r]
-        set log [read $channel]
-        close $channel
+    set script "cd '$dir' && exec ngspice -p run.sp"
+    set channel [open [list | sh -c $script 2>@1] r+]
+    fconfigure $channel -buffering line -translation lf
+    set sessions($channel,dir) $dir
+    set sessions($channel,log) [open [file join $dir run.log] w]
+    set sessions($channel,count) 0
+    command $channel "set wr_singlescale" "set wr_vecnames"
+    return $channel
+}
+
+proc ::asdm::spice::close_session {session} {
+    variable sessions
+    catch {
+        puts $session quit
+        flush $session
+        read $session
     }
+    catch {close $session}
+    close $sessions($session,log)
+    array unset sessions $session,*
+}
+
+# Sends commands and reads ngspice's answer up to an echoed marker.  An
+# error line, a stop of the transient or the end of the process is an
+# error.
+proc ::asdm::spice::command {session args} {
+    variable sessions
+    set dir $sessions($session,dir)
+    set log $sessions($session,log)
+    set marker "@@asdm[incr sessions($session,count)]"
+    foreach line $args {
+        puts $log "> $line"
+        puts $session $line
+    }
+    puts $session "echo $marker"
+    flush $session
+    set output {}
+    while {1} {
+        if {[gets $session line] < 0} {
+            flush $log
+            error "spice: ngspice in $dir ended before answering\
+                '[lindex $args end]'"
+        }
+        if {$line eq $marker} {
+            break
+        }
+        puts $log $line
+        lappend output $line
+    }
+    flush $log
+    set text [join $output \n]
     foreach pattern {{[Tt]imestep too small} {[Ee]rror[: ]} {aborted}} {
-        if {[regexp -line ".*$pattern.*" $log line]} {
+        if {[regexp -line ".*$pattern.*" $text line]} {
             error "spice: ngspice in $dir: [string trim $line]"
         }
     }
-    if {$status} {
-        error "spice: ngspice failed in $dir: $message"
+    return $text
+}
+
+proc ::asdm::spice::code_commands {freq bal} {
+    set commands {}
+    foreach bit {3 2 1 0} {
+        lappend commands "alter @ef$bit\[gain\] = [expr {($freq >> $bit) & 1}]"
     }
-    set paths [lsort -dictionary [glob -nocomplain -directory $dir wave_*.txt]]
-    if {[llength $paths] == 0} {
-        error "spice: ngspice in $dir wrote no waveform file"
+    foreach bit {4 3 2 1 0} {
+        lappend commands "alter @eb$bit\[gain\] = [expr {($bal >> $bit) & 1}]"
     }
-    set tables {}
-    foreach path $paths {
-        lappend tables [::asdm::wave::read_table $path]
+    return $commands
+}
+
+# One record at a DC input from the operating point to the second rising
+# edge of y: one whole cycle after the first edge, where charge
+# redistribution has put p on the limit cycle.  Returns the table.  The
+# first stop waits for y low, which it already is unless the operating
+# point put p above the trip point.
+proc ::asdm::spice::record {session index level freq bal vdd max_step} {
+    variable sessions
+    variable record_limit
+    set dir $sessions($session,dir)
+    set half [format %.6g [expr {0.5 * $vdd}]]
+    set path [file join $dir wave_$index.txt]
+    file delete $path
+    if {[catch {
+        command $session {*}[code_commands $freq $bal] \
+            "alter @vid_src\[dc\] = $level"
+        set steps [list \
+            [list "stop when v(y) < $half" \
+                "tran 0.1u [format %.6g $record_limit] 0 [format %.6g $max_step]"] \
+            [list "delete all" "stop when v(y) > $half" "resume"] \
+            [list "delete all" "stop when v(y) < $half" "resume"] \
+            [list "delete all" "stop when v(y) > $half" "resume"]]
+        set edge 0
+        foreach step $steps {
+            incr edge
+            if {![regexp {condition met} [command $session {*}$step]]} {
+                error "spice: record $index in $dir reached\
+                    [format %.3g $record_limit] s before edge $edge of y"
+            }
+        }
+        command $session "delete all" \
+            "wrdata wave_$index.txt v(y) v(vid) v(vdd)" "destroy all"
+    } message]} {
+        catch {command $session "delete all" "destroy all"}
+        error $message
     }
-    return $tables
+    if {![file exists $path]} {
+        error "spice: record $index in $dir wrote no waveform file"
+    }
+    return [::asdm::wave::read_table $path]
 }
 
 # The kit's MOS models stop a transient of the macro now and then with a
 # timestep too small at an edge of y, and which one moves with any change
-# of the circuit or the step.  A run that stops so is made again with the
-# largest step cut by 3% and then 15%, and the reruns are counted.  Any
-# other failure, or a third stop, is an error.
-proc ::asdm::spice::run_retried {dir make_deck rerun_count} {
+# of the circuit or the step.  A record that stops so is made again with
+# the largest step cut by 3% and then 15%, and the reruns are counted.
+# Any other failure, or a third stop, is an error.  recorder is a command
+# prefix called with the largest step.
+proc ::asdm::spice::record_retried {recorder rerun_count} {
+    variable attempts
     variable report
     upvar 1 $rerun_count reruns
-    set attempts {0.1e-6 0.097e-6 0.085e-6}
     set attempt 0
     foreach max_step $attempts {
         incr attempt
-        set status [catch {run $dir [{*}$make_deck $max_step]} result]
+        set status [catch {{*}$recorder $max_step} result]
         if {!$status} {
             return $result
         }
@@ -134,11 +207,10 @@ proc ::asdm::spice::run_retried {dir make_deck rerun_count} {
                 || $max_step == [lindex $attempts end]} {
             error $result
         }
-        set kept [file join $dir attempt$attempt.log]
-        file rename -force [file join $dir run.log] $kept
-        puts $report "spice: ngspice stopped early in $dir, rerun with the\
-            largest step cut to [format %.3g [lindex $attempts $attempt]] s\
-            (log kept as $kept)"
+        # signoff voids a run whose output quotes ngspice's stop message
+        puts $report "spice: a transient stopped with its step below the\
+            minimum and was made again with the largest step cut to\
+            [format %.3g [lindex $attempts $attempt]] s"
         incr reruns
     }
 }

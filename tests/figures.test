@@ -50,9 +50,14 @@ test figures-dc-1 {a record whose input moves fails} -body {
         [dc_segment 100e-6 0.0 0.6] [dc_segment 100e-6 0.01 0.6]]]
 } -returnCodes error -match glob -result {*input of a DC record moves*}
 
-test figures-dc-2 {a record with one cycle fails} -body {
-    ::asdm::figures::dc_point [::synthetic::table [list [dc_segment 30e-6 0.0 0.6]]]
-} -returnCodes error -match glob -result {*too few for two cycles*}
+test figures-dc-2 {a record with no whole cycle fails} -body {
+    ::asdm::figures::dc_point [::synthetic::table [list [dc_segment 15e-6 0.0 0.6]]]
+} -returnCodes error -match glob -result {*too few for one cycle*}
+
+test figures-dc-3 {one whole cycle is a point} -body {
+    lassign [::asdm::figures::dc_point [::synthetic::table [list [dc_segment 45e-6 0.0 0.6]]]] level stats
+    dict get $stats count
+} -result 1
 
 # Step up shifts the duty by up, step down by down, in duty.
 proc step_records {up down} {

@@ -1,66 +1,86 @@
 # ============================================================================
-# spice.test  ngspice runs that stop early must fail
+# spice.test  ngspice sessions and records of the macro
 # ============================================================================
 
 source [file join [file dirname [info script]] .. tcl spice.tcl]
 
 set scratch [file join [::tcltest::temporaryDirectory] spice-[pid]]
 
+# A pulse train on y beside the sources that a record alters.
 set good {tiny pulse train
 vsup vdd 0 0.6
-vid vid 0 0
+vid_src vid 0 dc 0
 vy y 0 pulse(0 0.6 1u 1n 1n 4u 10u)
 ry y 0 1k
-.tran 0.1u 30u
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata wave_1.txt v(y) v(vid) v(vdd)
-.endc
+ef3 f3 0 vdd 0 0
+ef2 f2 0 vdd 0 0
+ef1 f1 0 vdd 0 0
+ef0 f0 0 vdd 0 0
+eb4 b4 0 vdd 0 0
+eb3 b3 0 vdd 0 0
+eb2 b2 0 vdd 0 0
+eb1 b1 0 vdd 0 0
+eb0 b0 0 vdd 0 0
 .end
 }
 
-test spice-run-1 {a good deck gives its table} -body {
-    set tables [::asdm::spice::run [file join $scratch good] $good]
-    set table [lindex $tables 0]
-    list [llength $tables] [dict keys $table] [expr {[llength [dict get $table time]] > 100}]
-} -result {1 {time v(y) v(vid) v(vdd)} 1}
+proc session_record {name circuit {level 0.01}} {
+    set session [::asdm::spice::open_session [file join $::scratch $name] $circuit]
+    try {
+        return [::asdm::spice::record $session 1 $level 9 21 0.6 0.1e-6]
+    } finally {
+        ::asdm::spice::close_session $session
+    }
+}
 
-test spice-run-2 {an unknown subcircuit fails} -body {
-    ::asdm::spice::run [file join $scratch unknown] \
-        [string map {{ry y 0 1k} {xdut y 0 nokit_cell}} $good]
+test spice-session-1 {a record holds one whole cycle after the first edge} -body {
+    set table [session_record good $good]
+    set edges [::asdm::figures::edges $table]
+    list [dict keys $table] [llength [dict get $edges rise]] \
+        [llength [dict get $edges fall]] \
+        [format %.3f [expr {1e6 * [lindex [dict get $table time] end]}]] \
+        [expr {[lindex [dict get $table v(vid)] end]}]
+} -result {{time v(y) v(vid) v(vdd)} 2 1 11.001 0.01}
+
+test spice-session-2 {an unknown subcircuit fails} -body {
+    session_record unknown [string map {{ry y 0 1k} {xdut y 0 nokit_cell}} $good]
 } -returnCodes error -match glob -result {spice: ngspice*}
 
-test spice-run-3 {a run that writes no waveform fails} -body {
-    ::asdm::spice::run [file join $scratch silent] \
-        [string map {{wrdata wave_1.txt v(y) v(vid) v(vdd)} {}} $good]
-} -returnCodes error -match glob -result {*wrote no waveform file*}
-
-test spice-run-4 {a stale waveform is never read} -body {
-    set dir [file join $scratch stale]
-    ::asdm::spice::run $dir $good
-    ::asdm::spice::run $dir [string map {{wrdata wave_1.txt v(y) v(vid) v(vdd)} {}} $good]
-} -returnCodes error -match glob -result {*wrote no waveform file*}
-
-
-test spice-deck-1 {one transient and one record for each input level} -body {
-    set deck [::asdm::spice::dc_deck header.spice cells.spice 0.55 0 9 21 {-0.01 0 0.01}]
-    list [regexp -all {\ntran 0.1u } $deck] \
-        [regexp -all {\nwrdata wave_[123].txt } $deck] \
-        [regexp {alter @vid_src\[dc\] = -0.01\n} $deck] \
-        [regexp {\.param freq_code=9 bal_code=21\n} $deck] \
-        [regexp {\.temp 0\n\.param vdd=0.55\n} $deck] \
-        [regexp -all {\ntran 0.1u 0.00012 0 1e-07\n} $deck] \
-        [regexp -all {\ntran 0.1u 8e-05 0 1e-07\n} $deck]
-} -result {3 3 1 1 1 2 1}
-
-# A stand-in for ngspice that stops the first attempt as the kit's models do.
-proc stopping_deck {max_step} {
-    if {$max_step > 0.099e-6} {
-        return "stopping run\n.control\necho Timestep too small at 1 us\n.endc\n.end\n"
+test spice-session-3 {y that never rises again fails} -body {
+    set ::asdm::spice::record_limit 30e-6
+    try {
+        session_record flat [string map {{pulse(0 0.6 1u 1n 1n 4u 10u)} {pulse(0 0.6 1u 1n 1n 100u 200u)}} $good]
+    } finally {
+        set ::asdm::spice::record_limit 200e-6
     }
-    return $::good
+} -returnCodes error -match glob -result {*reached 3e-05 s before edge 3 of y*}
+
+test spice-session-4 {a stale waveform is never read} -body {
+    set dir [file join $scratch stale]
+    file mkdir $dir
+    ::asdm::spice::write_file [file join $dir wave_1.txt] "time v(y)\n0 0\n"
+    catch {session_record stale [string map {{ry y 0 1k} {xdut y 0 nokit_cell}} $good]}
+    file exists [file join $dir wave_1.txt]
+} -result 0
+
+test spice-codes-1 {codes go to the trim pins bit by bit} -body {
+    lmap command [::asdm::spice::code_commands 9 21] {lindex $command end}
+} -result {1 0 0 1 1 0 1 0 1}
+
+test spice-circuit-1 {the circuit holds the run's supply, temperature and codes} -body {
+    set circuit [::asdm::spice::dc_circuit header.spice cells.spice 0.55 0 9 21]
+    list [regexp {\.temp 0\n\.param vdd=0.55\n} $circuit] \
+        [regexp {\.param freq_code=9 bal_code=21\n} $circuit] \
+        [regexp {\.ic v\(xdut\.p\)=0.2475\n} $circuit] \
+        [regexp {\.control} $circuit]
+} -result {1 1 1 0}
+
+# A stand-in recorder that stops the first attempt as the kit's models do.
+proc stopping_record {max_step} {
+    if {$max_step > 0.099e-6} {
+        error "spice: ngspice in here: Timestep too small at 1 us"
+    }
+    return [list table $max_step]
 }
 
 # reruns are reported to a file here, to be read back
@@ -70,25 +90,26 @@ set ::asdm::spice::report [open $report_path w]
 
 test spice-retry-1 {a timestep stop is run again with a smaller step} -body {
     set reruns 0
-    set tables [::asdm::spice::run_retried [file join $scratch retry] stopping_deck reruns]
+    set result [::asdm::spice::record_retried stopping_record reruns]
     flush $::asdm::spice::report
     set channel [open $report_path r]
     set text [read $channel]
     close $channel
-    list [llength $tables] $reruns [regexp {cut to 9.7e-08 s} $text] \
-        [file exists [file join $scratch retry attempt1.log]]
-} -result {1 1 1 1}
+    list $result $reruns [regexp {cut to 9.7e-08 s} $text] \
+        [regexp {imestep too small} $text]
+} -result {{table 0.097e-6} 1 1 0}
 
 test spice-retry-2 {any other failure is not run again} -body {
     set reruns 0
-    ::asdm::spice::run_retried [file join $scratch other] \
-        {apply {{max_step} {return "bad\nxdut y 0 nokit_cell\n.end\n"}}} reruns
-} -returnCodes error -match glob -result {spice: ngspice*}
+    list [catch {::asdm::spice::record_retried \
+        {apply {{max_step} {incr ::calls; error "spice: ngspice in here: Error: nokit"}}} \
+        reruns} message] $message $reruns
+} -setup {set ::calls 0} -result {1 {spice: ngspice in here: Error: nokit} 0}
 
 test spice-retry-3 {three stops are an error} -body {
     set reruns 0
-    ::asdm::spice::run_retried [file join $scratch always] \
-        {apply {{max_step} {return "stopping run\n.control\necho Timestep too small\n.endc\n.end\n"}}} reruns
+    ::asdm::spice::record_retried \
+        {apply {{max_step} {error "spice: Timestep too small"}}} reruns
 } -returnCodes error -match glob -result {*imestep too small*}
 
 close $::asdm::spice::report
