@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/asdm.toml
 
-.PHONY: all netlists tcltest signoff sim test plots clean
+.PHONY: all netlists tcltest signoff sim test plots crossings records clean
 
 all: netlists
 
@@ -51,6 +51,21 @@ plots: netlists
 	signoff sim $(CONFIG) waveform --corner tt
 	python3 doc/plot_waveform.py \
 	    build/signoff/asdm.sim.waveform/spec/waveform/tt/waveform.txt doc/waveform_tt.png
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, recorded in the design notes
+# ----------------------------------------------------------------------------
+CROSSINGS := ss_cold_high,ff_hot_low,ss_passive_bcs,ff_passive_wcs
+
+# each block's shortest testbench, and the whole macro, at the crossings
+crossings: netlists
+	signoff sim benches/crossings.toml osc ota bias modulate \
+	    --corner $(CROSSINGS) --out build/signoff/crossings
+
+# one-cycle records against four-cycle records
+records: netlists
+	signoff sim benches/crossings.toml records --corner tt,ss_cold \
+	    --out build/signoff/records
 
 clean:
 	rm -rf build

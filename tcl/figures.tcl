@@ -226,4 +226,29 @@ proc ::asdm::figures::power {tables {count 8} {skip 1}} {
         duty     [dict get $stats duty]]
 }
 
+# One-cycle records against four-cycle records at each DC input: the
+# largest frequency difference in percent and duty difference.  Each
+# record holds at least five rising edges.
+proc ::asdm::figures::records {tables} {
+    set freq_error 0.0
+    set duty_error 0.0
+    foreach table $tables {
+        set edges [edges $table]
+        set rises [dict get $edges rise]
+        if {[llength $rises] < 5} {
+            error "figures: a record holds [llength $rises] rising edges,\
+                too few for four cycles"
+        }
+        set first [::asdm::wave::stats [::asdm::wave::cycles $edges \
+            [lindex $rises 0] [lindex $rises 1]]]
+        set four [::asdm::wave::stats [::asdm::wave::cycles $edges \
+            [lindex $rises 0] [lindex $rises 4]]]
+        set freq_error [::asdm::wave::worst $freq_error [expr {100.0 * \
+            ([dict get $first freq] / [dict get $four freq] - 1.0)}]]
+        set duty_error [::asdm::wave::worst $duty_error \
+            [expr {[dict get $first duty] - [dict get $four duty]}]]
+    }
+    return [dict create freq_error_pct $freq_error duty_error $duty_error]
+}
+
 package provide asdm::figures 1.0

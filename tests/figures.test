@@ -105,6 +105,68 @@ test figures-psr-ripple-2 {a supply with no ripple fails} -body {
         [::synthetic::table [list [dc_segment 400e-6 0.0 0.6]]]]
 } -returnCodes error -match glob -result {*no ripple*}
 
+# A train of 1 ns edges at the times given, in us, at 0.6 V and 0 V input.
+proc edge_table {rises falls stop} {
+    set events {}
+    foreach t $rises {
+        lappend events [list [expr {1e-6 * $t}] 1]
+    }
+    foreach t $falls {
+        lappend events [list [expr {1e-6 * $t}] 0]
+    }
+    set times {0.0}
+    set y {0.0}
+    set level 0.0
+    foreach event [lsort -real -index 0 $events] {
+        lassign $event t high
+        lappend times $t $level
+        set level [expr {$high ? 0.6 : 0.0}]
+        lappend times [expr {$t + 1e-9}] $level
+    }
+    set pairs $times
+    set times {}
+    set y {}
+    foreach {t v} [lrange $pairs 1 end] {
+        lappend times $t
+        lappend y $v
+    }
+    set times [linsert $times 0 0.0]
+    set y [linsert $y 0 0.0]
+    lappend times [expr {1e-6 * $stop}]
+    lappend y $level
+    set count [llength $times]
+    return [dict create time $times v(y) $y v(vid) [lrepeat $count 0.0] \
+        v(vdd) [lrepeat $count 0.6]]
+}
+
+test figures-records-1 {a steady train has no error} -body {
+    set table [edge_table {10 30 50 70 90} {20 40 60 80} 91]
+    set result [::asdm::figures::records [list $table]]
+    list [format %.4f [dict get $result freq_error_pct]] \
+        [format %.4f [dict get $result duty_error]]
+} -result {0.0000 0.0000}
+
+test figures-records-2 {a long first high phase shows as a duty error} -body {
+    set table [edge_table {10 30 50 70 90} {22 40 60 80} 91]
+    format %.4f [dict get [::asdm::figures::records [list $table]] duty_error]
+} -result 0.0750
+
+test figures-records-3 {a long first cycle shows as a frequency error} -body {
+    set table [edge_table {10 35 55 75 95} {22.5 45 65 85} 96]
+    format %.3f [dict get [::asdm::figures::records [list $table]] freq_error_pct]
+} -result -15.000
+
+test figures-records-4 {the worst record wins in either order} -body {
+    set small [edge_table {10 30 50 70 90} {21 40 60 80} 91]
+    set large [edge_table {10 30 50 70 90} {18 40 60 80} 91]
+    list [format %.4f [dict get [::asdm::figures::records [list $small $large]] duty_error]] \
+        [format %.4f [dict get [::asdm::figures::records [list $large $small]] duty_error]]
+} -result {-0.0750 -0.0750}
+
+test figures-records-5 {a record of three cycles fails} -body {
+    ::asdm::figures::records [list [edge_table {10 30 50 70} {20 40 60} 71]]
+} -returnCodes error -match glob -result {*too few for four cycles*}
+
 test figures-power-1 {100 nA at 0.6 V is 60 nW} -body {
     set table [::synthetic::table [list [dc_segment 200e-6 0.0 0.6]] 100e-9]
     format %.2f [dict get [::asdm::figures::power [list $table]] power_nw]
