@@ -12,7 +12,7 @@ vsup    vdd        0          {vdd}
 vref    vddr       0          {vdd}
 vgnd    vss        0          0
 
-xmref   bias_tail  bias_tail  vddr  vddr  sg13_lv_pmos w=2.5u l=10u ng=1 m=1
+xmref   bias_tail  bias_tail  vddr  vddr  sg13_lv_pmos w=5u l=20u ng=1 m=1
 iref    bias_tail  0          2.5n
 cdec    bias_tail  vddr       1p
 
