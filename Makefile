@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/asdm.toml
 
-.PHONY: all netlists tcltest signoff sim test plots clean
+.PHONY: all netlists layout tcltest signoff sim test plots clean
 
 all: netlists
 
@@ -27,6 +27,22 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Drawn oscillator core
+# ----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/asdm_osc.gds
+
+# Magic runs in the build folder, where any file it leaves belongs.
+build/layout/asdm_osc.gds: layout/asdm_osc.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/asdm_osc.tcl > magic.log 2>&1 </dev/null
+	@grep -q '^asdm_osc: ' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+	@grep '^asdm_osc: ' build/layout/magic.log
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
