@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/asdm.toml
 
-.PHONY: all netlists layout tcltest signoff sim test plots clean
+.PHONY: all netlists layout layout-plot tcltest signoff sim test plots clean
 
 all: netlists
 
@@ -43,6 +43,10 @@ build/layout/asdm_osc.gds: layout/asdm_osc.tcl
 	    ../../layout/asdm_osc.tcl > magic.log 2>&1 </dev/null
 	@grep -q '^asdm_osc: ' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
 	@grep '^asdm_osc: ' build/layout/magic.log
+
+layout-plot: layout
+	klayout -zz -r doc/plot_layout.py \
+	    -rd gds=build/layout/asdm_osc.gds -rd png=doc/asdm_osc_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

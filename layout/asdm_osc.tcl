@@ -86,6 +86,7 @@ array set plate_net   {c1 vdd  c2 vss  c3 kick  dummy vss}
 array set line_offset {vdd -2.0  kick 0.0  vss 2.0}
 set line_width  1.0
 set strap_width 2.0
+set p_columns   {3 4}
 
 # ----------------------------------------------------------------------------
 # Routing
@@ -101,7 +102,7 @@ set via_pad      0.3
 set spine_width  0.4
 set spine_pitch  1.2
 set channel_edge 1.3
-set spine_first  {kick vdd p vss}
+set spine_first  {kick vdd space p space vss}
 set ports        {vdd vss p bias_up bias_down y}
 
 # ============================================================================
@@ -229,13 +230,14 @@ set middle_y [expr {([unit_y [expr {$array_size/2 - 1}]] + [unit_y [expr {$array
 # ----------------------------------------------------------------------------
 # Spine columns
 # ----------------------------------------------------------------------------
-# The spine order puts vdd and vss on either side of p, and kick beyond vdd.
+# The spine order puts vdd and vss on either side of p, one empty column
+# away, and kick beyond vdd.
 set spine_x0 [expr {$array_right + 2.0}]
 set spine_nets {}
 proc spine_column {net} {
     global spine_nets spine_x0 spine_pitch
     set index [lsearch -exact $spine_nets $net]
-    if {$index < 0} {
+    if {$index < 0 || $net eq "space"} {
         lappend spine_nets $net
         set index [expr {[llength $spine_nets] - 1}]
     }
@@ -277,7 +279,9 @@ for {set row 0} {$row < $array_size} {incr row} {
 # ----------------------------------------------------------------------------
 # Top plates
 # ----------------------------------------------------------------------------
-# Every p unit is strapped to its neighbours along rows and columns.
+# The p units of each row are strapped together, and the rows are joined by
+# the two centre columns and the exit strap.  A full mesh adds about 5 fF at
+# p for no gain.
 set half_strap [expr {$strap_width/2.0}]
 proc strap {x1 y1 x2 y2} {
     global half_strap
@@ -301,7 +305,7 @@ for {set row 0} {$row < $array_size} {incr row} {
         if {[is_p $row [expr {$column + 1}]]} {
             strap [unit_x $column] [unit_y $row] [unit_x [expr {$column + 1}]] [unit_y $row]
         }
-        if {[is_p [expr {$row + 1}] $column]} {
+        if {[is_p [expr {$row + 1}] $column] && [lsearch -exact $p_columns $column] >= 0} {
             strap [unit_x $column] [unit_y $row] [unit_x $column] [unit_y [expr {$row + 1}]]
         }
     }
@@ -309,7 +313,7 @@ for {set row 0} {$row < $array_size} {incr row} {
 
 # p leaves through the middle gap to its spine column
 set p_x [spine_column p]
-strap [unit_x 1] $middle_y $p_x $middle_y
+strap [unit_x [lindex $p_columns 0]] $middle_y $p_x $middle_y
 via 5 $p_x $middle_y
 via 4 $p_x $middle_y
 lappend spine_extent(p) $middle_y
@@ -591,7 +595,7 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
 }
 
 set half_spine [expr {$spine_width/2.0}]
-foreach net $spine_nets {
+foreach net [lsearch -all -inline -not -exact $spine_nets space] {
     set column [spine_column $net]
     set extent [lsort -real $spine_extent($net)]
     paint_rect metal4 [expr {$column - $half_spine}] [expr {[lindex $extent 0] - 0.2}] \
