@@ -3,7 +3,7 @@
 * osc_step.sp  step of p at each kick of C3, drawn core
 * ============================================================================
 
-.param tper=20u periods=8
+.param tper=20u periods=10
 
 * ----------------------------------------------------------------------------
 * Supply and bias mirrors
