@@ -208,3 +208,222 @@ the 0.1 us step, which agrees with 0.05 us within 0.08% in frequency and
 A block testbench run with a prepended header lost its title line, and a
 title starting with a letter was read as an element. The block testbench
 titles start with ``*``.
+
+5. Layout
+=========
+
+The oscillator core ``asdm_osc`` is drawn by ``layout/asdm_osc.tcl``, a
+Magic script that places the kit's generators (``cap_cmim``,
+``sg13_lv_pmos``, ``sg13_lv_nmos``) and wires them without a router.
+``make layout`` runs it in Magic in batch and writes
+``build/layout/asdm_osc.gds``. Every transistor's W, L, fingers, row and
+nets are one line of the table at the top of the script, so a resize is an
+edit of that line, and the rows, channels and spine are placed again from
+it. The core measures 107.7 um by 173.2 um (18593 um2).
+
+5.1 Floorplan
+-------------
+
+The capacitor array is an 8 by 8 grid of 5.7 um units at an 8 um pitch, with
+a 4.5 um gap at its middle row. The map below gives each unit, top row
+first (``1``, ``2``, ``3`` for ``C1``, ``C2``, ``C3``, ``D`` for a dummy).
+``C3`` holds the centre, ``C1`` and ``C2`` alternate on a checkerboard that
+is symmetric about the centre, and dummies fill the outer ring and the four
+corners of the inner six by six.
+
+::
+
+   D D D D D D D D
+   D D 1 2 1 2 D D
+   D 1 2 1 2 1 2 D
+   D 2 1 3 3 2 1 D
+   D 1 2 3 3 1 2 D
+   D 2 1 2 1 2 1 D
+   D D 2 1 2 1 D D
+   D D D D D D D D
+
+The top plate of every unit is ``p``, so ``vdd``, ``vss`` and ``kick`` are
+bottom plates on Metal5, and every dummy has both plates on ``vss``. The
+placement of the other parts is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Contents
+     - Place
+   * - ``p``
+     - TopMetal1 straps along each row of units and down the two centre
+       columns, leaving through the middle gap to its spine column
+     - over the array
+   * - bottom plates
+     - Via4 and Via3 onto Metal3 lines of ``vdd``, ``kick`` and ``vss``
+       under each row, which run to the spine
+     - under the array
+   * - dummy tops
+     - TopMetal1 ring through the outer dummies, open where ``p`` leaves,
+       tied to ``vss`` at the lower right
+     - array edge
+   * - spine
+     - one Metal4 column per shared net, with ``p`` between ``vdd`` and
+       ``vss`` one empty column away from each, and ``kick`` beyond ``vdd``
+     - right of the array
+   * - logic rows
+     - ``inv1``, ``inv2``, steering switches and dump devices, PMOS row over
+       NMOS row, with the devices on ``p`` next to the spine
+     - below the array
+   * - charge units
+     - ``XMU1`` to ``XMU4`` in one row with a dummy at each end
+     - below the logic rows
+   * - discharge units
+     - ``XMD1`` to ``XMD4``, 40 um long, stacked one to a row with a dummy
+       at each end, so ``nd`` stays short
+     - bottom
+
+Every transistor keeps the generator's own guard ring, 0.6 um from its
+neighbours and bridged on Metal1. Gates leave a row upwards and diffusions
+and taps downwards on Metal2 stubs. Each channel between two rows holds
+Metal3 tracks, and in every channel half that carries ``p`` a ``vss`` track
+runs on each side of it.
+
+5.2 Results
+-----------
+
+``signoff run signoff/asdm_osc.toml -j 2 --out build/signoff/core`` gives
+no DRC error in the kit's KLayout deck, an LVS match in netgen, and a caught
+planted fault (``tests/faults/c3_lost_in_array.patch`` fails LVS). The
+whole run takes about 51 s of CPU time. The row ``hysteresis_step`` is
+missed at every corner. The step ratio from that run's ``osc`` testbench
+on the extracted core is listed below, next to the same testbench on the
+schematic (``signoff sim signoff/asdm_osc.toml osc --schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted
+     - Rising
+     - Falling
+     - Schematic
+     - Period, extracted
+     - Period, schematic
+   * - ``tt``
+     - 0.1178
+     - 0.1169
+     - 0.1187
+     - 0.1200
+     - 26.6 us
+     - 20.7 us
+   * - ``ss_cold``
+     - 0.1159
+     - 0.1171
+     - 0.1146
+     - 0.1199
+     - 49.1 us
+     - 27.2 us
+   * - ``ff_hot``
+     - 0.1166
+     - 0.1164
+     - 0.1168
+     - 0.1186
+     - 21.7 us
+     - 18.7 us
+
+The duty agrees with ``Iup/(Iup+Idown)`` taken from the two ramp slopes of
+``p`` within 0.0038 at ``tt`` and 0.0005 at the other corners.
+
+The plot ``doc/asdm_osc_layout.png`` is drawn from the GDS of this run by
+``make layout-plot``.
+
+5.3 Guard ring on the gate (pSD.i, pSD.j)
+-----------------------------------------
+
+The first run had 15 errors of pSD.i and 20 of pSD.j. Without a bottom poly
+contact the kit's generator puts the guard ring 0.22 um below the gate, so
+the ring's implant comes within 0.3 um of it. The ring is now drawn with
+``set_y_to_guard 0.45``.
+
+5.4 Abutted rings and poly contacts (M1.b, M2.b, V1.b, Cnt.b, NW.b)
+--------------------------------------------------------------------
+
+Units abutted on their fixed boxes shared a ring side, and where the two
+units differed in height their ring contacts overlapped out of step (36
+errors of Cnt.b, 2 of NW.b). The rings are now 0.6 um apart, which keeps
+the wells merged, and are bridged on Metal1. On units narrower than
+0.5 um, or shorter than the poly contact, the generator put the poly
+contact 0.095 um from the Metal1 and Metal2 of the diffusion contacts (50
+errors of M1.b, 24 of M2.b, 20 of V1.b). Every unit is now drawn with
+``gate_to_polycont 0.35``.
+
+5.5 Metal1 area of narrow contacts (M1.d)
+-----------------------------------------
+
+The diffusion contacts of the 0.3 um wide units have 0.3 um by 0.21 um of
+Metal1, 0.063 um2 against 0.09 um2 (40 errors). The script grows that
+Metal1 0.2 um downwards, away from the poly contact, on every unit narrower
+than 0.42 um.
+
+5.6 Copies refused and a stale GDS
+----------------------------------
+
+Magic refuses a second copy of a cell exactly over the first, and the
+identical discharge units were all generated at one point, so the script
+stopped. Each row is now generated at a height of its own before the rows
+are stacked. That failed run left the previous GDS in place, and LVS
+matched a layout that the script no longer drew. ``make layout`` now
+deletes the GDS before Magic runs and fails unless Magic reports the drawn
+core.
+
+5.7 Coupling from y into p
+--------------------------
+
+A first floorplan put the rows under the array, with every net on long
+tracks to a spine beside it. It extracted 8.3 fF from ``p`` to ``y``, whose
+edge comes with each kick and in its direction, and the step ratio read
+0.1200 at ``tt``. The rows now end at the spine with the devices on ``p``
+next to it, and ``p`` keeps at most 0.5 fF to every signal other than
+``kick``.
+
+5.8 Hysteresis step below its row (open)
+----------------------------------------
+
+The extraction puts 67.9 fF on ``p``, listed below by the net at its other
+side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Capacitance
+   * - ``vss``
+     - 46.7 fF
+   * - ``vdd``
+     - 14.0 fF
+   * - ``kick``
+     - 4.4 fF
+   * - all others
+     - 2.8 fF
+
+About 1 fF of each unit's share is the fringe from its TopMetal1 top plate
+onto the rim of its own bottom plate. That part grows ``C1``, ``C2`` and
+``C3`` alike and leaves the ratio, which accounts for the 14.0 fF to
+``vdd``, the 4.4 fF to ``kick`` and about 14 fF of the ``vss`` share. The
+rest of the ``vss`` share, about 33 fF, lowers the ratio by about 1.8%.
+An extraction without the dummies put 4 fF less on ``vss``, one of the
+array alone put 7.7 fF from ``p`` on the substrate, and one without the
+``vss`` shields in the channels put 3.5 fF less on ``vss``. A full mesh of
+``p`` straps added 4.5 fF and a spine column beside ``p`` another 4.6 fF,
+so the mesh was cut to two columns and ``p`` is one column from its spine
+neighbours.
+
+The schematic itself leaves 0.0012 at ``tt`` and 0.0011 at ``ss_cold`` and
+misses the row at ``ff_hot`` by 0.0002, so no layout of this schematic can
+hold the row at every corner. The loss of the schematic step against 0.125
+has not been split between the gate capacitance of ``inv1`` and the
+switches' charge at each edge.
+
+The extracted period is 29% longer than the schematic's at ``tt`` and 81%
+longer at ``ss_cold``. The nodes of the first stages carry 21 fF (``a1``)
+to 48 fF (``kick``) of wiring, and the first stage's few nA charge ``a1``
+slowly, so the loop delay grows. The step ratio does not depend on it, but
+the frequency rows of the macro will once it simulates the extracted core.
