@@ -416,6 +416,15 @@ array alone put 7.7 fF from ``p`` on the substrate, and one without the
 so the mesh was cut to two columns and ``p`` is one column from its spine
 neighbours.
 
+The step also takes charge from ``nu`` and ``nd``, which carry 21 fF and
+22 fF of wiring and sit at the dump voltage until their switch closes. A
+trial that moved their spine columns and tracks away from ``y`` and ``kick``
+removed 2.3 fF and 3.3 fF of coupling to ``y`` but lowered the step ratio to
+0.1143 at ``tt`` and 0.1130 at ``ss_cold``, because the edges of ``y`` and
+``kick`` had been pushing ``nu`` and ``nd`` in the direction of the step. It
+was not kept, and the figures above depend on those couplings by about
+0.003.
+
 The schematic itself leaves 0.0012 at ``tt`` and 0.0011 at ``ss_cold`` and
 misses the row at ``ff_hot`` by 0.0002, so no layout of this schematic can
 hold the row at every corner. The loss of the schematic step against 0.125
