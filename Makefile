@@ -41,7 +41,8 @@ build/layout/asdm_osc.gds: layout/asdm_osc.tcl
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/asdm_osc.tcl > magic.log 2>&1 </dev/null
-	@grep -q '^asdm_osc: ' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+	@grep -q '^asdm_osc: ' build/layout/magic.log && test -s $@ \
+	    || { cat build/layout/magic.log; exit 1; }
 	@grep '^asdm_osc: ' build/layout/magic.log
 
 layout-plot: layout
