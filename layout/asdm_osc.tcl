@@ -64,8 +64,8 @@ set rows {
     source_n5  vss
     source_n6  vss
 }
-set device_gap 0.6
-set guard_space 0.45
+set device_gap         0.6
+set guard_space        0.45
 set poly_contact_space 0.35
 
 # ----------------------------------------------------------------------------
@@ -224,7 +224,6 @@ for {set row 0} {$row < $array_size} {incr row} {
     }
 }
 set array_right [expr {$array_size*$unit_pitch}]
-set array_top [expr {[unit_y [expr {$array_size - 1}]] + $unit_pitch/2.0}]
 set middle_y [expr {([unit_y [expr {$array_size/2 - 1}]] + [unit_y [expr {$array_size/2}]])/2.0}]
 
 # ----------------------------------------------------------------------------
