@@ -292,10 +292,11 @@ runs on each side of it.
 ``signoff run signoff/asdm_osc.toml -j 2 --out build/signoff/core`` gives
 no DRC error in the kit's KLayout deck, an LVS match in netgen, and a caught
 planted fault (``tests/faults/c3_lost_in_array.patch`` fails LVS). The
-whole run takes about 51 s of CPU time. The row ``hysteresis_step`` is
-missed at every corner. The step ratio from that run's ``osc`` testbench
-on the extracted core is listed below, next to the same testbench on the
-schematic (``signoff sim signoff/asdm_osc.toml osc --schematic``).
+whole run took 51 s to 64 s of CPU time in three runs. The row
+``hysteresis_step`` is missed at every corner. The step ratio from that
+run's ``osc`` testbench on the extracted core is listed below, next to the
+same testbench on the schematic (``signoff sim signoff/asdm_osc.toml osc
+--schematic``).
 
 .. list-table::
    :header-rows: 1
