@@ -102,7 +102,7 @@ set via_pad      0.3
 set spine_width  0.4
 set spine_pitch  1.2
 set channel_edge 1.3
-set spine_first  {kick vdd space p space vss}
+set spine_first  {kick vdd space p space vss a1 space}
 set ports        {vdd vss p bias_up bias_down y}
 
 # ============================================================================
@@ -463,7 +463,12 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
             lappend tracks shield p vss
             set nets [lsearch -all -inline -not -regexp $nets {^(p|vss)$}]
         }
-        set tracks_of($channel,$half) [concat $tracks $nets]
+        set tail {}
+        if {[lsearch -exact $nets a1] >= 0 && [lsearch -exact $nets a2] >= 0} {
+            set nets [concat a1 [lsearch -all -inline -not -regexp $nets {^(a1|a2)$}]]
+            set tail a2
+        }
+        set tracks_of($channel,$half) [concat $tracks $nets $tail]
     }
 }
 
