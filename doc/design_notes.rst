@@ -219,7 +219,7 @@ Magic script that places the kit's generators (``cap_cmim``,
 ``build/layout/asdm_osc.gds``. Every transistor's W, L, fingers, row and
 nets are one line of the table at the top of the script, so a resize is an
 edit of that line, and the rows, channels and spine are placed again from
-it. The core measures 107.7 um by 173.2 um (18593 um2).
+it. The core measures 108.6 um by 173.2 um (18801 um2).
 
 5.1 Floorplan
 -------------
@@ -266,7 +266,8 @@ placement of the other parts is listed below.
      - array edge
    * - spine
      - one Metal4 column per shared net, with ``p`` between ``vdd`` and
-       ``vss`` one empty column away from each, and ``kick`` beyond ``vdd``
+       ``vss`` one empty column away from each, ``kick`` beyond ``vdd``,
+       and ``a1`` beyond ``vss``, one column from ``a2``
      - right of the array
    * - logic rows
      - ``inv1``, ``inv2``, steering switches and dump devices, PMOS row over
@@ -284,7 +285,9 @@ Every transistor keeps the generator's own guard ring, 0.6 um from its
 neighbours and bridged on Metal1. Gates leave a row upwards and diffusions
 and taps downwards on Metal2 stubs. Each channel between two rows holds
 Metal3 tracks, and in every channel half that carries ``p`` a ``vss`` track
-runs on each side of it.
+runs on each side of it. Where ``a1`` and ``a2`` share a half, ``a1`` is
+the first track after that group and ``a2`` the last, because ``a2`` swings
+against ``a1`` and its coupling slows the first stage.
 
 5.2 Results
 -----------
@@ -293,10 +296,10 @@ runs on each side of it.
 no DRC error in the kit's KLayout deck, an LVS match in netgen, and a caught
 planted fault (``tests/faults/c3_lost_in_array.patch`` fails LVS). The
 whole run took 51 s to 64 s of CPU time in three runs. The row
-``hysteresis_step`` is missed at every corner. The step ratio from that
-run's ``osc`` testbench on the extracted core is listed below, next to the
-same testbench on the schematic (``signoff sim signoff/asdm_osc.toml osc
---schematic``).
+``hysteresis_step`` is met at ``tt`` by 0.00002 and missed at ``ss_cold``
+and ``ff_hot``. The step ratio from that run's ``osc`` testbench on the
+extracted core is listed below, next to the same testbench on the schematic
+(``signoff sim signoff/asdm_osc.toml osc --schematic``).
 
 .. list-table::
    :header-rows: 1
@@ -309,29 +312,30 @@ same testbench on the schematic (``signoff sim signoff/asdm_osc.toml osc
      - Period, extracted
      - Period, schematic
    * - ``tt``
-     - 0.1178
-     - 0.1169
-     - 0.1187
+     - 0.11877
+     - 0.1182
+     - 0.1193
      - 0.1200
-     - 26.6 us
+     - 25.5 us
      - 20.7 us
    * - ``ss_cold``
-     - 0.1159
-     - 0.1171
-     - 0.1146
+     - 0.11862
+     - 0.1197
+     - 0.1176
      - 0.1199
-     - 49.1 us
+     - 45.8 us
      - 27.2 us
    * - ``ff_hot``
-     - 0.1166
-     - 0.1164
-     - 0.1168
+     - 0.11662
+     - 0.1161
+     - 0.1171
      - 0.1186
-     - 21.7 us
+     - 20.9 us
      - 18.7 us
 
 The duty agrees with ``Iup/(Iup+Idown)`` taken from the two ramp slopes of
-``p`` within 0.0038 at ``tt`` and 0.0005 at the other corners.
+``p`` within 0.0027 at ``tt``, 0.0003 at ``ss_cold`` and 0.0023 at
+``ff_hot``.
 
 The plot ``doc/asdm_osc_layout.png`` is drawn from the GDS of this run by
 ``make layout-plot``.
@@ -388,7 +392,7 @@ next to it, and ``p`` keeps at most 0.5 fF to every signal other than
 5.8 Hysteresis step below its row (open)
 ----------------------------------------
 
-The extraction puts 67.9 fF on ``p``, listed below by the net at its other
+The extraction puts 68.0 fF on ``p``, listed below by the net at its other
 side.
 
 .. list-table::
@@ -403,7 +407,7 @@ side.
    * - ``kick``
      - 4.4 fF
    * - all others
-     - 2.8 fF
+     - 2.9 fF
 
 About 1 fF of each unit's share is the fringe from its TopMetal1 top plate
 onto the rim of its own bottom plate. That part grows ``C1``, ``C2`` and
@@ -420,11 +424,17 @@ neighbours.
 The step also takes charge from ``nu`` and ``nd``, which carry 21 fF and
 22 fF of wiring and sit at the dump voltage until their switch closes. A
 trial that moved their spine columns and tracks away from ``y`` and ``kick``
-removed 2.3 fF and 3.3 fF of coupling to ``y`` but lowered the step ratio to
-0.1143 at ``tt`` and 0.1130 at ``ss_cold``, because the edges of ``y`` and
-``kick`` had been pushing ``nu`` and ``nd`` in the direction of the step. It
-was not kept, and the figures above depend on those couplings by about
-0.003.
+removed 2.3 fF and 3.3 fF of coupling to ``y`` but lowered the step ratio
+from 0.1178 to 0.1143 at ``tt`` and from 0.1159 to 0.1130 at ``ss_cold``
+(before ``a1`` was moved), because the edges of ``y`` and ``kick`` had been
+pushing ``nu`` and ``nd`` in the direction of the step. It was not kept, and
+the figures above depend on those couplings by about 0.003.
+
+Moving ``a1`` away from ``a2`` cut their coupling from 10.2 fF to 1.2 fF
+and raised the step ratio by 0.0009 at ``tt``, 0.0028 at ``ss_cold`` and
+none at ``ff_hot``, with no change at ``p``. The step therefore also depends
+on how fast the first stage switches, and the pass at ``tt`` is within that
+spread.
 
 The schematic itself leaves 0.0012 at ``tt`` and 0.0011 at ``ss_cold`` and
 misses the row at ``ff_hot`` by 0.0002, so no layout of this schematic can
@@ -432,8 +442,8 @@ hold the row at every corner. The loss of the schematic step against 0.125
 has not been split between the gate capacitance of ``inv1`` and the
 switches' charge at each edge.
 
-The extracted period is 29% longer than the schematic's at ``tt`` and 81%
-longer at ``ss_cold``. The nodes of the first stages carry 21 fF (``a1``)
-to 48 fF (``kick``) of wiring, and the first stage's few nA charge ``a1``
-slowly, so the loop delay grows. The step ratio does not depend on it, but
-the frequency rows of the macro will once it simulates the extracted core.
+The extracted period is 23% longer than the schematic's at ``tt`` and 68%
+longer at ``ss_cold``. The nodes of the first stages carry 20 fF (``a1``)
+to 47 fF (``kick``) of wiring, and the first stage's few nA charge ``a1``
+slowly, so the loop delay grows. The frequency rows of the macro will see
+this once the macro simulates the extracted core.
