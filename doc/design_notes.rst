@@ -433,8 +433,10 @@ the figures above depend on those couplings by about 0.003.
 Moving ``a1`` away from ``a2`` cut their coupling from 10.2 fF to 1.2 fF
 and raised the step ratio by 0.0009 at ``tt``, 0.0028 at ``ss_cold`` and
 none at ``ff_hot``, with no change at ``p``. The step therefore also depends
-on how fast the first stage switches, and the pass at ``tt`` is within that
-spread.
+on how fast the first stage switches. A further trial with ``a1`` one more
+column from ``vss`` took 0.7 fF off ``a1`` and gave 0.11844 at ``tt`` and
+0.11837 at ``ss_cold``, so the pass at ``tt`` is within the spread of such
+small changes and is not a margin.
 
 The schematic itself leaves 0.0012 at ``tt`` and 0.0011 at ``ss_cold`` and
 misses the row at ``ff_hot`` by 0.0002, so no layout of this schematic can
