@@ -11,6 +11,7 @@ CELLS    := asdm_bias asdm_ota asdm_osc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/asdm.toml
+CONFIGS  := signoff/asdm_osc.toml $(CONFIG)
 
 .PHONY: all netlists layout layout-plot tcltest signoff sim test plots crossings records clean
 
@@ -55,14 +56,19 @@ layout-plot: layout
 tcltest:
 	tclsh tests/run.tcl
 
-signoff: netlists
-	signoff run $(CONFIG)
+# Both configurations run, and either failing fails the target.
+signoff: netlists layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 test: netlists tcltest signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) modulate --corner tt
 	signoff sim $(CONFIG) power --corner tt
 	signoff sim $(CONFIG) trim --corner tt --samples 0
