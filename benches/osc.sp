@@ -40,7 +40,7 @@ vref     pref 0 pwl(0 {0.4*vdd} {periods*tper} {0.6*vdd})
 .tran 0.1u {periods*tper}
 .save v(p) v(y) v(vdd) v(pref) v(xref.a1) i(vosc)
 +     @n.xdut.xmp1.nsg13_lv_pmos[ids] @n.xdut.xmu1.nsg13_lv_pmos[ids]
-+     @n.xdut.xmd1.nsg13_lv_nmos[ids]
++     @n.xdut.xmd1.nsg13_lv_nmos[ids] @n.xref.xmp1.nsg13_lv_pmos[ids]
 
 .control
 run
@@ -49,6 +49,7 @@ run
 * no figure built on it is printed.
 let vsupply = -1
 let trip = -1
+let itrip_ref = -1
 let fall1 = -1
 let rise2 = -1
 let fall2 = -1
@@ -62,6 +63,8 @@ let rise4 = -1
 meas tran vsupply avg v(vdd) from=0 to=1u > /dev/null
 let vhalf = vsupply/2
 meas tran trip find v(pref) when v(xref.a1)=$&vhalf cross=1 > /dev/null
+let iref_first = abs(@n.xref.xmp1.nsg13_lv_pmos[ids])
+meas tran itrip_ref find iref_first when v(xref.a1)=$&vhalf cross=1 > /dev/null
 meas tran fall1 when v(y)=$&vhalf fall=1 > /dev/null
 meas tran rise2 when v(y)=$&vhalf rise=2 > /dev/null
 meas tran fall2 when v(y)=$&vhalf fall=2 > /dev/null
@@ -115,6 +118,8 @@ meas tran p_max_v max v(p) from=$&rise2 to=$&rise4 > /dev/null
 meas tran iup_avg avg iunit_up from=$&fall2 to=$&rise3 > /dev/null
 meas tran idown_avg avg iunit_down from=$&rise2 to=$&fall2 > /dev/null
 let duty_expected = iup_avg/(iup_avg + idown_avg)
+let iup_over_idown = iup_avg/idown_avg
+let ic_na = 4e9*iup_avg
 let inv1_current_na = 1e9*ifirst_avg
 let supply_current_na = 1e9*isupply_avg
 
@@ -129,7 +134,16 @@ echo "tau_up_ns = $&tau_up_ns"
 echo "tau_down_ns = $&tau_down_ns"
 echo "loop_delay_pct = $&loop_delay_pct"
 end
+echo "trip_v = $&trip"
 echo "trip_offset_mv = $&trip_offset_mv"
+echo "ic_na = $&ic_na"
+echo "iup_over_idown = $&iup_over_idown"
+if itrip_ref gt 0
+let inv1_trip_na = 1e9*itrip_ref
+let inv1_trip_over_ic = inv1_trip_na/ic_na
+echo "inv1_trip_na = $&inv1_trip_na"
+echo "inv1_trip_over_ic = $&inv1_trip_over_ic"
+end
 echo "inv1_current_na = $&inv1_current_na"
 echo "supply_current_na = $&supply_current_na"
 echo "p_min_v = $&p_min_v"
