@@ -114,48 +114,33 @@ T {C1, 14 units p to vdd, 0.7 pF} 1700 -1680 0 0 0.2 0.2 {}
 T {C2, 14 units p to vss, 0.7 pF} 1700 -1540 0 0 0.2 0.2 {}
 T {C3, 4 units p to kick, step vdd/8} 700 -1400 0 0 0.2 0.2 {}
 T {Trip chain, p to kick} 100 -1250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1120 0 0 {name=MP1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1120 0 0 {name=MP1 l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -1120 0 0 {name=l65 sig_type=std_logic lab=p}
 C {lab_pin.sym} 220 -1150 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -1090 0 1 {name=l67 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 220 -1120 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {starved pull-up, about 20 nA at trip} 140 -1075 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -940 0 0 {name=MN1A l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6.9 nA at trip at ss_cold, Ic/2 is 6.1 nA} 140 -1075 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -940 0 0 {name=MN1 l=12u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -940 0 0 {name=l69 sig_type=std_logic lab=p}
 C {lab_pin.sym} 220 -970 0 1 {name=l70 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 220 -910 0 1 {name=l71 sig_type=std_logic lab=a1_s1}
+C {lab_pin.sym} 220 -910 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -940 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {four long narrow devices} 140 -895 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -800 0 0 {name=MN1B l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -800 0 0 {name=l73 sig_type=std_logic lab=p}
-C {lab_pin.sym} 220 -830 0 1 {name=l74 sig_type=std_logic lab=a1_s1}
-C {lab_pin.sym} 220 -770 0 1 {name=l75 sig_type=std_logic lab=a1_s2}
-C {lab_pin.sym} 220 -800 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {in series make the nmos} 140 -755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -660 0 0 {name=MN1C l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -660 0 0 {name=l77 sig_type=std_logic lab=p}
-C {lab_pin.sym} 220 -690 0 1 {name=l78 sig_type=std_logic lab=a1_s2}
-C {lab_pin.sym} 220 -630 0 1 {name=l79 sig_type=std_logic lab=a1_s3}
-C {lab_pin.sym} 220 -660 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {about 30x weaker, so the} 140 -615 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -520 0 0 {name=MN1D l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -520 0 0 {name=l81 sig_type=std_logic lab=p}
-C {lab_pin.sym} 220 -550 0 1 {name=l82 sig_type=std_logic lab=a1_s3}
-C {lab_pin.sym} 220 -490 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 -520 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {trip sits near vdd/2} 140 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 530 -1120 0 0 {name=MP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one long device, lower threshold than a stack} 140 -895 0 0 0.2 0.2 {}
+T {ratioed to MP1, trip near vdd/2 at every corner} 140 -875 0 0 0.2 0.2 {}
+T {0.4u wide, narrow devices drift most at ss} 140 -855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 530 -1120 0 0 {name=MP2 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 510 -1120 0 0 {name=l85 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 550 -1150 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 550 -1090 0 1 {name=l87 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 550 -1120 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {minimum gate load on a1} 470 -1075 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 530 -940 0 0 {name=MN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.2u, lower threshold than minimum, so a2} 470 -1075 0 0 0.2 0.2 {}
+T {moves before a1 reaches the rail} 470 -1055 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 530 -940 0 0 {name=MN2 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 510 -940 0 0 {name=l89 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 550 -970 0 1 {name=l90 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 550 -910 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 550 -940 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {minimum gate load on a1} 470 -895 0 0 0.2 0.2 {}
+T {0.4u, lower threshold than minimum} 470 -895 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -1120 0 0 {name=MP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 -1120 0 0 {name=l93 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 880 -1150 0 1 {name=l94 sig_type=std_logic lab=vdd}
