@@ -149,6 +149,13 @@ echo "supply_current_na = $&supply_current_na"
 echo "p_min_v = $&p_min_v"
 echo "p_max_v = $&p_max_v"
 
+* distance from p to the nearer rail
+let p_margin_v = vsupply - p_max_v
+if p_min_v lt p_margin_v
+let p_margin_v = p_min_v
+end
+echo "p_margin_v = $&p_margin_v"
+
 end
 .endc
 
