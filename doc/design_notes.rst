@@ -70,11 +70,7 @@ from 7.2% to 5.2%, but left ``ss_cold`` at 27%, and drew 160 nA at
 over four stacked minimum NMOS) lengthened the falling crossing, and the
 delay rose to 9% at ``tt`` and 32% at ``ss_cold``.
 
-This is open. A first stage whose current follows the charge current while
-its trip point stays a ratio of the supply is needed, for example an inverter
-on regulated virtual rails set by a replica. It takes a feedback loop with a
-stability row of its own. The delay moves only the frequency, and at the
-``ss`` trim point it leaves the trim on its top FREQ code.
+The first stage was resized for this, as described in 2.3.
 
 2.2 Discharge units run high against their reference
 ----------------------------------------------------
@@ -88,6 +84,162 @@ diode sits at 0.18 V (``tt``), 0.10 V (``ff_hot``) and 0.24 V (``ss_cold``),
 and a consumer at 0.3 V carries 2.8%, 7.5% and 1.4% more than it. The
 measured duty matches the charge-balance value of the unit currents within
 0.001 at every corner, so the loop itself is exact.
+
+2.3 First stage sized for half the charge current
+-------------------------------------------------
+
+The first stage is a ratioed inverter of ``MP1`` (2.5u/1u) and one long
+NMOS ``MN1`` (0.4u/12u), which replaces the stack of four 0.15u/3u devices.
+Both devices sit near their thresholds at the trip point and move together,
+so the trip point stays between 0.44 and 0.57 of ``vdd`` at every corner and
+extreme. The stage carries 6.9 nA at its trip point at ``ss_cold``, where
+``Ic/2`` is 6.1 nA, and 38.5 nA on average at ``tt``, where its budget is
+50 nA. The second stage (``MP2`` 0.3u/0.2u, ``MN2`` 0.15u/0.4u) has lower
+thresholds than minimum devices. It carries 0.83 nA at its own trip point at
+``ss_cold`` in place of 0.03 nA, so ``a2`` moves before ``a1`` reaches the
+rail.
+
+The current of a ratioed inverter at its trip point follows
+``(vdd - Vtn - |Vtp|)/(2*n*Ut)`` and falls steeply from ``tt`` to ``ss`` at
+0.55 V and 0 C. The sizing is therefore set by the ratio of the stage's
+average current at ``tt`` to its current at the trip point at ``ss_cold``.
+The first cut had a ratio of 11.4 (10.96 nA against 0.96 nA) and the new
+stage has 5.6. Two changes lowered it. One long NMOS has a lower threshold
+than a stack of shorter devices, and wide, long devices shift less at the
+``ss`` corner than narrow ones of the same ratio.
+
+The gates of the first stage load ``p`` with about 39 fF at the trip point
+at ``tt`` and 56 fF with ``p`` at 0.37 V (from the operating point), against
+16 fF for the first cut. The extra 23 fF to 40 fF is 1.5% to 2.5% of
+``C1 + C2 + C3`` and lowers the hysteresis step by about that share, half of
+the 5% that the row on the drawn core allows.
+
+The oscillator testbench was run with ``signoff sim signoff/asdm.toml osc``
+at the corners ``tt``, ``ss_cold`` and ``ff_hot``, each with ``--at
+vdd=0.55,0.65 --at temp=0,70``, and at ``ss_cold`` and ``ff_hot`` with
+``--at vdd=0.6 --at temp=27``. Its bias currents come from ideal sources, so
+``Ic`` is 12.15 nA to 12.20 nA at every point. The two runs at ``tt`` and
+0 C stopped with a timestep too small (2.6), and their rows below come from
+the same decks with the largest step cut from 0.1 us to 0.097 us. The
+figures are listed below.
+
+========= ===== ===== ====== ======= ======= ========= ========= ======= ======= ========
+Process   vdd   Temp  Freq   Delay   Trip    inv1 at   inv1      ``p``   ``p``   Iup /
+                                             trip      mean      min     max     Idown
+(corner)  (V)   (C)   (kHz)  (%)     (V)     (nA)      (nA)      (V)     (V)
+========= ===== ===== ====== ======= ======= ========= ========= ======= ======= ========
+tt        0.60  27    49.84  4.4     0.293   70.9      38.5      0.221   0.365   0.969
+tt        0.55  0     52.06  7.9     0.252   26.6      13.3      0.185   0.320   0.982
+tt        0.55  70    54.49  4.5     0.277   75.7      46.1      0.212   0.344   0.965
+tt        0.65  0     46.34  3.7     0.316   84.3      42.4      0.238   0.395   0.967
+tt        0.65  70    47.25  2.7     0.346   159.8     96.9      0.269   0.424   0.951
+ss        0.60  27    43.43  8.0     0.279   25.9      12.9      0.205   0.354   0.984
+ss        0.55  0     43.10  15.7    0.244   6.9       3.3       0.174   0.315   1.001
+ss        0.55  70    47.74  7.6     0.263   31.9      18.2      0.196   0.331   0.981
+ss        0.65  0     40.48  7.0     0.302   29.3      13.2      0.222   0.382   0.983
+ss        0.65  70    42.15  4.1     0.328   79.5      44.8      0.250   0.407   0.966
+ff        0.60  27    56.49  2.7     0.312   161.1     95.8      0.242   0.384   0.956
+ff        0.55  0     60.29  4.3     0.267   80.1      44.1      0.202   0.333   0.968
+ff        0.55  70    62.49  2.9     0.297   156.2     101.8     0.233   0.363   0.928
+ff        0.65  0     52.41  2.3     0.336   195.6     110.1     0.260   0.414   0.954
+ff        0.65  70    53.76  2.0     0.369   288.4     187.4     0.294   0.446   0.915
+========= ===== ===== ====== ======= ======= ========= ========= ======= ======= ========
+
+The loop delay at ``ss_cold`` is 15.7% of the period against 28% in the
+first cut. From 0.6 V and 27 C to 0.55 V and 0 C the frequency at ``ss``
+moves by -0.8%, against -8.2% in the first cut (40.02 kHz to 36.74 kHz).
+Against the frequency at 0.6 V and 27 C at the same process corner, the
+frequency in this testbench lies between 0.928 (``ff``, 0.65 V, 0 C) and
+1.106 (``ff``, 0.55 V, 70 C) times that value. ``p`` stays at least 0.174 V
+from either rail.
+
+2.4 Held frequency of the macro
+-------------------------------
+
+The whole macro was run at zero input with FREQ at 6 and BAL at 16 by
+``signoff sim signoff/asdm.toml modulate`` at ``tt``, ``ss_cold`` and
+``ff_hot``, each with ``--at vdd=0.55,0.65 --at temp=0,70``, and at
+``ss_cold`` and ``ff_hot`` with ``--at vdd=0.6 --at temp=27``. The table
+below gives the frequency of the zero-input record and, in parentheses, its
+ratio to the frequency at 0.6 V and 27 C at the same process corner. A trim
+at 0.6 V and 27 C that ends on 50 kHz holds 50 kHz times this ratio, before
+the trim residue of 1.5%.
+
+======= ============ ============== ============== ============== ==============
+Process 0.60 V, 27 C 0.55 V, 0 C    0.55 V, 70 C   0.65 V, 0 C    0.65 V, 70 C
+======= ============ ============== ============== ============== ==============
+tt      51.70 kHz    51.86 (1.003)  57.92 (1.120)  47.83 (0.925)  51.85 (1.003)
+ss      43.19 kHz    40.81 (0.945)  48.51 (1.123)  40.08 (0.928)  44.29 (1.025)
+ff      61.64 kHz    62.93 (1.021)  77.80 (1.262)  56.58 (0.918)  68.86 (1.117)
+======= ============ ============== ============== ============== ==============
+
+Every ratio lies between 0.918 and 1.123 except at ``ff``, 0.55 V and 70 C,
+where it is 1.262 (63.1 kHz held). The oscillator testbench with ideal bias
+currents gives 1.106 at that point, so the rest is the drift of ``Ic`` in the
+bias at ``ff`` and 70 C (3.4), which is open. At ``ss``, 0.55 V and 0 C the
+estimate is 47.2 kHz, against 40.97 kHz held in the first cut. At 0.55 V and
+70 C the ``tt`` and ``ss`` corners (1.120 and 1.123) hold 56.0 kHz and
+56.2 kHz, 2.4% to 2.7% inside the limit, which the trim residue narrows to
+about 1%.
+
+The duty swing of the same runs is 0.344 to 0.568 wherever all three records
+completed. Power at ``tt`` is 116.4 nW (``signoff sim signoff/asdm.toml
+power --corner tt``), against 99.3 nW for the first cut.
+
+2.5 Variants not adopted
+------------------------
+
+Three first stages were simulated in the oscillator testbench before the
+adopted one.
+
+- ``MP1`` 2u/1u over one ``MN1`` of 0.3u/12u, with the minimum second stage,
+  carried 5.2 nA at its trip point at ``ss_cold``, below ``Ic/2``, and
+  30.8 nA on average at ``tt``. The delay was 18.6% at ``ss_cold``. The PMOS
+  was widened by 1.25 and the NMOS by 1.33.
+- ``MP1`` 4u/1u over ``MN1`` 0.6u/24u carried 9.1 nA at its trip point at
+  ``ss_cold``, but the delay there stayed at 19.1%, because the stage's drain
+  capacitance grows with its current. Its NMOS gate of 14.4 um2 loads ``p``
+  with about 90 fF, 6% of the capacitor array. At ``ff_hot`` its trip point
+  rose above ``0.6*vdd``, outside the reference ramp of the testbench, and no
+  figure was printed. At ``tt`` the testbench read 97.9 kHz with negative
+  delays, which was not examined further.
+- With ``MP1`` at 2.4u/1u, NMOS of the same ratio as 0.36u/12u but smaller
+  (0.18u/6u and 0.15u/5u) carried 4.6 nA and 4.2 nA at the trip point at
+  ``ss_cold``, against 6.3 nA for 0.36u/12u, all at 36 nA to 37 nA on average
+  at ``tt``. Narrow, short devices shift most at the ``ss`` corner, so the NMOS
+  is 0.4u/12u.
+
+Second stages were compared with a first stage of the adopted type. Wider
+long devices, 0.5u/0.5u over 0.15u/1u and 1u/0.5u over 0.15u/2u, loaded
+``a1`` and gave 17.9% and 20.5% at ``ss_cold`` and 5.8% and 7.4% at ``tt``,
+against 18.6% and 5.4% for the minimum stage (with ``MP1`` 2u/1u and ``MN1``
+0.3u/12u). With the adopted first stage, the minimum second stage gives
+17.7% and 5.1%, 0.3u/0.3u over 0.15u/0.5u gives 15.6% and 4.5%, and the
+adopted 0.3u/0.2u over 0.15u/0.4u gives 15.7% and 4.4%.
+
+2.6 Timestep too small with the resized stages
+----------------------------------------------
+
+Each of the three second stages tried with the adopted first stage stopped
+some transients with a timestep too small. Every stop that was examined
+came as ``p`` falls through the trip point, while ``a1`` rises through
+0.21 V to 0.28 V and ``a2`` starts to fall. The runs that stopped are listed
+below.
+
+- 0.3u/0.3u over 0.15u/0.5u: the +10 mV record of ``modulate`` at 0.65 V at
+  ``ff`` and 70 C (``ff_hot``), at ``ss`` and 70 C and at ``ff`` and 0 C.
+  The oscillator testbench completed at all 15 points.
+- Minimum second stage: the zero-input record of ``modulate`` at ``tt`` and
+  at ``ff``, 0.6 V and 27 C, and so the power testbench at ``tt``. The
+  oscillator testbench completed at all 15 points.
+- 0.3u/0.2u over 0.15u/0.4u (adopted): the oscillator testbench at ``tt`` and
+  0 C at both supplies, and the -10 mV record of ``modulate`` at ``tt``,
+  0.65 V and 70 C and at ``ff``, 0.55 V and 0 C.
+
+About one run in ten stopped with each variant, as in 4.1, and which runs
+stop moves with the sizes. The adopted sizes were chosen for their delay.
+That ``modulate`` at the three corners and ``power`` at ``tt`` complete with
+them is not a fix, and the stops are open.
 
 3. Bias and trim DAC
 ====================
