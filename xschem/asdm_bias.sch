@@ -137,7 +137,7 @@ C {lab_pin.sym} 420 -330 0 1 {name=l200 lab=iref}
 C {lab_pin.sym} 380 -300 0 0 {name=l201 lab=iref}
 C {lab_pin.sym} 420 -270 0 1 {name=l202 lab=mr_1}
 C {lab_pin.sym} 420 -300 0 1 {name=l203 lab=vss}
-T {six in series, four fingers, 0.18 V at ff_hot} 340 -255 0 0 0.16 0.16 {}
+T {six in series, four fingers, 0.18 V at ff_hot, drift 0.3%} 340 -255 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -140 0 0 {name=MRB l=30u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -170 0 1 {name=l204 lab=mr_1}
 C {lab_pin.sym} 380 -140 0 0 {name=l205 lab=iref}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 1020 -270 0 1 {name=l248 lab=pref}
 C {lab_pin.sym} 980 -300 0 0 {name=l249 lab=pref}
 C {lab_pin.sym} 1020 -330 0 1 {name=l250 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 1 {name=l251 lab=vdd}
-T {40 fingers of 0.15u/16u, 4 Ut at ff_hot} 940 -255 0 0 0.16 0.16 {}
+T {40 fingers of 0.15u/24u, 0.14 V at ff_hot} 940 -255 0 0 0.16 0.16 {}
 T {FREQ legs from pref, each bit steered to nim or to vss} 1260 -410 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -300 0 0 {name=MPF l=24u w=5.1u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -270 0 1 {name=l252 lab=nim}
@@ -409,14 +409,14 @@ T {one unit at Im/4 saves 7.5 nA} 1200 745 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 700 0 0 {name=CT model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 670 0 1 {name=l380 lab=vdd}
 C {lab_pin.sym} 1520 730 0 1 {name=l381 lab=bias_tail}
-T {decap to vdd} 1460 745 0 0 0.16 0.16 {}
+T {decap to vdd, one diode unit to slew} 1460 745 0 0 0.16 0.16 {}
 T {BAL reference pbal} 400 1740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1850 0 0 {name=MB l=16u w=5.55u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1880 0 1 {name=l382 lab=pbal}
 C {lab_pin.sym} 380 1850 0 0 {name=l383 lab=pbal}
 C {lab_pin.sym} 420 1820 0 1 {name=l384 lab=vdd}
 C {lab_pin.sym} 420 1850 0 1 {name=l385 lab=vdd}
-T {37 fingers of 0.15u/16u, 4 Ut at ff_hot} 340 1895 0 0 0.16 0.16 {}
+T {37 fingers of 0.15u/16u, 0.13 V at ff_hot} 340 1895 0 0 0.16 0.16 {}
 T {BAL legs, each steered to the down or the up side} 1000 1740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1850 0 0 {name=MBU l=16u w=4.5u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1880 0 1 {name=l386 lab=fold}
@@ -625,7 +625,7 @@ C {lab_pin.sym} 2120 3390 0 1 {name=l518 lab=vss}
 C {lab_pin.sym} 2080 3360 0 0 {name=l519 lab=vss}
 C {lab_pin.sym} 2120 3330 0 1 {name=l520 lab=mh_2}
 C {lab_pin.sym} 2120 3360 0 1 {name=l521 lab=half_vdd}
-T {lower diode, series half, 3 pA at ss_cold} 2040 3405 0 0 0.16 0.16 {}
+T {lower diode, series half} 2040 3405 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 2360 2700 0 0 {name=CH1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2360 2670 0 1 {name=l522 lab=vdd}
 C {lab_pin.sym} 2360 2730 0 1 {name=l523 lab=half_vdd}
@@ -640,7 +640,7 @@ C {lab_pin.sym} 420 3780 0 1 {name=l526 lab=fold}
 C {lab_pin.sym} 380 3810 0 0 {name=l527 lab=fold}
 C {lab_pin.sym} 420 3840 0 1 {name=l528 lab=mf_1}
 C {lab_pin.sym} 420 3810 0 1 {name=l529 lab=vss}
-T {three in series, 0.2 V at ff_hot} 340 3855 0 0 0.16 0.16 {}
+T {three in series, 0.19 V at ff_hot} 340 3855 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 3970 0 0 {name=MFB l=60u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 3940 0 1 {name=l530 lab=mf_1}
 C {lab_pin.sym} 380 3970 0 0 {name=l531 lab=fold}
@@ -699,7 +699,7 @@ T {up unit, lower row} 1460 4075 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1780 3810 0 0 {name=CU model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1780 3780 0 1 {name=l566 lab=vdd}
 C {lab_pin.sym} 1780 3840 0 1 {name=l567 lab=bias_up}
-T {decap to vdd} 1720 3855 0 0 0.16 0.16 {}
+T {decap to vdd, sized down for start-up} 1720 3855 0 0 0.16 0.16 {}
 T {Start-up pulse, every kick is off once start has fallen to vss} 400 4880 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 400 4990 0 0 {name=CST model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 4960 0 1 {name=l568 lab=vdd}
@@ -710,7 +710,7 @@ C {lab_pin.sym} 680 4960 0 1 {name=l570 lab=start}
 C {lab_pin.sym} 640 4990 0 0 {name=l571 lab=iref}
 C {lab_pin.sym} 680 5020 0 1 {name=l572 lab=mz_1}
 C {lab_pin.sym} 680 4990 0 1 {name=l573 lab=vss}
-T {iref/4 discharges start} 600 5035 0 0 0.16 0.16 {}
+T {about 0.4 iref discharges start} 600 5035 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 5210 0 0 {name=MZB l=30u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 5180 0 1 {name=l574 lab=mz_1}
 C {lab_pin.sym} 640 5210 0 0 {name=l575 lab=iref}
