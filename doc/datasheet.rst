@@ -166,14 +166,16 @@ The oscillator's devices are listed below.
 4.3 Bias and trim DAC
 ---------------------
 
-The reference current enters one NMOS diode, whose quarter copy drives a PMOS
-reference line. PMOS FREQ legs (0.85 plus binary 0.025 to 0.2 of the
-reference) steer into the master line or to ``vss``. ``bias_tail`` carries
-``Im/4`` in one tail unit. A BAL reference built of the same fingers sets
-the BAL legs, which PMOS switches steer between the down branch and the fold
-branch of the up side. The down and fold diodes are 0.3u/40u units whose
-drains are held above their gates by NMOS followers. The bias block draws
-31.4 nA at ``tt``.
+The reference current enters a stack of six NMOS diodes, whose quarter
+copy drives a PMOS reference line. PMOS FREQ legs (0.85 plus binary 0.025
+to 0.2 of the reference) steer into the master line or to ``vss``.
+``bias_tail`` carries ``Im/4`` in one tail unit. A BAL reference built of
+the same fingers sets the BAL legs, which PMOS switches steer between the
+down branch and the fold branch of the up side. Every diode on the path to
+``Iup`` and ``Idown`` sits at 4 Ut or more at ``ff_hot``, except the down
+diode, whose drain an amplifier holds at half the supply, the mean level of
+``p``. A start-up pulse pulls every line toward its level and is off once
+``start`` has fallen to ``vss``. The bias block draws 21.6 nA at ``tt``.
 
 5. Performance
 ==============
@@ -224,17 +226,17 @@ block driven from ideal testbench bias.
      - 123
      - 114
    * - bias ``(Iup + Idown)/(2*Im)``
-     - 1.218
-     - 1.149
-     - 1.346
+     - 1.210
+     - 1.206
+     - 1.216
    * - BAL step, nA
-     - 0.550
-     - 0.474
-     - 0.661
+     - 0.539
+     - 0.532
+     - 0.537
    * - FREQ step, % of ``Im``
-     - 2.48
      - 2.49
-     - 2.33
+     - 2.49
+     - 2.44
 
 6. Production trim
 ==================
