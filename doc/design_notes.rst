@@ -156,6 +156,478 @@ to ``bias_up``. The slowest line (``bias_up``, about 0.6 pF slewed by 3 nA)
 settles in 107 us at ``tt`` and 138 us at ``ss_cold``. A start-up path that
 is off in normal operation is open.
 
+3.8 Mirrors at 4 Ut or with the drain held
+-------------------------------------------
+
+Every mirror on the path from ``iref`` to ``Iup`` and ``Idown`` now either
+has its diode at a ``Vgs`` of at least 4 Ut at ``ff_hot`` (118 mV at
+70 C), or holds the diode's drain at the mean drain voltage of its copies.
+The NMOS diodes are series stacks of 0.3u/30u units, and the PMOS reference
+fingers are 0.15u/24u (``pref``) and 0.15u/16u (``pbal``), so each diode
+runs at a higher current density than before. The down diode must keep the
+0.3u/40u geometry of the down units, and its ``Vgs`` is only 0.10 V at
+``ff_hot``. Its gate is therefore driven by an amplifier (PMOS pair 4u/1u,
+tail of two tail units in series, NMOS load at the density of the down
+diode) that holds its drain ``xdown`` at ``half_vdd``. The down units'
+drains follow ``p``, whose mean is the trip point of ``inv1``, designed
+near ``vdd/2``. ``half_vdd`` comes from two equal PMOS diodes, each in its
+own well, with a 96 fF capacitor (8u x 8u) to each rail that sets it during the
+supply ramp. The tail diode is now one tail unit carrying
+``Im/4``, which saves 7.5 nA. The followers of 3.4 are removed.
+
+The mirrors and their diodes at ``ff_hot`` are listed below, from ``signoff
+sim signoff/asdm.toml bias --corner ff_hot``. The drain offset is the mean
+drain voltage of the copies minus that of the diode, with the bench holding
+the oscillator units at ``vdd/2`` and the tails at 0.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode
+     - Geometry
+     - Copies
+     - ``Vgs`` at ``ff_hot``
+     - Drain offset
+     - Rule met by
+   * - ``iref``
+     - six in series, 1.2u/30u, 4 fingers
+     - six 0.3u/30u in series (``iref/4``)
+     - 182 mV
+     - 328 mV
+     - 4 Ut
+   * - ``pref``
+     - 40 fingers 0.15u/24u
+     - FREQ legs into ``nim``
+     - 140 mV
+     - -330 mV
+     - 4 Ut
+   * - ``nim``
+     - six 0.3u/30u in series
+     - ``bias_tail``, ``pbal``
+     - 180 mV
+     - 321 mV
+     - 4 Ut
+   * - ``pbal``
+     - 37 fingers 0.15u/16u
+     - BAL legs into ``xdown`` and ``fold``
+     - 128 mV
+     - -264 mV
+     - 4 Ut
+   * - ``fold``
+     - three 0.3u/60u in series
+     - ``bias_up``
+     - 186 mV
+     - 286 mV
+     - 4 Ut
+   * - ``bias_down``
+     - 0.3u/40u, gate from the amplifier
+     - four down units
+     - 101 mV
+     - -4.7 mV
+     - drain held
+   * - ``bias_up``
+     - four up units, 2 series x 2 parallel
+     - four up units
+     - 178 mV
+     - -147 mV
+     - 4 Ut
+
+3.9 Kick switches leaked at ff_hot
+----------------------------------
+
+The first start-up pulse pulled each PMOS line through an NMOS switch
+(0.3u/1u, gate on ``start``) in series with one ``MR`` unit. At ``ff_hot``
+the switches leaked at zero gate voltage: ``Im/iref`` came out 2.39,
+``Ic/iref`` 6.48 and ``Iup/Idown`` 1.22. The switches are now PMOS, gated
+by ``start_b`` from an inverter, so their gate sits at ``vdd`` above their
+source in normal operation. ``Im/iref`` at ``ff_hot`` returned to 1.04.
+
+3.10 Down amplifier rang
+------------------------
+
+The amplifier loop around the down diode has its second pole at the
+transconductance of the down diode over the capacitance of ``bias_down``,
+which the four down units dominate, so the capacitor ``CDC`` across the
+diode sets the bandwidth. Three versions were run in the bias testbench at
+``tt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Result
+   * - tail ``Im/4``, load 0.3u/10u, ``CDC`` 10u x 10u
+     - ``Idown`` rang with a period of about 60 us, BAL smallest step
+       -0.26 nA (not monotonic)
+   * - tail ``Im/8``, ``CDC`` 12u x 12u
+     - BAL steps 0.55 to 0.57 nA, but at ``ff_hot`` the load diode sat at
+       17 mV, the amplifier was unbalanced and ``xdown`` sat 30 mV above
+       the copies (``Iup/Idown`` 1.038)
+   * - load of three 0.15u/30u in series, ``CDC`` 18u x 18u
+     - drain offset -4.7 mV at ``ff_hot``, ``Idown`` settles in about 50 us
+       after a BAL step without ringing, BAL steps 0.530 to 0.541 nA
+
+The load at the density of the down diode keeps ``amp_mirror`` near
+``bias_down`` at every corner. Its larger gate capacitance brought the
+ringing back, which the larger ``CDC`` removed.
+
+3.11 Half-supply divider at ss_cold
+-----------------------------------
+
+A first divider of four PMOS 0.15u/8u diodes, each in its own well,
+carried femtoamperes at ``ss_cold``. The operating point put ``half_vdd``
+at 294 mV against 275 mV, and the down drain 19 mV above its copies. Two
+diodes of two 0.15u/16u in series each give 275.3 mV at ``ss_cold`` and
+325.0 mV at ``ff_hot``.
+
+3.12 Start-up kicks too weak at ss_cold
+---------------------------------------
+
+With the longer PMOS fingers ``pref`` and ``pbal`` carry the gate
+capacitance of 89 and 127 long fingers, so the pulse of 3.9 was made to
+pull every line. The attempts, with the
+``startup`` row at ``ss_cold`` (``signoff sim signoff/asdm.toml startup``),
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Third rising edge at ``ss_cold``
+   * - PMOS switch (0.3u/1u) in series with one ``MR`` unit on each PMOS
+       line
+     - 198.4 us
+   * - four ``MR`` units a line, and ``iref`` precharged from ``start``
+     - 179.1 us (the same deck run by hand)
+   * - PMOS lines pulled straight to ``vss`` by 2u/1u PMOS switches with
+       their wells on the line, ``nim`` and ``fold`` pulled up by 0.15u/10u
+       PMOS from ``vdd``, ``iref`` precharged
+     - 48.5 us
+
+The switch of the first version sat at a gate voltage of about 0.33 V at
+``ss_cold`` and passed some tens of pA, and the testbench's 1 pF on the
+``iref`` pad takes 30 us to charge with 10 nA, during which no ``MR`` unit
+conducts. A PMOS switch with its well on the line has the lower threshold
+of a device without body effect. During the pulse a PMOS switch ties
+``xdown`` to ``bias_down`` (``MDK``), so the down diode works as a plain
+diode and does not wait for the slewing amplifier.
+
+3.13 Tie switch leaked at ff_hot
+--------------------------------
+
+The tie of 3.12 was first an NMOS 0.3u/1u with its gate on ``start``. In
+normal operation its gate sat 0.10 V below its source at ``ff_hot``, and
+its leakage from ``xdown`` into ``bias_down`` left ``Iup/Idown`` at 1.030.
+A PMOS tie gated by ``start_b`` brought it to 1.010.
+
+3.14 Master current drifted at ff_hot
+-------------------------------------
+
+With the rule of 3.8 met, ``Ic/iref`` still rose 6.0% from 27 C to 70 C at
+``ff_hot`` (``Ic/Im`` 1.3%). Each mirror was run alone at ``ff`` with its
+copy's drain at the level it has in the block. From 27 C to 70 C the
+``iref`` mirror (one 0.3u/30u against four in series) rose 0.94%, the
+``pref`` mirror 0.43%, the ``nim`` mirror (three 0.15u/30u in series)
+2.45%, the fold mirror (the same unit) 1.51% and the tail mirror 0.16%.
+Six 0.3u/30u in series rose 0.16% in the ``nim`` mirror, and the ``iref``
+mirror built as six in series on both sides, the diode with four fingers,
+rose 0.33%. Both are used. ``Ic/iref`` now rises 2.3% at ``ff_hot``.
+Lengthening the ``pref`` fingers from 16u to 24u moved ``Im/iref`` at
+``ff_hot`` only from 1.053 to 1.048.
+
+3.15 Fold stack stopped the start-up transient
+----------------------------------------------
+
+The fold diode and its copy as six 0.3u/30u in series stopped the
+``startup`` deck at ``tt`` (332 us) and ``ff_hot`` (159 us) with a
+timestep too small at the node ``fold`` (see 4.1). Three 0.3u/60u in
+series, with the same ratio of width to length, complete at all three
+corners.
+
+3.16 Start-up with the pulse
+----------------------------
+
+The capacitor ``CST`` (8u x 8u) ties ``start`` to ``vdd``, so ``start``
+follows the supply ramp, and four 0.3u/30u in series on the ``iref``
+line (about 0.4 ``iref``) discharge it. While ``start`` is high, ``start_b`` is low and the kicks of
+3.12 pull the lines, ``MZR`` precharges the ``iref`` pad, and ``MDK`` ties
+the down diode. Once ``start`` has fallen to ``vss`` every kick is a PMOS
+whose gate sits at or above its source, or an NMOS at a ``Vgs`` of
+``-v(iref)``, and the pulse draws no current. The operating point of the
+bias testbench gives ``start`` at 0.06 to 0.56 mV. The decoupling
+capacitors of ``bias_tail`` and ``bias_up`` are 4u x 4u (24 fF), since the
+gate capacitance of the units dominates these lines.
+
+The ``startup`` row and the time from which every period of ``y`` stays
+within 5% of its final value (read from the same waveforms) are listed
+below. The first edges come during the pulse, when the kicked currents
+make the oscillator run fast, so the second column is the time at which
+the bias has settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Third rising edge (row)
+     - Period within 5% from
+   * - ``tt``
+     - 17.3 us
+     - 124 us
+   * - ``ss_cold``
+     - 48.5 us
+     - 132 us
+   * - ``ff_hot``
+     - 9.3 us
+     - 137 us
+
+In the bias testbench, with an ideal ``iref`` and no pad capacitance, the
+last branch current reaches 1% of its operating point at 182 us (``tt``),
+151 us (``ss_cold``) and 203 us (``ff_hot``). The heavy ``pref`` and
+``pbal`` lines recover from the kick with their own ``C*n*Ut/I``, and the
+down amplifier follows them.
+
+3.17 Bias figures at the corners and extremes
+---------------------------------------------
+
+The figures below are from ``signoff sim signoff/asdm.toml bias modulate
+--corner tt,ss_cold,ff_hot``, which also runs the supply and temperature
+extremes of the row ``bias_ic_drift``. The drift is taken against an
+operating point at 27 C and the same supply in the same run. ``Vgs`` min is
+the lowest diode voltage of the path other than ``bias_down``, whose drain
+offset is given instead. 4 Ut is 94 mV at 0 C, 103 mV at 27 C and 118 mV
+at 70 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``vdd``, temp
+     - ``Ic/iref``
+     - ``Iup/Idown``
+     - ``Ic/Im`` drift
+     - ``Ic/iref`` drift
+     - ``Vgs`` min
+     - ``bias_down`` ``Vgs``, drain offset
+   * - ``tt``
+     - 0.6 V, 27 C
+     - 2.354
+     - 0.986
+     - -0.00%
+     - +0.00%
+     - 252 mV
+     - 179 mV, +0.0 mV
+   * - ``tt``
+     - 0.55 V, 0 C
+     - 2.330
+     - 0.981
+     - -0.06%
+     - -0.30%
+     - 266 mV
+     - 199 mV, -0.0 mV
+   * - ``tt``
+     - 0.65 V, 0 C
+     - 2.364
+     - 0.989
+     - -0.03%
+     - -0.23%
+     - 267 mV
+     - 199 mV, +0.0 mV
+   * - ``tt``
+     - 0.55 V, 70 C
+     - 2.357
+     - 0.986
+     - +0.15%
+     - +0.83%
+     - 211 mV
+     - 146 mV, -0.4 mV
+   * - ``tt``
+     - 0.65 V, 70 C
+     - 2.389
+     - 0.992
+     - +0.13%
+     - +0.80%
+     - 212 mV
+     - 146 mV, -0.3 mV
+   * - ``ss_cold``
+     - 0.55 V, 0 C
+     - 2.343
+     - 0.981
+     - -0.11%
+     - -0.55%
+     - 310 mV
+     - 243 mV, -0.2 mV
+   * - ``ss_cold``
+     - 0.55 V, 0 C
+     - 2.343
+     - 0.981
+     - -0.11%
+     - -0.55%
+     - 310 mV
+     - 243 mV, -0.2 mV
+   * - ``ss_cold``
+     - 0.65 V, 0 C
+     - 2.381
+     - 0.989
+     - -0.08%
+     - -0.46%
+     - 311 mV
+     - 244 mV, +0.1 mV
+   * - ``ss_cold``
+     - 0.55 V, 70 C
+     - 2.380
+     - 0.988
+     - +0.19%
+     - +1.03%
+     - 274 mV
+     - 190 mV, +0.1 mV
+   * - ``ss_cold``
+     - 0.65 V, 70 C
+     - 2.416
+     - 0.995
+     - +0.17%
+     - +0.99%
+     - 275 mV
+     - 191 mV, +0.1 mV
+   * - ``ff_hot``
+     - 0.65 V, 70 C
+     - 2.337
+     - 0.983
+     - +0.65%
+     - +2.29%
+     - 128 mV
+     - 101 mV, -4.7 mV
+   * - ``ff_hot``
+     - 0.55 V, 0 C
+     - 2.263
+     - 0.971
+     - +0.05%
+     - +0.32%
+     - 193 mV
+     - 154 mV, -0.3 mV
+   * - ``ff_hot``
+     - 0.65 V, 0 C
+     - 2.293
+     - 0.979
+     - +0.07%
+     - +0.37%
+     - 194 mV
+     - 154 mV, -0.2 mV
+   * - ``ff_hot``
+     - 0.55 V, 70 C
+     - 2.308
+     - 0.976
+     - +0.67%
+     - +2.33%
+     - 127 mV
+     - 100 mV, -4.9 mV
+   * - ``ff_hot``
+     - 0.65 V, 70 C
+     - 2.337
+     - 0.983
+     - +0.65%
+     - +2.29%
+     - 128 mV
+     - 101 mV, -4.7 mV
+
+Over the same fifteen runs ``Ic/Im`` stays within 2.411 to 2.433, the BAL
+steps within 0.516 to 0.557 nA with the sum of ``Iup`` and ``Idown``
+within 1.6%, and the FREQ steps within 2.41% to 2.52%. The block draws
+21.6 nA at ``tt`` against its 27 nA, and 40.5 nA at ``ff_hot``.
+
+3.18 Whole macro with the revised bias
+--------------------------------------
+
+The rows of the whole macro were run on the schematic netlists with the
+revised bias block. They are listed below with the command that made them
+(``signoff sim signoff/asdm.toml BENCH``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corners run
+     - Result
+     - First cut
+   * - ``function`` duty swing (``modulate``)
+     - ``tt``, ``ss_cold``, ``ff_hot``
+     - 0.491, 0.539, 0.408
+     - 0.487 (``tt``), 0.359 (``ff_hot``)
+   * - ``startup``
+     - ``tt``, ``ss_cold``, ``ff_hot``
+     - 17.3, 48.5, 9.3 us (see 3.16)
+     - 196.2 us (``ss_cold``)
+   * - ``power``
+     - ``tt``
+     - 91.5 nW
+     - 99.3 nW
+   * - ``psr_step``
+     - ``tt``
+     - -0.309 mV
+     - -0.465 mV (``ss_cold``)
+   * - ``psr_ripple``
+     - ``ss_cold``, ``ff_hot``
+     - -0.003, -0.013 mV
+     - 0.017 mV (``tt``)
+
+The ``psr_ripple`` deck at ``tt`` stopped at 291 us, before the ripple
+starts, with a timestep too small at ``xdut.xbias.freq2_b`` (see 4.1), so
+the row has no value at ``tt`` on this netlist.
+
+The ``modulate`` deck prints the frequency at zero input with FREQ 6 and
+BAL 16 held. At ``ff`` it was run over the supply and temperature grid
+(``--corner ff_hot --at vdd=0.55,0.6,0.65 --at temp=0,27,70``). The
+frequencies and their ratio to 0.6 V and 27 C (54.13 kHz) are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``vdd``
+     - 0 C
+     - 27 C
+     - 70 C
+   * - 0.55 V
+     - stopped (timestep too small at ``iref_pin``)
+     - 57.64 kHz (1.065)
+     - 59.73 kHz (1.103)
+   * - 0.60 V
+     - 53.96 kHz (0.997)
+     - 54.13 kHz (1.000)
+     - 55.84 kHz (1.032)
+   * - 0.65 V
+     - 50.96 kHz (0.941)
+     - 50.99 kHz (0.942)
+     - 52.45 kHz (0.969)
+
+Against the trimmed frequency the ``ff`` corner now spans -5.9% to +10.3%,
+where the first cut reached 67.78 kHz at 0.55 V and 70 C. From 50 kHz that
+is 47.1 to 55.2 kHz, inside 42.5 to 57.5 kHz with the 1.5% trim residue.
+The 0.55 V, 0 C point was not obtained. No ``ss`` extreme was run.
+
+With FREQ 6 held, ``modulate`` gives 48.41 kHz at ``tt``, 36.67 kHz at
+``ss_cold`` and 52.45 kHz at ``ff_hot``. Taking the frequency as
+proportional to ``Im``, 50 kHz needs ``Im`` at 1.03 of nominal at ``tt``
+(code 7.3), 1.36 at ``ss`` (code 20.5, beyond the top code 15 at 1.225)
+and 0.95 at ``ff`` (code 4.1). With two codes of margin at either end the
+range would have to reach from 0.90 or below to 1.41 or above, which the
+present 0.025 step over 15 codes does not cover while the loop delay at
+``ss`` stays as in 2.1. The fixed share is the 34 fingers of ``MPF`` and
+each bit is one to eight fingers of the same 0.15u/24u unit as the 40
+fingers of ``MP``, so the fixed part and the step are set by finger counts
+alone.
+
+3.19 Open items of the bias block
+---------------------------------
+
+The down diode's drain is held at ``vdd/2``. The first-cut ``inv1``
+trips 15.5 mV below ``vdd/2`` at ``tt``, 19.7 mV below at ``ss_cold`` and
+23.5 mV above at ``ff_hot`` (datasheet, block figures). Against that trip
+point the drain offset of the down diode would be -15.5 mV (``tt``),
+-20.0 mV (``ss_cold``) and +18.8 mV (``ff_hot``), at the edge of the 20 mV
+of the rule. Once the resized first stage is fixed, a divider ratio or a
+scaled replica of its first stage can set ``half_vdd`` at its trip point. The up diode meets the rule by its ``Vgs`` alone (178 mV at
+``ff_hot``), and ``Iup/Idown`` is 0.971 to 0.995 over the corners and
+extremes, which BAL removes at the trim point.
+
 4. Simulation
 =============
 
