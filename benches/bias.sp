@@ -46,7 +46,7 @@ rbal0   bal0_drive   bal0   1k
 xbias vddb vss iref freq3 freq2 freq1 freq0 bal4 bal3 bal2 bal1 bal0
 +     bias_tail bias_up bias_down asdm_bias
 
-* consumers, tails at 0.3 V and oscillator units at the trip point
+* consumers, tails at 0.3 V and oscillator units at vdd/2, near the trip point
 vdrain drain 0 0.3
 vtail1 drain dtail1 0
 vtailr drain dtailr 0

@@ -353,8 +353,11 @@ line (about 0.4 ``iref``) discharge it. While ``start`` is high, ``start_b`` is 
 3.12 pull the lines, ``MZR`` precharges the ``iref`` pad, and ``MDK`` ties
 the down diode. Once ``start`` has fallen to ``vss`` every kick is a PMOS
 whose gate sits at or above its source, or an NMOS at a ``Vgs`` of
-``-v(iref)``, and the pulse draws no current. The operating point of the
-bias testbench gives ``start`` at 0.06 to 0.56 mV. The decoupling
+``-v(iref)``. The operating point of the bias testbench gives ``start``
+at 0.06 to 0.56 mV. With zero-volt sources added in the drains of the
+eight kick and tie devices in a copy of that testbench, each carries at
+most 0.09 pA at ``ss_cold``, 0.48 pA at ``tt`` and 9.8 pA at ``ff_hot``
+(``pbal``, 0.4% of its line) in normal operation. The decoupling
 capacitors of ``bias_tail`` and ``bias_up`` are 4u x 4u (24 fF), since the
 gate capacitance of the units dominates these lines.
 
@@ -561,8 +564,8 @@ revised bias block. They are listed below with the command that made them
      - 91.5 nW
      - 99.3 nW
    * - ``psr_step``
-     - ``tt``
-     - -0.309 mV
+     - ``tt``, ``ss_cold``, ``ff_hot``
+     - -0.309, -0.421, -0.315 mV
      - -0.465 mV (``ss_cold``)
    * - ``psr_ripple``
      - ``ss_cold``, ``ff_hot``
