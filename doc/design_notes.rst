@@ -160,20 +160,20 @@ is off in normal operation is open.
 -------------------------------------------
 
 Every mirror on the path from ``iref`` to ``Iup`` and ``Idown`` now either
-has its diode at a ``Vgs`` of at least 4 Ut at ``ff_hot`` (118 mV at
-70 C), or holds the diode's drain at the mean drain voltage of its copies.
-The NMOS diodes are series stacks of 0.3u/30u units, and the PMOS reference
-fingers are 0.15u/24u (``pref``) and 0.15u/16u (``pbal``), so each diode
-runs at a higher current density than before. The down diode must keep the
-0.3u/40u geometry of the down units, and its ``Vgs`` is only 0.10 V at
+has its diode at a ``Vgs`` of at least 4 Ut at ``ff_hot`` (118 mV at 70 C),
+or holds the diode's drain at the mean drain voltage of its copies. The NMOS
+diodes are series stacks of long units 0.3u wide per finger, and the PMOS
+reference fingers are 0.15u/24u (``pref``) and 0.15u/16u (``pbal``), so each
+diode runs at a higher current density than before. The down diode must keep
+the 0.3u/40u geometry of the down units, and its ``Vgs`` is only 0.10 V at
 ``ff_hot``. Its gate is therefore driven by an amplifier (PMOS pair 4u/1u,
 tail of two tail units in series, NMOS load at the density of the down
 diode) that holds its drain ``xdown`` at ``half_vdd``. The down units'
-drains follow ``p``, whose mean is the trip point of ``inv1``, designed
-near ``vdd/2``. ``half_vdd`` comes from two equal PMOS diodes, each in its
-own well, with a 96 fF capacitor (8u x 8u) to each rail that sets it during the
-supply ramp. The tail diode is now one tail unit carrying
-``Im/4``, which saves 7.5 nA. The followers of 3.4 are removed.
+drains follow ``p``, whose mean is the trip point of ``inv1``, designed near
+``vdd/2``. ``half_vdd`` comes from two equal PMOS diodes, each in its own
+well, with a 96 fF capacitor (8u x 8u) to each rail that sets it during the
+supply ramp. The tail diode is now one tail unit carrying ``Im/4``, which
+saves 7.5 nA. The followers of 3.4 are removed.
 
 The mirrors and their diodes at ``ff_hot`` are listed below, from ``signoff
 sim signoff/asdm.toml bias --corner ff_hot``. The drain offset is the mean
@@ -348,18 +348,18 @@ corners.
 ----------------------------
 
 The capacitor ``CST`` (8u x 8u) ties ``start`` to ``vdd``, so ``start``
-follows the supply ramp, and four 0.3u/30u in series on the ``iref``
-line (about 0.4 ``iref``) discharge it. While ``start`` is high, ``start_b`` is low and the kicks of
-3.12 pull the lines, ``MZR`` precharges the ``iref`` pad, and ``MDK`` ties
-the down diode. Once ``start`` has fallen to ``vss`` every kick is a PMOS
-whose gate sits at or above its source, or an NMOS at a ``Vgs`` of
-``-v(iref)``. The operating point of the bias testbench gives ``start``
-at 0.06 to 0.56 mV. With zero-volt sources added in the drains of the
-eight kick and tie devices in a copy of that testbench, each carries at
+follows the supply ramp, and four 0.3u/30u in series on the ``iref`` line
+(about 0.4 ``iref``) discharge it. While ``start`` is high, ``start_b`` is
+low and the kicks of 3.12 pull the lines, ``MZR`` precharges the ``iref``
+pad, and ``MDK`` ties the down diode. Once ``start`` has fallen to ``vss``
+every kick is a PMOS whose gate sits at or above its source, or an NMOS at a
+``Vgs`` of ``-v(iref)``. The operating point of the bias testbench gives
+``start`` at 0.06 to 0.56 mV. With zero-volt sources added in the drains of
+the eight kick and tie devices in a copy of that testbench, each carries at
 most 0.09 pA at ``ss_cold``, 0.48 pA at ``tt`` and 9.8 pA at ``ff_hot``
-(``pbal``, 0.4% of its line) in normal operation. The decoupling
-capacitors of ``bias_tail`` and ``bias_up`` are 4u x 4u (24 fF), since the
-gate capacitance of the units dominates these lines.
+(``pbal``, 0.4% of its line) in normal operation. The decoupling capacitors
+of ``bias_tail`` and ``bias_up`` are 4u x 4u (24 fF), since the gate
+capacitance of the units dominates these lines.
 
 The ``startup`` row and the time from which every period of ``y`` stays
 within 5% of its final value (read from the same waveforms) are listed
@@ -621,15 +621,16 @@ alone.
 3.19 Open items of the bias block
 ---------------------------------
 
-The down diode's drain is held at ``vdd/2``. The first-cut ``inv1``
-trips 15.5 mV below ``vdd/2`` at ``tt``, 19.7 mV below at ``ss_cold`` and
-23.5 mV above at ``ff_hot`` (datasheet, block figures). Against that trip
-point the drain offset of the down diode would be -15.5 mV (``tt``),
--20.0 mV (``ss_cold``) and +18.8 mV (``ff_hot``), at the edge of the 20 mV
-of the rule. Once the resized first stage is fixed, a divider ratio or a
-scaled replica of its first stage can set ``half_vdd`` at its trip point. The up diode meets the rule by its ``Vgs`` alone (178 mV at
-``ff_hot``), and ``Iup/Idown`` is 0.971 to 0.995 over the corners and
-extremes, which BAL removes at the trim point.
+The down diode's drain is held at ``vdd/2``. The first-cut ``inv1`` trips
+15.5 mV below ``vdd/2`` at ``tt``, 19.7 mV below at ``ss_cold`` and 23.5 mV
+above at ``ff_hot`` (datasheet, section 5). Against that trip point the
+drain offset of the down diode would be -15.5 mV (``tt``), -20.0 mV
+(``ss_cold``) and +18.8 mV (``ff_hot``), at the edge of the 20 mV of the
+rule. Once the resized first stage is fixed, a divider ratio or a scaled
+replica of its first stage can set ``half_vdd`` at its trip point. The up
+diode meets the rule by its ``Vgs`` alone (178 mV at ``ff_hot``), and
+``Iup/Idown`` is 0.971 to 0.995 over the corners and extremes, which BAL
+removes at the trim point.
 
 4. Simulation
 =============
