@@ -344,7 +344,19 @@ timestep too small at the node ``fold`` (see 4.1). Three 0.3u/60u in
 series, with the same ratio of width to length, complete at all three
 corners.
 
-3.16 Start-up with the pulse
+3.16 Bench figures from unsettled transients
+--------------------------------------------
+
+The bias testbench first took its operating figures at the end of a 300 us
+start-up transient and stepped BAL and FREQ every 100 us in one transient.
+After the start-up pulse the down loop settled to 1% only after 156 to
+223 us, and after a large BAL step it needed more than 100 us, so the
+smallest BAL step read 0.19 to 0.32 nA at the three corners against an LSB
+of 0.54 nA. The static figures, the BAL and FREQ sweeps and the 27 C point
+of the drift now come from operating points, one a code, and the transient
+measures the start-up alone.
+
+3.17 Start-up with the pulse
 ----------------------------
 
 The capacitor ``CST`` (8u x 8u) ties ``start`` to ``vdd``, so ``start``
@@ -389,7 +401,7 @@ last branch current reaches 1% of its operating point at 182 us (``tt``),
 ``pbal`` lines recover from the kick with their own ``C*n*Ut/I``, and the
 down amplifier follows them.
 
-3.17 Bias figures at the corners and extremes
+3.18 Bias figures at the corners and extremes
 ---------------------------------------------
 
 The figures below are from ``signoff sim signoff/asdm.toml bias modulate
@@ -537,7 +549,7 @@ steps within 0.516 to 0.557 nA with the sum of ``Iup`` and ``Idown``
 within 1.6%, and the FREQ steps within 2.41% to 2.52%. The block draws
 21.6 nA at ``tt`` against its 27 nA, and 40.5 nA at ``ff_hot``.
 
-3.18 Whole macro with the revised bias
+3.19 Whole macro with the revised bias
 --------------------------------------
 
 The rows of the whole macro were run on the schematic netlists with the
@@ -557,7 +569,7 @@ revised bias block. They are listed below with the command that made them
      - 0.487 (``tt``), 0.359 (``ff_hot``)
    * - ``startup``
      - ``tt``, ``ss_cold``, ``ff_hot``
-     - 17.3, 48.5, 9.3 us (see 3.16)
+     - 17.3, 48.5, 9.3 us (see 3.17)
      - 196.2 us (``ss_cold``)
    * - ``power``
      - ``tt``
@@ -618,7 +630,7 @@ each bit is one to eight fingers of the same 0.15u/24u unit as the 40
 fingers of ``MP``, so the fixed part and the step are set by finger counts
 alone.
 
-3.19 Open items of the bias block
+3.20 Open items of the bias block
 ---------------------------------
 
 The down diode's drain is held at ``vdd/2``. The first-cut ``inv1`` trips
