@@ -616,7 +616,35 @@ frequencies and their ratio to 0.6 V and 27 C (54.13 kHz) are listed below.
 Against the trimmed frequency the ``ff`` corner now spans -5.9% to +10.3%,
 where the first cut reached 67.78 kHz at 0.55 V and 70 C. From 50 kHz that
 is 47.1 to 55.2 kHz, inside 42.5 to 57.5 kHz with the 1.5% trim residue.
-The 0.55 V, 0 C point was not obtained. No ``ss`` extreme was run.
+The 0.55 V, 0 C point was not obtained.
+
+The same grid at ``ss`` (``--corner ss_cold``) is listed below, against
+40.45 kHz at 0.6 V and 27 C. The duty swing stays within 0.419 to 0.544
+over the grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``vdd``
+     - 0 C
+     - 27 C
+     - 70 C
+   * - 0.55 V
+     - 36.67 kHz (0.907)
+     - 40.49 kHz (1.001)
+     - 44.73 kHz (1.106)
+   * - 0.60 V
+     - 38.03 kHz (0.940)
+     - 40.45 kHz (1.000)
+     - 43.25 kHz (1.069)
+   * - 0.65 V
+     - 38.16 kHz (0.943)
+     - 39.68 kHz (0.981)
+     - 41.58 kHz (1.028)
+
+From 50 kHz the ``ss`` corner spans 45.3 to 55.3 kHz, where the first cut
+reached 40.97 kHz at 0.55 V and 0 C. The loop delay of the first stage at
+``ss`` (2.1) is unchanged in this netlist.
 
 With FREQ 6 held, ``modulate`` gives 48.41 kHz at ``tt``, 36.67 kHz at
 ``ss_cold`` and 52.45 kHz at ``ff_hot``. Taking the frequency as
