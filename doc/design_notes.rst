@@ -586,7 +586,10 @@ revised bias block. They are listed below with the command that made them
 
 The ``psr_ripple`` deck at ``tt`` stopped at 291 us, before the ripple
 starts, with a timestep too small at ``xdut.xbias.freq2_b`` (see 4.1), so
-the row has no value at ``tt`` on this netlist.
+the row has no value at ``tt`` on this netlist. The same deck run by hand
+with the largest step of the ripple record cut from 0.1 us to 0.09 us
+completes and gives -0.006 mV (``benches/post.tcl psr_ripple`` on its
+waveforms). The deck itself is unchanged.
 
 The ``modulate`` deck prints the frequency at zero input with FREQ 6 and
 BAL 16 held. At ``ff`` it was run over the supply and temperature grid
