@@ -400,12 +400,12 @@ C {lab_pin.sym} 940 1530 0 1 {name=l374 lab=vss}
 C {lab_pin.sym} 940 1500 0 1 {name=l375 lab=vss}
 T {series unit} 860 1545 0 0 0.16 0.16 {}
 T {Tail diode, one tail unit} 1260 590 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 700 0 0 {name=MT l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 700 0 0 {name=MT l=20u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 730 0 1 {name=l376 lab=bias_tail}
 C {lab_pin.sym} 1240 700 0 0 {name=l377 lab=bias_tail}
 C {lab_pin.sym} 1280 670 0 1 {name=l378 lab=vdd}
 C {lab_pin.sym} 1280 700 0 1 {name=l379 lab=vdd}
-T {one unit at Im/4 saves 7.5 nA} 1200 745 0 0 0.16 0.16 {}
+T {one OTA tail unit at Im/4} 1200 745 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1520 700 0 0 {name=CT model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 670 0 1 {name=l380 lab=vdd}
 C {lab_pin.sym} 1520 730 0 1 {name=l381 lab=bias_tail}
