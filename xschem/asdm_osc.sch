@@ -53,9 +53,6 @@ C {lab_pin.sym} 1330 -1630 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1440 -1660 0 0 {name=C1_13 model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 -1690 0 1 {name=l25 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1440 -1630 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1550 -1660 0 0 {name=C1_14 model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1550 -1690 0 1 {name=l27 sig_type=std_logic lab=p}
-C {lab_pin.sym} 1550 -1630 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 120 -1520 0 0 {name=C2_1 model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 120 -1550 0 1 {name=l29 sig_type=std_logic lab=p}
 C {lab_pin.sym} 120 -1490 0 1 {name=l30 sig_type=std_logic lab=vss}
@@ -95,9 +92,6 @@ C {lab_pin.sym} 1330 -1490 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1440 -1520 0 0 {name=C2_13 model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 -1550 0 1 {name=l53 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1440 -1490 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1550 -1520 0 0 {name=C2_14 model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1550 -1550 0 1 {name=l55 sig_type=std_logic lab=p}
-C {lab_pin.sym} 1550 -1490 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 120 -1380 0 0 {name=C3_1 model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 120 -1410 0 1 {name=l57 sig_type=std_logic lab=p}
 C {lab_pin.sym} 120 -1350 0 1 {name=l58 sig_type=std_logic lab=kick}
@@ -110,9 +104,11 @@ C {lab_pin.sym} 340 -1350 0 1 {name=l62 sig_type=std_logic lab=kick}
 C {sg13g2_pr/cap_cmim.sym} 450 -1380 0 0 {name=C3_4 model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 -1410 0 1 {name=l63 sig_type=std_logic lab=p}
 C {lab_pin.sym} 450 -1350 0 1 {name=l64 sig_type=std_logic lab=kick}
-T {C1, 14 units p to vdd, 0.7 pF} 1700 -1680 0 0 0.2 0.2 {}
-T {C2, 14 units p to vss, 0.7 pF} 1700 -1540 0 0 0.2 0.2 {}
+T {C1, 13 units p to vdd, 0.65 pF} 1590 -1680 0 0 0.2 0.2 {}
+T {C2, 13 units p to vss, 0.65 pF} 1590 -1540 0 0 0.2 0.2 {}
 T {C3, 4 units p to kick, step vdd/8} 700 -1400 0 0 0.2 0.2 {}
+T {C1 and C2 13 units each, because the gates and wiring
+add 1.5 to 2.5 units at p, near 32 units in all} 700 -1360 0 0 0.2 0.2 {}
 T {Trip chain, p to kick} 100 -1250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1120 0 0 {name=MP1 l=1u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -1120 0 0 {name=l65 sig_type=std_logic lab=p}
