@@ -10,44 +10,44 @@
 # diffusion nets as drawn (drain and source are interchangeable in LVS), so
 # the net nearer p or the spine goes on the right.  A device of more than
 # one finger is drawn as that many parallel units of w/fingers, which LVS
-# merges back into one.
-#   name    type  w     l     fingers  row        left     gate       right
+# merges back into one.  A device whose gate side is down is drawn upside
+# down, so its gate joins the channel below the row and its diffusions the
+# one above.  MP2 and MN1 are drawn so, which keeps all of a1 in the channel
+# between the two logic rows.
+#   name    type  w     l     fingers  row        left     gate       right    gate side
 set devices {
-    XMDP    pmos  0.5   5     1        logic_p    vdd      dump       dump
-    XMP6    pmos  2     0.13  1        logic_p    vdd      yb         y
-    XMP5    pmos  1     0.13  1        logic_p    vdd      a2         yb
-    XMP4    pmos  2     0.13  1        logic_p    vdd      a3         kick
-    XMP3    pmos  1     0.13  1        logic_p    vdd      a2         a3
-    XMP2    pmos  0.15  0.13  1        logic_p    vdd      a1         a2
-    XMSUD   pmos  0.5   0.5   1        logic_p    dump     yb         nu
-    XMP1    pmos  0.5   1     1        logic_p    vdd      p          a1
-    XMSUP   pmos  0.5   0.5   1        logic_p    nu       y          p
-    XMDN3   nmos  0.15  15    1        logic_n    vss      dump       dump_s2
-    XMDN2   nmos  0.15  15    1        logic_n    dump_s2  dump       dump_s1
-    XMDN1   nmos  0.15  15    1        logic_n    dump_s1  dump       dump
-    XMN6    nmos  0.5   0.13  1        logic_n    vss      yb         y
-    XMN5    nmos  0.15  0.3   1        logic_n    vss      a2         yb
-    XMN4    nmos  0.3   0.13  1        logic_n    vss      a3         kick
-    XMN3    nmos  0.15  0.3   1        logic_n    vss      a2         a3
-    XMN2    nmos  0.15  0.13  1        logic_n    vss      a1         a2
-    XMSDD   nmos  0.3   0.5   1        logic_n    dump     yb         nd
-    XMN1D   nmos  0.15  3     1        logic_n    vss      p          a1_s3
-    XMN1C   nmos  0.15  3     1        logic_n    a1_s3    p          a1_s2
-    XMN1B   nmos  0.15  3     1        logic_n    a1_s2    p          a1_s1
-    XMN1A   nmos  0.15  3     1        logic_n    a1_s1    p          a1
-    XMSDP   nmos  0.3   0.5   1        logic_n    nd       y          p
-    DMU1    pmos  2.5   10    1        source_p   vdd      vdd        vdd
-    XMU1    pmos  2.5   10    1        source_p   vdd      bias_up    nu
-    XMU2    pmos  2.5   10    1        source_p   vdd      bias_up    nu
-    XMU3    pmos  2.5   10    1        source_p   vdd      bias_up    nu
-    XMU4    pmos  2.5   10    1        source_p   vdd      bias_up    nu
-    DMU2    pmos  2.5   10    1        source_p   vdd      vdd        vdd
-    DMD1    nmos  0.3   40    1        source_n1  vss      vss        vss
-    XMD1    nmos  0.3   40    1        source_n2  vss      bias_down  nd
-    XMD2    nmos  0.3   40    1        source_n3  vss      bias_down  nd
-    XMD3    nmos  0.3   40    1        source_n4  vss      bias_down  nd
-    XMD4    nmos  0.3   40    1        source_n5  vss      bias_down  nd
-    DMD2    nmos  0.3   40    1        source_n6  vss      vss        vss
+    XMDP    pmos  0.5   5     1        logic_p    vdd      dump       dump     up
+    XMP6    pmos  2     0.13  1        logic_p    vdd      yb         y        up
+    XMP5    pmos  1     0.13  1        logic_p    vdd      a2         yb       up
+    XMP4    pmos  2     0.13  1        logic_p    vdd      a3         kick     up
+    XMP3    pmos  1     0.13  1        logic_p    vdd      a2         a3       up
+    XMSUD   pmos  0.5   0.5   1        logic_p    dump     yb         nu       up
+    XMP1    pmos  2.5   1     1        logic_p    vdd      p          a1       up
+    XMP2    pmos  0.3   0.2   1        logic_p    vdd      a1         a2       down
+    XMSUP   pmos  0.5   0.5   1        logic_p    nu       y          p        up
+    XMDN3   nmos  0.15  15    1        logic_n    vss      dump       dump_s2  up
+    XMDN2   nmos  0.15  15    1        logic_n    dump_s2  dump       dump_s1  up
+    XMDN1   nmos  0.15  15    1        logic_n    dump_s1  dump       dump     up
+    XMN6    nmos  0.5   0.13  1        logic_n    vss      yb         y        up
+    XMN5    nmos  0.15  0.3   1        logic_n    vss      a2         yb       up
+    XMN4    nmos  0.3   0.13  1        logic_n    vss      a3         kick     up
+    XMN3    nmos  0.15  0.3   1        logic_n    vss      a2         a3       up
+    XMSDD   nmos  0.3   0.5   1        logic_n    dump     yb         nd       up
+    XMN1    nmos  0.4   12    1        logic_n    vss      p          a1       down
+    XMN2    nmos  0.15  0.4   1        logic_n    vss      a1         a2       up
+    XMSDP   nmos  0.3   0.5   1        logic_n    nd       y          p        up
+    DMU1    pmos  2.5   10    1        source_p   vdd      vdd        vdd      up
+    XMU1    pmos  2.5   10    1        source_p   vdd      bias_up    nu       up
+    XMU2    pmos  2.5   10    1        source_p   vdd      bias_up    nu       up
+    XMU3    pmos  2.5   10    1        source_p   vdd      bias_up    nu       up
+    XMU4    pmos  2.5   10    1        source_p   vdd      bias_up    nu       up
+    DMU2    pmos  2.5   10    1        source_p   vdd      vdd        vdd      up
+    DMD1    nmos  0.3   40    1        source_n1  vss      vss        vss      up
+    XMD1    nmos  0.3   40    1        source_n2  vss      bias_down  nd       up
+    XMD2    nmos  0.3   40    1        source_n3  vss      bias_down  nd       up
+    XMD3    nmos  0.3   40    1        source_n4  vss      bias_down  nd       up
+    XMD4    nmos  0.3   40    1        source_n5  vss      bias_down  nd       up
+    DMD2    nmos  0.3   40    1        source_n6  vss      vss        vss      up
 }
 
 # The 40 um discharge units are stacked one to a row, so that the row of
@@ -71,11 +71,26 @@ set poly_contact_space 0.35
 # ----------------------------------------------------------------------------
 # Capacitor array
 # ----------------------------------------------------------------------------
-# Eight by eight units: a ring of dummies, dummies at the four corners of the
-# inner six by six, C3 in the centre two by two and C1 and C2 on the
-# checkerboard of the rest, so both have their centroid at the centre.  The
-# row gap at the middle is wider so that p can leave the array on TopMetal1
-# through the open side of the dummies' TopMetal1 ring.
+# Eight by eight units, top row first: a ring of dummies (D), C3 in the
+# centre two by two, and C1 and C2 on a checkerboard that is symmetric about
+# the centre.  Thirteen units each cannot both be symmetric, so one mirrored
+# pair beside C3 is split (fourth row, third column, is C2 against the C1 in
+# the fifth row, sixth column), which leaves each centroid 1.0 um from the
+# centre.  The
+# inner six by six has dummies at its corners and at one mirrored pair on
+# the top and bottom rows, all tied to the ring.  The row gap at the middle
+# is wider so that p can leave the array on TopMetal1 through the open side
+# of the dummies' TopMetal1 ring.
+set array_map {
+    D D D D D D D D
+    D D 1 2 1 D D D
+    D 1 2 1 2 1 2 D
+    D 2 2 3 3 2 1 D
+    D 1 2 3 3 1 2 D
+    D 2 1 2 1 2 1 D
+    D D D 1 2 1 D D
+    D D D D D D D D
+}
 set unit_size   5.7
 set unit_pitch  8.0
 set middle_gap  3.4
@@ -102,7 +117,7 @@ set via_pad      0.3
 set spine_width  0.4
 set spine_pitch  1.2
 set channel_edge 1.3
-set spine_first  {kick vdd space p space vss a1 space}
+set spine_first  {kick vdd space p space vss space}
 set ports        {vdd vss p bias_up bias_down y}
 
 # ============================================================================
@@ -171,27 +186,10 @@ box 0 0 0 0
 # Capacitor units
 # ----------------------------------------------------------------------------
 proc unit_kind {row column} {
-    global array_size
-    set last [expr {$array_size - 1}]
-    if {$row == 0 || $column == 0 || $row == $last || $column == $last} {
-        return dummy
-    }
-    set inner_row [expr {$row - 1}]
-    set inner_column [expr {$column - 1}]
-    set inner_last [expr {$array_size - 3}]
-    if {($inner_row == 0 || $inner_row == $inner_last)
-            && ($inner_column == 0 || $inner_column == $inner_last)} {
-        return dummy
-    }
-    set centre [expr {$inner_last/2}]
-    if {($inner_row == $centre || $inner_row == $centre + 1)
-            && ($inner_column == $centre || $inner_column == $centre + 1)} {
-        return c3
-    }
-    if {($inner_row + $inner_column) % 2 == 0} {
-        return c1
-    }
-    return c2
+    global array_map array_size
+    set from_top [expr {$array_size - 1 - $row}]
+    set symbol [lindex $array_map [expr {$from_top*$array_size + $column}]]
+    return [dict get {1 c1 2 c2 3 c3 D dummy} $symbol]
 }
 
 proc unit_x {column} {
@@ -317,18 +315,24 @@ via 5 $p_x $middle_y
 via 4 $p_x $middle_y
 lappend spine_extent(p) $middle_y
 
-# Dummy tops form a ring open at the p exit, tied to vss at a corner
+# Dummy tops join their dummy neighbours into a ring, open at the p exit
+# and tied to vss at a corner.
 set last [expr {$array_size - 1}]
 set half_array [expr {$array_size/2}]
-strap [unit_x 0] [unit_y 0] [unit_x $last] [unit_y 0]
-strap [unit_x 0] [unit_y $last] [unit_x $last] [unit_y $last]
-strap [unit_x 0] [unit_y 0] [unit_x 0] [unit_y $last]
-strap [unit_x $last] [unit_y 0] [unit_x $last] [unit_y [expr {$half_array - 1}]]
-strap [unit_x $last] [unit_y $half_array] [unit_x $last] [unit_y $last]
-strap [unit_x 0] [unit_y 1] [unit_x 1] [unit_y 1]
-strap [unit_x [expr {$last - 1}]] [unit_y 1] [unit_x $last] [unit_y 1]
-strap [unit_x 0] [unit_y [expr {$last - 1}]] [unit_x 1] [unit_y [expr {$last - 1}]]
-strap [unit_x [expr {$last - 1}]] [unit_y [expr {$last - 1}]] [unit_x $last] [unit_y [expr {$last - 1}]]
+for {set row 0} {$row < $array_size} {incr row} {
+    for {set column 0} {$column < $array_size} {incr column} {
+        if {$kinds($row,$column) ne "dummy"} {
+            continue
+        }
+        if {$column < $last && $kinds($row,[expr {$column + 1}]) eq "dummy"} {
+            strap [unit_x $column] [unit_y $row] [unit_x [expr {$column + 1}]] [unit_y $row]
+        }
+        set p_exit [expr {$column == $last && $row == $half_array - 1}]
+        if {$row < $last && !$p_exit && $kinds([expr {$row + 1}],$column) eq "dummy"} {
+            strap [unit_x $column] [unit_y $row] [unit_x $column] [unit_y [expr {$row + 1}]]
+        }
+    }
+}
 set vss_x [spine_column vss]
 set tie_y [unit_y 0]
 strap [unit_x $last] $tie_y $vss_x $tie_y
@@ -346,14 +350,14 @@ lappend spine_extent(vss) $tie_y
 # out.  On narrow or short devices it puts the poly contact too close to
 # the diffusion contacts (M1.b, M2.b, V1.b), so that contact is moved out.
 set unit_list {}
-foreach {name type width length fingers row left gate right} $devices {
+foreach {name type width length fingers row left gate right side} $devices {
     for {set finger 0} {$finger < $fingers} {incr finger} {
         set unit_name $name
         if {$fingers > 1} {
             set unit_name ${name}_$finger
         }
         lappend unit_list [list $unit_name $type [expr {double($width)/$fingers}] \
-            $length $row $left $gate $right]
+            $length $row $left $gate $right $side]
     }
 }
 
@@ -370,7 +374,7 @@ set row_count [llength $row_names]
 # Magic refuses a second copy of a cell exactly over the first, so each row
 # is generated at a height of its own before the rows are stacked.
 foreach unit $unit_list {
-    lassign $unit name type width length row left gate right
+    lassign $unit name type width length row left gate right side
     set x $row_cursor($row)
     set y [expr {-100.0 - 20.0*[lsearch -exact $row_names $row]}]
     box [snap $x] [snap $y] [snap $x] [snap $y]
@@ -391,6 +395,23 @@ foreach unit $unit_list {
         set terminal_at($name,$terminal) [list $lx $ly]
     }
     load asdm_osc
+
+    # A flipped unit is kept in the coordinates of an upright one whose
+    # fixed box lies where the flipped one's does.
+    set flipped($name) [expr {$side eq "down"}]
+    if {$flipped($name)} {
+        select cell $name
+        set before [select bbox]
+        upsidedown
+        set after [select bbox]
+        select clear
+        set mirror [expr {[lindex $after 1] + [lindex $before 3]}]
+        set origin_y($name) [expr {$mirror - $origin_y($name) - $fy1 - $fy2}]
+        foreach terminal {D G S} {
+            lassign $terminal_at($name,$terminal) lx ly
+            set terminal_at($name,$terminal) [list $lx [expr {$fy1 + $fy2 - $ly}]]
+        }
+    }
     set row_cursor($row) [expr {$x + $fx2 - $fx1 + $device_gap}]
     set row_height($row) [expr {max($row_height($row), $fy2 - $fy1)}]
     lappend row_units($row) $name
@@ -427,11 +448,17 @@ for {set index 0} {$index < $row_count} {incr index} {
     foreach name $row_units($row) {
         set origin_x($name) [expr {$origin_x($name) + $shift}]
         lassign $unit_nets($name) left gate right
+        set gate_channel [list $index lower]
+        set diffusion_channel [list [expr {$index + 1}] upper]
+        if {$flipped($name)} {
+            set gate_channel [list [expr {$index + 1}] upper]
+            set diffusion_channel [list $index lower]
+        }
         lassign $terminal_at($name,G) gx gy
-        add_pin $index lower $gate [expr {$origin_x($name) + $gx}] [list $name $gy]
+        add_pin {*}$gate_channel $gate [expr {$origin_x($name) + $gx}] [list $name $gy]
         foreach terminal {D S} net [list $left $right] {
             lassign $terminal_at($name,$terminal) tx ty
-            add_pin [expr {$index + 1}] upper $net [expr {$origin_x($name) + $tx}] \
+            add_pin {*}$diffusion_channel $net [expr {$origin_x($name) + $tx}] \
                 [list $name $ty]
         }
     }
@@ -441,12 +468,43 @@ for {set index 0} {$index < $row_count} {incr index} {
     add_pin [expr {$index + 1}] upper $row_bulk($row) $tap_x [list $last_unit tap]
 }
 
-# a net on more than one half, a port or a net of the array takes a column
 foreach key [array names half_nets] {
     foreach net $half_nets($key) {
         incr half_count($net)
+        lappend halves_of($net) $key
     }
 }
+
+# A net held by both halves of one channel and nowhere else takes a single
+# track at the foot of the upper half, which the pins of the lower half
+# reach across that half's tracks, so it needs no spine column.
+set joined_nets {}
+foreach net [lsort [array names half_count]] {
+    if {$half_count($net) != 2 || [lsearch -exact $ports $net] >= 0
+            || [lsearch -exact $spine_first $net] >= 0} {
+        continue
+    }
+    lassign [lsort $halves_of($net)] lower_key upper_key
+    lassign [split $lower_key ,] channel lower_half
+    if {$upper_key ne "$channel,upper" || $lower_half ne "lower"} {
+        continue
+    }
+    set kept {}
+    foreach pin $pins($channel,lower) {
+        if {[lindex $pin 0] eq $net} {
+            lappend pins($channel,upper) $pin
+        } else {
+            lappend kept $pin
+        }
+    }
+    set pins($channel,lower) $kept
+    set half_nets($channel,lower) [lsearch -all -inline -not -exact \
+        $half_nets($channel,lower) $net]
+    set half_count($net) 1
+    lappend joined_nets $net
+}
+
+# a net on more than one half, a port or a net of the array takes a column
 foreach net [lsort [array names half_count]] {
     if {$half_count($net) > 1 || [lsearch -exact $ports $net] >= 0} {
         spine_column $net
@@ -464,9 +522,18 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
             set nets [lsearch -all -inline -not -regexp $nets {^(p|vss)$}]
         }
         set tail {}
-        if {[lsearch -exact $nets a1] >= 0 && [lsearch -exact $nets a2] >= 0} {
-            set nets [concat a1 [lsearch -all -inline -not -regexp $nets {^(a1|a2)$}]]
-            set tail a2
+        foreach net $joined_nets {
+            if {[lsearch -exact $nets $net] >= 0} {
+                set nets [lsearch -all -inline -not -exact $nets $net]
+                lappend tail $net
+            }
+        }
+        if {[lsearch -exact $nets a2] >= 0} {
+            set nets [lsearch -all -inline -not -exact $nets a2]
+            set tail [concat a2 $tail]
+        }
+        if {[lsearch -exact $nets a1] >= 0} {
+            set nets [concat a1 [lsearch -all -inline -not -exact $nets a1]]
         }
         set tracks_of($channel,$half) [concat $tracks $nets $tail]
     }
@@ -533,12 +600,13 @@ foreach row $row_names {
         }
         set previous $name
         if {$unit_width($name) < 0.42} {
+            set grow [expr {$flipped($name) ? -1 : 1}]
             foreach terminal {D S} {
                 lassign $terminal_at($name,$terminal) tx ty
                 set x [expr {$origin_x($name) + $tx}]
                 set y [expr {$origin_y($name) + $ty}]
-                paint_rect metal1 [expr {$x - 0.15}] [expr {$y - 0.31}] \
-                    [expr {$x + 0.15}] [expr {$y + 0.1}]
+                paint_rect metal1 [expr {$x - 0.15}] [expr {$y - 0.31*$grow}] \
+                    [expr {$x + 0.15}] [expr {$y + 0.1*$grow}]
             }
         }
     }
@@ -566,7 +634,23 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
                 set ty [expr {$origin_y($name) + $offset}]
             }
             paint_rect metal2 [expr {$x - $half_stub}] $ty [expr {$x + $half_stub}] $yt
-            via 2 $x $yt
+
+            # Pins from either side of a joined net can land closer on its
+            # track than Via2 and Metal2 may be spaced (V2.b, M2.b), so such
+            # pins share one via and one merged pad.
+            set shared ""
+            foreach other $xs($net) {
+                if {abs($other - $x) < 0.51} {
+                    set shared $other
+                }
+            }
+            if {$shared eq ""} {
+                via 2 $x $yt
+            } else {
+                set half_pad [expr {$via_pad/2.0}]
+                paint_rect metal2 [expr {min($shared, $x) - $half_pad}] [expr {$yt - $half_pad}] \
+                    [expr {max($shared, $x) + $half_pad}] [expr {$yt + $half_pad}]
+            }
             lappend xs($net) $x
         }
         foreach track $tracks_of($channel,$half) {
