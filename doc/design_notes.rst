@@ -368,31 +368,39 @@ The oscillator core ``asdm_osc`` is drawn by ``layout/asdm_osc.tcl``, a
 Magic script that places the kit's generators (``cap_cmim``,
 ``sg13_lv_pmos``, ``sg13_lv_nmos``) and wires them without a router.
 ``make layout`` runs it in Magic in batch and writes
-``build/layout/asdm_osc.gds``. Every transistor's W, L, fingers, row and
-nets are one line of the table at the top of the script, so a resize is an
-edit of that line, and the rows, channels and spine are placed again from
-it. The core measures 108.6 um by 173.2 um (18801 um2).
+``build/layout/asdm_osc.gds``. Every transistor's W, L, fingers, row, nets
+and gate side are one line of the table at the top of the script, so a
+resize is an edit of that line, and the rows, channels and spine are placed
+again from it. The core measures 101.4 um by 167.3 um (16961 um2, the
+figure ``asdm_osc.area_um2`` of the sign-off run in 5.2).
 
 5.1 Floorplan
 -------------
 
 The capacitor array is an 8 by 8 grid of 5.7 um units at an 8 um pitch, with
-a 4.5 um gap at its middle row. The map below gives each unit, top row
-first (``1``, ``2``, ``3`` for ``C1``, ``C2``, ``C3``, ``D`` for a dummy).
-``C3`` holds the centre, ``C1`` and ``C2`` alternate on a checkerboard that
-is symmetric about the centre, and dummies fill the outer ring and the four
-corners of the inner six by six.
+a 4.5 um gap at its middle row. It holds ``C1`` and ``C2`` of 13 units each
+and ``C3`` of 4 units (5.3). The map below gives each unit, top row first
+(``1``, ``2``, ``3`` for ``C1``, ``C2``, ``C3``, ``D`` for a dummy).
 
 ::
 
    D D D D D D D D
-   D D 1 2 1 2 D D
+   D D 1 2 1 D D D
    D 1 2 1 2 1 2 D
-   D 2 1 3 3 2 1 D
+   D 2 2 3 3 2 1 D
    D 1 2 3 3 1 2 D
    D 2 1 2 1 2 1 D
-   D D 2 1 2 1 D D
+   D D D 1 2 1 D D
    D D D D D D D D
+
+``C3`` holds the centre two by two. ``C1`` and ``C2`` alternate on a
+checkerboard in which every unit has its mirror about the centre, except
+one pair beside ``C3`` (fourth row, third column, against fifth row, sixth
+column), which is split between them, because an odd count cannot be
+mirrored. The split pair was chosen nearest the centre, so each centroid
+lies 1.0 um from it (0.92 um along the rows and 0.44 um across them), on
+opposite sides. Dummies fill the outer ring, the four corners of the inner
+six by six, and one mirrored pair at the ends of its top and bottom rows.
 
 The top plate of every unit is ``p``, so ``vdd``, ``vss`` and ``kick`` are
 bottom plates on Metal5, and every dummy has both plates on ``vss``. The
@@ -413,17 +421,20 @@ placement of the other parts is listed below.
        under each row, which run to the spine
      - under the array
    * - dummy tops
-     - TopMetal1 ring through the outer dummies, open where ``p`` leaves,
-       tied to ``vss`` at the lower right
+     - TopMetal1 straps between neighbouring dummies, a ring open where
+       ``p`` leaves and tied to ``vss`` at the lower right
      - array edge
    * - spine
-     - one Metal4 column per shared net, with ``p`` between ``vdd`` and
-       ``vss`` one empty column away from each, ``kick`` beyond ``vdd``,
-       and ``a1`` beyond ``vss``, one column from ``a2``
+     - one Metal4 column for every net on more than one channel half, with
+       ``p`` between ``vdd`` and ``vss`` one empty column away from each,
+       ``kick`` beyond ``vdd``, then ``a2``, ``a3``, ``bias_down``,
+       ``bias_up``, ``dump``, ``nd``, ``nu``, ``y`` and ``yb`` beyond
+       ``vss``
      - right of the array
    * - logic rows
-     - ``inv1``, ``inv2``, steering switches and dump devices, PMOS row over
-       NMOS row, with the devices on ``p`` next to the spine
+     - ``inv1``, ``inv2``, the other inverters, steering switches and dump
+       devices, PMOS row over NMOS row, with ``MP1`` beside ``MP2`` and
+       ``MN1`` beside ``MN2`` and the devices on ``p`` next to the spine
      - below the array
    * - charge units
      - ``XMU1`` to ``XMU4`` in one row with a dummy at each end
@@ -435,23 +446,27 @@ placement of the other parts is listed below.
 
 Every transistor keeps the generator's own guard ring, 0.6 um from its
 neighbours and bridged on Metal1. Gates leave a row upwards and diffusions
-and taps downwards on Metal2 stubs. Each channel between two rows holds
-Metal3 tracks, and in every channel half that carries ``p`` a ``vss`` track
-runs on each side of it. Where ``a1`` and ``a2`` share a half, ``a1`` is
-the first track after that group and ``a2`` the last, because ``a2`` swings
+and taps downwards on Metal2 stubs, except on ``MP2`` and ``MN1``, which
+are drawn upside down. Their gate and diffusions then join the channel
+between the two logic rows, where ``a1`` has a single Metal3 track at the
+foot of the upper half and no spine column (5.4). Each channel holds Metal3
+tracks, and in every channel half that carries ``p`` a ``vss`` track runs on
+each side of it. ``a2`` is the last track of every half it is on, and in
+that channel five tracks lie between it and ``a1``, because ``a2`` swings
 against ``a1`` and its coupling slows the first stage.
 
 5.2 Results
 -----------
 
 ``signoff run signoff/asdm_osc.toml -j 2 --out build/signoff/core`` gives
-no DRC error in the kit's KLayout deck, an LVS match in netgen, and a caught
-planted fault (``tests/faults/c3_lost_in_array.patch`` fails LVS). The
-whole run took 51 s to 64 s of CPU time in three runs. The row
-``hysteresis_step`` is met at ``tt`` by 0.00002 and missed at ``ss_cold``
-and ``ff_hot``. The step ratio from that run's ``osc`` testbench on the
-extracted core is listed below, next to the same testbench on the schematic
-(``signoff sim signoff/asdm_osc.toml osc --schematic``).
+no DRC error in the kit's KLayout deck, an LVS match in netgen (58 devices
+and 6 ports), a caught planted fault (``tests/faults/c3_lost_in_array.patch``
+fails LVS) and the row ``hysteresis_step`` met at ``tt``, ``ss_cold`` and
+``ff_hot``. The run took 68.2 s of user and 2.9 s of system CPU time
+(41.8 s wall) in one run. The step ratio and the period from that run's
+``osc`` testbench on the extracted core are listed below, next to the same
+testbench on the schematic (``signoff sim signoff/asdm_osc.toml osc
+--schematic -j 2 --out build/signoff/sch``).
 
 .. list-table::
    :header-rows: 1
@@ -463,36 +478,149 @@ extracted core is listed below, next to the same testbench on the schematic
      - Schematic
      - Period, extracted
      - Period, schematic
+     - Ratio
    * - ``tt``
-     - 0.11877
-     - 0.1182
-     - 0.1193
-     - 0.1200
-     - 25.5 us
-     - 20.7 us
+     - 0.12316
+     - 0.1216
+     - 0.1247
+     - 0.12399
+     - 21.31 us
+     - 20.02 us
+     - 1.064
    * - ``ss_cold``
-     - 0.11862
-     - 0.1197
-     - 0.1176
-     - 0.1199
-     - 45.8 us
-     - 27.2 us
+     - 0.12536
+     - 0.1256
+     - 0.1251
+     - 0.12548
+     - 25.86 us
+     - 23.10 us
+     - 1.119
    * - ``ff_hot``
-     - 0.11662
-     - 0.1161
-     - 0.1171
-     - 0.1186
-     - 20.9 us
-     - 18.7 us
+     - 0.11980
+     - 0.1180
+     - 0.1216
+     - 0.12075
+     - 19.45 us
+     - 18.54 us
+     - 1.049
 
-The duty agrees with ``Iup/(Iup+Idown)`` taken from the two ramp slopes of
-``p`` within 0.0027 at ``tt``, 0.0003 at ``ss_cold`` and 0.0023 at
-``ff_hot``.
+The row holds 0.11875 to 0.13125. The least margin is 0.00105 at ``ff_hot``,
+against the lower limit, and the extracted ratios lie 0.0001 to 0.0010 below
+the schematic's. The duty agrees with ``Iup/(Iup+Idown)`` taken from the two
+ramp slopes of ``p`` within 0.0069 at ``tt``, 0.0029 at ``ss_cold`` and
+0.0068 at ``ff_hot`` (0.0037, 0.0039 and 0.0071 on the schematic).
 
 The plot ``doc/asdm_osc_layout.png`` is drawn from the GDS of this run by
 ``make layout-plot``.
 
-5.3 Guard ring on the gate (pSD.i, pSD.j)
+5.3 Capacitor array for the parasitics at p
+-------------------------------------------
+
+Charge redistribution gives a step of ``C3*vdd/(C1 + C2 + C3 + Cp)``, where
+``Cp`` is the rest of the capacitance at ``p``, and the period does not
+depend on the total at ``p``. With ``C1`` and ``C2`` of 14 units, 4/32 of
+``vdd`` was reached only with no ``Cp`` at all, and the gates of the first
+stage (2.3) and the wiring of the array add 1.5 to 2.5 units. ``C1`` and
+``C2`` are therefore 13 units each, so the same ``Cp`` completes about 32
+units. ``C1`` and ``C2`` stay equal to keep the supply symmetry, and ``C3``
+stays at 4 units. The three choices were simulated on the schematic with
+the adopted first stage by ``signoff sim signoff/asdm_osc.toml osc
+--schematic -j 2``, with the netlist edited for 12 and 14 units. The step
+ratios are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``C1``, ``C2``
+     - ``tt``
+     - ``ss_cold``
+     - ``ff_hot``
+     - Row
+   * - 12 units
+     - 0.13231
+     - 0.13392
+     - 0.12896
+     - missed at ``tt`` and ``ss_cold``
+   * - 13 units (adopted)
+     - 0.12399
+     - 0.12548
+     - 0.12075
+     - met
+   * - 14 units
+     - 0.11683
+     - 0.11777
+     - 0.11364
+     - missed at every corner
+
+At 13 units the ratios give an effective ``Cp`` of 2.3 units at ``tt``,
+1.9 at ``ss_cold`` and 3.1 at ``ff_hot`` on the schematic, and 2.5, 1.9 and
+3.4 on the extracted core. The extracted step at ``tt`` lies 0.0018 below
+0.125, and no integer choice with ``C3`` at 4 units is nearer. The spread
+between the corners, 0.0047 on the schematic, has not been split between
+the gate capacitance at ``p`` and the loop. At ``ff_hot`` the rising step is
+0.0034 (schematic) to 0.0036 (extracted) smaller than the falling one.
+
+The extraction puts 61.4 fF of wiring on ``p`` (68.0 fF in the first cut
+with 14 units), listed below by the net at its other side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Capacitance
+   * - ``vss``
+     - 41.9 fF
+   * - ``vdd``
+     - 13.2 fF
+   * - ``kick``
+     - 4.4 fF
+   * - all others
+     - 1.8 fF
+
+About 1 fF of each unit's share is the fringe from its TopMetal1 top plate
+onto the rim of its own bottom plate. That part grows ``C1``, ``C2`` and
+``C3`` alike and leaves the ratio, which accounts for the shares on ``vdd``
+and ``kick`` and about 13 fF of the ``vss`` share. The rest of the ``vss``
+share, about 29 fF, is part of ``Cp``.
+
+5.4 Short first-stage nodes
+---------------------------
+
+In the first cut ``a1`` ran on tracks in three channel halves and on a spine
+column, and carried about 20 fF of wiring. The first stage charges it with
+a few nA, so the extracted period was 23% longer than the schematic's at
+``tt`` and 68% longer at ``ss_cold``. ``MP1`` and ``MP2`` now sit side by
+side at the right of the PMOS row, beside the steering switch on ``p``, and
+``MN1`` and ``MN2`` below them. With
+``MP2`` and ``MN1`` drawn upside down, all four ``a1`` pins face the channel
+between the two rows, and ``a1`` is one Metal3 track 2.6 um long. The extracted
+wiring of the first-stage nodes is listed below (from
+``build/signoff/core/netlists/asdm_osc.spice`` of the run in 5.2, whose
+total is the figure ``asdm_osc.wiring_fF``, 427.3 fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+     - Largest couplings
+   * - ``p``
+     - 61.4 fF
+     - 0.35 fF to ``nu``, 0.22 fF to ``a2``, 0.17 fF to ``y``, 0.14 fF to
+       ``a1`` (besides ``vss``, ``vdd`` and ``kick``)
+   * - ``a1``
+     - 4.6 fF
+     - 2.0 fF to ``vss``, 1.3 fF to ``vdd``, 0.10 fF to ``a2``
+   * - ``a2``
+     - 18.3 fF
+     - 6.9 fF to ``yb``, 5.6 fF to ``vss``, 2.4 fF to ``a3``
+
+The extracted period is now 6.4% longer than the schematic's at ``tt``,
+11.9% at ``ss_cold`` and 4.9% at ``ff_hot`` (5.2). ``a2`` keeps its spine
+column, which runs beside that of ``yb``, and that pair is the largest
+coupling left on the first two stages.
+
+5.5 Guard ring on the gate (pSD.i, pSD.j)
 -----------------------------------------
 
 The first run had 15 errors of pSD.i and 20 of pSD.j. Without a bottom poly
@@ -500,7 +628,7 @@ contact the kit's generator puts the guard ring 0.22 um below the gate, so
 the ring's implant comes within 0.3 um of it. The ring is now drawn with
 ``set_y_to_guard 0.45``.
 
-5.4 Abutted rings and poly contacts (M1.b, M2.b, V1.b, Cnt.b, NW.b)
+5.6 Abutted rings and poly contacts (M1.b, M2.b, V1.b, Cnt.b, NW.b)
 --------------------------------------------------------------------
 
 Units abutted on their fixed boxes shared a ring side, and where the two
@@ -512,15 +640,15 @@ contact 0.095 um from the Metal1 and Metal2 of the diffusion contacts (50
 errors of M1.b, 24 of M2.b, 20 of V1.b). Every unit is now drawn with
 ``gate_to_polycont 0.35``.
 
-5.5 Metal1 area of narrow contacts (M1.d)
+5.7 Metal1 area of narrow contacts (M1.d)
 -----------------------------------------
 
 The diffusion contacts of the 0.3 um wide units have 0.3 um by 0.21 um of
 Metal1, 0.063 um2 against 0.09 um2 (40 errors). The script grows that
-Metal1 0.2 um downwards, away from the poly contact, on every unit narrower
-than 0.42 um.
+Metal1 0.2 um away from the poly contact (downwards, or upwards on a unit
+drawn upside down) on every unit narrower than 0.42 um.
 
-5.6 Copies refused and a stale GDS
+5.8 Copies refused and a stale GDS
 ----------------------------------
 
 Magic refuses a second copy of a cell exactly over the first, and the
@@ -531,7 +659,7 @@ matched a layout that the script no longer drew. ``make layout`` now
 deletes the GDS before Magic runs and fails unless Magic reports the drawn
 core.
 
-5.7 Coupling from y into p
+5.9 Coupling from y into p
 --------------------------
 
 A first floorplan put the rows under the array, with every net on long
@@ -541,63 +669,61 @@ edge comes with each kick and in its direction, and the step ratio read
 next to it, and ``p`` keeps at most 0.5 fF to every signal other than
 ``kick``.
 
-5.8 Hysteresis step below its row (open)
-----------------------------------------
+5.10 Old first stage still drawn
+--------------------------------
 
-The extraction puts 68.0 fF on ``p``, listed below by the net at its other
-side.
+After the first stage was resized (2.3), the script still drew ``MP1``
+0.5u/1u over the stack of four NMOS and the old second stage, and LVS
+reported 15 NMOS in the layout against 12 in the schematic. The device
+table now holds ``MP1`` 2.5u/1u, one ``MN1`` 0.4u/12u, ``MP2`` 0.3u/0.2u
+and ``MN2`` 0.15u/0.4u, and the rows are placed again from it. The first
+build with those lines left only the areas of ``C1`` and ``C2`` unmatched in
+LVS, until the array map followed the 13 unit schematic.
 
-.. list-table::
-   :header-rows: 1
+5.11 Pins of a1 meeting on one track (V2.b, M2.a)
+-------------------------------------------------
 
-   * - Net
-     - Capacitance
-   * - ``vss``
-     - 46.7 fF
-   * - ``vdd``
-     - 14.0 fF
-   * - ``kick``
-     - 4.4 fF
-   * - all others
-     - 2.9 fF
+With ``a1`` on a single track, two of its pins, one from each logic row,
+landed 0.26 um apart, and their two Via2 broke V2.b (1 error). A first fix
+joined any pin within 0.6 um of another of its net to that pin's via with a
+strip of Metal2 as wide as the via pad. Where the strip met a stub it left
+steps 0.1 um wide (10 errors of M2.a). Pins of one net closer than 0.51 um
+on a track now share one via, and their pads are merged into one
+rectangle.
 
-About 1 fF of each unit's share is the fringe from its TopMetal1 top plate
-onto the rim of its own bottom plate. That part grows ``C1``, ``C2`` and
-``C3`` alike and leaves the ratio, which accounts for the 14.0 fF to
-``vdd``, the 4.4 fF to ``kick`` and about 14 fF of the ``vss`` share. The
-rest of the ``vss`` share, about 33 fF, lowers the ratio by about 1.8%.
-An extraction without the dummies put 4 fF less on ``vss``, one of the
-array alone put 7.7 fF from ``p`` on the substrate, and one without the
-``vss`` shields in the channels put 3.5 fF less on ``vss``. A full mesh of
-``p`` straps added 4.5 fF and a spine column beside ``p`` another 4.6 fF,
-so the mesh was cut to two columns and ``p`` is one column from its spine
-neighbours.
+5.12 Planted fault no longer applied
+------------------------------------
 
-The step also takes charge from ``nu`` and ``nd``, which carry 21 fF and
-22 fF of wiring and sit at the dump voltage until their switch closes. A
-trial that moved their spine columns and tracks away from ``y`` and ``kick``
-removed 2.3 fF and 3.3 fF of coupling to ``y`` but lowered the step ratio
-from 0.1178 to 0.1143 at ``tt`` and from 0.1159 to 0.1130 at ``ss_cold``
-(before ``a1`` was moved), because the edges of ``y`` and ``kick`` had been
-pushing ``nu`` and ``nd`` in the direction of the step. It was not kept, and
-the figures above depend on those couplings by about 0.003.
+The planted fault changed the division that found the centre of the
+checkerboard rule, which the array map replaced, so the patch no longer
+applied. It now changes the map's symbol table to read ``3`` as ``C1``, so
+the four centre units are drawn as ``C1`` and ``kick`` drives no capacitor,
+and LVS reports two parallel groups of ``cap_cmim`` in the layout against
+three and ``kick`` unmatched.
 
-Moving ``a1`` away from ``a2`` cut their coupling from 10.2 fF to 1.2 fF
-and raised the step ratio by 0.0009 at ``tt``, 0.0028 at ``ss_cold`` and
-none at ``ff_hot``, with no change at ``p``. The step therefore also depends
-on how fast the first stage switches. A further trial with ``a1`` one more
-column from ``vss`` took 0.7 fF off ``a1`` and gave 0.11844 at ``tt`` and
-0.11837 at ``ss_cold``, so the pass at ``tt`` is within the spread of such
-small changes and is not a margin.
+5.13 Hysteresis step below its row
+----------------------------------
 
-The schematic itself leaves 0.0012 at ``tt`` and 0.0011 at ``ss_cold`` and
-misses the row at ``ff_hot`` by 0.0002, so no layout of this schematic can
-hold the row at every corner. The loss of the schematic step against 0.125
-has not been split between the gate capacitance of ``inv1`` and the
-switches' charge at each edge.
+With ``C1`` and ``C2`` of 14 units and the first-cut first stage, the step
+ratio read 0.1200 (``tt``), 0.1199 (``ss_cold``) and 0.1186 (``ff_hot``) on
+the schematic and 0.11877, 0.11862 and 0.11662 extracted, so the row was met
+only at ``tt``, by 0.00002. The schematic alone left 0.0011 at ``ss_cold``
+and missed the row at ``ff_hot``, so no layout could hold it. The cause is
+the capacitance at ``p`` outside the array, which the resized first stage
+raised by 23 fF to 40 fF. With the adopted first stage and 14 units the
+schematic reads 0.11364 to 0.11777 (5.3). The array is now 13, 13 and 4
+units, and the row is met at every corner (5.2).
 
-The extracted period is 23% longer than the schematic's at ``tt`` and 68%
-longer at ``ss_cold``. The nodes of the first stages carry 20 fF (``a1``)
-to 47 fF (``kick``) of wiring, and the first stage's few nA charge ``a1``
-slowly, so the loop delay grows. The frequency rows of the macro will see
-this once the macro simulates the extracted core.
+Trials on the first cut showed how the layout moves the step. An extraction
+without the dummies put 4 fF less on ``vss``, one without the ``vss``
+shields in the channels 3.5 fF less, a full mesh of ``p`` straps added
+4.5 fF and a spine column beside ``p`` another 4.6 fF, so the mesh is two
+columns and ``p`` is one column from its spine neighbours. Moving the spine
+columns and tracks of ``nu`` and ``nd`` away from ``y`` and ``kick`` lowered
+the step ratio by 0.0035 at ``tt`` and 0.0029 at ``ss_cold``, because the
+edges of ``y`` and ``kick`` push ``nu`` and ``nd`` in the direction of the
+step, so that move was not kept. Cutting the coupling of ``a1`` to ``a2``
+from 10.2 fF to 1.2 fF raised the ratio by 0.0009 at ``tt`` and 0.0028 at
+``ss_cold``, so the step also depends on how fast the first stage switches.
+Such changes move the step by up to about 0.003, against the 0.00105 left
+at ``ff_hot``.
