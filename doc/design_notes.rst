@@ -554,7 +554,9 @@ ratios are listed below.
 
 At 13 units the ratios give an effective ``Cp`` of 2.3 units at ``tt``,
 1.9 at ``ss_cold`` and 3.1 at ``ff_hot`` on the schematic, and 2.5, 1.9 and
-3.4 on the extracted core. The extracted step at ``tt`` lies 0.0018 below
+3.4 on the extracted core. The schematic period at ``tt`` moved only from
+20.00 us to 20.04 us between 12 and 14 units, as charge redistribution
+predicts. The extracted step at ``tt`` lies 0.0018 below
 0.125, and no integer choice with ``C3`` at 4 units is nearer. The spread
 between the corners, 0.0047 on the schematic, has not been split between
 the gate capacitance at ``p`` and the loop. At ``ff_hot`` the rising step is
@@ -617,8 +619,13 @@ total is the figure ``asdm_osc.wiring_fF``, 427.3 fF).
 
 The extracted period is now 6.4% longer than the schematic's at ``tt``,
 11.9% at ``ss_cold`` and 4.9% at ``ff_hot`` (5.2). ``a2`` keeps its spine
-column, which runs beside that of ``yb``, and that pair is the largest
-coupling left on the first two stages.
+column and its tracks run beside those of ``yb``, and that pair is the
+largest coupling left on the first two stages. A trial that put a quiet
+track (``vdd``, ``vss`` or ``dump``) beside ``a2`` in each half cut that
+coupling from 6.9 fF to 1.9 fF and changed the extracted periods by less than
+0.5%, but lowered the step ratio at ``ff_hot`` from 0.11980 to 0.11917
+(``signoff run signoff/asdm_osc.toml -j 2 --out build/signoff/try``), so it
+was not kept.
 
 5.5 Guard ring on the gate (pSD.i, pSD.j)
 -----------------------------------------
