@@ -447,9 +447,9 @@ placement of the other parts is listed below.
 Every transistor keeps the generator's own guard ring, 0.6 um from its
 neighbours and bridged on Metal1. Gates leave a row upwards and diffusions
 and taps downwards on Metal2 stubs, except on ``MP2`` and ``MN1``, which
-are drawn upside down. Their gate and diffusions then join the channel
-between the two logic rows, where ``a1`` has a single Metal3 track at the
-foot of the upper half and no spine column (5.4). Each channel holds Metal3
+are drawn upside down. The gate of ``MP2`` and the drain of ``MN1`` then face
+the channel between the two logic rows, where ``a1`` has a single Metal3
+track at the foot of the upper half and no spine column (5.4). Each channel holds Metal3
 tracks, and in every channel half that carries ``p`` a ``vss`` track runs on
 each side of it. ``a2`` is the last track of every half it is on, and in
 that channel five tracks lie between it and ``a1``, because ``a2`` swings
@@ -462,8 +462,8 @@ against ``a1`` and its coupling slows the first stage.
 no DRC error in the kit's KLayout deck, an LVS match in netgen (58 devices
 and 6 ports), a caught planted fault (``tests/faults/c3_lost_in_array.patch``
 fails LVS) and the row ``hysteresis_step`` met at ``tt``, ``ss_cold`` and
-``ff_hot``. The run took 68.2 s of user and 2.9 s of system CPU time
-(41.8 s wall) in one run. The step ratio and the period from that run's
+``ff_hot``. One run took 68.2 s of user and 2.9 s of system CPU time
+(41.8 s wall). The step ratio and the period from that run's
 ``osc`` testbench on the extracted core are listed below, next to the same
 testbench on the schematic (``signoff sim signoff/asdm_osc.toml osc
 --schematic -j 2 --out build/signoff/sch``).
@@ -525,8 +525,9 @@ stage (2.3) and the wiring of the array add 1.5 to 2.5 units. ``C1`` and
 units. ``C1`` and ``C2`` stay equal to keep the supply symmetry, and ``C3``
 stays at 4 units. The three choices were simulated on the schematic with
 the adopted first stage by ``signoff sim signoff/asdm_osc.toml osc
---schematic -j 2``, with the netlist edited for 12 and 14 units. The step
-ratios are listed below.
+--schematic -j 2``, for 12 and 14 units with ``build/xschem/asdm_osc.spice``
+edited by hand and restored afterwards (``--out build/signoff/sch12`` and
+``build/signoff/sch14``). The step ratios are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -556,8 +557,8 @@ At 13 units the ratios give an effective ``Cp`` of 2.3 units at ``tt``,
 1.9 at ``ss_cold`` and 3.1 at ``ff_hot`` on the schematic, and 2.5, 1.9 and
 3.4 on the extracted core. The schematic period at ``tt`` moved only from
 20.00 us to 20.04 us between 12 and 14 units, as charge redistribution
-predicts. The extracted step at ``tt`` lies 0.0018 below
-0.125, and no integer choice with ``C3`` at 4 units is nearer. The spread
+predicts. The extracted step at ``tt`` lies 0.0018 below 0.125, and no
+integer choice with ``C3`` at 4 units is nearer. The spread
 between the corners, 0.0047 on the schematic, has not been split between
 the gate capacitance at ``p`` and the loop. At ``ff_hot`` the rising step is
 0.0034 (schematic) to 0.0036 (extracted) smaller than the falling one.
@@ -593,10 +594,10 @@ column, and carried about 20 fF of wiring. The first stage charges it with
 a few nA, so the extracted period was 23% longer than the schematic's at
 ``tt`` and 68% longer at ``ss_cold``. ``MP1`` and ``MP2`` now sit side by
 side at the right of the PMOS row, beside the steering switch on ``p``, and
-``MN1`` and ``MN2`` below them. With
-``MP2`` and ``MN1`` drawn upside down, all four ``a1`` pins face the channel
-between the two rows, and ``a1`` is one Metal3 track 2.6 um long. The extracted
-wiring of the first-stage nodes is listed below (from
+``MN1`` and ``MN2`` below them. With ``MP2`` and ``MN1`` drawn upside down,
+all four ``a1`` pins face the channel between the two rows, and ``a1`` is
+one Metal3 track 2.6 um long. The extracted wiring of the first-stage nodes
+is listed below (from
 ``build/signoff/core/netlists/asdm_osc.spice`` of the run in 5.2, whose
 total is the figure ``asdm_osc.wiring_fF``, 427.3 fF).
 
@@ -693,8 +694,9 @@ LVS, until the array map followed the 13 unit schematic.
 With ``a1`` on a single track, two of its pins, one from each logic row,
 landed 0.26 um apart, and their two Via2 broke V2.b (1 error). A first fix
 joined any pin within 0.6 um of another of its net to that pin's via with a
-strip of Metal2 as wide as the via pad. Where the strip met a stub it left
-steps 0.1 um wide (10 errors of M2.a). Pins of one net closer than 0.51 um
+strip of Metal2 as wide as the via pad, and DRC found 10 errors of M2.a.
+The one examined was a step of 0.1 um by 0.15 um where the strip met a stub
+0.51 um from the via. Pins of one net closer than 0.51 um
 on a track now share one via, and their pads are merged into one
 rectangle.
 
