@@ -28,7 +28,7 @@ set windows {
     records          {}
     psr_step         {8 2}
     psr_ripple       {4 2}
-    psr_ripple_10mhz {1 1}
+    psr_ripple_10mhz {1 0}
 }
 if {![dict exists $windows $bench]} {
     puts stderr "post: unknown bench $bench"

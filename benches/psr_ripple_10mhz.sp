@@ -65,7 +65,7 @@ destroy all
 alter @vid_src[dc] = 0
 stop when time > 50u
 tran 0.1u 600u 0 0.1u
-repeat 3
+repeat 2
   delete all
   stop when v(y) < 0.15
   resume

@@ -50,8 +50,10 @@ proc measure_shorted {freq bal} {
     return [dict get $shorted $freq,$bal]
 }
 
-proc slope_of {low high} {
-    return [expr {([dict get $high duty] - [dict get $low duty]) / 0.02}]
+# Duty slope per volt from the records at zero input and at +10 mV.  The
+# duty is linear in the OTA current, so one side serves the offset.
+proc slope_of {zero high} {
+    return [expr {([dict get $high duty] - [dict get $zero duty]) / 0.01}]
 }
 
 # ----------------------------------------------------------------------------
@@ -69,8 +71,7 @@ if {[catch {
     set freq [dict get $codes freq]
     set bal [dict get $codes bal]
     set trimmed [measure_shorted $freq $bal]
-    set slope [slope_of \
-        [measure $trim_session $trim_vdd $freq $bal -0.01] \
+    set slope [slope_of $trimmed \
         [measure $trim_session $trim_vdd $freq $bal 0.01]]
     ::asdm::spice::close_session $trim_session
 
@@ -82,8 +83,7 @@ if {[catch {
             [::asdm::spice::dc_circuit $header $netlist \
                 $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP) $freq $bal]]
         set held [measure $held_session $env(SIGNOFF_VDD) $freq $bal 0]
-        set held_slope [slope_of \
-            [measure $held_session $env(SIGNOFF_VDD) $freq $bal -0.01] \
+        set held_slope [slope_of $held \
             [measure $held_session $env(SIGNOFF_VDD) $freq $bal 0.01]]
         ::asdm::spice::close_session $held_session
     }

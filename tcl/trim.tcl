@@ -4,8 +4,10 @@
 
 package require Tcl 8.6
 
+# The target sits below 50 kHz so that the 1/vdd term of the held
+# frequency spreads equally toward both ends of the 42.5 to 57.5 kHz range.
 namespace eval ::asdm::trim {
-    variable target_khz 50.0
+    variable target_khz 49.3
     variable freq_bits  4
     variable bal_bits   5
     variable bal_center 16

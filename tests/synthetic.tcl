@@ -25,7 +25,7 @@ proc ::synthetic::modulator {args} {
 
 proc ::synthetic::phases {model freq bal vin} {
     dict with model {
-        set master [expr {(0.85 + 0.025 * $freq) * $im}]
+        set master [expr {(27 + $freq) / 32.0 * $im}]
         set sum [expr {2.0 * $ic_ratio * $master}]
         set difference [expr {($bal - 16) * $bal_ratio * $master}]
         set up [expr {0.5 * ($sum - $difference)}]

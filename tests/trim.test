@@ -31,18 +31,20 @@ proc trim_part {model} {
 test trim-search-1 {6 mV offset: frequency within one step, inner BAL} -body {
     set model [::synthetic::modulator -q 132.6e-15 -vos 0.006]
     lassign [trim_part $model] freq bal khz offset
-    list [expr {abs($khz - 50.0) <= 1.25}] [expr {$bal > 0 && $bal < 31}] \
+    set target $::asdm::trim::target_khz
+    list [expr {abs($khz - $target) <= 1.25}] [expr {$bal > 0 && $bal < 31}] \
         [expr {abs($offset) < 0.3}] $bal
 } -result {1 1 1 4}
 
 test trim-search-2 {negative offset trims the other way} -body {
     set model [::synthetic::modulator -q 120e-15 -vos -0.003]
     lassign [trim_part $model] freq bal khz offset
-    list [expr {abs($khz - 50.0) <= 1.25}] $bal [expr {abs($offset) < 0.3}]
+    list [expr {abs($khz - $::asdm::trim::target_khz) <= 1.25}] $bal [expr {abs($offset) < 0.3}]
 } -result {1 22 1}
 
 test trim-search-3 {a nominal part keeps the nominal codes} -body {
-    set model [::synthetic::modulator -q [expr {12.2e-9 / (2 * 50e3)}]]
+    set model [::synthetic::modulator \
+        -q [expr {12.2e-9 * 33 / 32 / (2e3 * $::asdm::trim::target_khz)}]]
     lrange [trim_part $model] 0 1
 } -result {6 16}
 

@@ -205,25 +205,25 @@ C {lab_pin.sym} 680 530 0 1 {name=l246 lab=vss}
 C {lab_pin.sym} 680 500 0 1 {name=l247 lab=vss}
 T {series unit} 600 545 0 0 0.16 0.16 {}
 T {FREQ reference diode} 1000 -410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MP l=24u w=6u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MP l=24u w=4.8u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -270 0 1 {name=l248 lab=pref}
 C {lab_pin.sym} 980 -300 0 0 {name=l249 lab=pref}
 C {lab_pin.sym} 1020 -330 0 1 {name=l250 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 1 {name=l251 lab=vdd}
-T {40 fingers of 0.15u/24u, 0.14 V at ff_hot} 940 -255 0 0 0.16 0.16 {}
+T {32 fingers of 0.15u/24u, one finger a FREQ step} 940 -255 0 0 0.16 0.16 {}
 T {FREQ legs from pref, each bit steered to nim or to vss} 1260 -410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -300 0 0 {name=MPF l=24u w=5.1u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -300 0 0 {name=MPF l=24u w=4.05u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -270 0 1 {name=l252 lab=nim}
 C {lab_pin.sym} 1240 -300 0 0 {name=l253 lab=pref}
 C {lab_pin.sym} 1280 -330 0 1 {name=l254 lab=vdd}
 C {lab_pin.sym} 1280 -300 0 1 {name=l255 lab=vdd}
-T {34 fingers, fixed 0.85 share} 1200 -255 0 0 0.16 0.16 {}
+T {27 fingers, fixed 27/32 share; ss trims near code 12, ff near 3} 1200 -255 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -300 0 0 {name=MPF0 l=24u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 -270 0 1 {name=l256 lab=fleg0}
 C {lab_pin.sym} 1500 -300 0 0 {name=l257 lab=pref}
 C {lab_pin.sym} 1540 -330 0 1 {name=l258 lab=vdd}
 C {lab_pin.sym} 1540 -300 0 1 {name=l259 lab=vdd}
-T {1 finger, 0.025*1 share} 1460 -255 0 0 0.16 0.16 {}
+T {1 finger, 1/32 share} 1460 -255 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -80 0 0 {name=MSN0 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 -50 0 1 {name=l260 lab=nim}
 C {lab_pin.sym} 1500 -80 0 0 {name=l261 lab=freq0_b}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 1800 -270 0 1 {name=l268 lab=fleg1}
 C {lab_pin.sym} 1760 -300 0 0 {name=l269 lab=pref}
 C {lab_pin.sym} 1800 -330 0 1 {name=l270 lab=vdd}
 C {lab_pin.sym} 1800 -300 0 1 {name=l271 lab=vdd}
-T {2 fingers, 0.025*2 share} 1720 -255 0 0 0.16 0.16 {}
+T {2 fingers, 2/32 share} 1720 -255 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -80 0 0 {name=MSN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 -50 0 1 {name=l272 lab=nim}
 C {lab_pin.sym} 1760 -80 0 0 {name=l273 lab=freq1_b}
@@ -259,7 +259,7 @@ C {lab_pin.sym} 2060 -270 0 1 {name=l280 lab=fleg2}
 C {lab_pin.sym} 2020 -300 0 0 {name=l281 lab=pref}
 C {lab_pin.sym} 2060 -330 0 1 {name=l282 lab=vdd}
 C {lab_pin.sym} 2060 -300 0 1 {name=l283 lab=vdd}
-T {4 fingers, 0.025*4 share} 1980 -255 0 0 0.16 0.16 {}
+T {4 fingers, 4/32 share} 1980 -255 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -80 0 0 {name=MSN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 -50 0 1 {name=l284 lab=nim}
 C {lab_pin.sym} 2020 -80 0 0 {name=l285 lab=freq2_b}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 2320 -270 0 1 {name=l292 lab=fleg3}
 C {lab_pin.sym} 2280 -300 0 0 {name=l293 lab=pref}
 C {lab_pin.sym} 2320 -330 0 1 {name=l294 lab=vdd}
 C {lab_pin.sym} 2320 -300 0 1 {name=l295 lab=vdd}
-T {8 fingers, 0.025*8 share} 2240 -255 0 0 0.16 0.16 {}
+T {8 fingers, 8/32 share} 2240 -255 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -80 0 0 {name=MSN3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -50 0 1 {name=l296 lab=nim}
 C {lab_pin.sym} 2280 -80 0 0 {name=l297 lab=freq3_b}
