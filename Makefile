@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/asdm.toml
 CONFIGS  := signoff/asdm_osc.toml $(CONFIG)
 
-.PHONY: all netlists layout layout-plot tcltest signoff sim test plots crossings records clean
+.PHONY: all netlists layout layout-plot tcltest signoff sim test plots crossings blocks records clean
 
 all: netlists
 
@@ -84,13 +84,25 @@ plots: netlists
 # ----------------------------------------------------------------------------
 CROSSINGS := ss_cold_high,ff_hot_low,ss_passive_bcs,ff_passive_wcs
 
-# each block's shortest testbench, and the whole macro, at the crossings
-crossings: netlists
-	signoff sim benches/crossings.toml osc ota bias modulate \
+# each block's shortest testbench, the whole macro and the drawn core at
+# the crossings
+crossings: netlists layout
+	signoff sim benches/crossings.toml ota bias modulate \
 	    --corner $(CROSSINGS) --out build/signoff/crossings
+	signoff sim benches/crossings.toml osc --schematic \
+	    --corner $(CROSSINGS) --out build/signoff/crossings_osc
+	signoff sim benches/crossings_core.toml osc \
+	    --corner $(CROSSINGS) --out build/signoff/crossings_core
+
+# the oscillator's first-stage terms and the bias block's settling
+blocks: netlists
+	signoff sim benches/crossings.toml osc --schematic \
+	    --at vdd=0.55,0.65 --at temp=0,70 --out build/signoff/blocks
+	signoff sim benches/crossings.toml osc bias_startup --schematic \
+	    --out build/signoff/blocks_nominal
 
 # one-cycle records against four-cycle records
-records: netlists
+records: netlists layout
 	signoff sim benches/crossings.toml records --corner tt,ss_cold \
 	    --out build/signoff/records
 

@@ -1,77 +1,9 @@
 * asdm_bias block bench
 *============================================================================
-* bias.sp  asdm_bias currents, trim steps, drift and start-up
+* bias.sp  asdm_bias currents, trim steps and drift
 *============================================================================
 
-* supply and block ammeter
-vsup  vdd   0      dc {vdd} pwl(0 0 10u {vdd})
-vblk  vdd   vddb   0
-vss   vss   0      0
-
-* reference current
-iref  vdd   nref   10n
-rref  vdd   nref   1g
-vpin  nref  iref   0
-
-* code levels, 0 or 1 times vdd, through 1 kOhm, FREQ 6 and BAL 16
-vfreq3_code  freq3_code  0  dc 0
-vfreq2_code  freq2_code  0  dc 1
-vfreq1_code  freq1_code  0  dc 1
-vfreq0_code  freq0_code  0  dc 0
-vbal4_code   bal4_code   0  dc 1
-vbal3_code   bal3_code   0  dc 0
-vbal2_code   bal2_code   0  dc 0
-vbal1_code   bal1_code   0  dc 0
-vbal0_code   bal0_code   0  dc 0
-bfreq3  freq3_drive  0  v = v(freq3_code)*v(vdd)
-bfreq2  freq2_drive  0  v = v(freq2_code)*v(vdd)
-bfreq1  freq1_drive  0  v = v(freq1_code)*v(vdd)
-bfreq0  freq0_drive  0  v = v(freq0_code)*v(vdd)
-bbal4   bal4_drive   0  v = v(bal4_code)*v(vdd)
-bbal3   bal3_drive   0  v = v(bal3_code)*v(vdd)
-bbal2   bal2_drive   0  v = v(bal2_code)*v(vdd)
-bbal1   bal1_drive   0  v = v(bal1_code)*v(vdd)
-bbal0   bal0_drive   0  v = v(bal0_code)*v(vdd)
-rfreq3  freq3_drive  freq3  1k
-rfreq2  freq2_drive  freq2  1k
-rfreq1  freq1_drive  freq1  1k
-rfreq0  freq0_drive  freq0  1k
-rbal4   bal4_drive   bal4   1k
-rbal3   bal3_drive   bal3   1k
-rbal2   bal2_drive   bal2   1k
-rbal1   bal1_drive   bal1   1k
-rbal0   bal0_drive   bal0   1k
-
-* device under test
-xbias vddb vss iref freq3 freq2 freq1 freq0 bal4 bal3 bal2 bal1 bal0
-+     bias_tail bias_up bias_down asdm_bias
-
-* consumers, tails at 0.3 V and oscillator units at vdd/2, near the trip point
-vdrain drain 0 0.3
-vtail1 drain dtail1 0
-vtailr drain dtailr 0
-vtrip  trip  0 {vdd/2}
-vup    trip  dup    0
-vdown  ddown trip   0
-xtail1 dtail1 bias_tail vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
-xtail2 dtailr bias_tail vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
-xtail3 dtailr bias_tail vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
-xtail4 dtailr bias_tail vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
-xtail5 dtailr bias_tail vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
-xtail6 dtailr bias_tail vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
-xtail7 dtailr bias_tail vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
-xtail8 dtailr bias_tail vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
-xup1   dup bias_up vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
-xup2   dup bias_up vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
-xup3   dup bias_up vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
-xup4   dup bias_up vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 m=1
-xdown1 ddown bias_down vss vss sg13_lv_nmos w=0.3u l=40u ng=1 m=1
-xdown2 ddown bias_down vss vss sg13_lv_nmos w=0.3u l=40u ng=1 m=1
-xdown3 ddown bias_down vss vss sg13_lv_nmos w=0.3u l=40u ng=1 m=1
-xdown4 ddown bias_down vss vss sg13_lv_nmos w=0.3u l=40u ng=1 m=1
-
-* four thermal voltages at the run's temperature
-bfour four_ut 0 v = 4*1.380649e-23*(temper + 273.15)/1.602176634e-19
+.include benches/bias_fixture.spice
 
 .options method=gear reltol=1e-4
 
@@ -208,30 +140,6 @@ let freq_min_step_pct = 100*vecmin(freq_step)/freq_im[6]
 let freq_max_step_pct = 100*vecmax(freq_step)/freq_im[6]
 
 * ----------------------------------------------------------------------------
-* Start-up from a dead supply, last time outside 1% of the operating point
-* ----------------------------------------------------------------------------
-set tail_op = "$&tail_nom"
-set up_op   = "$&up_nom"
-set down_op = "$&down_nom"
-save i(vtail1) i(vup) i(vdown)
-tran 1u 400u uic
-linearize i(vtail1) i(vup) i(vdown)
-let tail = -1e9*i(vtail1)
-let up   = -1e9*i(vup)
-let down = -1e9*i(vdown)
-let out_tail = abs(tail - $tail_op) gt 0.01*$tail_op
-let out_up   = abs(up - $up_op) gt 0.01*$up_op
-let out_down = abs(down - $down_op) gt 0.01*$down_op
-let settle_tail = 1e6*vecmax(time*out_tail)
-let settle_up   = 1e6*vecmax(time*out_up)
-let settle_down = 1e6*vecmax(time*out_down)
-let settle_all  = max(settle_tail, max(settle_up, settle_down))
-set settle_tail = "$&settle_tail"
-set settle_up   = "$&settle_up"
-set settle_down = "$&settle_down"
-set settle_all  = "$&settle_all"
-
-* ----------------------------------------------------------------------------
 * Operating point at 27 C for the drift
 * ----------------------------------------------------------------------------
 option temp=27
@@ -243,10 +151,6 @@ set ic_over_im_cool   = "$&ic_over_im_27"
 set ic_over_iref_cool = "$&ic_over_iref_27"
 
 setplot $main_plot
-let startup_us     = $settle_all
-let settle_tail_us = $settle_tail
-let settle_up_us   = $settle_up
-let settle_down_us = $settle_down
 let ic_over_im_27  = $ic_over_im_cool
 let ic_drift_pct   = 100*(ic_over_im/ic_over_im_27 - 1)
 let ic_over_iref_drift_pct = 100*(ic_over_iref/$ic_over_iref_cool - 1)
@@ -303,10 +207,6 @@ print freq_step_pct
 print freq_min_step_pct
 print freq_max_step_pct
 print supply_current_na
-print startup_us
-print settle_tail_us
-print settle_up_us
-print settle_down_us
 .endc
 
 .end

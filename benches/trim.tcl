@@ -61,13 +61,15 @@ proc slope_of {zero high} {
 # ----------------------------------------------------------------------------
 # The slope Gm/(Iup + Idown) does not depend on the codes, because FREQ
 # scales Gm and the sources together and BAL keeps their sum.  The slope
-# of the trimmed records therefore serves the untrimmed offset too.
+# of the trimmed records therefore serves the untrimmed offset too.  The
+# untrimmed record is the search's first FREQ trial, at BAL 16, which
+# applies no correction: FREQ scales the offset's currents and Gm alike.
 if {[catch {
     set shorted {}
     set trim_session [::asdm::spice::open_session [file join $folder trim] \
         [::asdm::spice::dc_circuit $header $netlist $trim_vdd $trim_temp 6 16]]
-    set untrimmed [measure_shorted 6 16]
-    set codes [::asdm::trim::search measure_shorted [dict create 6,16 $untrimmed]]
+    set untrimmed [measure_shorted 8 16]
+    set codes [::asdm::trim::search measure_shorted]
     set freq [dict get $codes freq]
     set bal [dict get $codes bal]
     set trimmed [measure_shorted $freq $bal]

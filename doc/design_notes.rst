@@ -29,15 +29,51 @@ because drain-induced barrier lowering dominated their output conductance.
 The loads and mirrors are now 0.8u/150u at the same 120 um2. They sit in
 moderate inversion with a longer channel, and Gm*rout rose to 123.
 
-1.3 Tail noise does not cancel
-------------------------------
+1.3 In-band noise above its share
+---------------------------------
 
-Each doublet pair splits 80/20 at zero input, so 60% of each tail's noise
-reaches the differential output. The tails contribute about 4.9 uVrms in
-band, set by the tail unit geometry. The OTA's in-band noise is 13 uVrms
-at ``tt`` against a 6 uVrms share, with the PMOS output mirror the largest
-term (about 9 uVrms). This is open. The 50 dB SNDR row still has room, and
-a larger output mirror is the first step.
+The first cut gave 12.8 to 14.2 uVrms of input-referred noise from 0.5 Hz
+to 30 Hz against 8 uVrms. The ``.noise`` summary of the ``ota`` testbench
+at ``tt`` splits it by device group as listed below, almost all of it
+flicker noise. Each doublet pair splits 80/20 at zero input, so 60% of each
+tail's noise reaches the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - First cut (uVrms)
+     - Now (uVrms)
+   * - PMOS output mirror
+     - 9.4
+     - 3.4
+   * - tails
+     - 6.2
+     - 3.4
+   * - doublet inputs
+     - 5.7
+     - 3.5
+   * - NMOS loads
+     - 3.3
+     - 3.3
+   * - NMOS copies
+     - 2.0
+     - 2.0
+   * - total
+     - 13.2
+     - 7.1
+
+The mirror was first moved to a low ``gm/Id``. At 0.55 V its diode's
+source-gate voltage then leaves the NMOS copy below it out of saturation,
+and at ``tt`` 1u/100u gave 372 nS and 21.9 uVrms, 0.5u/100u 326 nS and
+28.4 uVrms, and 2u/50u 579 nS and 10.5 uVrms. Because flicker noise
+dominates, every device in the signal path now keeps its W/L and grows in
+area instead, which leaves ``Gm`` and every headroom as they were. The
+tails are 5u/20u (the ``bias_tail`` diode is the same unit), the inputs
+10u/20u and the output mirror 30u/30u. ``signoff sim signoff/asdm.toml
+ota`` gives 7.10, 6.80 and 7.72 uVrms and 599, 652 and 502 nS at ``tt``,
+``ss_cold`` and ``ff_hot``. The tails without their diode resized gave
+5% less ``Gm``.
 
 1.4 Systematic offset at the corners
 ------------------------------------
@@ -879,6 +915,81 @@ the 0.1 us step, which agrees with 0.05 us within 0.08% in frequency and
 A block testbench run with a prepended header lost its title line, and a
 title starting with a letter was read as an element. The block testbench
 titles start with ``*``.
+
+4.5 Records of one cycle
+------------------------
+
+A whole ``signoff run`` of the first cut took 175 to 239 CPU minutes, 201
+of them in the trim. Every DC record now ends at the second rising edge of
+``y``, one whole cycle after the first, by ngspice stop conditions
+(``stop when``, then ``resume``) at levels that bracket ``vdd/2`` at every
+supply. The first stop waits for ``y`` low, so a record whose operating
+point put ``p`` above the trip point still holds one whole cycle. The
+``records`` testbench runs the same records on to their fifth rising edge,
+and ``make records`` compares one cycle with four at ``tt`` and
+``ss_cold``. On the first cut it gave 0.024% and 0.005% in frequency and
+7e-5 and 2e-5 in duty, against 0.1% and 0.001.
+
+Most of the time of a record goes into the three edges of ``y`` it holds,
+about 90 time points each, against 10 a microsecond on the ramps. A 0.2 us
+largest step took as long as 0.1 us, and a ``trtol`` of 7 cut the points
+by a quarter but not the time and moved the frequency at +10 mV by 0.2%.
+Both stay as they were.
+
+4.6 A trim point in one ngspice session
+---------------------------------------
+
+The trim runs every record of a point in one ngspice process in pipe mode
+(``ngspice -p``). The codes and the input are set by ``alter`` on the
+sources of the trim pins and the input, which keeps the run's mismatch
+draw and needs no new parse. The held codes take a second session at the
+run's supply and temperature. The slope for the offsets comes from the
+records at zero and +10 mV, because the duty is linear in the OTA current,
+and serves the untrimmed offset too, because the slope does not depend on
+the codes. A trim point at ``tt`` took 161 s of CPU in the first cut, and
+35 s (ten records) with sessions on the first cut's circuit.
+
+4.7 Supply ripple windows
+-------------------------
+
+Ripple of 10 MHz with 1 ns edges costs about 2.4 s of CPU a microsecond
+(9,336 time points in 20 us at ``tt``). The ripple records now start the
+ripple after enough cycles for the window before it and end at the rising
+edge that closes the window after it. The windows are four cycles before
+and after, skipping two, at 1 MHz, and one cycle before and after, with no
+cycle skipped, at 10 MHz. The first cut's records read as listed below at
+``tt`` for several windows (count before and after, cycles skipped).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple
+     - Window
+     - Shift (mV)
+   * - 10 MHz
+     - 4, 2 (first cut)
+     - -0.008
+   * - 10 MHz
+     - 1, 1
+     - -0.0076
+   * - 10 MHz
+     - 1, 0
+     - -0.0091
+   * - 1 MHz
+     - 8, 2 (first cut)
+     - 0.017
+   * - 1 MHz
+     - 4, 2
+     - 0.050
+   * - 1 MHz
+     - 2, 2
+     - 0.042
+   * - 1 MHz
+     - 1, 1
+     - 0.195
+
+At 1 MHz a single cycle reads up to 0.4 mV, because the ripple's phase at
+the crossings beats with the cycle, so four cycles are kept there.
 
 5. Layout
 =========

@@ -9,7 +9,8 @@ Design review of the ASDM plan
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it.
+The plan was reviewed before design work by reviewers who had no part in it,
+and the first cut and the revised plan were reviewed again (R9 to R17).
 Each finding below is listed with its failing case, its severity, the fix
 taken into the plan, and the test or run that covers it. A finding whose
 cover is not built yet says so and stays open in ``signoff/pending``.
@@ -87,3 +88,74 @@ cover is not built yet says so and stays open in ``signoff/pending``.
      - Lines corrected, total 91 nW.
      - Row ``power``. The noise estimate of the ``model`` bench is pending
        with the model.
+   * - R9
+     - With the 0.6 V, 27 C trim held, 40.97 kHz at ``ss``, 0 C, 0.55 V and
+       67.78 kHz at ``ff``, 70 C, 0.55 V.
+     - serious
+     - First inverter sized for ``Ic/2`` at its trip point at ``ss_cold``
+       (design notes 2.3). Bias mirrors at 4 ``Ut`` or with their drains
+       held (design notes 3.8 onwards).
+     - The ``osc`` testbench prints ``Ic``, ``Iup/Idown``, the trip point,
+       the first stage's current there, the window of ``p`` and the loop
+       delay at every corner and extreme (stretch rows ``osc_trip_current``,
+       ``osc_p_margin``, ``osc_first_stage``). The ``bias`` testbench
+       prints ``Ic/iref``, the drift of ``Ic/Im`` (stretch row
+       ``bias_ic_drift``) and each diode's voltage and drain offset. Row
+       ``freq_held`` on the extracted core.
+   * - R10
+     - ``ss`` trimmed on the top FREQ code, ``ff`` on code 0 or 1.
+     - serious
+     - The master current is ``(27 + FREQ)/32`` of its reference.
+     - The ``trim`` testbench prints ``freq_code``, held by the stretch
+       rows ``trim_freq_code`` and ``trim_freq_code_mismatch`` to codes 2
+       to 13.
+   * - R11
+     - Start-up took 196.2 us at ``ss_cold`` against 200 us.
+     - moderate
+     - A start-up pulse kicks the bias lines and is off in normal operation
+       (design notes 3).
+     - Row ``startup``, with the ``startup`` deck unchanged.
+   * - R12
+     - The OTA's in-band noise was 12.8 to 14.2 uVrms against 8 uVrms.
+     - moderate
+     - Tails, inputs and output mirror grown in area at the same W/L, since
+       flicker noise dominates and a low ``gm/Id`` left no headroom at
+       0.55 V (design notes 1.3).
+     - Stretch rows ``ota_noise`` and ``ota_gm`` at every corner.
+   * - R13
+     - The whole ``signoff run`` took 175 to 239 CPU minutes.
+     - serious
+     - Records of one cycle, one ngspice session a trim point, shorter
+       ripple and step records (design notes 4.5 to 4.7).
+     - The CPU of the whole run and of each testbench, measured with
+       ``/usr/bin/time`` and given in the README.
+   * - R14
+     - The delay rules for the first stage could not be met.
+     - serious
+     - The rules were dropped, ``Ic/2`` at the trip point is the sizing
+       rule and the stage's average current is budgeted at 50 nA.
+     - Stretch rows ``osc_trip_current`` and ``osc_first_stage``, rows
+       ``freq_held`` and ``power``.
+   * - R15
+     - A half FREQ step at code 0 is 1.47%, so 50 kHz held reached
+       57.58 kHz.
+     - moderate
+     - The trim aims at 49.3 kHz.
+     - Rows ``freq_trimmed`` and ``freq_held`` and the stretch rows on the
+       chosen code.
+   * - R16
+     - Records of two cycles made 55 trim points cost 77 to 96 CPU
+       minutes.
+     - moderate
+     - Records of one cycle after the first edge.
+     - ``make records`` against records of four cycles at ``tt`` and
+       ``ss_cold`` (design notes 4.5).
+   * - R17
+     - A duty-error row on the drawn core cannot see the capacitor array.
+     - moderate
+     - The row on the core is ``hysteresis_step``, the step of ``p`` over
+       ``vdd``. ``C1`` and ``C2`` are 13 units each, so that the step is
+       ``vdd/8`` with the gate and wiring capacitance at ``p`` counted
+       (design notes 5).
+     - Row ``hysteresis_step`` in ``signoff/asdm_osc.toml`` on the
+       extracted core at every corner.
