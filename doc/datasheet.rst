@@ -16,12 +16,13 @@ in ``sg13_lv`` MOS and ``cap_cmim`` of IHP SG13G2 and runs from 0.6 V
 
 A weak-inversion symmetrical OTA (``asdm_ota``) injects ``i = Gm*vin`` into
 the node ``p`` of a relaxation oscillator (``asdm_osc``). The oscillator is
-the hysteretic element. Its capacitor array holds ``C1`` (14 units, ``p`` to
-``vdd``), ``C2`` (14 units, ``p`` to ``vss``) and ``C3`` (4 units, ``p`` to
+the hysteretic element. Its capacitor array holds ``C1`` (13 units, ``p`` to
+``vdd``), ``C2`` (13 units, ``p`` to ``vss``) and ``C3`` (4 units, ``p`` to
 the output of the even inverter chain ``inv1``), each unit a 5.7 um square
 ``cap_cmim`` of about 50 fF. When ``p`` crosses the trip point of ``inv1``,
 the bottom plate of ``C3`` moves by ``vdd`` and ``p`` steps by
-``H = C3*vdd/(C1+C2+C3) = vdd/8``, so the loop needs no comparator bias. The
+``H = C3*vdd/(C1+C2+C3+Cp) = vdd/8``, with ``Cp`` (about 1.5 units) the
+gate and wiring capacitance at ``p``, so the loop needs no comparator bias. The
 even chain ``inv2`` drives ``y``, which steers the charge current ``Iup``
 into ``p`` while low and the discharge current ``Idown`` out of ``p`` while
 high. A current DAC (``asdm_bias``) forms every current from the reference
@@ -50,7 +51,7 @@ SPICE subcircuit.
      - 10 nA sunk into the macro
    * - ``freq3`` to ``freq0``
      - input
-     - FREQ code, master current ``Im = (0.85 + 0.025*FREQ)*iref``
+     - FREQ code, master current ``Im = (27 + FREQ)/32`` of its reference
    * - ``bal4`` to ``bal0``
      - input
      - BAL code, ``Idown - Iup = (BAL - 16)*0.054*Im``, offset binary
@@ -118,17 +119,17 @@ instance, so that mismatch is drawn per device.
      - Size
      - Role
    * - 8 tail units
-     - PMOS 2.5u/10u
-     - two tails of ``Im/2``, gates on ``bias_tail``
+     - PMOS 5u/20u
+     - two tails, gates on ``bias_tail``, 100 um2 a unit for flicker noise
    * - 10 input units
-     - PMOS 5u/10u
-     - doublet, 4:1 each pair, wells at ``vdd``
+     - PMOS 10u/20u
+     - doublet, 4:1 each pair, wells at ``vdd``, 200 um2 a unit
    * - 8 loads and mirrors
      - NMOS 0.8u/150u
      - diode loads and ``B = 3`` copies, 120 um2 a unit
    * - 2 output mirror devices
-     - PMOS 10u/10u
-     - 1:1 PMOS mirror into ``p``
+     - PMOS 30u/30u
+     - 1:1 PMOS mirror into ``p``, 900 um2 a device for flicker noise
 
 4.2 Oscillator
 --------------
@@ -141,12 +142,15 @@ The oscillator's devices are listed below.
    * - Devices
      - Size
      - Role
-   * - 32 capacitor units
+   * - 30 capacitor units
      - ``cap_cmim`` 5.7u x 5.7u
-     - ``C1`` 14, ``C2`` 14, ``C3`` 4
+     - ``C1`` 13, ``C2`` 13, ``C3`` 4
    * - first stage
-     - PMOS 0.5u/1u over four NMOS 0.15u/3u in series
-     - starved inverter with its trip near ``vdd/2``
+     - PMOS 2.5u/1u over NMOS 0.4u/12u
+     - ratioed inverter, at least ``Ic/2`` at its trip point at ``ss_cold``
+   * - second stage
+     - PMOS 0.3u/0.2u over NMOS 0.15u/0.4u
+     - low thresholds, so ``a2`` moves before ``a1`` reaches a rail
    * - chain stages
      - minimum to 2u/0.13u
      - drive ``C3`` (``kick``), ``yb`` and ``y``
@@ -167,8 +171,9 @@ The oscillator's devices are listed below.
 ---------------------
 
 The reference current enters a stack of six NMOS diodes, whose quarter
-copy drives a PMOS reference line. PMOS FREQ legs (0.85 plus binary 0.025
-to 0.2 of the reference) steer into the master line or to ``vss``.
+copy drives a PMOS reference line of 32 fingers. PMOS FREQ legs (27
+fingers fixed plus binary legs of 1 to 8 fingers) steer into the master
+line or to ``vss``, so one code moves ``Im`` by 1/32 of the reference.
 ``bias_tail`` carries ``Im/4`` in one tail unit. A BAL reference built of
 the same fingers sets the BAL legs, which PMOS switches steer between the
 down branch and the fold branch of the up side. Every diode on the path to
@@ -176,6 +181,26 @@ down branch and the fold branch of the up side. Every diode on the path to
 diode, whose drain an amplifier holds at half the supply, the mean level of
 ``p``. A start-up pulse pulls every line toward its level and is off once
 ``start`` has fallen to ``vss``. The bias block draws 21.6 nA at ``tt``.
+
+4.4 Drawn core
+--------------
+
+The oscillator core is drawn by the Magic script ``layout/asdm_osc.tcl``
+(``make layout``) and measures 101.4 um by 167.3 um (16961 um2). The
+capacitor array is an eight by eight grid with ``C3`` in the centre, ``C1``
+and ``C2`` interleaved around it and a ring of dummy units tied to ``vss``.
+``p`` is the top plate of every unit and runs on TopMetal1. The source rows
+carry dummies at their ends, and the inverter chains and switches sit below
+the array with ``a1`` on one short track. The figure below is drawn from the
+built GDS by ``make layout-plot``.
+
+.. image:: asdm_osc_layout.png
+   :width: 60%
+
+The core passes the kit's KLayout DRC deck with no error and matches its
+schematic in netgen, and the extracted core holds the hysteresis step at
+every corner (``signoff run signoff/asdm_osc.toml``). The extracted wiring
+adds 61 fF at ``p``, 4.6 fF at ``a1`` and 18 fF at ``a2``.
 
 5. Performance
 ==============
@@ -244,12 +269,14 @@ block driven from ideal testbench bias.
 The trim runs at 0.6 V and 27 C with both inputs shorted at 0.1 V, and
 counts the period and the high time of ``y``. FREQ is set first, by
 successive approximation of the offset-free frequency
-``(1/T_low + 1/T_high)/4`` toward 50 kHz, so that the untrimmed offset
-cannot bias it. The nearer of the last code and the next one up is kept.
+``(1/T_low + 1/T_high)/4`` toward 49.3 kHz, so that the untrimmed offset
+cannot bias it. The target sits below 50 kHz so that the ``1/vdd`` term of
+the held frequency spreads equally toward both ends of the 42.5 kHz to
+57.5 kHz range. The nearer of the last code and the next one up is kept.
 BAL is then set by successive approximation of the duty toward 0.5, again
-keeping the nearer of two codes. The search needs about 12 measurements.
+keeping the nearer of two codes. The search needs 9 to 12 measurements.
 ``tcl/trim.tcl`` holds the search, and ``benches/trim.tcl`` drives it
-against ngspice.
+against ngspice, with every record of a trim point in one ngspice session.
 
 7. Verification
 ===============
@@ -257,10 +284,13 @@ against ngspice.
 Every testbench is a plain ngspice deck, except the trim, which is a command
 bench. Inputs are driven through 100 kOhm with 1 pF at each pin, ``iref``
 by a 10 nA source with 1 GOhm across it and 1 pF, trim pins through
-1 kOhm, and ``y`` drives ``sg13g2_buf_1`` with 20 fF of wire. Each
-inter-block net carries 10 fF, and every net 1 fF (``cshunt``). Each DC input
-is its own transient from its own operating point, with ``p`` set beside the
-trip point. The testbenches are listed below.
+1 kOhm, and ``y`` drives ``sg13g2_buf_1`` with 20 fF of wire. The core is
+simulated from its capacitance-only extraction. Each inter-block net of the
+top cell carries 10 fF for the wiring between blocks, which is not drawn,
+and every net 1 fF (``cshunt``). Each DC input is its own transient from its
+own operating point, with ``p`` set beside the trip point, and ends at the
+second rising edge of ``y``, one whole cycle after the first. The
+testbenches are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +298,7 @@ trip point. The testbenches are listed below.
    * - Testbench
      - What it runs
    * - ``modulate``, ``slope``
-     - DC inputs of -10, 0 and +10 mV, 160 us each
+     - DC inputs of -10, 0 and +10 mV, one cycle each
    * - ``startup``
      - supply ramp over 10 us, every node from 0 V, to the third edge of ``y``
    * - ``psr_step``
@@ -278,14 +308,20 @@ trip point. The testbenches are listed below.
    * - ``power``
      - zero input, 8 cycles after one, supply current with ``iref``
    * - ``trim``
-     - the production trim, then the held codes at the run's supply and temperature
-   * - ``osc``, ``ota``, ``bias``
+     - the production trim, then the held codes at the run's supply and
+       temperature
+   * - ``ota``, ``bias``
      - the blocks alone, printed as stretch rows
+   * - ``osc`` (core configuration)
+     - the drawn core fed from testbench mirrors, step of ``p`` at each kick
 
-The full ``signoff run signoff/asdm.toml`` in a clean clone (``.ci/run``)
-took 27 min 24 s of wall time and 186 min of CPU on 8 cores. One trim point
-at ``tt``, run five at a time, took 161 s of wall time. The trim rows alone
-run 55 trims (40 of them mismatch samples).
+The oscillator's first-stage terms are device currents, which exist only in
+the schematic netlist, so ``make blocks`` runs its testbench on the
+schematic outside the sign-off. ``make crossings`` runs the blocks, the
+macro and the drawn core at the crossings of the ranges, and ``make
+records`` compares records of one cycle with records of four. Their
+results are in the design notes. The CPU time of the sign-off is given in
+the README.
 
 8. Open items
 =============

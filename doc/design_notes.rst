@@ -863,6 +863,24 @@ diode meets the rule by its ``Vgs`` alone (178 mV at ``ff_hot``), and
 ``Iup/Idown`` is 0.971 to 0.995 over the corners and extremes, which BAL
 removes at the trim point.
 
+3.21 Down diode held at half the supply (open)
+---------------------------------------------
+
+The amplifier holds the down diode's drain at ``vdd/2``. With the resized
+first stage the trip point, about which ``p`` and the discharge units'
+drains swing, sits 7 mV, 31 mV and 44 mV from ``vdd/2`` at ``tt``,
+``ss_cold`` and ``ff_hot`` (``make blocks``), and the down diode sits at
+101 mV at ``ff_hot``, below 4 Ut (118 mV). Neither rule for the mirror
+holds at ``ss_cold`` and ``ff_hot``. The copy error it leaves was measured
+by holding the consumers of the ``bias`` testbench at the trip point in
+place of ``vdd/2`` (its deck from the full sign-off run, edited by hand):
+``Idown`` moved by -0.16%, -0.76% and +0.85% at ``tt``, ``ss_cold`` and
+``ff_hot``, and ``Iup`` by less than 0.1%. Every held frequency and offset
+row is met with this error in the circuit. A reference that tracks the trip
+point, a scaled copy of the first stage with its input on its output, would
+remove it, but the smallest copy that keeps the first stage's channel
+lengths draws about 26 nA at ``tt``.
+
 4. Simulation
 =============
 
@@ -928,7 +946,14 @@ point put ``p`` above the trip point still holds one whole cycle. The
 ``records`` testbench runs the same records on to their fifth rising edge,
 and ``make records`` compares one cycle with four at ``tt`` and
 ``ss_cold``. On the first cut it gave 0.024% and 0.005% in frequency and
-7e-5 and 2e-5 in duty, against 0.1% and 0.001.
+7e-5 and 2e-5 in duty, against 0.1% and 0.001. On the revised circuit with
+the extracted core it gives 0.135% and 0.047% in frequency and 0.00037 and
+0.00013 in duty, so the frequency at ``tt`` misses its 0.1% by 0.035%. The
+cycles of the +10 mV record at ``tt`` read 37.87, 37.77, 37.82, 37.83 and
+37.82 kHz: the loop rings by 0.15% about its mean for three cycles after
+the operating point, so a second or third cycle is no nearer than the
+first. This is open in ``signoff/pending``. It moves a trimmed or held
+frequency by less than 0.2%, against margins of 2% or more.
 
 Most of the time of a record goes into the three edges of ``y`` it holds,
 about 90 time points each, against 10 a microsecond on the ramps. A 0.2 us
@@ -1366,3 +1391,110 @@ from 10.2 fF to 1.2 fF raised the ratio by 0.0009 at ``tt`` and 0.0028 at
 ``ss_cold``, so the step also depends on how fast the first stage switches.
 Such changes move the step by up to about 0.003, against the 0.00105 left
 at ``ff_hot``.
+
+6. Crossings of the ranges
+==========================
+
+Each block's shortest testbench, the whole macro and the drawn core were run
+once at four crossings of the specification's ranges, by ``make
+crossings`` (the macro and the core extracted, the oscillator's own
+testbench on the schematic with ideal bias). The crossings are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ``ss_cold_high``
+     - ``ss``
+     - 0.65 V
+     - 0 C
+     - ``wcs``
+   * - ``ff_hot_low``
+     - ``ff``
+     - 0.55 V
+     - 70 C
+     - ``bcs``
+   * - ``ss_passive_bcs``
+     - ``ss``
+     - 0.55 V
+     - 0 C
+     - ``bcs``
+   * - ``ff_passive_wcs``
+     - ``ff``
+     - 0.65 V
+     - 70 C
+     - ``wcs``
+
+The figures are listed below. The macro runs at FREQ 6 and BAL 16, so its
+frequency is untrimmed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ss_cold_high``
+     - ``ff_hot_low``
+     - ``ss_passive_bcs``
+     - ``ff_passive_wcs``
+   * - macro duty swing, +-10 mV
+     - 0.542
+     - 0.385
+     - 0.537
+     - 0.402
+   * - macro frequency at zero input, kHz
+     - 39.55
+     - 59.12
+     - 46.84
+     - 43.20
+   * - core ``step_ratio``
+     - 0.1257
+     - 0.1198
+     - 0.1243
+     - 0.1218
+   * - oscillator loop delay, % of the period
+     - 6.9
+     - 2.9
+     - 17.1
+     - 1.7
+   * - first stage at trip over ``Ic``
+     - 2.41
+     - 12.8
+     - 0.566
+     - 23.7
+   * - ``p`` from the nearer rail, V
+     - 0.217
+     - 0.183
+     - 0.169
+     - 0.198
+   * - OTA ``Gm``, nS
+     - 665
+     - 477
+     - 652
+     - 502
+   * - OTA noise, uVrms
+     - 6.78
+     - 7.88
+     - 6.80
+     - 7.72
+   * - bias ``Ic/Im``
+     - 2.424
+     - 2.450
+     - 2.416
+     - 2.449
+   * - bias drift of ``Ic/Im`` from 27 C, %
+     - -0.08
+     - 0.56
+     - -0.11
+     - 0.53
+
+No block stopped working at a crossing, and every row that these
+testbenches feed (``function``, ``hysteresis_step`` and the stretch rows of
+the blocks) holds there. The lowest margins are the core's step at
+``ff_hot_low`` (0.1198 against 0.11875) and the OTA's noise at
+``ff_hot_low`` (7.88 uVrms against 8). The macro's frequency at fixed codes
+spans 39.6 kHz to 59.1 kHz. The trim itself runs at 0.6 V and 27 C.
+

@@ -54,19 +54,17 @@ cover is not built yet says so and stays open in ``signoff/pending``.
      - serious
      - 10 nA first stage, regeneration through ``C3``, FREQ range 0.85 to
        1.225.
-     - The ``osc`` bench prints ``tau`` and the first stage's current at
-       every corner, judged by the stretch rows ``osc_loop_delay`` and
-       ``osc_first_stage``. Rows ``freq_trimmed`` and ``freq_held``. The
-       delay is 7.2% at ``tt`` and 28% at ``ss_cold``, and ``freq_held``
-       is pending (design notes 2.1).
+     - The ``osc`` testbench prints ``tau``, the loop delay and the first
+       stage's current on the schematic (``make blocks``), held by the
+       stretch rows ``osc_first_stage`` and ``osc_trip_current``. The delay
+       rules were dropped by R14. Rows ``freq_trimmed`` and ``freq_held``.
    * - R5
      - Decks with ``.tran 10n`` cost about 72 s a run and 118 min for the
        trim bench alone.
      - moderate
      - Decks start on the limit cycle with a 0.1 us step.
-     - The timed trim point (161 s) and the full sign-off run in a clean
-       clone (27 min 24 s on 8 cores) in the datasheet's verification
-       section.
+     - The CPU of each testbench and of the whole sign-off, given in the
+       README.
    * - R6
      - A supply step of ``vdd`` +-50 mV takes ``ss_cold`` to 0.50 V, and the
        PSR figures had no slope of their own.
@@ -94,7 +92,10 @@ cover is not built yet says so and stays open in ``signoff/pending``.
      - serious
      - First inverter sized for ``Ic/2`` at its trip point at ``ss_cold``
        (design notes 2.3). Bias mirrors at 4 ``Ut`` or with their drains
-       held (design notes 3.8 onwards).
+       held (design notes 3.8 onwards). The down diode's drain is held at
+       ``vdd/2``, 31 mV and 44 mV from the trip point at ``ss_cold`` and
+       ``ff_hot``, which leaves a copy error under 1% (design notes 3.21,
+       open in ``signoff/pending``).
      - The ``osc`` testbench prints ``Ic``, ``Iup/Idown``, the trip point,
        the first stage's current there, the window of ``p`` and the loop
        delay at every corner and extreme (stretch rows ``osc_trip_current``,

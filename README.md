@@ -69,26 +69,31 @@ by bit (`freq3` to `freq0`, `bal4` to `bal0`).
 | `vdd`, `vss` | supply | 0.6 V nominal |
 | `inp`, `inn` | input | 0.1 V common mode, +-10 mV full scale; `inp` up raises the duty |
 | `iref` | input | 10 nA sunk into the macro |
-| `freq[3:0]` | input | frequency trim, master current `(0.85 + 0.025*FREQ)*iref` |
+| `freq[3:0]` | input | frequency trim, master current `(27 + FREQ)/32` of its reference |
 | `bal[4:0]` | input | balance trim, offset binary, 16 is no correction |
 | `y` | output | duty-cycled line, high during discharge |
 
 ## Tools
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem,
-Tcl 8.6 with tcllib, GNU make and `signoff`, the sign-off command of this
-machine. `signoff run signoff/asdm.toml` judges every row of the
-specification, and only a last line of `SIGNOFF PASS` is signed off.
+Magic, KLayout, netgen, Tcl 8.6 with tcllib, GNU make and `signoff`, the
+sign-off command of this machine. `signoff run` judges every row of the
+specification on `signoff/asdm.toml` (the macro) and `signoff/asdm_osc.toml`
+(the drawn core), and only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, with its reason.
 
 | Command | What it does |
 |---|---|
 | `make netlists` | netlists the xschem leaf cells into `build/xschem/` |
+| `make layout` | draws the oscillator core with Magic into `build/layout/asdm_osc.gds` |
 | `make sim` | runs the modulator, its power and its trim at the typical corner and prints the figures |
-| `make tcltest` | runs the Tcl tests of the duty extraction, the figures, the trim search and the ngspice driver |
-| `make test` | all of the above, then `signoff run signoff/asdm.toml` and the pending list; `.ci/run` calls it |
-| `make plots` | runs the `waveform` testbench at `tt` and redraws `doc/waveform_tt.png` (needs matplotlib) |
+| `make tcltest` | runs the Tcl tests of the duty extraction, the figures, the trim search and the ngspice sessions |
+| `make test` | all of the above, then `signoff run` on both configurations and the pending list; `.ci/run` calls it |
+| `make plots`, `make layout-plot` | redraw `doc/waveform_tt.png` (needs matplotlib) and `doc/asdm_osc_layout.png` |
+| `make crossings` | the blocks, the macro and the drawn core at the crossings of the ranges, outside CI |
+| `make blocks` | the oscillator's first-stage terms on the schematic and the bias block's settling, outside CI |
+| `make records` | records of one cycle against records of four at `tt` and `ss_cold`, outside CI |
 
 ## Layout of the repository
 
@@ -96,8 +101,9 @@ specification, and only a last line of `SIGNOFF PASS` is signed off.
 |---|---|
 | `xschem/` | leaf schematics `asdm_bias`, `asdm_ota`, `asdm_osc` |
 | `spice/` | the top cell `asdm.spice` |
-| `benches/` | ngspice testbenches, the testbench fixture, the trim command bench and the figure script |
-| `tcl/` | duty-cycle extraction, bench figures, the production trim and the ngspice driver |
-| `tests/` | Tcl tests and the synthetic modulator they use |
-| `signoff/` | the sign-off configuration, the copied limits and `pending` |
-| `doc/` | datasheet, design review, design notes and the waveform plot with its script |
+| `layout/` | the Magic script of the oscillator core |
+| `benches/` | ngspice testbenches and fixtures, the trim command bench, the figure script and the configurations for runs outside CI |
+| `tcl/` | duty-cycle extraction, bench figures, the production trim and the ngspice sessions |
+| `tests/` | Tcl tests, the synthetic modulator they use and the planted faults in `faults/` |
+| `signoff/` | the sign-off configurations, the copied limits and `pending` |
+| `doc/` | datasheet, design review, design notes and the plots with their scripts |
