@@ -178,8 +178,10 @@ line or to ``vss``, so one code moves ``Im`` by 1/32 of the reference.
 the same fingers sets the BAL legs, which PMOS switches steer between the
 down branch and the fold branch of the up side. Every diode on the path to
 ``Iup`` and ``Idown`` sits at 4 Ut or more at ``ff_hot``, except the down
-diode, whose drain an amplifier holds at half the supply, the mean level of
-``p``. A start-up pulse pulls every line toward its level and is off once
+diode, whose drain an amplifier holds at half the supply. The trip point of
+the first stage, about which ``p`` swings, lies 31 mV below and 44 mV above
+half the supply at ``ss_cold`` and ``ff_hot``, which leaves a copy error
+under 1% in ``Idown``. A start-up pulse pulls every line toward its level and is off once
 ``start`` has fallen to ``vss``. The bias block draws 21.6 nA at ``tt``.
 
 4.4 Drawn core
@@ -206,10 +208,11 @@ adds 61 fF at ``p``, 4.6 fF at ``a1`` and 18 fF at ``a2``.
 ==============
 
 The rows of the specification and their worst values are given in the
-results table of the ``README``, from the full ``signoff run
-signoff/asdm.toml``. The block figures below are from ``signoff sim
-signoff/asdm.toml osc``, ``ota`` and ``bias`` at the three corners, each
-block driven from ideal testbench bias.
+results table of the ``README``, from the full sign-off. The block figures
+below come from the ``ota``, ``bias`` and ``bias_codes`` testbenches of
+``signoff sim signoff/asdm.toml`` and from the oscillator testbench of
+``make blocks`` on the schematic, at the three corners, each block driven
+from ideal testbench bias.
 
 .. list-table::
    :header-rows: 1
@@ -219,49 +222,53 @@ block driven from ideal testbench bias.
      - ss_cold
      - ff_hot
    * - oscillator frequency at 12.2 nA, kHz
-     - 48.3
-     - 36.7
-     - 53.3
+     - 49.9
+     - 43.3
+     - 53.8
    * - loop delay ``4*tau``, % of the period
-     - 7.2
-     - 28.0
-     - 2.4
-   * - first stage current, nA
-     - 11.0
-     - 0.47
-     - 74.6
-   * - trip point from ``vdd/2``, mV
-     - -15.5
-     - -19.7
-     - +23.5
+     - 4.3
+     - 15.4
+     - 1.9
+   * - first stage at its trip point, nA
+     - 70.9
+     - 6.87
+     - 288
+   * - first stage, average, nA
+     - 37.1
+     - 3.14
+     - 183
+   * - trip point, V
+     - 0.293
+     - 0.244
+     - 0.369
    * - OTA ``Gm``, nS
-     - 603
-     - 655
-     - 507
+     - 599
+     - 652
+     - 502
    * - OTA in-band noise, 0.5 Hz to 30 Hz, uVrms
-     - 13.2
-     - 12.8
-     - 14.2
+     - 7.10
+     - 6.80
+     - 7.72
    * - OTA third harmonic at 10 mV peak, dBc
-     - -88.1
-     - -88.3
-     - -84.7
+     - -88.4
+     - -91.1
+     - -83.9
    * - OTA ``Gm*rout``
-     - 123
-     - 123
-     - 114
+     - 128
+     - 131
+     - 115
    * - bias ``(Iup + Idown)/(2*Im)``
-     - 1.210
-     - 1.206
-     - 1.216
+     - 1.215
+     - 1.208
+     - 1.225
    * - BAL step, nA
-     - 0.539
-     - 0.532
-     - 0.537
+     - 0.556
+     - 0.548
+     - 0.552
    * - FREQ step, % of ``Im``
-     - 2.49
-     - 2.49
-     - 2.44
+     - 3.02
+     - 3.02
+     - 2.95
 
 6. Production trim
 ==================

@@ -277,6 +277,21 @@ stop moves with the sizes. The adopted sizes were chosen for their delay.
 That ``modulate`` at the three corners and ``power`` at ``tt`` complete with
 them is not a fix, and the stops are open.
 
+2.7 Held frequency with the revised bias and the drawn core
+-----------------------------------------------------------
+
+With the revised bias block, the drawn core and the FREQ range moved to
+``(27 + FREQ)/32`` (R10), the clean-clone sign-off (``.ci/run`` of commit
+b474727) trims to 48.88 kHz to 49.95 kHz at the corners on codes 3
+(``ff_hot``), 7 (``tt``) and 12 (``ss_cold``), and holds 45.95 kHz to
+54.45 kHz over the supply and temperature extremes, and 45.89 kHz to
+54.42 kHz over the mismatch samples. The highest held frequency is at
+0.55 V and 70 C and the lowest at 0.65 V and 0 C. Before the range was
+moved, the extracted core at code 6 ran at 47.2 kHz (``tt``), 40.8 kHz
+(``ss``) and 52.1 kHz (``ff``) at 0.6 V and 27 C (``signoff sim
+signoff/asdm.toml modulate --at vdd=0.6 --at temp=27``), which would have
+put ``ss`` on code 14 with the old steps of 0.025.
+
 3. Bias and trim DAC
 ====================
 
@@ -972,7 +987,13 @@ run's supply and temperature. The slope for the offsets comes from the
 records at zero and +10 mV, because the duty is linear in the OTA current,
 and serves the untrimmed offset too, because the slope does not depend on
 the codes. A trim point at ``tt`` took 161 s of CPU in the first cut, and
-35 s (ten records) with sessions on the first cut's circuit.
+35 s (ten records) with sessions on the first cut's circuit. On the
+revised circuit, whose bias block holds 122 transistors against 76, a
+record takes about 5.4 s alone. ``bypass=1`` in the sign-off options skips
+the models of devices whose terminals have not moved, which took a record
+to 3.9 s alone with every figure of the sign-off unchanged to the digits
+printed. In the full sign-off, with eight runs at once, a trim point of
+eleven records still takes about a minute of CPU.
 
 4.7 Supply ripple windows
 -------------------------

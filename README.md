@@ -30,34 +30,71 @@ currents, and the duty cycle is `D = (Iup + Gm*vin)/(Iup + Idown)`.
 
 The table below gives each row of the specification with its worst value
 over the corners `tt` (0.6 V, 27 C), `ss_cold` (0.55 V, 0 C) and `ff_hot`
-(0.65 V, 70 C). Every figure is from the schematic netlists in ngspice, made
-by `signoff run signoff/asdm.toml`, the full sign-off that `make test` ran in
-a clean clone (27 min 24 s on 8 cores). No figure is from an extracted layout
-or from the model yet.
+(0.65 V, 70 C), and over the supply and temperature extremes and the 10
+mismatch samples where the row has them. Every figure is from ngspice, made
+by `signoff run signoff/asdm.toml` and `signoff run signoff/asdm_osc.toml`,
+the full sign-off that `make test` ran in a clean clone (`.ci/run`, commit
+b474727). The oscillator core `asdm_osc` is simulated from its extracted
+layout and the bias block and the OTA from their schematics, so every row
+of the macro has the extracted core in it. No figure is from the model yet.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
 | `function_tt` duty swing, +-10 mV | 0.2 to 0.8 | 0.487 | tt | met |
-| `function` duty swing, +-10 mV | 0.2 to 0.8 | 0.359 (0.567 at ss_cold) | ff_hot | met |
-| `startup` to the third edge of `y` | at most 200 us | 196.2 us | ss_cold | met |
-| `freq_trimmed` | 47.5 to 52.5 kHz | 47.73 and 52.44 kHz | ss_cold, ff_hot | met |
-| `freq_held` | 42.5 to 57.5 kHz | 40.97 and 67.78 kHz | ss_cold 0 C 0.55 V, ff_hot 70 C 0.55 V | missed, pending |
-| `freq_trimmed_mismatch`, 10 samples | 47.5 to 52.5 kHz | 49.53 to 50.55 kHz | tt | met |
-| `freq_held_mismatch`, 10 samples | 42.5 to 57.5 kHz | 45.56 to 57.02 kHz | tt | met |
-| `offset_trimmed` | +-1 mV | -0.077 mV | tt | met |
-| `offset_trimmed_mismatch` | +-1 mV | 0.214 mV | tt | met |
-| `offset_held` | +-3 mV | -0.553 mV | ss_cold 70 C 0.65 V | met |
-| `offset_held_mismatch` | +-3 mV | 0.619 mV | tt 0 C 0.55 V | met |
-| `offset_sigma_untrimmed` (reported) | none | 0.82 mV sigma | tt | reported |
-| `duty_slope` | 15 to 30 /V | 17.9 and 28.3 /V | ff_hot, ss_cold | met |
-| `psr_step` | +-2 mV | -0.465 mV | ss_cold | met |
-| `psr_ripple`, 1 MHz | +-2 mV | 0.017 mV | tt | met |
-| `psr_ripple_10mhz` (stretch) | +-2 mV | -0.008 mV | tt | met |
-| `power` | at most 150 nW | 99.3 nW | tt | met |
+| `function` duty swing, +-10 mV | 0.2 to 0.8 | 0.401 (0.537 at ss_cold) | ff_hot | met |
+| `startup` to the third edge of `y` | at most 200 us | 49.8 us | ss_cold | met |
+| `freq_trimmed`, extracted core | 47.5 to 52.5 kHz | 48.88 to 49.95 kHz | ss_cold, tt | met |
+| `freq_held`, extracted core | 42.5 to 57.5 kHz | 45.95 to 54.45 kHz | tt 70 C 0.55 V | met |
+| `freq_trimmed_mismatch`, extracted core | 47.5 to 52.5 kHz | 48.70 to 50.03 kHz | tt | met |
+| `freq_held_mismatch`, extracted core | 42.5 to 57.5 kHz | 45.89 to 54.42 kHz | tt 70 C 0.55 V | met |
+| `offset_trimmed`, extracted core | +-1 mV | 0.055 mV | ss_cold | met |
+| `offset_trimmed_mismatch`, extracted core | +-1 mV | -0.234 mV | tt 0 C 0.55 V | met |
+| `offset_held`, extracted core | +-3 mV | 0.422 mV | ss_cold 0 C 0.55 V | met |
+| `offset_held_mismatch`, extracted core | +-3 mV | -0.536 mV | tt 70 C 0.65 V | met |
+| `offset_sigma_untrimmed` (reported), extracted core | none | 0.88 mV sigma | tt | reported |
+| `duty_slope` | 15 to 30 /V | 20.1 and 26.8 /V | ff_hot, ss_cold | met |
+| `psr_step` | +-2 mV | -0.482 mV | ff_hot | met |
+| `psr_ripple`, 1 MHz | +-2 mV | 0.024 mV | tt | met |
+| `psr_ripple_10mhz` (stretch) | +-2 mV | 0.058 mV | ff_hot | met |
+| `power` | at most 150 nW | 112.9 nW | tt | met |
+| `hysteresis_step`, drawn core, extracted | 0.11875 to 0.13125 | 0.1198 to 0.1254 | ff_hot, ss_cold | met |
 | `sndr`, `sndr_54`, `model_agreement` | 50 dB, 54 dB, 0.01 | none | | model not built, pending |
+
+The trim aims at 49.3 kHz and chose FREQ codes 3 to 12 over the corners and
+5 to 8 over the mismatch samples, two or more codes from either end. The
+drawn core passes the kit's KLayout DRC deck with no error, matches its
+schematic in netgen, and measures 101.4 um by 167.3 um. Both planted faults
+are caught: an OTA tail width slip fails `duty_slope` at every corner, and
+a `C3` unit drawn as `C1` fails LVS.
 
 Everything not yet met or built is listed in `signoff/pending` with its
 reason.
+
+## CPU time of the sign-off
+
+The clean-clone `.ci/run` of commit b474727 took 13 min 1 s of wall time
+on 8 cores and 87.3 CPU minutes (5204 s user and 34 s system time of
+`/usr/bin/time`), which includes netlisting, drawing, the Tcl tests and
+both sign-off runs. The table below splits the macro's sign-off by
+testbench. Each figure adds up the wall time of that testbench's run
+folders, each run a single ngspice thread on a machine running eight at
+once, so it stands for CPU time.
+
+| Testbench | Runs | CPU (min) |
+|---|---|---|
+| `trim` | 55 | 56.4 |
+| `psr_ripple_10mhz` | 3 | 7.6 |
+| `psr_step` | 3 | 7.1 |
+| `psr_ripple` | 3 | 4.9 |
+| `startup` | 3 | 4.5 |
+| `bias_codes` | 3 | 1.6 |
+| `modulate` | 3 | 1.2 |
+| `slope` | 3 | 0.7 |
+| `bias` | 15 | 0.6 |
+| `power` | 1 | 0.6 |
+| `ota` | 3 | 0.0 |
+| core configuration (DRC, LVS, extraction, `osc`, fault) | 3 | about 1 |
+| total of the testbenches above | | 86.2 |
 
 ## Ports
 
