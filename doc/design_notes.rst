@@ -286,7 +286,8 @@ b474727) trims to 48.88 kHz to 49.95 kHz at the corners on codes 3
 (``ff_hot``), 7 (``tt``) and 12 (``ss_cold``), and holds 45.95 kHz to
 54.45 kHz over the supply and temperature extremes, and 45.89 kHz to
 54.42 kHz over the mismatch samples. The highest held frequency is at
-0.55 V and 70 C and the lowest at 0.65 V and 0 C. Before the range was
+``tt``, 0.55 V and 70 C, and the lowest at ``ss``, 0.55 V and 0 C, where
+the loop delay at cold outweighs the ``1/vdd`` rise. Before the range was
 moved, the extracted core at code 6 ran at 47.2 kHz (``tt``), 40.8 kHz
 (``ss``) and 52.1 kHz (``ff``) at 0.6 V and 27 C (``signoff sim
 signoff/asdm.toml modulate --at vdd=0.6 --at temp=27``), which would have
