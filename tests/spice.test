@@ -63,6 +63,20 @@ test spice-session-4 {a stale waveform is never read} -body {
     file exists [file join $dir wave_1.txt]
 } -result 0
 
+test spice-session-5 {a session records again after a failed record} -body {
+    set session [::asdm::spice::open_session [file join $scratch again] $good]
+    try {
+        set ::asdm::spice::record_limit 5e-6
+        set failed [catch {::asdm::spice::record $session 1 0 9 21 0.6 0.1e-6}]
+        set ::asdm::spice::record_limit 200e-6
+        set table [::asdm::spice::record $session 2 0 9 21 0.6 0.1e-6]
+        list $failed [llength [dict get [::asdm::figures::edges $table] rise]]
+    } finally {
+        set ::asdm::spice::record_limit 200e-6
+        ::asdm::spice::close_session $session
+    }
+} -result {1 2}
+
 test spice-codes-1 {codes go to the trim pins bit by bit} -body {
     lmap command [::asdm::spice::code_commands 9 21] {lindex $command end}
 } -result {1 0 0 1 1 0 1 0 1}
