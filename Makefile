@@ -74,7 +74,7 @@ sim: netlists layout
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 # The plot needs matplotlib, which CI does not install.
-plots: netlists
+plots: netlists layout
 	signoff sim $(CONFIG) waveform --corner tt
 	python3 doc/plot_waveform.py \
 	    build/signoff/asdm.sim.waveform/spec/waveform/tt/waveform.txt doc/waveform_tt.png
