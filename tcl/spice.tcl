@@ -41,8 +41,8 @@ proc ::asdm::spice::init_text {} {
 }
 
 # The macro in its fixture at one supply and temperature, with no control
-# section.  p starts beside the trip point of the first inverter, so y
-# starts low and every record begins on the limit cycle.
+# section.  p starts beside the trip point of the first inverter, below it
+# at most corners, so the first edge of y comes early.
 proc ::asdm::spice::dc_circuit {header netlist vdd temp freq bal} {
     variable root
     return [string cat \
@@ -98,8 +98,7 @@ proc ::asdm::spice::close_session {session} {
 }
 
 # Sends commands and reads ngspice's answer up to an echoed marker.  An
-# error line, a stop of the transient or the end of the process is an
-# error.
+# error line, a timestep too small or the end of the process is an error.
 proc ::asdm::spice::command {session args} {
     variable sessions
     set dir $sessions($session,dir)
