@@ -218,8 +218,32 @@ estimate is 47.2 kHz, against 40.97 kHz held in the first cut. At 0.55 V and
 56.2 kHz, 2.4% to 2.7% inside the limit, which the trim residue narrows to
 about 1%.
 
-The duty swing of the same runs is 0.344 to 0.568 wherever all three records
-completed. Power at ``tt`` is 116.4 nW (``signoff sim signoff/asdm.toml
+The trim testbench was then run at each corner with the four extremes of
+the held-frequency row (``signoff sim signoff/asdm.toml trim --corner
+CORNER``, with ``--samples 0`` at ``tt`` and ``ff_hot``, while the run at
+``ss_cold`` was stopped in its mismatch samples once the five points below
+had completed). It trims at 0.6 V and 27 C and holds the codes, and gives
+the figures below in kHz.
+
+======= ========= ======= =========== ============ =========== ============
+Process FREQ code Trimmed 0.55 V, 0 C 0.55 V, 70 C 0.65 V, 0 C 0.65 V, 70 C
+======= ========= ======= =========== ============ =========== ============
+tt      5         50.49   50.66       56.57        46.70       50.64
+ss      13        50.16   46.79       56.30        46.60       51.51
+ff      0         52.98   53.99       68.56        48.47       60.64
+======= ========= ======= =========== ============ =========== ============
+
+At ``ss``, 0.55 V and 0 C the held frequency is 46.79 kHz, against
+40.97 kHz in the first cut, and ``tt`` and ``ss`` hold within the limit at
+every extreme. At ``ff`` the trim ends on code 0 at 52.98 kHz, 0.48 kHz above
+the trimmed limit, because the shorter delay raised the frequency there.
+The FREQ range is set in the bias block (review finding R10). The ``ff``
+extremes at 70 C (68.56 kHz and 60.64 kHz, 1.294 and 1.145 times the
+trimmed frequency, against 1.106 and 0.952 with ideal bias currents) come
+from the drift of ``Ic`` in the bias (3.4).
+
+The duty swing of the ``modulate`` runs above is 0.344 to 0.568 wherever
+all three records completed. Power at ``tt`` is 116.4 nW (``signoff sim signoff/asdm.toml
 power --corner tt``), against 99.3 nW for the first cut.
 
 2.5 Variants not adopted
