@@ -142,7 +142,10 @@ average current at ``tt`` to its current at the trip point at ``ss_cold``.
 The first cut had a ratio of 11.4 (10.96 nA against 0.96 nA) and the new
 stage has 5.6. Two changes lowered it. One long NMOS has a lower threshold
 than a stack of shorter devices, and wide, long devices shift less at the
-``ss`` corner than narrow ones of the same ratio.
+``ss`` corner than narrow ones of the same ratio. In DC sweeps of the stage
+alone, four 0.4u/3u devices in series in place of ``MN1`` carried 3.9 nA at
+the trip point at ``ss_cold`` against 7.1 nA, and their ratio was 6.7
+against 5.2.
 
 The gates of the first stage load ``p`` with about 39 fF at the trip point
 at ``tt`` and 56 fF with ``p`` at 0.37 V (from the operating point), against
