@@ -75,7 +75,11 @@ reason.
 The clean-clone `.ci/run` of commit b474727 took 13 min 1 s of wall time
 on 8 cores and 87.3 CPU minutes (5204 s user and 34 s system time of
 `/usr/bin/time`), which includes netlisting, drawing, the Tcl tests and
-both sign-off runs. The table below splits the macro's sign-off by
+both sign-off runs. The same run of commit 0476393, which changed one Tcl
+test, comments and documents, took 12 min 50 s and 89.2 CPU minutes, so
+runs of one commit vary by a few percent on this machine. With eight runs
+at once a trim point costs about 15% more CPU than alone (52.9 s alone for
+the point at `tt`, 0.55 V and 0 C). The table below splits the macro's sign-off by
 testbench. Each figure adds up the wall time of that testbench's run
 folders, each run a single ngspice thread on a machine running eight at
 once, so it stands for CPU time.
