@@ -87,18 +87,18 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_passive_bcs,ff_passive_wcs
 # each block's shortest testbench, the whole macro and the drawn core at
 # the crossings
 crossings: netlists layout
-	signoff sim benches/crossings.toml ota bias modulate \
+	signoff sim benches/crossings.toml osc ota bias modulate \
 	    --corner $(CROSSINGS) --out build/signoff/crossings
-	signoff sim benches/crossings.toml osc --schematic \
+	signoff sim benches/crossings.toml osc_devices --schematic \
 	    --corner $(CROSSINGS) --out build/signoff/crossings_osc
 	signoff sim benches/crossings_core.toml osc \
 	    --corner $(CROSSINGS) --out build/signoff/crossings_core
 
 # the oscillator's first-stage terms and the bias block's settling
 blocks: netlists
-	signoff sim benches/crossings.toml osc --schematic \
+	signoff sim benches/crossings.toml osc_devices --schematic \
 	    --at vdd=0.55,0.65 --at temp=0,70 --out build/signoff/blocks
-	signoff sim benches/crossings.toml osc bias_startup --schematic \
+	signoff sim benches/crossings.toml osc_devices bias_startup --schematic \
 	    --out build/signoff/blocks_nominal
 
 # one-cycle records against four-cycle records

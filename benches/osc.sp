@@ -29,18 +29,28 @@ cy       y    0   20f
 
 * Trip point reference
 * A second copy with p forced by a slow ramp gives the static trip point of
-* the first stage, so tau can be taken from the crossing of that level.
-xref     vdd 0 pref bias_up bias_down yref asdm_osc
+* the first stage, so tau can be taken from the crossing of that level.  Its
+* sources are off, so its supply carries the first stage alone, and no
+* device inside the drawn core has to be probed.
+xref     vdd_ref 0 pref vdd 0 yref asdm_osc
+vrefsup  vdd     vdd_ref    0
 vref     pref 0 pwl(0 {0.4*vdd} {periods*tper} {0.6*vdd})
+
+* Unit currents
+* Bench copies of one charge and one discharge unit, drains at vdd/2.
+vunit    half   0          {vdd/2}
+vcopyup  half   dcopyup    0
+vcopydn  dcopydn half      0
+xcopyup  dcopyup bias_up   vdd  vdd  sg13_lv_pmos w=2.5u l=10u ng=1 m=1
+xcopydn  dcopydn bias_down 0    0    sg13_lv_nmos w=0.3u l=40u ng=1 m=1
 
 * Start on the limit cycle, near the end of a charge ramp
 .ic v(p)={0.46*vdd} v(xdut.kick)=0 v(xdut.a1)={vdd} v(xdut.a2)=0
 +   v(xdut.a3)={vdd} v(xdut.yb)={vdd} v(y)=0
 
 .tran 0.1u {periods*tper}
-.save v(p) v(y) v(vdd) v(pref) v(xref.a1) i(vosc)
-+     @n.xdut.xmp1.nsg13_lv_pmos[ids] @n.xdut.xmu1.nsg13_lv_pmos[ids]
-+     @n.xdut.xmd1.nsg13_lv_nmos[ids] @n.xref.xmp1.nsg13_lv_pmos[ids]
+.save v(p) v(y) v(vdd) v(pref) v(xref.a1) i(vosc) i(vrefsup) i(vcopyup)
++     i(vcopydn)
 
 .control
 run
@@ -63,7 +73,7 @@ let rise4 = -1
 meas tran vsupply avg v(vdd) from=0 to=1u > /dev/null
 let vhalf = vsupply/2
 meas tran trip find v(pref) when v(xref.a1)=$&vhalf cross=1 > /dev/null
-let iref_first = abs(@n.xref.xmp1.nsg13_lv_pmos[ids])
+let iref_first = abs(i(vrefsup))
 meas tran itrip_ref find iref_first when v(xref.a1)=$&vhalf cross=1 > /dev/null
 meas tran fall1 when v(y)=$&vhalf fall=1 > /dev/null
 meas tran rise2 when v(y)=$&vhalf rise=2 > /dev/null
@@ -108,10 +118,8 @@ let trip_offset_mv = 1e3*(trip - vhalf)
 * ----------------------------------------------------------------------------
 * Currents and swing
 * ----------------------------------------------------------------------------
-let ifirst = abs(@n.xdut.xmp1.nsg13_lv_pmos[ids])
-let iunit_up = abs(@n.xdut.xmu1.nsg13_lv_pmos[ids])
-let iunit_down = abs(@n.xdut.xmd1.nsg13_lv_nmos[ids])
-meas tran ifirst_avg avg ifirst from=$&rise2 to=$&rise4 > /dev/null
+let iunit_up = abs(i(vcopyup))
+let iunit_down = abs(i(vcopydn))
 meas tran isupply_avg avg i(vosc) from=$&rise2 to=$&rise4 > /dev/null
 meas tran p_min_v min v(p) from=$&rise2 to=$&rise4 > /dev/null
 meas tran p_max_v max v(p) from=$&rise2 to=$&rise4 > /dev/null
@@ -120,7 +128,6 @@ meas tran idown_avg avg iunit_down from=$&rise2 to=$&fall2 > /dev/null
 let duty_expected = iup_avg/(iup_avg + idown_avg)
 let iup_over_idown = iup_avg/idown_avg
 let ic_na = 4e9*iup_avg
-let inv1_current_na = 1e9*ifirst_avg
 let supply_current_na = 1e9*isupply_avg
 
 * ----------------------------------------------------------------------------
@@ -144,7 +151,6 @@ let inv1_trip_over_ic = inv1_trip_na/ic_na
 echo "inv1_trip_na = $&inv1_trip_na"
 echo "inv1_trip_over_ic = $&inv1_trip_over_ic"
 end
-echo "inv1_current_na = $&inv1_current_na"
 echo "supply_current_na = $&supply_current_na"
 echo "p_min_v = $&p_min_v"
 echo "p_max_v = $&p_max_v"

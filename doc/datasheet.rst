@@ -317,14 +317,17 @@ testbenches are listed below.
    * - ``trim``
      - the production trim, then the held codes at the run's supply and
        temperature
-   * - ``ota``, ``bias``
+   * - ``osc``, ``ota``, ``bias``, ``bias_codes``
      - the blocks alone, printed as stretch rows
    * - ``osc`` (core configuration)
      - the drawn core fed from testbench mirrors, step of ``p`` at each kick
 
-The oscillator's first-stage terms are device currents, which exist only in
-the schematic netlist, so ``make blocks`` runs its testbench on the
-schematic outside the sign-off. ``make crossings`` runs the blocks, the
+The ``osc`` testbench runs the extracted core and a second copy whose
+sources are off and whose ``p`` follows a slow ramp, so the first stage's
+current at its trip point is that copy's supply current. The first stage's
+average current in the oscillating copy is a device current, which exists
+only in the schematic netlist, so ``make blocks`` runs that testbench
+(``osc_devices``) on the schematic outside the sign-off. ``make crossings`` runs the blocks, the
 macro and the drawn core at the crossings of the ranges, and ``make
 records`` compares records of one cycle with records of four. Their
 results are in the design notes. The CPU time of the sign-off is given in

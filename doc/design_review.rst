@@ -55,9 +55,10 @@ cover is not built yet says so and stays open in ``signoff/pending``.
      - 10 nA first stage, regeneration through ``C3``, FREQ range 0.85 to
        1.225.
      - The ``osc`` testbench prints ``tau``, the loop delay and the first
-       stage's current on the schematic (``make blocks``), held by the
-       stretch rows ``osc_first_stage`` and ``osc_trip_current``. The delay
-       rules were dropped by R14. Rows ``freq_trimmed`` and ``freq_held``.
+       stage's current at its trip point on the extracted core (stretch row
+       ``osc_trip_current``), and ``make blocks`` its average on the
+       schematic (stretch row ``osc_first_stage``). The delay rules were
+       dropped by R14. Rows ``freq_trimmed`` and ``freq_held``.
    * - R5
      - Decks with ``.tran 10n`` cost about 72 s a run and 118 min for the
        trim bench alone.
@@ -99,7 +100,8 @@ cover is not built yet says so and stays open in ``signoff/pending``.
      - The ``osc`` testbench prints ``Ic``, ``Iup/Idown``, the trip point,
        the first stage's current there, the window of ``p`` and the loop
        delay at every corner and extreme (stretch rows ``osc_trip_current``,
-       ``osc_p_margin``, ``osc_first_stage``). The ``bias`` testbench
+       ``osc_p_margin`` in the sign-off, ``osc_first_stage`` and
+       ``osc_p_margin_extremes`` by ``make blocks``). The ``bias`` testbench
        prints ``Ic/iref``, the drift of ``Ic/Im`` (stretch row
        ``bias_ic_drift``) and each diode's voltage and drain offset. Row
        ``freq_held`` on the extracted core.
