@@ -33,10 +33,11 @@ over the corners `tt` (0.6 V, 27 C), `ss_cold` (0.55 V, 0 C) and `ff_hot`
 (0.65 V, 70 C), and over the supply and temperature extremes and the 10
 mismatch samples where the row has them. Every figure is from ngspice, made
 by `signoff run signoff/asdm.toml` and `signoff run signoff/asdm_osc.toml`,
-the full sign-off that `make test` ran in a clean clone (`.ci/run`, commit
-b474727). The oscillator core `asdm_osc` is simulated from its extracted
-layout and the bias block and the OTA from their schematics, so every row
-of the macro has the extracted core in it. No figure is from the model yet.
+the full sign-off that `make test` ran in a clean clone (`.ci/run`,
+commits b474727 and 3920de0, which gave the same figures). The oscillator
+core `asdm_osc` is simulated from its extracted layout and the bias block
+and the OTA from their schematics, so every row of the macro has the
+extracted core in it. No figure is from the model yet.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
@@ -72,33 +73,35 @@ reason.
 
 ## CPU time of the sign-off
 
-The clean-clone `.ci/run` of commit b474727 took 13 min 1 s of wall time
-on 8 cores and 87.3 CPU minutes (5204 s user and 34 s system time of
+The clean-clone `.ci/run` of commit 3920de0 took 11 min 4 s of wall time on
+8 cores and 77.4 CPU minutes (4612 s user and 30 s system time of
 `/usr/bin/time`), which includes netlisting, drawing, the Tcl tests and
-both sign-off runs. The same run of commit 0476393, which changed one Tcl
-test, comments and documents, took 12 min 50 s and 89.2 CPU minutes, so
-runs of one commit vary by a few percent on this machine. With eight runs
-at once a trim point costs about 15% more CPU than alone (52.9 s alone for
-the point at `tt`, 0.55 V and 0 C). The table below splits the macro's sign-off by
-testbench. Each figure adds up the wall time of that testbench's run
-folders, each run a single ngspice thread on a machine running eight at
-once, so it stands for CPU time.
+both sign-off runs. The same run took 87.3 CPU minutes on commit b474727
+and 89.2 on commit 0476393, which differ from 3920de0 only by the `osc`
+testbench (0.4 CPU minutes), a Tcl test, comments and documents, so the CPU
+of one commit varies by about 15% on this machine. A trim point costs
+about 15% more CPU with eight runs at once than alone (52.9 s alone for the
+point at `tt`, 0.55 V and 0 C). The table below splits the macro's
+sign-off of commit 3920de0 by testbench. Each figure adds up the wall time
+of that testbench's run folders, each run a single ngspice thread, so it
+stands for CPU time.
 
 | Testbench | Runs | CPU (min) |
 |---|---|---|
-| `trim` | 55 | 56.4 |
-| `psr_ripple_10mhz` | 3 | 7.6 |
-| `psr_step` | 3 | 7.1 |
-| `psr_ripple` | 3 | 4.9 |
-| `startup` | 3 | 4.5 |
-| `bias_codes` | 3 | 1.6 |
-| `modulate` | 3 | 1.2 |
-| `slope` | 3 | 0.7 |
+| `trim` | 55 | 44.8 |
+| `psr_step` | 3 | 8.1 |
+| `psr_ripple_10mhz` | 3 | 7.5 |
+| `psr_ripple` | 3 | 5.9 |
+| `startup` | 3 | 4.2 |
+| `bias_codes` | 3 | 1.5 |
+| `modulate` | 3 | 1.1 |
+| `slope` | 3 | 0.8 |
+| `power` | 1 | 0.7 |
 | `bias` | 15 | 0.6 |
-| `power` | 1 | 0.6 |
+| `osc` | 3 | 0.4 |
 | `ota` | 3 | 0.0 |
 | core configuration (DRC, LVS, extraction, `osc`, fault) | 3 | about 1 |
-| total of the testbenches above | | 86.2 |
+| total of the testbenches above | | 76.6 |
 
 ## Ports
 
