@@ -129,7 +129,8 @@ cover is not built yet says so and stays open in ``signoff/pending``.
      - The whole ``signoff run`` took 175 to 239 CPU minutes.
      - serious
      - Records of one cycle, one ngspice session a trim point, shorter
-       ripple and step records (design notes 4.5 to 4.7).
+       ripple records, ``bypass=1``, and the BAL and FREQ sweeps once a
+       corner (design notes 4.5 to 4.7).
      - The CPU of the whole run and of each testbench, measured with
        ``/usr/bin/time`` and given in the README.
    * - R14
