@@ -1545,5 +1545,9 @@ testbenches feed (``function``, ``hysteresis_step`` and the stretch rows of
 the blocks) holds there. The lowest margins are the core's step at
 ``ff_hot_low`` (0.1198 against 0.11875) and the OTA's noise at
 ``ff_hot_low`` (7.88 uVrms against 8). The macro's frequency at fixed codes
-spans 39.6 kHz to 59.1 kHz. The trim itself runs at 0.6 V and 27 C.
+spans 39.6 kHz to 59.1 kHz. The trim itself runs at 0.6 V and 27 C. On
+the extracted core (the ``osc`` testbench of the sign-off) the first stage
+carries at least 0.594 ``Ic`` at its trip point and ``p`` keeps at least
+0.167 V from either rail at these crossings. The first stage's average
+current, budgeted at ``tt`` alone, reaches 181 nA at ``ff_passive_wcs``.
 
