@@ -79,7 +79,9 @@ The clean-clone `.ci/run` of commit 3920de0 took 11 min 4 s of wall time on
 both sign-off runs. The same run took 87.3 CPU minutes on commit b474727
 and 89.2 on commit 0476393, which differ from 3920de0 only by the `osc`
 testbench (0.4 CPU minutes), a Tcl test, comments and documents, so the CPU
-of one commit varies by about 15% on this machine. A trim point costs
+of one commit varies by about 15% on this machine. The last clean-clone
+run, of commit 0d255cd, whose later changes touch documents alone, took
+12 min 21 s and 82.2 CPU minutes (4901 s user and 32 s system time). A trim point costs
 about 15% more CPU with eight runs at once than alone (52.9 s alone for the
 point at `tt`, 0.55 V and 0 C). The table below splits the macro's
 sign-off of commit 3920de0 by testbench. Each figure adds up the wall time
