@@ -13,7 +13,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/asdm.toml
 CONFIGS  := signoff/asdm_osc.toml $(CONFIG)
 
-.PHONY: all netlists layout layout-plot tcltest signoff sim test plots crossings blocks records clean
+.PHONY: all netlists layout layout-plot tcltest signoff sim test plots crossings blocks records \
+        model-params clean
 
 all: netlists
 
@@ -78,6 +79,18 @@ plots: netlists layout
 	signoff sim $(CONFIG) waveform --corner tt
 	python3 doc/plot_waveform.py \
 	    build/signoff/asdm.sim.waveform/spec/waveform/tt/waveform.txt doc/waveform_tt.png
+
+# ----------------------------------------------------------------------------
+# Model parameters
+# ----------------------------------------------------------------------------
+# The model bench fits the parameters from block runs at each corner, as
+# it does in CI, and the files it writes are kept under model/.
+model-params: netlists layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 \
+	    --out build/signoff/model
+	for corner in tt ss_cold ff_hot; do \
+	    cp build/signoff/model/spec/model/$$corner/asdm_$$corner.par model/ || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in the design notes

@@ -88,6 +88,23 @@ proc ::asdm::figures::shift_mv {duty_before duty_after slope} {
     return [expr {1e3 * ($duty_after - $duty_before) / $slope}]
 }
 
+# Largest magnitude of the difference between two figures at the same
+# points, each a dict keyed by point.  Both must hold exactly the same points.
+proc ::asdm::figures::largest_difference {first second} {
+    if {[dict size $first] == 0} {
+        error "figures: no points to compare"
+    }
+    if {[lsort [dict keys $first]] ne [lsort [dict keys $second]]} {
+        error "figures: the points [lsort [dict keys $first]] and\
+            [lsort [dict keys $second]] differ"
+    }
+    set largest 0.0
+    dict for {point value} $first {
+        set largest [expr {max($largest, abs($value - [dict get $second $point]))}]
+    }
+    return $largest
+}
+
 # Duty of count cycles before t_event against count cycles after it,
 # skipping skip cycles.
 proc ::asdm::figures::duty_around {edges t_event count skip} {

@@ -145,11 +145,19 @@ proc ::asdm::spice::code_commands {freq bal} {
 }
 
 # One record at a DC input from the operating point to the second rising
-# edge of y: one whole cycle after the first edge, where charge
-# redistribution has put p on the limit cycle.  Returns the table.  The
-# first stop waits for y low, which it already is unless the operating
-# point put p above the trip point.
+# edge of y.  Returns the table.
 proc ::asdm::spice::record {session index level freq bal vdd max_step} {
+    return [cycle $session $index \
+        [concat [code_commands $freq $bal] [list "alter @vid_src\[dc\] = $level"]] \
+        $vdd {v(y) v(vid) v(vdd)} $max_step]
+}
+
+# One record after the setup commands, from the operating point to the
+# second rising edge of y: one whole cycle after the first edge, where
+# charge redistribution has put p on the limit cycle.  The first stop
+# waits for y low, which it already is unless the operating point put p
+# above the trip point.  vectors are written to the table.
+proc ::asdm::spice::cycle {session index setup vdd vectors max_step} {
     variable sessions
     variable record_limit
     set dir $sessions($session,dir)
@@ -157,8 +165,9 @@ proc ::asdm::spice::record {session index level freq bal vdd max_step} {
     set path [file join $dir wave_$index.txt]
     file delete $path
     if {[catch {
-        command $session {*}[code_commands $freq $bal] \
-            "alter @vid_src\[dc\] = $level"
+        if {[llength $setup] > 0} {
+            command $session {*}$setup
+        }
         set steps [list \
             [list "stop when v(y) < $half" \
                 "tran 0.1u [format %.6g $record_limit] 0 [format %.6g $max_step]"] \
@@ -174,7 +183,7 @@ proc ::asdm::spice::record {session index level freq bal vdd max_step} {
             }
         }
         command $session "delete all" \
-            "wrdata wave_$index.txt v(y) v(vid) v(vdd)" "destroy all"
+            "wrdata wave_$index.txt [join $vectors]" "destroy all"
     } message]} {
         catch {command $session "delete all" "destroy all"}
         error $message

@@ -13,10 +13,11 @@ namespace eval ::asdm::wave {
 # Table reading
 # ----------------------------------------------------------------------------
 
-# Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-# Any line that is not all numbers, or has the wrong count, is an error,
-# because a half-written file must never yield a figure.
-proc ::asdm::wave::read_table {path} {
+# Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames,
+# whose first column is scale (time, or v-sweep of a DC sweep).  Any line
+# that is not all numbers, or has the wrong count, is an error, because a
+# half-written file must never yield a figure.
+proc ::asdm::wave::read_table {path {scale time}} {
     if {![file readable $path]} {
         error "wave: no waveform file $path"
     }
@@ -29,8 +30,8 @@ proc ::asdm::wave::read_table {path} {
         error "wave: $path holds no samples"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "wave: $path has no header line starting with time"
+    if {[lindex $names 0] ne $scale} {
+        error "wave: $path has no header line starting with $scale"
     }
     set width [llength $names]
     foreach name $names {
@@ -53,7 +54,7 @@ proc ::asdm::wave::read_table {path} {
         }
     }
 
-    set times [dict get $table time]
+    set times [dict get $table $scale]
     set previous -Inf
     foreach t $times {
         if {$t < $previous} {

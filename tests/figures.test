@@ -184,3 +184,25 @@ test figures-startup-2 {an oscillator that never starts fails} -body {
 } -returnCodes error -match glob -result {*third edge never came*}
 
 set ::synthetic::edge 10e-9
+
+test figures-difference-1 {the largest duty difference wins in either order} -body {
+    set transistor {a 0.500 b 0.720 c 0.280}
+    set small {a 0.502 b 0.715 c 0.281}
+    set large {a 0.502 b 0.735 c 0.281}
+    list [format %.4f [::asdm::figures::largest_difference $transistor $small]] \
+        [format %.4f [::asdm::figures::largest_difference $transistor $large]] \
+        [format %.4f [::asdm::figures::largest_difference $large $transistor]] \
+        [format %.4f [::asdm::figures::largest_difference {a 0.3 b 0.7} {b 0.7 a 0.31}]]
+} -result {0.0050 0.0150 0.0150 0.0100}
+
+test figures-difference-2 {a sign slip shows as a large difference} -body {
+    format %.3f [::asdm::figures::largest_difference {low 0.28 high 0.72} {low 0.72 high 0.28}]
+} -result 0.440
+
+test figures-difference-3 {a missing point fails} -body {
+    ::asdm::figures::largest_difference {a 0.5 b 0.7} {a 0.5}
+} -returnCodes error -match glob -result {*differ*}
+
+test figures-difference-4 {no points fails} -body {
+    ::asdm::figures::largest_difference {} {}
+} -returnCodes error -match glob -result {*no points*}
