@@ -1,0 +1,190 @@
+// ============================================================================
+// asdm.sv  real-number model of the ASDM macro
+// ============================================================================
+
+// With PARAMS left empty, the parameter file is named by +params=FILE, so
+// one compiled testbench serves every corner.
+module asdm #(
+    parameter string PARAMS = ""
+) (
+    input  real        inp,
+    input  real        inn,
+    input  real        vdd,
+    input  logic [3:0] freq,
+    input  logic [4:0] bal,
+    input  real        iref,
+    output logic       y
+);
+
+    timeunit 1ns;
+    timeprecision 1fs;
+
+    // ------------------------------------------------------------------------
+    // Parameters of the corner
+    // ------------------------------------------------------------------------
+    string path;
+    string corner;
+    real   vdd_fit, temp_fit, iref_fit;
+    real   freq_offset;
+    real   up_center, up_step, down_center, down_step;
+    real   ota_i0, ota_g1, ota_g2, ota_g3, v_range;
+    real   c3, tau_up, tau_down;
+    real   trip, noise_uvrms;
+    bit    loaded;
+
+    localparam int NAMES = 19;
+
+    string names [0:NAMES-1] = '{
+        "corner", "vdd_fit", "temp_fit", "iref_fit", "freq_offset",
+        "up_center", "up_step", "down_center", "down_step",
+        "ota_i0", "ota_g1", "ota_g2", "ota_g3", "v_range",
+        "c3", "tau_up", "tau_down", "trip", "noise_uvrms"};
+
+    function automatic int slot(input string name);
+        for (int k = 0; k < NAMES; k++)
+            if (names[k] == name)
+                return k;
+        return -1;
+    endfunction
+
+    function automatic void store(input string name, input real number);
+        if      (name == "vdd_fit"    ) vdd_fit     = number;
+        else if (name == "temp_fit"   ) temp_fit    = number;
+        else if (name == "iref_fit"   ) iref_fit    = number;
+        else if (name == "freq_offset") freq_offset = number;
+        else if (name == "up_center"  ) up_center   = number;
+        else if (name == "up_step"    ) up_step     = number;
+        else if (name == "down_center") down_center = number;
+        else if (name == "down_step"  ) down_step   = number;
+        else if (name == "ota_i0"     ) ota_i0      = number;
+        else if (name == "ota_g1"     ) ota_g1      = number;
+        else if (name == "ota_g2"     ) ota_g2      = number;
+        else if (name == "ota_g3"     ) ota_g3      = number;
+        else if (name == "v_range"    ) v_range     = number;
+        else if (name == "c3"         ) c3          = number;
+        else if (name == "tau_up"     ) tau_up      = number;
+        else if (name == "tau_down"   ) tau_down    = number;
+        else if (name == "trip"       ) trip        = number;
+        else if (name == "noise_uvrms") noise_uvrms = number;
+    endfunction
+
+    // The sentinel after the value makes trailing characters ("1.2x") show
+    // up as a second word, which a bare %f would silently drop.
+    function automatic real parse_real(input string text, input string name, input int line_number);
+        real   number;
+        string rest;
+        rest = "";
+        if ($sscanf({text, " ;"}, "%f %s", number, rest) != 2 || rest != ";")
+            $fatal(1, "asdm: %s line %0d: '%s' is not a number for %s",
+                   path, line_number, text, name);
+        return number;
+    endfunction
+
+    task automatic load();
+        int    file;
+        int    line_number;
+        string line, name, text;
+        bit    seen [0:NAMES-1];
+
+        path = PARAMS;
+        if (path == "" && !$value$plusargs("params=%s", path))
+            $fatal(1, "asdm: no parameter file (set PARAMS or +params=FILE)");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "asdm: cannot open parameter file '%s'", path);
+
+        line_number = 0;
+        while ($fgets(line, file) > 0) begin
+            line_number++;
+            name = "";
+            text = "";
+            if ($sscanf(line, "%s %s", name, text) < 1 || name.substr(0, 0) == "#")
+                continue;
+            if (slot(name) < 0)
+                $fatal(1, "asdm: %s line %0d: unknown parameter '%s'", path, line_number, name);
+            if (seen[slot(name)])
+                $fatal(1, "asdm: %s line %0d: '%s' given twice", path, line_number, name);
+            if (text == "")
+                $fatal(1, "asdm: %s line %0d: '%s' has no value", path, line_number, name);
+            seen[slot(name)] = 1'b1;
+
+            if (name == "corner")
+                corner = text;
+            else
+                store(name, parse_real(text, name, line_number));
+        end
+        $fclose(file);
+
+        for (int k = 0; k < NAMES; k++)
+            if (!seen[k])
+                $fatal(1, "asdm: %s: parameter '%s' is missing", path, names[k]);
+        if (iref_fit <= 0.0 || freq_offset <= 0.0 || v_range <= 0.0)
+            $fatal(1, "asdm: %s: iref_fit, freq_offset and v_range must be positive", path);
+        loaded = 1'b1;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Currents at the start of a half period
+    // ------------------------------------------------------------------------
+    real m, x, i_up, i_down, i_ota, charge;
+
+    task automatic sample();
+        real v;
+
+        m      = (freq_offset + real'(freq)) / (freq_offset + 6.0);
+        x      = iref / iref_fit;
+        i_up   = x * m * (up_center   + up_step   * (real'(bal) - 16.0));
+        i_down = x * m * (down_center + down_step * (real'(bal) - 16.0));
+
+        v      = inp - inn;
+        v      = v > v_range ? v_range : v < -v_range ? -v_range : v;
+        i_ota  = x * m * (ota_i0 + ota_g1 * v + ota_g2 * v * v + ota_g3 * v * v * v);
+
+        charge = c3 * vdd + (i_up + i_ota) * tau_up + (i_down - i_ota) * tau_down;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Oscillator
+    // ------------------------------------------------------------------------
+    real t_low, t_high;
+
+    // A phase without a positive current has no end, so y holds and the
+    // phase is tried again when an input moves.
+    function automatic bit usable(input string phase, input real current);
+        if ($isunknown(freq) || $isunknown(bal))
+            $error("asdm: FREQ %b or BAL %b unknown at %g s", freq, bal, $realtime / 1s);
+        else if (current <= 0.0)
+            $error("asdm: %s current %g A is not positive at %g s (FREQ %0d, BAL %0d, vin %g V)",
+                   phase, current, $realtime / 1s, freq, bal, inp - inn);
+        else
+            return 1'b1;
+        return 1'b0;
+    endfunction
+
+    initial begin
+        y = 1'b0;
+        load();
+
+        // Inputs driven at time 0 must settle before the first sample.
+        #0;
+
+        forever begin
+            sample();
+            while (!usable("charge", i_up + i_ota)) begin
+                @(inp or inn or vdd or freq or bal or iref);
+                sample();
+            end
+            t_low = charge / (i_up + i_ota);
+            #(t_low * 1s) y = 1'b1;
+
+            sample();
+            while (!usable("discharge", i_down - i_ota)) begin
+                @(inp or inn or vdd or freq or bal or iref);
+                sample();
+            end
+            t_high = charge / (i_down - i_ota);
+            #(t_high * 1s) y = 1'b0;
+        end
+    end
+
+endmodule
