@@ -79,6 +79,11 @@ plots: netlists layout
 	python3 doc/plot_waveform.py \
 	    build/signoff/asdm.sim.waveform/spec/waveform/tt/waveform.txt doc/waveform_tt.png
 
+# The test file builds the model with Icarus and with Verilator.
+.PHONY: model-check
+model-check:
+	tclsh tests/run.tcl tests/model.test
+
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in the design notes
 # ----------------------------------------------------------------------------
