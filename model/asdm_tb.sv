@@ -96,6 +96,7 @@ module asdm_tb;
         bal  = 5'(bal_code);
         drive(vin);
 
+        // tone_amplitude is the differential peak, 10 mV for 20 mVpp
         if (has_tone)
             forever begin
                 #1us;
