@@ -1551,3 +1551,60 @@ carries at least 0.594 ``Ic`` at its trip point and ``p`` keeps at least
 0.167 V from either rail at these crossings. The first stage's average
 current, budgeted at ``tt`` alone, reaches 181 nA at ``ff_passive_wcs``.
 
+
+7. Model
+========
+
+The real-number model (``model/asdm.sv``) and its testbench run in Icarus
+13.0 and Verilator 5.046. The failures below were met while writing them.
+
+7.1 Codes read as unknown in Icarus
+-----------------------------------
+
+In the first Icarus run ``y`` never left its start, and the model reported
+a charge current of 11.9 nA as not positive although ``freq`` and ``bal``
+were driven. ``$isunknown`` of the concatenation ``{freq, bal}`` returns 1
+in Icarus 13.0 for known values. Each code is now tested on its own, and an
+unknown code has its own message.
+
+7.2 Case on a string in Icarus
+------------------------------
+
+A ``case`` on the parameter name compiled without a message, but every
+comparison stopped with ``VVP ERROR: %cmp/u operand width mismatch`` and no
+value was stored, so the load stopped on ``iref_fit`` being zero. The names
+are matched by an ``if`` chain. Icarus also refuses function ports other
+than inputs and has no associative arrays.
+
+7.3 Values with trailing characters
+-----------------------------------
+
+``$sscanf`` with ``%f`` takes ``1.2x`` as 1.2 in both simulators, and
+Verilator returns -1 rather than 1 when the text ends after the first
+conversion. A value is therefore scanned with a sentinel word appended and
+must yield exactly the number and the sentinel.
+
+7.4 Run times
+-------------
+
+Verilator's default ``-Os`` spent 21.9 s of user CPU on the build, almost
+all of it on its own runtime library. The build passes ``-O0``, which takes
+15.1 s. The CPU of the model's runs (user and system), measured with
+``/usr/bin/time`` on ``tests/cases/model_tt.par`` at FREQ 6 and BAL 16, is
+listed below. The machine was shared, and three runs of the tone record took
+8.8 s to 14.6 s.
+
+============================================== ===============
+Run                                            CPU
+============================================== ===============
+Icarus compile                                 0.01 s
+DC point of 20 periods, Icarus (``dc_point``)  0.02 s
+2 s record, 10 Hz 20 mVpp tone, Icarus, edges  8.8 s to 14.6 s
+2 s record, same input, Verilator ``-O0``      9.6 s to 10.5 s
+Verilator build, ``-O0``                       16.7 s
+``make model-check`` (16 tests)                16.1 s
+============================================== ===============
+
+At one DC point both simulators give the same half periods to within
+1e-9. Over the 2 s tone record the edge times differ by at most 1 fs,
+from the rounding of each delay to the time precision.
