@@ -1602,7 +1602,7 @@ DC point of 20 periods, Icarus (``dc_point``)  0.02 s
 2 s record, 10 Hz 20 mVpp tone, Icarus, edges  8.8 s to 14.6 s
 2 s record, same input, Verilator ``-O0``      9.6 s to 10.5 s
 Verilator build, ``-O0``                       16.7 s
-``make model-check`` (16 tests)                16.1 s
+``make model-check`` (18 tests)                16.2 s
 ============================================== ===============
 
 At one DC point both simulators give the same half periods to within

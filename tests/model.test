@@ -214,6 +214,27 @@ test model-file-6 {the Tcl reader refuses the same files} -body {
     }
 } -result {1 1 1}
 
+test model-build-1 {a compile error fails the build and shows the log} -setup {
+    set saved_root $::asdm::model::root
+    set broken [file join $scratch broken]
+    file mkdir [file join $broken model]
+    foreach source $::asdm::model::sources {
+        file copy -force [file join $saved_root $source] [file join $broken $source]
+    }
+    set channel [open [file join $broken model asdm.sv] a]
+    puts $channel "module"
+    close $channel
+    set ::asdm::model::root $broken
+} -body {
+    ::asdm::model::build [file join $broken build]
+} -cleanup {
+    set ::asdm::model::root $saved_root
+} -returnCodes error -match glob -result {*icarus build failed*syntax error*}
+
+test model-build-2 {an unknown simulator fails} -body {
+    ::asdm::model::build [file join $scratch unknown] nosim
+} -returnCodes error -result {model: unknown simulator 'nosim' (icarus or verilator)}
+
 test model-plusargs-1 {a run without +freq stops} -body {
     ::asdm::model::run [icarus] [file join $scratch plusargs] \
         [list +params=[case_file model_tt.par] +bal=16 +vin=0 +periods=4]
