@@ -252,7 +252,9 @@ proc write_curves {dir image params transistor model} {
 
 # SNDR of y for a 10 Hz, 20 mVpp input over 2 s of 1 ms frames.  The
 # first frame starts 1 ms in, after the model's first cycles.  The noise
-# estimate is referred to the duty by the tone's own gain.
+# estimate is referred to the duty by the tone's own gain.  The tone steps
+# every 10 us, which moves it by at most 6 uV, and costs a fifth of the
+# run that 1 us steps take.
 proc tone_sndr {image dir params freq bal noise_v} {
     set amplitude 0.01
     set tone 10.0
@@ -261,7 +263,7 @@ proc tone_sndr {image dir params freq bal noise_v} {
     set edges_path [file join $dir tone.edges]
     set stop [expr {($count + 2) * $frame}]
     ::asdm::model::run $image $dir [list +params=$params +freq=$freq +bal=$bal \
-        +tone_amplitude=$amplitude +tone_frequency=$tone \
+        +tone_amplitude=$amplitude +tone_frequency=$tone +tone_step=10e-6 \
         +stop=$stop +edges=$edges_path]
     set samples [::asdm::sndr::frames [::asdm::sndr::read_edges $edges_path] \
         $frame $frame $count $stop]

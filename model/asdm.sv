@@ -27,18 +27,18 @@ module asdm #(
     real   vdd_fit, temp_fit, iref_fit;
     real   freq_offset;
     real   up_center, up_step, down_center, down_step;
-    real   ota_i0, ota_g1, ota_g2, ota_g3, v_range;
+    real   ota_i0, ota_g1, ota_g2, ota_g3, ota_shift, ota_freq_offset, v_range;
     real   c3, tau_up, tau_down;
     real   trip, noise_uvrms;
     bit    loaded;
 
-    localparam int NAMES = 19;
+    localparam int NAMES = 21;
 
     string names [0:NAMES-1] = '{
         "corner", "vdd_fit", "temp_fit", "iref_fit", "freq_offset",
         "up_center", "up_step", "down_center", "down_step",
-        "ota_i0", "ota_g1", "ota_g2", "ota_g3", "v_range",
-        "c3", "tau_up", "tau_down", "trip", "noise_uvrms"};
+        "ota_i0", "ota_g1", "ota_g2", "ota_g3", "ota_shift", "ota_freq_offset",
+        "v_range", "c3", "tau_up", "tau_down", "trip", "noise_uvrms"};
 
     function automatic int slot(input string name);
         for (int k = 0; k < NAMES; k++)
@@ -60,6 +60,8 @@ module asdm #(
         else if (name == "ota_g1"     ) ota_g1      = number;
         else if (name == "ota_g2"     ) ota_g2      = number;
         else if (name == "ota_g3"     ) ota_g3      = number;
+        else if (name == "ota_shift"  ) ota_shift   = number;
+        else if (name == "ota_freq_offset") ota_freq_offset = number;
         else if (name == "v_range"    ) v_range     = number;
         else if (name == "c3"         ) c3          = number;
         else if (name == "tau_up"     ) tau_up      = number;
@@ -118,29 +120,37 @@ module asdm #(
         for (int k = 0; k < NAMES; k++)
             if (!seen[k])
                 $fatal(1, "asdm: %s: parameter '%s' is missing", path, names[k]);
-        if (iref_fit <= 0.0 || freq_offset <= 0.0 || v_range <= 0.0)
-            $fatal(1, "asdm: %s: iref_fit, freq_offset and v_range must be positive", path);
+        if (iref_fit <= 0.0 || freq_offset <= 0.0 || ota_freq_offset <= 0.0 || v_range <= 0.0)
+            $fatal(1, "asdm: %s: iref_fit, freq_offset, ota_freq_offset and v_range must be positive",
+                   path);
         loaded = 1'b1;
     endtask
 
     // ------------------------------------------------------------------------
     // Currents at the start of a half period
     // ------------------------------------------------------------------------
-    real m, x, i_up, i_down, i_ota, charge;
+    // p sits below the trip point while it charges and above it while it
+    // discharges, so the OTA's output conductance adds ota_shift to the
+    // current of either phase.
+    real m, m_ota, x, i_up, i_down, i_ota, i_shift, i_charge, i_discharge, charge;
 
     task automatic sample();
         real v;
 
-        m      = (freq_offset + real'(freq)) / (freq_offset + 6.0);
-        x      = iref / iref_fit;
-        i_up   = x * m * (up_center   + up_step   * (real'(bal) - 16.0));
-        i_down = x * m * (down_center + down_step * (real'(bal) - 16.0));
+        m       = (freq_offset + real'(freq)) / (freq_offset + 6.0);
+        m_ota   = (ota_freq_offset + real'(freq)) / (ota_freq_offset + 6.0);
+        x       = iref / iref_fit;
+        i_up    = x * m * (up_center   + up_step   * (real'(bal) - 16.0));
+        i_down  = x * m * (down_center + down_step * (real'(bal) - 16.0));
 
-        v      = inp - inn;
-        v      = v > v_range ? v_range : v < -v_range ? -v_range : v;
-        i_ota  = x * m * (ota_i0 + ota_g1 * v + ota_g2 * v * v + ota_g3 * v * v * v);
+        v       = inp - inn;
+        v       = v > v_range ? v_range : v < -v_range ? -v_range : v;
+        i_ota   = x * m_ota * (ota_i0 + ota_g1 * v + ota_g2 * v * v + ota_g3 * v * v * v);
+        i_shift = x * m_ota * ota_shift;
 
-        charge = c3 * vdd + (i_up + i_ota) * tau_up + (i_down - i_ota) * tau_down;
+        i_charge    = i_up + i_ota + i_shift;
+        i_discharge = i_down - i_ota + i_shift;
+        charge      = c3 * vdd + i_charge * tau_up + i_discharge * tau_down;
     endtask
 
     // ------------------------------------------------------------------------
@@ -170,19 +180,19 @@ module asdm #(
 
         forever begin
             sample();
-            while (!usable("charge", i_up + i_ota)) begin
+            while (!usable("charge", i_charge)) begin
                 @(inp or inn or vdd or freq or bal or iref);
                 sample();
             end
-            t_low = charge / (i_up + i_ota);
+            t_low = charge / i_charge;
             #(t_low * 1s) y = 1'b1;
 
             sample();
-            while (!usable("discharge", i_down - i_ota)) begin
+            while (!usable("discharge", i_discharge)) begin
                 @(inp or inn or vdd or freq or bal or iref);
                 sample();
             end
-            t_high = charge / (i_down - i_ota);
+            t_high = charge / i_discharge;
             #(t_high * 1s) y = 1'b0;
         end
     end

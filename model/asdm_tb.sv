@@ -43,7 +43,7 @@ module asdm_tb;
     endfunction
 
     int    freq_code, bal_code, periods;
-    real   vin, amplitude, frequency, stop;
+    real   vin, amplitude, frequency, tone_step, stop;
     bit    has_vin, has_tone, has_periods, has_stop;
     string edges_path;
     int    edges;
@@ -68,6 +68,9 @@ module asdm_tb;
         if (has_tone) begin
             amplitude = real_arg("tone_amplitude");
             frequency = real_arg("tone_frequency");
+            tone_step = given("tone_step") ? real_arg("tone_step") : 1e-6;
+            if (tone_step <= 0.0)
+                $fatal(1, "asdm_tb: +tone_step=%g is not positive", tone_step);
         end
 
         has_periods = given("periods");
@@ -96,10 +99,11 @@ module asdm_tb;
         bal  = 5'(bal_code);
         drive(vin);
 
-        // tone_amplitude is the differential peak, 10 mV for 20 mVpp
+        // tone_amplitude is the differential peak, 10 mV for 20 mVpp.  The
+        // tone is updated every tone_step (1 us unless given).
         if (has_tone)
             forever begin
-                #1us;
+                #(tone_step * 1s);
                 drive(vin + amplitude * $sin(2.0 * 3.141592653589793 * frequency * $realtime / 1s));
             end
     end

@@ -321,7 +321,7 @@ proc ::asdm::fit::write_parameters {path parameters comments} {
             }
             set value [format %.6e $value]
         }
-        append text [string trimright [format "%-12s %-14s %s" $name $value $unit]] \n
+        append text [string trimright [format "%-16s %-14s %s" $name $value $unit]] \n
     }
     set channel [open $path w]
     puts -nonewline $channel $text

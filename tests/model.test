@@ -40,16 +40,19 @@ proc point {par freq bal vin {periods 20}} {
 proc expected {par freq bal vin} {
     dict with par {
         set m     [expr {($freq_offset + $freq) / ($freq_offset + 6.0)}]
+        set m_ota [expr {($ota_freq_offset + $freq) / ($ota_freq_offset + 6.0)}]
         set up    [expr {$m * ($up_center + $up_step * ($bal - 16))}]
         set down  [expr {$m * ($down_center + $down_step * ($bal - 16))}]
         set v     [expr {max(-$v_range, min($v_range, $vin))}]
-        set i     [expr {$m * ($ota_i0 + $ota_g1 * $v + $ota_g2 * $v**2 + $ota_g3 * $v**3)}]
-        set q     [expr {$c3 * $vdd_fit + ($up + $i) * $tau_up + ($down - $i) * $tau_down}]
+        set i     [expr {$m_ota * ($ota_i0 + $ota_g1 * $v + $ota_g2 * $v**2 + $ota_g3 * $v**3)}]
+        set s     [expr {$m_ota * $ota_shift}]
+        set q     [expr {$c3 * $vdd_fit + ($up + $i + $s) * $tau_up \
+            + ($down - $i + $s) * $tau_down}]
     }
-    set t_low  [expr {$q / ($up + $i)}]
-    set t_high [expr {$q / ($down - $i)}]
+    set t_low  [expr {$q / ($up + $i + $s)}]
+    set t_high [expr {$q / ($down - $i + $s)}]
     dict create t_low $t_low t_high $t_high period [expr {$t_low + $t_high}] \
-        duty [expr {($up + $i) / ($up + $down)}]
+        duty [expr {($up + $i + $s) / ($up + $down + 2 * $s)}]
 }
 
 # ----------------------------------------------------------------------------
@@ -106,6 +109,27 @@ test model-codes-2 {FREQ 1, BAL 28, -5 mV} -body {
     set result [point model_tt.par 1 28 -0.005]
     format "%.5f %.3f" [dict get $result duty] [expr {1e-3 * [dict get $result freq]}]
 } -result {0.23647 29.130}
+
+# Worked by hand from model_phase.par, whose OTA scales as (33 + FREQ) and
+# adds 0.15 nA to either phase.  FREQ 13: m_ota = 46/39, i = 3.3468 nA at
+# +5 mV, shift 0.1769 nA, Q = 131.84 fC, T_low = 5.9939 us, T_high = 17.143 us.
+# FREQ 1: m_ota = 34/39, i = -2.6481 nA at -5 mV, shift 0.1308 nA,
+# Q = 127.40 fC, T_low = 25.918 us, T_high = 8.0228 us.
+test model-phase-1 {FREQ 13, BAL 4, +5 mV with the phase shift} -body {
+    set result [point model_phase.par 13 4 0.005]
+    format "%.5f %.3f" [dict get $result duty] [expr {1e-3 * [dict get $result freq]}]
+} -result {0.74094 43.221}
+
+test model-phase-2 {FREQ 1, BAL 28, -5 mV with the phase shift} -body {
+    set result [point model_phase.par 1 28 -0.005]
+    format "%.5f %.3f" [dict get $result duty] [expr {1e-3 * [dict get $result freq]}]
+} -result {0.23638 29.463}
+
+# At zero input the shift pulls the duty toward one half: (12 - 0.1 + 0.15)
+# over (24.2 + 0.3).  A shift of the wrong sign gives 0.48776.
+test model-phase-3 {the shift at zero input} -body {
+    format %.5f [dict get [point model_phase.par 6 16 0.0] duty]
+} -result 0.49184
 
 # The input is held at v_range (15 mV), so 40 mV gives the 15 mV duty.
 test model-codes-3 {input beyond v_range is held} -body {
