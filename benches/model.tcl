@@ -356,7 +356,7 @@ proc main {} {
         sndr_db          [dict get $sndr sndr_db] \
         sndr_model_db    [dict get $sndr sndr_model_db] \
         sndr_4p_db       [dict get $sndr sndr_4p_db] \
-        noise_uvrms      [dict get $blocks noise_uvrms] \
+        noise_estimate_uvrms [dict get $blocks noise_uvrms] \
         slope_per_v      $slope \
         model_freq_code  [dict get $codes freq] \
         model_bal_code   [dict get $codes bal] \
@@ -378,6 +378,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "model: $figures"
         exit 1
     }
+    puts stderr "model: sndr_db adds the in-band noise of the OTA, the sources\
+        and the bias from .noise as power, an estimate, because ngspice's\
+        devices are silent in a transient"
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]
     }

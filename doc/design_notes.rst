@@ -1608,3 +1608,130 @@ Verilator build, ``-O0``                       16.7 s
 At one DC point both simulators give the same half periods to within
 1e-9. Over the 2 s tone record the edge times differ by at most 1 fs,
 from the rounding of each delay to the time precision.
+
+7.5 Fit from block runs
+-----------------------
+
+The ``model`` bench (``benches/model.tcl``) fits every parameter at the
+run's corner from runs of the three cells, then compares the model with the
+whole macro. The block runs are listed below in the order they are made.
+
+* The trip point of the first stage, from a DC sweep of a copy of the core
+  whose sources are off (``benches/model_osc.spice``), where its ``y``
+  crosses ``vdd/2``.
+* The core on bench mirrors at four pairs of unit currents (1.0 and 1.0,
+  1.5 and 0.5, 0.5 and 1.5, 0.7 and 0.7 times the source block's unit), one
+  cycle each. ``Q = c3*vdd + Iup*tau_up + Idown*tau_down`` is fitted to the
+  eight half periods by least squares. The run at equal currents also gives
+  the mean of ``p`` in each phase.
+* The bias block feeding copies of the four charge units, held at the mean
+  of ``p`` in the charge phase, and of the four discharge units, held at
+  its mean in the discharge phase (``benches/model_blocks.spice``), at BAL
+  0, 8, 16, 24 and 31 with FREQ 6 and at FREQ 0, 3, 6, 9, 12 and 15 with
+  BAL 16. Straight lines in the codes are fitted to them.
+* The OTA fed by the bias block, swept from -15 mV to +15 mV with its
+  output at either mean, and once more at FREQ 15. The transfer is the
+  cubic of the two phases' mean, and the shift is half their difference.
+* ``.noise`` of the OTA and the source copies together, read at a node
+  that carries ``i + (Iup - Idown)/2``, referred to the input and
+  integrated from 0.5 Hz to 30 Hz.
+
+The figures of the fit, printed by ``signoff sim signoff/asdm.toml model
+--corner tt,ss_cold,ff_hot`` (``make model-params``), are listed below. The
+largest residue of the code lines is 0.014% of ``Iup + Idown`` and that of
+the OTA's cubic 0.0034% of its full-scale current.
+
+=========================== ========= ========= =========
+Figure                      tt        ss_cold   ff_hot
+=========================== ========= ========= =========
+trip point (V)              0.293     0.244     0.370
+mean of p, charge (V)       0.2558    0.2095    0.3306
+mean of p, discharge (V)    0.3294    0.2758    0.4078
+Gm at FREQ 6 (nS)           621.1     668.5     517.3
+c3 (fF)                     210.3     257.5     186.7
+tau_up, tau_down (ns)       230, 193  320, 644  79, 96
+residue of Q (%)            0.61      3.35      1.02
+noise, 0.5 to 30 Hz (uV)    8.18      7.89      8.94
+=========================== ========= ========= =========
+
+The charge fit is poorest at ``ss_cold``, where the delays are longest and
+depend most on the ramp rate. It sets the frequency only, because the duty
+does not depend on ``Q``.
+
+7.6 Currents at the trip point missed the agreement at ff_hot
+-------------------------------------------------------------
+
+The first fit held the source copies and the OTA's output at the trip
+point, and took the OTA's ``Gm`` to scale with FREQ like the sources. The
+``model`` bench gave a duty error of 0.0091 at ``tt``, 0.0068 at
+``ss_cold`` and 0.0164 at ``ff_hot``, against 0.01. At ``ff_hot`` the
+model's slope was 2% above the transistors' at FREQ 6 and 4.5% above at
+FREQ 13, and its duty at zero input 0.0055 high.
+
+``p`` never sits at the trip point. It ramps from ``H`` below it up to it
+while it charges and from ``H`` above it down to it while it discharges,
+so the mean of ``p`` is 37 mV (``tt``) below the trip point in one phase
+and 37 mV above it in the other. The output conductance of the OTA and of
+the sources therefore raises both phases' currents, which lowers the slope
+``Gm/(Iup + Idown)``. The tail also follows FREQ less than the sources do.
+
+Each source is now held at the mean of ``p`` in its own phase, the OTA is
+swept at both means, and its ``Gm`` has its own FREQ law from a sweep at
+FREQ 15. The model carries the OTA's shift (0.16 nA to 0.18 nA) in either
+phase. The error became 0.0008 at ``tt``, 0.0038 at ``ss_cold`` and 0.0055
+at ``ff_hot``.
+
+What remains at ``ff_hot`` is a nearly even 0.003 to 0.0055 over all six
+points, about 0.11 nA of net leakage out of ``p`` that the model does not
+carry. The core on bench mirrors shows 0.0035 to 0.0047 of the same sign
+at ``ff_hot``, but 0.011 at ``ss_cold``, which the macro does not show, so
+those runs are not used to correct the model.
+
+7.7 Code sweeps of the bias block
+---------------------------------
+
+Every operating point of the bias block at a new code needs gmin stepping,
+about 0.6 s. A DC sweep through the codes, with each code pin a behavioural
+source of one sweep level, fell back to gmin stepping at 45 of 48 steps and
+took 35 s against 28 s for separate operating points. Ramping each bit over
+a tenth of a code in steps of 0.05 avoided most fallbacks but still cost
+0.26 s a code. The bench therefore takes eleven operating points at the
+codes listed in 7.5, which a line fits with the residue given there.
+
+7.8 Tone record
+---------------
+
+A tone stepped every 1 us made the 2 s record cost 10.7 s to 14.8 s of CPU
+at ``tt``. It is stepped every 10 us, which moves it by at most 6.3 uV
+between steps and cost 6.5 s. The SNDR of the model alone was 72.75 dB with
+1 us steps and 72.74 dB with 10 us steps, on the ``tt`` parameters at FREQ 7
+and BAL 15. One ``model`` run costs about 55 s of CPU a corner, of which the
+six whole-macro records take 33 s.
+
+7.9 Model figures
+-----------------
+
+The figures of the ``model`` bench at each corner (``make model-params``)
+are listed below. The SNDR holds the model's own error over the band and
+the noise estimate of section 7.5 added as power. The model alone gives 71.1 dB to
+76.4 dB, so the noise sets the figure.
+
+=========================== ========= ========= =========
+Figure                      tt        ss_cold   ff_hot
+=========================== ========= ========= =========
+duty_error                  0.00081   0.00385   0.00554
+sndr_db, noise estimated    58.57     58.78     57.90
+sndr_db, model alone        72.74     71.10     76.38
+slope_per_v, model          24.32     26.65     20.16
+trim on the model, FREQ     7         14        4
+trim on the model, BAL      15        14        15
+=========================== ========= ========= =========
+
+The trim on the model runs at the corner's own supply and temperature, not
+at 0.6 V and 27 C, so its FREQ codes differ from those of the ``trim``
+bench. The planted fault ``ota_mirror_area`` draws the OTA's output mirror
+at 3u/3u instead of 30u/30u. The ``ota`` deck, run by hand in ngspice on
+the patched schematic netlist, gave 31.7 uV, 30.6 uV and 34.7 uV of noise
+at ``tt``, ``ss_cold`` and ``ff_hot`` against 7.10 uV, 6.80 uV and 7.72 uV,
+with ``Gm`` unchanged, so of the gating rows only the model's SNDR can see
+it.

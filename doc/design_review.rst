@@ -30,8 +30,11 @@ cover is not built yet says so and stays open in ``signoff/pending``.
      - serious
      - The model and every formula use the charge form, in which
        ``D = (Iup + i)/(Iup + Idown)`` holds for any delay.
-     - Pending: the model, its large-delay test and the rows
-       ``model_agreement`` and ``sndr`` are not built yet.
+     - ``tests/model.test`` cases ``model-delay-1`` and ``model-delay-2``
+       (a loop delay of 20% of the period keeps the duty within 0.001 of
+       the charge form at -10, 0 and +10 mV), and the rows
+       ``model_agreement`` and ``sndr`` of the ``model`` bench at every
+       corner (design notes 7).
    * - R2
      - FREQ trimmed on the plain frequency with a 4.3 mV offset ends 3.7%
        high once BAL removes the offset.
@@ -79,14 +82,17 @@ cover is not built yet says so and stays open in ``signoff/pending``.
      - moderate
      - ``Iup`` and ``Idown`` are functions of both codes, fitted from the
        bias block.
-     - Pending: the model trim test with a planted 3 mV offset and the row
-       ``model_agreement`` are not built yet.
+     - ``tests/model.test`` cases on the production trim driving the model
+       with a planted offset of +3 mV and -3 mV (inner BAL codes 22 and 9,
+       frequency within one FREQ step of 49.3 kHz), and the row
+       ``model_agreement``, which compares the model with the transistors
+       at FREQ 6, BAL 16 and at FREQ 13, BAL 6.
    * - R8
      - The switching, source and SNDR budget lines were wrong.
      - minor
      - Lines corrected, total 91 nW.
-     - Row ``power``. The noise estimate of the ``model`` bench is pending
-       with the model.
+     - Row ``power``, and the noise estimate that the ``model`` bench prints
+       beside ``sndr_db`` (``noise_estimate_uvrms``).
    * - R9
      - With the 0.6 V, 27 C trim held, 40.97 kHz at ``ss``, 0 C, 0.55 V and
        67.78 kHz at ``ff``, 70 C, 0.55 V.
@@ -124,7 +130,11 @@ cover is not built yet says so and stays open in ``signoff/pending``.
      - Tails, inputs and output mirror grown in area at the same W/L, since
        flicker noise dominates and a low ``gm/Id`` left no headroom at
        0.55 V (design notes 1.3).
-     - Stretch rows ``ota_noise`` and ``ota_gm`` at every corner.
+     - Stretch rows ``ota_noise`` and ``ota_gm`` at every corner, and the
+       in-band noise of the OTA, the sources and the bias that the
+       ``model`` bench adds to the SNDR. The planted fault
+       ``ota_mirror_area`` (the output mirror drawn with a hundredth of its
+       area) must fail ``sndr`` at every corner.
    * - R13
      - The whole ``signoff run`` took 175 to 239 CPU minutes.
      - serious

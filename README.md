@@ -37,7 +37,11 @@ the full sign-off that `make test` ran in a clean clone (`.ci/run`,
 commits b474727 and 3920de0, which gave the same figures). The oscillator
 core `asdm_osc` is simulated from its extracted layout and the bias block
 and the OTA from their schematics, so every row of the macro has the
-extracted core in it. No figure is from the model yet.
+extracted core in it. The three model rows come from the `model` bench,
+which fits the real-number model `model/asdm.sv` to runs of the three cells
+at each corner and runs it in Icarus. Their figures are from
+`make model-params` (`signoff sim signoff/asdm.toml model` at the three
+corners), and the model bench is part of the same sign-off.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
@@ -59,14 +63,18 @@ extracted core in it. No figure is from the model yet.
 | `psr_ripple_10mhz` (stretch) | +-2 mV | 0.058 mV | ff_hot | met |
 | `power` | at most 150 nW | 112.9 nW | tt | met |
 | `hysteresis_step`, drawn core, extracted | 0.11875 to 0.13125 | 0.1198 to 0.1254 | ff_hot, ss_cold | met |
-| `sndr`, `sndr_54`, `model_agreement` | 50 dB, 54 dB, 0.01 | none | | model not built, pending |
+| `sndr`, model, noise estimated from `.noise` | at least 50 dB | 57.90 dB | ff_hot | met |
+| `sndr_54` (stretch), model, noise estimated | at least 54 dB | 57.90 dB | ff_hot | met |
+| `model_agreement`, model against the macro with the extracted core | at most 0.01 | 0.0055 | ff_hot | met |
 
 The trim aims at 49.3 kHz and chose FREQ codes 3 to 12 over the corners and
 5 to 8 over the mismatch samples, two or more codes from either end. The
 drawn core passes the kit's KLayout DRC deck with no error, matches its
-schematic in netgen, and measures 101.4 um by 167.3 um. Both planted faults
-are caught: an OTA tail width slip fails `duty_slope` at every corner, and
-a `C3` unit drawn as `C1` fails LVS.
+schematic in netgen, and measures 101.4 um by 167.3 um. The planted faults
+are caught: an OTA tail width slip fails `duty_slope` at every corner, the
+OTA's output mirror drawn with a hundredth of its area raises the noise
+estimate so that the model's `sndr` fails at every corner, and a `C3` unit
+drawn as `C1` fails LVS.
 
 Everything not yet met or built is listed in `signoff/pending` with its
 reason.
@@ -122,8 +130,9 @@ by bit (`freq3` to `freq0`, `bal4` to `bal0`).
 ## Tools
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem,
-Magic, KLayout, netgen, Tcl 8.6 with tcllib, GNU make and `signoff`, the
-sign-off command of this machine. `signoff run` judges every row of the
+Magic, KLayout, netgen, Icarus Verilog 13 (`iverilog`, `vvp`), Verilator 5,
+Tcl 8.6 with tcllib, GNU make and `signoff`, the sign-off command of this
+machine. `signoff run` judges every row of the
 specification on `signoff/asdm.toml` (the macro) and `signoff/asdm_osc.toml`
 (the drawn core), and only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
@@ -134,7 +143,9 @@ specification on `signoff/asdm.toml` (the macro) and `signoff/asdm_osc.toml`
 | `make netlists` | netlists the xschem leaf cells into `build/xschem/` |
 | `make layout` | draws the oscillator core with Magic into `build/layout/asdm_osc.gds` |
 | `make sim` | runs the modulator, its power and its trim at the typical corner and prints the figures |
-| `make tcltest` | runs the Tcl tests of the duty extraction, the figures, the trim search and the ngspice sessions |
+| `make tcltest` | runs the Tcl tests of the duty extraction, the figures, the trim search, the ngspice sessions, the SNDR measurement, the model fit and the model in Icarus and Verilator |
+| `make model-check` | builds the model in Icarus and Verilator and runs its tests alone |
+| `make model-params` | runs the `model` bench at the three corners and copies the fitted parameter files into `model/` |
 | `make test` | all of the above, then `signoff run` on both configurations and the pending list; `.ci/run` calls it |
 | `make plots`, `make layout-plot` | redraw `doc/waveform_tt.png` (needs matplotlib) and `doc/asdm_osc_layout.png` |
 | `make crossings` | the blocks, the macro and the drawn core at the crossings of the ranges, outside CI |
@@ -149,7 +160,8 @@ specification on `signoff/asdm.toml` (the macro) and `signoff/asdm_osc.toml`
 | `spice/` | the top cell `asdm.spice` |
 | `layout/` | the Magic script of the oscillator core |
 | `benches/` | ngspice testbenches and fixtures, the trim command bench, the figure script and the configurations for runs outside CI |
-| `tcl/` | duty-cycle extraction, bench figures, the production trim and the ngspice sessions |
-| `tests/` | Tcl tests, the synthetic modulator they use and the planted faults in `faults/` |
+| `tcl/` | duty-cycle extraction, bench figures, the production trim, the ngspice sessions, the SNDR measurement and the model's driver |
+| `model/` | the SystemVerilog model and its testbench, the fit, and the parameter files of each corner |
+| `tests/` | Tcl tests, the synthetic modulator they use, their inputs in `cases/` and the planted faults in `faults/` |
 | `signoff/` | the sign-off configurations, the copied limits and `pending` |
 | `doc/` | datasheet, design review, design notes and the plots with their scripts |
