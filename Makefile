@@ -98,6 +98,18 @@ model-params: netlists layout
 	done
 
 # ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# The plots read the runs of make model-params and the last whole sign-off
+# of the macro, and need matplotlib, which CI does not install.
+MODEL_RUNS     ?= build/signoff/model/spec/model
+SIGNOFF_VALUES ?= build/signoff/asdm/spec/values.csv
+
+.PHONY: datasheet-plots
+datasheet-plots:
+	python3 doc/plot_datasheet.py $(MODEL_RUNS) $(SIGNOFF_VALUES) doc
+
+# ----------------------------------------------------------------------------
 # Runs outside CI, recorded in the design notes
 # ----------------------------------------------------------------------------
 CROSSINGS := ss_cold_high,ff_hot_low,ss_passive_bcs,ff_passive_wcs
