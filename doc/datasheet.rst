@@ -11,22 +11,35 @@ tayra-pulse asynchronous sigma-delta modulator
 
 The macro converts a differential biopotential of +-10 mV full scale at a
 0.1 V common mode into one duty-cycled line ``y`` near 50 kHz. It is built
-in ``sg13_lv`` MOS and ``cap_cmim`` of IHP SG13G2 and runs from 0.6 V
-(0.55 V to 0.65 V) over 0 C to 70 C.
+in ``sg13_lv`` MOS and ``cap_cmim`` of IHP SG13G2, runs from 0.6 V
+(0.55 V to 0.65 V) over 0 C to 70 C and draws 112.9 nW at typical.
 
-A weak-inversion symmetrical OTA (``asdm_ota``) injects ``i = Gm*vin`` into
-the node ``p`` of a relaxation oscillator (``asdm_osc``). The oscillator is
-the hysteretic element. Its capacitor array holds ``C1`` (13 units, ``p`` to
-``vdd``), ``C2`` (13 units, ``p`` to ``vss``) and ``C3`` (4 units, ``p`` to
-the output of the even inverter chain ``inv1``), each unit a 5.7 um square
-``cap_cmim`` of about 50 fF. When ``p`` crosses the trip point of ``inv1``,
-the bottom plate of ``C3`` moves by ``vdd`` and ``p`` steps by
-``H = C3*vdd/(C1+C2+C3+Cp) = vdd/8``, with ``Cp`` (about 1.5 units) the
-gate and wiring capacitance at ``p``, so the loop needs no comparator bias. The
-even chain ``inv2`` drives ``y``, which steers the charge current ``Iup``
-into ``p`` while low and the discharge current ``Idown`` out of ``p`` while
-high. A current DAC (``asdm_bias``) forms every current from the reference
-``iref`` under the FREQ and BAL codes.
+A weak-inversion symmetrical OTA (``asdm_ota``) injects ``i = Gm*vin``
+into the node ``p`` of a relaxation oscillator (``asdm_osc``), which is
+the hysteretic element of the loop. Its capacitor array holds ``C1``
+(13 units, ``p`` to ``vdd``), ``C2`` (13 units, ``p`` to ``vss``) and
+``C3`` (4 units, ``p`` to the output of the even inverter chain ``inv1``),
+each unit a 5.7 um square ``cap_cmim`` of about 50 fF. When ``p`` crosses
+the trip point of ``inv1``, the bottom plate of ``C3`` moves by ``vdd`` and
+``p`` steps by ``H = C3*vdd/(C1+C2+C3+Cp)``, about ``vdd/8``, with ``Cp``
+the gate and wiring capacitance at ``p`` (1.9 to 3.4 units on the extracted
+core), so the loop needs no comparator bias. The even chain ``inv2`` drives ``y``, which steers the
+charge current ``Iup`` into ``p`` while low and the discharge current
+``Idown`` out of ``p`` while high. A current DAC (``asdm_bias``) forms every
+current from the reference ``iref`` under the FREQ and BAL codes. The
+block diagram is shown below.
+
+::
+
+              +-----------+        p        +------------------------------------+
+   inp ------>|           |-------------+-->| inv1 (even) --+--> inv2 (even) --> y
+   inn ------>| asdm_ota  |             |   |               |                    |
+              +-----------+       C1 to vdd, C2 to vss      C3 bottom plate      |
+                    ^             Iup, Idown steered by y <----------------------+
+                    | bias_tail        ^ bias_up  ^ bias_down       asdm_osc
+              +-----+------------------+----------+------+
+   iref ----->| asdm_bias   FREQ[3:0] master, BAL[4:0]   |
+              +------------------------------------------+
 
 2. Ports
 ========
@@ -34,77 +47,201 @@ high. A current DAC (``asdm_bias``) forms every current from the reference
 The ports of the top cell ``asdm`` are listed below, in the order of the
 SPICE subcircuit.
 
-.. list-table::
-   :header-rows: 1
+====================== ========= ======================================================
+Port                   Direction Function
+====================== ========= ======================================================
+``vdd``, ``vss``       supply    0.6 V nominal, 0.55 V to 0.65 V
+``inp``, ``inn``       input     0.1 V common mode, +-10 mV full scale, ``inp`` up
+                                 raises the duty
+``iref``               input     10 nA sunk into the macro
+``freq3`` to ``freq0`` input     FREQ code, master current ``Im`` is ``(27 + FREQ)/32``
+                                 of its reference
+``bal4`` to ``bal0``   input     BAL code, offset binary, 16 is no correction
+``y``                  output    duty-cycled line, high during discharge
+====================== ========= ======================================================
 
-   * - Port
-     - Direction
-     - Function
-   * - ``vdd``, ``vss``
-     - supply
-     - 0.6 V nominal, 0.55 V to 0.65 V
-   * - ``inp``, ``inn``
-     - input
-     - 0.1 V common mode, +-10 mV full scale; ``inp`` up raises the duty
-   * - ``iref``
-     - input
-     - 10 nA sunk into the macro
-   * - ``freq3`` to ``freq0``
-     - input
-     - FREQ code, master current ``Im = (27 + FREQ)/32`` of its reference
-   * - ``bal4`` to ``bal0``
-     - input
-     - BAL code, ``Idown - Iup = (BAL - 16)*0.054*Im``, offset binary
-   * - ``y``
-     - output
-     - duty-cycled line, high during discharge
+3. Operating conditions
+=======================
 
-3. Operation
+The macro is specified over the conditions below. The trim codes are static
+pins, set once by the production trim (section 8).
+
+========================== ==================== =============================
+Condition                  Range                In the testbenches
+========================== ==================== =============================
+supply ``vdd``             0.55 V to 0.65 V     trimmed at 0.6 V
+temperature                0 C to 70 C          trimmed at 27 C
+reference current ``iref`` 10 nA, sunk          source with 1 GOhm and 1 pF
+input common mode          0.1 V                100 kOhm and 1 pF at each pin
+differential input         +-10 mV full scale   DC inputs and a 10 Hz tone
+trim pins                  static levels        driven through 1 kOhm
+load on ``y``              one ``sg13g2_buf_1`` with 20 fF of wire
+========================== ==================== =============================
+
+Every row is judged at the three corners below, except ``function_tt``
+and ``power``, which hold at ``tt`` alone. The rows that name supply
+and temperature extremes run at 0.55 V and 0.65 V and at 0 C and 70 C at
+each process corner, with the trim made at 0.6 V and 27 C held.
+
+=========== === ======= =========== ==========================
+Corner      MOS ``vdd`` Temperature Resistors, capacitors, HBT
+=========== === ======= =========== ==========================
+``tt``      tt  0.60 V  27 C        typical
+``ss_cold`` ss  0.55 V  0 C         ``wcs``
+``ff_hot``  ff  0.65 V  70 C        ``bcs``
+=========== === ======= =========== ==========================
+
+4. Characteristics
+==================
+
+4.1 Rows of the specification
+-----------------------------
+
+Each row of the specification is listed below with its limit, its worst
+figure, where that figure lies and what it was simulated on. The view
+"macro, core extracted" is the whole macro with ``asdm_ota`` and
+``asdm_bias`` from their schematic netlists and the oscillator core
+``asdm_osc`` from its capacitance-only extraction. The run column names the
+command: ``asdm`` is the last whole ``signoff run signoff/asdm.toml``,
+``asdm_osc`` is ``signoff run signoff/asdm_osc.toml``, and ``model`` is
+``make model-params``, which runs ``signoff sim signoff/asdm.toml model
+--corner tt,ss_cold,ff_hot``. Mismatch rows hold 10 samples at each of the
+four supply and temperature extremes of ``tt``. Every row is met.
+
+=========================== ================== ============== ========================== ===================== ============
+Row                         Limit              Worst          Where                      Simulated on          Run
+=========================== ================== ============== ========================== ===================== ============
+``function_tt``             0.2 to 0.8         0.487          tt                         macro, core extracted ``asdm``
+``function``                0.2 to 0.8         0.401          ff_hot                     macro, core extracted ``asdm``
+``startup``                 at most 200 us     49.8 us        ss_cold                    macro, core extracted ``asdm``
+``freq_trimmed``            47.5 to 52.5 kHz   48.88 kHz      ss_cold                    macro, core extracted ``asdm``
+``freq_held``               42.5 to 57.5 kHz   54.45 kHz      tt, 0.55 V, 70 C           macro, core extracted ``asdm``
+``freq_trimmed_mismatch``   47.5 to 52.5 kHz   48.70 kHz      tt, 0.55 V, 0 C, sample 8  macro, core extracted ``asdm``
+``freq_held_mismatch``      42.5 to 57.5 kHz   54.42 kHz      tt, 0.55 V, 70 C, sample 1 macro, core extracted ``asdm``
+``offset_trimmed``          +-1 mV             0.055 mV       ss_cold                    macro, core extracted ``asdm``
+``offset_trimmed_mismatch`` +-1 mV             -0.234 mV      tt, 0.55 V, 0 C, sample 8  macro, core extracted ``asdm``
+``offset_held``             +-3 mV             0.422 mV       ss_cold, 0.55 V, 0 C       macro, core extracted ``asdm``
+``offset_held_mismatch``    +-3 mV             -0.536 mV      tt, 0.65 V, 70 C, sample 3 macro, core extracted ``asdm``
+``offset_sigma_untrimmed``  reported           0.893 mV sigma tt, 10 samples             macro, core extracted ``asdm``
+``duty_slope``              15 to 30 /V        26.83 /V       ss_cold                    macro, core extracted ``asdm``
+``psr_step``                +-2 mV             -0.482 mV      ff_hot                     macro, core extracted ``asdm``
+``psr_ripple``              +-2 mV             0.024 mV       tt                         macro, core extracted ``asdm``
+``psr_ripple_10mhz``        +-2 mV (stretch)   0.058 mV       ff_hot                     macro, core extracted ``asdm``
+``power``                   at most 150 nW     112.9 nW       tt                         macro, core extracted ``asdm``
+``sndr``                    at least 50 dB     57.90 dB       ff_hot                     model                 ``model``
+``sndr_54``                 54 dB (stretch)    57.90 dB       ff_hot                     model                 ``model``
+``model_agreement``         at most 0.01       0.0055         ff_hot                     model against macro,  ``model``
+                                                                                         core extracted
+``hysteresis_step``         0.11875 to 0.13125 0.1198         ff_hot                     core alone, extracted ``asdm_osc``
+=========================== ================== ============== ========================== ===================== ============
+
+The ranges behind the worst figures are listed below.
+
+=========================== ==========================================
+Row                         Range over the corners and extremes
+=========================== ==========================================
+``function``                0.401 (ff_hot) to 0.537 (ss_cold)
+``startup``                 9.3 us (ff_hot) to 49.8 us (ss_cold)
+``freq_trimmed``            48.88 kHz (ss_cold) to 49.95 kHz (tt)
+``freq_held``               45.95 kHz (ss_cold, 0.55 V, 0 C) to
+                            54.45 kHz (tt, 0.55 V, 70 C)
+``freq_trimmed_mismatch``   48.70 kHz to 50.03 kHz
+``freq_held_mismatch``      45.89 kHz to 54.42 kHz
+``offset_held``             -0.266 mV to 0.422 mV
+``offset_held_mismatch``    -0.536 mV to 0.452 mV
+``duty_slope``              20.07 /V (ff_hot) to 26.83 /V (ss_cold)
+``psr_step``                -0.482 mV to -0.321 mV
+``sndr``                    57.90 dB (ff_hot) to 58.78 dB (ss_cold)
+``model_agreement``         0.0008 (tt) to 0.0055 (ff_hot)
+``hysteresis_step``         0.1198 (ff_hot) to 0.1254 (ss_cold)
+=========================== ==========================================
+
+The SNDR is taken from the model's output with an estimate of the in-band
+noise added as power. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the noise of this clocked circuit is an
+estimate from ``.noise`` of the OTA, the bias block and the sources
+(section 10).
+
+The ``sndr`` and ``model_agreement`` rows of the last whole ``signoff run
+signoff/asdm.toml`` read "not measured", because that run predates the
+``model`` testbench. Their figures above are from ``make model-params`` on
+the same circuits. The table of that sign-off labels every row of the
+macro "schematic", although the run simulated the oscillator core from
+its extraction and, as its notes state, only ``asdm_ota`` and
+``asdm_bias`` from their netlists.
+
+4.2 Stretch rows of the project
+-------------------------------
+
+The configuration ``signoff/asdm.toml`` adds the stretch rows below, which
+hold the budgets of the blocks and gate nothing. Their figures are from the
+last whole ``signoff run signoff/asdm.toml``.
+
+=========================== ======================= ============= ========================= ==========================
+Row                         Limit                   Worst         Where                     Simulated on
+=========================== ======================= ============= ========================= ==========================
+``osc_trip_current``        at least 0.5 at ss_cold no figure                               oscillator, core extracted
+``osc_p_margin``            at least 0.12 V         no figure                               oscillator, core extracted
+``ota_gm``                  370 to 730 nS           652.5 nS      ss_cold                   OTA, schematic
+``ota_noise``               at most 8 uVrms         7.72 uVrms    ff_hot                    OTA, schematic
+``bias_ic_ratio``           2.367 to 2.513          2.263, missed ff_hot                    bias block, schematic
+``bias_ic_drift``           -3% to +2.5%            +1.27%        ff_hot, 0.55 V, 70 C      bias block, schematic
+``bias_bal_step``           at least 0.27 nA        no figure                               bias block, schematic
+``bias_freq_step``          at least 1.56%          no figure                               bias block, schematic
+``trim_freq_code``          2 to 13                 12            ss_cold                   macro, core extracted
+``trim_freq_code_mismatch`` 2 to 13                 5             tt, 0.55 V, 0 C, sample 8 macro, core extracted
+=========================== ======================= ============= ========================= ==========================
+
+``bias_ic_ratio`` is missed at every corner, from 2.263 (``ff_hot``) to
+2.319 (``ss_cold``). In that run the ``osc`` testbench stopped at every
+point with no vector ``iref_first``, so ``osc_trip_current`` and
+``osc_p_margin`` have no figure, and ``bias_bal_step`` and
+``bias_freq_step`` were not yet rows of its configuration. The BAL and FREQ
+steps fitted by ``make model-params`` are given in section 6.3.
+
+5. Operation
 ============
 
 Over one period the kicks of ``C3`` cancel, so the charge that the sources
-and the OTA put into ``p`` while ``y`` is low equals what they take out while
-``y`` is high. After each crossing ``p`` keeps ramping for the loop delay,
-and the next phase recovers that overshoot as well as the step. The
-resulting relations are listed below.
+and the OTA put into ``p`` while ``y`` is low equals what they take out
+while ``y`` is high. After each crossing ``p`` keeps ramping for the loop
+delay (``tau_up`` or ``tau_down``), and the next phase recovers that
+overshoot as well as the step. The resulting relations are listed below.
 
-.. list-table::
-   :header-rows: 1
+============================== ===============================================
+Quantity                       Expression
+============================== ===============================================
+charge per half period         ``Q = C3*vdd + (Iup + i)*tau_up + (Idown - i)*tau_down``
+charge phase (``y`` low)       ``T_low = Q/(Iup + i)``
+discharge phase (``y`` high)   ``T_high = Q/(Idown - i)``
+duty cycle                     ``D = (Iup + i)/(Iup + Idown)`` for any delay
+offset                         ``vos = (Idown - Iup)/(2*Gm) - Ileak/Gm``
+offset-free frequency          ``(1/T_low + 1/T_high)/4 = (Iup + Idown)/(4*Q)``
+duty slope                     ``S = Gm/(Iup + Idown)``
+============================== ===============================================
 
-   * - Quantity
-     - Expression
-   * - charge per half period
-     - ``Q = C3*vdd + (Iup + i)*tau_up + (Idown - i)*tau_down``
-   * - charge and discharge phases
-     - ``T_low = Q/(Iup + i)``, ``T_high = Q/(Idown - i)``
-   * - duty cycle
-     - ``D = (Iup + i)/(Iup + Idown)`` for any delay
-   * - offset
-     - ``vos = (Idown - Iup)/(2*Gm) - Ileak/Gm``
-   * - offset-free frequency
-     - ``(1/T_low + 1/T_high)/4 = (Iup + Idown)/(4*Q)``
-   * - duty slope
-     - ``S = Gm/(Iup + Idown)``
+The loop delay moves only the frequency. Every current derives from
+``Im``, so FREQ moves ``Gm`` and ``Iup + Idown`` together and leaves the
+slope unchanged. BAL legs are steered between the charge and discharge
+branches, so BAL moves ``Idown - Iup`` and leaves the sum fixed.
 
 The figure below shows ``p``, the bottom plate of ``C3``, ``y`` and the
-drains of the two sources at zero input, from the ``waveform`` testbench at
-``tt`` (``make plots``). The up source's PMOS steering switch holds its
-drain near 0.34 V in both phases, and the down source's drain follows ``p``
-while it discharges and rests on its dump node at 0.24 V otherwise.
+drains of the two sources at zero input. The up source's PMOS steering
+switch holds its drain near 0.34 V in both phases, and the down source's
+drain follows ``p`` while it discharges and rests on its dump node at
+0.24 V otherwise.
 
-.. image:: waveform_tt.png
+.. figure:: waveform_tt.png
    :width: 90%
 
-The loop delay moves only the frequency. Every current derives from ``Im``,
-so FREQ moves ``Gm`` and ``Iup + Idown`` together and leaves the slope
-unchanged. BAL legs are steered between the charge and discharge branches,
-so BAL moves ``Idown - Iup`` and leaves the sum fixed. The BAL step is
-0.5 mV of input offset.
+   Zero input at ``tt``, FREQ 6, BAL 16, from the ``waveform`` testbench
+   (``make plots``, ``signoff sim signoff/asdm.toml waveform --corner tt``),
+   macro with the core extracted.
 
-4. Circuit
+6. Circuit
 ==========
 
-4.1 Transconductor
+6.1 Transconductor
 ------------------
 
 The OTA has a PMOS multi-tanh doublet input, two pairs with their own tails
@@ -112,230 +249,445 @@ and input devices in the ratio 4:1, crossed, over NMOS diode loads mirrored
 by 3 to the output. Its main devices are listed below. Every unit is its own
 instance, so that mismatch is drawn per device.
 
-.. list-table::
-   :header-rows: 1
+======================== ================ ===================================================
+Devices                  Size             Role
+======================== ================ ===================================================
+8 tail units             PMOS 5u/20u      two tails on ``bias_tail``, 100 um2 a unit for
+                                          flicker noise
+10 input units           PMOS 10u/20u     doublet, 4:1 each pair, wells at ``vdd``
+8 loads and mirrors      NMOS 0.8u/150u   diode loads and ``B = 3`` copies, 120 um2 a unit
+2 output mirror devices  PMOS 30u/30u     1:1 mirror into ``p``, 900 um2 a device for
+                                          flicker noise
+======================== ================ ===================================================
 
-   * - Devices
-     - Size
-     - Role
-   * - 8 tail units
-     - PMOS 5u/20u
-     - two tails, gates on ``bias_tail``, 100 um2 a unit for flicker noise
-   * - 10 input units
-     - PMOS 10u/20u
-     - doublet, 4:1 each pair, wells at ``vdd``, 200 um2 a unit
-   * - 8 loads and mirrors
-     - NMOS 0.8u/150u
-     - diode loads and ``B = 3`` copies, 120 um2 a unit
-   * - 2 output mirror devices
-     - PMOS 30u/30u
-     - 1:1 PMOS mirror into ``p``, 900 um2 a device for flicker noise
-
-4.2 Oscillator
+6.2 Oscillator
 --------------
 
 The oscillator's devices are listed below.
 
-.. list-table::
-   :header-rows: 1
+================== ======================== =============================================
+Devices            Size                     Role
+================== ======================== =============================================
+30 capacitor units ``cap_cmim`` 5.7u x 5.7u ``C1`` 13, ``C2`` 13, ``C3`` 4
+first stage        PMOS 2.5u/1u over        ratioed inverter, at least ``Ic/2`` at its
+                   NMOS 0.4u/12u            trip point at ``ss_cold``
+second stage       PMOS 0.3u/0.2u over      low thresholds, so ``a2`` moves before ``a1``
+                   NMOS 0.15u/0.4u          reaches a rail
+chain stages       minimum to 2u/0.13u      drive ``C3`` (``kick``), ``yb`` and ``y``
+4 up units         PMOS 2.5u/10u            charge source ``Iup`` on ``bias_up``
+4 down units       NMOS 0.3u/40u            discharge source ``Idown`` on ``bias_down``
+steering switches  PMOS 0.5u/0.5u,          each source to ``p`` or to its dump node
+                   NMOS 0.3u/0.5u
+dump diodes        PMOS 0.5u/5u, three      hold the dump nodes near ``p``
+                   NMOS 0.15u/15u
+================== ======================== =============================================
 
-   * - Devices
-     - Size
-     - Role
-   * - 30 capacitor units
-     - ``cap_cmim`` 5.7u x 5.7u
-     - ``C1`` 13, ``C2`` 13, ``C3`` 4
-   * - first stage
-     - PMOS 2.5u/1u over NMOS 0.4u/12u
-     - ratioed inverter, at least ``Ic/2`` at its trip point at ``ss_cold``
-   * - second stage
-     - PMOS 0.3u/0.2u over NMOS 0.15u/0.4u
-     - low thresholds, so ``a2`` moves before ``a1`` reaches a rail
-   * - chain stages
-     - minimum to 2u/0.13u
-     - drive ``C3`` (``kick``), ``yb`` and ``y``
-   * - 4 up units
-     - PMOS 2.5u/10u
-     - charge source ``Iup``, gates on ``bias_up``
-   * - 4 down units
-     - NMOS 0.3u/40u
-     - discharge source ``Idown``, gates on ``bias_down``
-   * - steering switches
-     - PMOS 0.5u/0.5u, NMOS 0.3u/0.5u
-     - each source to ``p`` or to its dump node
-   * - dump diodes
-     - PMOS 0.5u/5u, three NMOS 0.15u/15u
-     - hold the dump node near ``p``
-
-4.3 Bias and trim DAC
+6.3 Bias and trim DAC
 ---------------------
 
 The reference current enters a stack of six NMOS diodes, whose quarter
-copy drives a PMOS reference line of 32 fingers. PMOS FREQ legs (27
-fingers fixed plus binary legs of 1 to 8 fingers) steer into the master
-line or to ``vss``, so one code moves ``Im`` by 1/32 of the reference.
-``bias_tail`` carries ``Im/4`` in one tail unit. A BAL reference built of
-the same fingers sets the BAL legs, which PMOS switches steer between the
-down branch and the fold branch of the up side. Every diode on the path to
+copy drives a PMOS reference line of 32 fingers. PMOS FREQ legs (27 fingers
+fixed plus binary legs of 1 to 8 fingers) steer into the master line or to
+``vss``, so one code moves ``Im`` by 1/32 of the reference. ``bias_tail``
+carries ``Im/4`` in one tail unit. A BAL reference built of the same
+fingers sets the BAL legs, which PMOS switches steer between the down
+branch and the fold branch of the up side. Every diode on the path to
 ``Iup`` and ``Idown`` sits at 4 Ut or more at ``ff_hot``, except the down
-diode, whose drain an amplifier holds at half the supply. The trip point of
-the first stage, about which ``p`` swings, lies 31 mV below and 44 mV above
-half the supply at ``ss_cold`` and ``ff_hot``, which leaves a copy error
-under 1% in ``Idown``. A start-up pulse pulls every line toward its level and is off once
-``start`` has fallen to ``vss``. The bias block draws 21.6 nA at ``tt``.
+diode, whose drain an amplifier holds at half the supply (section 13). A
+start-up pulse pulls every line toward its level and is off once ``start``
+has fallen to ``vss``.
 
-4.4 Drawn core
---------------
+The code steps fitted by ``make model-params`` from operating points of the
+bias block, with the source copies held at the mean level of ``p`` in
+their phase, are listed below. The FREQ step is ``1/(freq_offset + 6)`` of
+the currents at code 6.
+
+=============================================== ========= ========= =========
+Step                                            tt        ss_cold   ff_hot
+=============================================== ========= ========= =========
+BAL step of ``Idown - Iup``, nA                 0.558     0.548     0.556
+FREQ step of ``Iup + Idown``, % at code 6       3.01      3.01      2.89
+=============================================== ========= ========= =========
+
+6.4 Block figures
+-----------------
+
+The figures of the blocks alone are listed below. The OTA rows are from the
+``ota`` testbench of the last whole ``signoff run signoff/asdm.toml`` on the
+schematic. The oscillator rows are from the oscillator testbench of ``make
+blocks`` on the schematic, fed from ideal testbench bias at 12.2 nA.
+
+=============================================== ========= ========= =========
+Figure                                          tt        ss_cold   ff_hot
+=============================================== ========= ========= =========
+oscillator frequency at 12.2 nA, kHz            49.9      43.3      53.8
+loop delay ``4*tau``, % of the period           4.3       15.4      1.9
+first stage at its trip point, nA               70.9      6.87      288
+first stage, average, nA                        37.1      3.14      183
+trip point, V                                   0.293     0.244     0.369
+OTA ``Gm``, nS                                  599       652       502
+OTA in-band noise, 0.5 Hz to 30 Hz, uVrms       7.10      6.80      7.72
+OTA third harmonic at 10 mV peak, dBc           -88.4     -91.1     -83.9
+OTA ``Gm*rout``                                 128       131       115
+=============================================== ========= ========= =========
+
+7. Drawn core
+=============
 
 The oscillator core is drawn by the Magic script ``layout/asdm_osc.tcl``
 (``make layout``) and measures 101.4 um by 167.3 um (16961 um2). The
 capacitor array is an eight by eight grid with ``C3`` in the centre, ``C1``
-and ``C2`` interleaved around it and a ring of dummy units tied to ``vss``.
-``p`` is the top plate of every unit and runs on TopMetal1. The source rows
-carry dummies at their ends, and the inverter chains and switches sit below
-the array with ``a1`` on one short track. The figure below is drawn from the
-built GDS by ``make layout-plot``.
+and ``C2`` interleaved around it on a common centroid and a ring of dummy
+units tied to ``vss``. ``p`` is the top plate of every unit and runs on
+TopMetal1. The source rows carry dummies at their ends, and the inverter
+chains and switches sit below the array with ``a1`` on one short track.
 
-.. image:: asdm_osc_layout.png
+.. figure:: asdm_osc_layout.png
    :width: 60%
 
-The core passes the kit's KLayout DRC deck with no error and matches its
-schematic in netgen, and the extracted core holds the hysteresis step at
-every corner (``signoff run signoff/asdm_osc.toml``). The extracted wiring
-adds 61 fF at ``p``, 4.6 fF at ``a1`` and 18 fF at ``a2``.
+   The drawn core, from the GDS of ``make layout`` by ``make
+   layout-plot``.
 
-5. Performance
-==============
+``signoff run signoff/asdm_osc.toml`` gives no error in the kit's KLayout
+DRC deck, an LVS match in netgen (58 devices, 6 ports) and the row
+``hysteresis_step`` met on the extracted core. Its step ratio is 0.1232 at
+``tt``, 0.1254 at ``ss_cold`` and 0.1198 at ``ff_hot``, against 0.11875 to
+0.13125. The extraction adds 61 fF at ``p``, 4.6 fF at ``a1`` and 18 fF at
+``a2``. Every row of the macro in section 4 simulates this extracted core.
 
-The rows of the specification and their worst values are given in the
-results table of the ``README``, from the full sign-off. The block figures
-below come from the ``ota``, ``bias`` and ``bias_codes`` testbenches of
-``signoff sim signoff/asdm.toml`` and from the oscillator testbench of
-``make blocks`` on the schematic, at the three corners, each block driven
-from ideal testbench bias.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - oscillator frequency at 12.2 nA, kHz
-     - 49.9
-     - 43.3
-     - 53.8
-   * - loop delay ``4*tau``, % of the period
-     - 4.3
-     - 15.4
-     - 1.9
-   * - first stage at its trip point, nA
-     - 70.9
-     - 6.87
-     - 288
-   * - first stage, average, nA
-     - 37.1
-     - 3.14
-     - 183
-   * - trip point, V
-     - 0.293
-     - 0.244
-     - 0.369
-   * - OTA ``Gm``, nS
-     - 599
-     - 652
-     - 502
-   * - OTA in-band noise, 0.5 Hz to 30 Hz, uVrms
-     - 7.10
-     - 6.80
-     - 7.72
-   * - OTA third harmonic at 10 mV peak, dBc
-     - -88.4
-     - -91.1
-     - -83.9
-   * - OTA ``Gm*rout``
-     - 128
-     - 131
-     - 115
-   * - bias ``(Iup + Idown)/(2*Im)``
-     - 1.215
-     - 1.208
-     - 1.225
-   * - BAL step, nA
-     - 0.556
-     - 0.548
-     - 0.552
-   * - FREQ step, % of ``Im``
-     - 3.02
-     - 3.02
-     - 2.95
-
-6. Production trim
+8. Production trim
 ==================
 
 The trim runs at 0.6 V and 27 C with both inputs shorted at 0.1 V, and
 counts the period and the high time of ``y``. FREQ is set first, by
 successive approximation of the offset-free frequency
-``(1/T_low + 1/T_high)/4`` toward 49.3 kHz, so that the untrimmed offset
-cannot bias it. The target sits below 50 kHz so that the ``1/vdd`` term of
-the held frequency spreads equally toward both ends of the 42.5 kHz to
-57.5 kHz range. The nearer of the last code and the next one up is kept.
-BAL is then set by successive approximation of the duty toward 0.5, again
-keeping the nearer of two codes. The search needs 9 to 12 measurements.
+``(1/T_low + 1/T_high)/4``, so that the untrimmed offset cannot bias it.
+The nearer of the last code and the next one up is kept. BAL is then set
+by successive approximation of the duty toward 0.5, again keeping the
+nearer of two codes. The search needs 9 to 12 measurements.
 ``tcl/trim.tcl`` holds the search, and ``benches/trim.tcl`` drives it
-against ngspice, with every record of a trim point in one ngspice session.
+against ngspice.
 
-7. Verification
-===============
+The target is 49.3 kHz, not 50 kHz. The step ``H`` is proportional to
+``vdd``, so the frequency with the trim held rises by about 9.1% at 0.55 V
+and falls by about 7.7% at 0.65 V. From 49.3 kHz these give 53.8 kHz and
+45.5 kHz, which sit equally far inside 57.5 kHz and 42.5 kHz in ratio, and
+leave the drift of the currents and of the loop delay the same room on
+either side.
 
-Every testbench is a plain ngspice deck, except the trim, which is a command
-bench. Inputs are driven through 100 kOhm with 1 pF at each pin, ``iref``
-by a 10 nA source with 1 GOhm across it and 1 pF, trim pins through
-1 kOhm, and ``y`` drives ``sg13g2_buf_1`` with 20 fF of wire. The core is
-simulated from its capacitance-only extraction. Each inter-block net of the
-top cell carries 10 fF for the wiring between blocks, which is not drawn,
-and every net 1 fF (``cshunt``). Each DC input is its own transient from its
-own operating point, with ``p`` set beside the trip point, and ends at the
-second rising edge of ``y``, one whole cycle after the first. The
-testbenches are listed below.
+The trim of the last whole ``signoff run signoff/asdm.toml`` chose FREQ 7
+at ``tt``, 12 at ``ss_cold`` and 3 at ``ff_hot``, and 5 to 8 over the
+mismatch samples, and left the offset within -0.054 mV to 0.055 mV at the
+corners. The figure below shows the frequency at zero input with that trim
+held.
 
-.. list-table::
-   :header-rows: 1
+.. figure:: freq_held.png
+   :width: 80%
 
-   * - Testbench
-     - What it runs
-   * - ``modulate``, ``slope``
-     - DC inputs of -10, 0 and +10 mV, one cycle each
-   * - ``startup``
-     - supply ramp over 10 us, every node from 0 V, to the third edge of ``y``
-   * - ``psr_step``
-     - slope records, then 0.55 V to 0.65 V at 300 us and back at 600 us
-   * - ``psr_ripple``, ``psr_ripple_10mhz``
-     - slope records, then 20 mVpp square ripple with 1 ns edges
-   * - ``power``
-     - zero input, 8 cycles after one, supply current with ``iref``
-   * - ``trim``
-     - the production trim, then the held codes at the run's supply and
-       temperature
-   * - ``osc``, ``ota``, ``bias``, ``bias_codes``
-     - the blocks alone, printed as stretch rows
-   * - ``osc`` (core configuration)
-     - the drawn core fed from testbench mirrors, step of ``p`` at each kick
+   Frequency at zero input with the trim from 0.6 V and 27 C held, rows
+   ``freq_held`` and ``freq_trimmed`` of the last whole ``signoff run
+   signoff/asdm.toml`` (``trim`` testbench, macro with the core extracted),
+   drawn by ``make datasheet-plots``.
 
-The ``osc`` testbench runs the extracted core and a second copy whose
-sources are off and whose ``p`` follows a slow ramp, so the first stage's
-current at its trip point is that copy's supply current. The first stage's
-average current in the oscillating copy is a device current, which exists
-only in the schematic netlist, so ``make blocks`` runs that testbench
-(``osc_devices``) on the schematic outside the sign-off. ``make crossings`` runs the blocks, the
-macro and the drawn core at the crossings of the ranges, and ``make
-records`` compares records of one cycle with records of four. Their
-results are in the design notes. The CPU time of the sign-off is given in
-the README.
+The highest held frequency is at ``tt``, 0.55 V and 70 C, and the lowest at
+``ss_cold``, 0.55 V and 0 C, where the loop delay at cold outweighs the
+``1/vdd`` rise.
 
-8. Open items
-=============
+9. Power
+========
 
-Every row not yet met and every part not yet built is listed with its reason
-in ``signoff/pending``. The design failures met so far, with their causes
-and fixes, are in ``doc/design_notes.rst``.
+The macro draws 112.9 nW at ``tt``, 0.6 V, zero input, with the reference
+current counted at ``vdd`` (row ``power``, 188.2 nA). The macro's own
+transient does not split its supply current, so the branches below are
+taken from the block testbenches at ``tt``, and the last line is the
+difference from the total.
+
+============================================== ======== ======== ==============================================
+Branch                                         Current  Power    Source
+============================================== ======== ======== ==============================================
+reference ``iref``                             10.3 nA  6.2 nW   ``bias`` testbench of the sign-off
+bias block                                     21.6 nA  13.0 nW  ``bias`` testbench, design notes, section 3.18
+OTA                                            79.2 nA  47.5 nW  ``ota`` testbench of the sign-off
+charge source ``Iup``, always drawn            12.5 nA  7.5 nW   ``bias`` testbench of the sign-off
+discharge source ``Idown``, while ``y`` is low 6.4 nA   3.9 nW   12.6 nA times ``1 - D`` (0.51)
+first stage of ``inv1``, average               37.1 nA  22.3 nW  oscillator testbench of ``make blocks``
+chains, ``C3`` kicks, ``y`` load, leakage      21.1 nA  12.7 nW  difference from the total
+total                                          188.2 nA 112.9 nW row ``power``
+============================================== ======== ======== ==============================================
+
+10. Noise and SNDR
+==================
+
+The in-band noise is taken from ``.noise`` over 0.5 Hz to 30 Hz. The OTA
+alone (``ota`` testbench) gives 7.10, 6.80 and 7.72 uVrms at ``tt``,
+``ss_cold`` and ``ff_hot``. The ``model`` testbench runs ``.noise`` on the
+OTA, the bias block and copies of the charge and discharge units together,
+with their outputs held at levels of ``p``. It refers the noise of
+``Iup - Idown`` to the input beside the OTA's own and gives 8.18, 7.89 and
+8.94 uVrms. This is the figure that the SNDR uses.
+
+The SNDR is measured on the model with a 10 Hz, 20 mVpp input at the codes
+that the production trim chose on the model. The model's ``y`` is averaged
+over 2000 frames of 1 ms, a 10 Hz sine is fitted, and the residue from
+0.5 Hz to 30 Hz (the 30 Hz bin included) is the model's own error. The
+``.noise`` estimate, referred to the duty by the tone's own gain, is added
+to it as power. The results are listed below.
+
+=============================================== ========= ========= =========
+Figure (``make model-params``)                  tt        ss_cold   ff_hot
+=============================================== ========= ========= =========
+codes of the trim on the model, FREQ and BAL    7, 15     14, 14    4, 15
+in-band noise from ``.noise``, uVrms            8.18      7.89      8.94
+SNDR of the model alone, dB                     72.74     71.10     76.38
+SNDR with the noise estimate, dB                58.57     58.78     57.90
+=============================================== ========= ========= =========
+
+The noise estimate dominates at every corner. The model's trim runs at each
+corner's own supply and temperature, so its codes differ from those of the
+production trim in section 8, which runs at 0.6 V and 27 C.
+
+.. figure:: model_spectrum.png
+   :width: 80%
+
+   Spectrum of the model's frame averages at ``ff_hot``, the corner of the
+   lowest SNDR, relative to the 10 Hz tone, from ``make model-params``
+   (``tone/frames.txt``), drawn by ``make datasheet-plots``. The
+   ``.noise`` estimate is not in these samples and enters the SNDR as
+   power.
+
+11. Model
+=========
+
+11.1 Equations
+--------------
+
+The real-number model ``model/asdm.sv`` computes each half period of ``y``
+from the charge form of section 5, with its currents sampled at the start
+of the half period. Its relations are listed below, with ``v = inp - inn``
+held within ``+-v_range``.
+
+=============================== =====================================================================
+Quantity                        Expression
+=============================== =====================================================================
+FREQ scale of the sources       ``m = (freq_offset + FREQ)/(freq_offset + 6)``
+FREQ scale of the OTA           ``m_ota = (ota_freq_offset + FREQ)/(ota_freq_offset + 6)``
+reference scale                 ``x = iref/iref_fit``
+charge source                   ``Iup = x*m*(up_center + up_step*(BAL - 16))``
+discharge source                ``Idown = x*m*(down_center + down_step*(BAL - 16))``
+OTA current                     ``i = x*m_ota*(ota_i0 + ota_g1*v + ota_g2*v^2 + ota_g3*v^3)``
+phase shift                     ``s = x*m_ota*ota_shift``
+charge per half period          ``Q = c3*vdd + (Iup + i + s)*tau_up + (Idown - i + s)*tau_down``
+charge phase (``y`` low)        ``T_low = Q/(Iup + i + s)``
+discharge phase (``y`` high)    ``T_high = Q/(Idown - i + s)``
+duty cycle                      ``D = (Iup + i + s)/(Iup + Idown + 2*s)``
+=============================== =====================================================================
+
+``p`` sits below the trip point while it charges and above it while it
+discharges, so the OTA's output conductance adds ``s`` to the current of
+either phase. A phase whose current is not positive holds ``y`` and is
+tried again when an input moves.
+
+11.2 Fit
+--------
+
+The ``model`` testbench fits every parameter at the run's corner from
+block runs in ngspice, with the oscillator core extracted and the OTA and
+the bias block from their schematics.
+
+- ``trip`` is where a reference copy of the first stage crosses
+  ``vdd/2`` in a DC sweep.
+- ``c3``, ``tau_up`` and ``tau_down`` are fitted by least squares to
+  ``Q = T_low*Iup = T_high*Idown`` over four oscillator runs on testbench
+  currents (``Iup``, ``Idown`` at 1 and 1, 1.5 and 0.5, 0.5 and 1.5, 0.7
+  and 0.7 of the unit). The three are fitted together, so ``c3`` is the
+  effective charge per volt of the step and not the drawn ``C3`` alone.
+- The source laws come from operating points at BAL 0, 8, 16, 24 and 31
+  and FREQ 0, 3, 6, 9, 12 and 15, with the source copies at the mean level
+  of ``p`` in their phase.
+- The OTA's cubic is fitted over -15 mV to +15 mV to the mean of its
+  currents with the output at the mean level of ``p`` in either phase, and
+  ``ota_shift`` is half their difference. A sweep at FREQ 15 sets
+  ``ota_freq_offset``.
+- ``noise_uvrms`` is the ``.noise`` figure of section 10.
+
+The largest fit residues are 0.014% of ``Iup + Idown`` for the sources,
+0.0034% of full-scale current for the OTA, and 0.61%, 3.35% and 1.01% of
+``Q`` for the charge at ``tt``, ``ss_cold`` and ``ff_hot``.
+
+11.3 Parameters
+---------------
+
+The parameters written by ``make model-params`` (``model/asdm_tt.par``,
+``model/asdm_ss_cold.par``, ``model/asdm_ff_hot.par``) are listed below.
+
+=================== ========= ========= ========= =========
+Parameter           Unit      tt        ss_cold   ff_hot
+=================== ========= ========= ========= =========
+``vdd_fit``         V         0.60      0.55      0.65
+``temp_fit``        C         27        0         70
+``iref_fit``        nA        10.0      10.0      10.0
+``freq_offset``               27.265    27.202    28.621
+``up_center``       nA        12.467    12.252    12.458
+``up_step``         nA        -0.2753   -0.2710   -0.2706
+``down_center``     nA        12.721    12.479    12.884
+``down_step``       nA        0.2823    0.2772    0.2852
+``ota_i0``          nA        -0.1182   -0.4609   0.0307
+``ota_g1``          nS        621.1     668.5     517.3
+``ota_g2``          nA/V2     -5.06     -26.80    -4.11
+``ota_g3``          nA/V3     300.1     -96.2     891.0
+``ota_shift``       nA        0.1775    0.1781    0.1629
+``ota_freq_offset``           29.497    29.131    36.005
+``v_range``         mV        15        15        15
+``c3``              fF        210.3     257.5     186.7
+``tau_up``          ns        230.0     320.1     79.3
+``tau_down``        ns        193.2     643.7     95.9
+``trip``            V         0.293     0.244     0.370
+``noise_uvrms``     uVrms     8.18      7.89      8.94
+=================== ========= ========= ========= =========
+
+11.4 Agreement with the transistors
+-----------------------------------
+
+``make model-params`` runs the whole macro, core extracted, at six DC
+points, -10, 0 and +10 mV at FREQ 6, BAL 16 and at FREQ 13, BAL 6, each a
+record of one cycle, and the model at the same points. The largest duty
+difference is 0.0008 at ``tt``, 0.0038 at ``ss_cold`` and 0.0055 at
+``ff_hot`` (FREQ 13, BAL 6, zero input), against 0.01. No row holds the
+frequency, which the model gives within -0.46% at ``tt``, +5.7% at
+``ss_cold`` (FREQ 13, BAL 6, +10 mV) and -1.6% at ``ff_hot``. The model's
+duty slope at FREQ 6, BAL 16 is 24.32, 26.65 and 20.16 /V, against the
+``duty_slope`` row's 24.35, 26.83 and 20.07 /V.
+
+.. figure:: model_duty.png
+   :width: 80%
+
+   Duty against input, model curves at FREQ 6, BAL 16 and transistor
+   points (macro, core extracted) from ``make model-params`` at ``tt``,
+   ``ss_cold`` and ``ff_hot``, drawn by ``make datasheet-plots``.
+
+.. figure:: model_freq.png
+   :width: 80%
+
+   Frequency against input from the same runs.
+
+12. Verification
+================
+
+12.1 Testbenches
+----------------
+
+Every testbench is a plain ngspice deck except the trim and the model,
+which are command testbenches. Inputs are driven through 100 kOhm with
+1 pF at each pin, ``iref`` by a 10 nA source with 1 GOhm across it and
+1 pF, trim pins through 1 kOhm, and ``y`` drives ``sg13g2_buf_1`` with
+20 fF of wire. Each inter-block net of the top cell carries 10 fF for the
+wiring between blocks, which is not drawn, and every net 1 fF
+(``cshunt``). Each DC input is its own transient from its own operating
+point, with ``p`` set beside the trip point, and ends at the second rising
+edge of ``y``, one whole cycle after the first. The testbenches are listed
+below.
+
+========================================== =======================================================================
+Testbench                                  What it runs
+========================================== =======================================================================
+``modulate``, ``slope``                    DC inputs of -10, 0 and +10 mV, one cycle each
+``startup``                                supply ramp over 10 us, every node from 0 V, to the third edge of ``y``
+``psr_step``                               slope records, then 0.55 V to 0.65 V at 300 us and back at 600 us
+``psr_ripple``, ``psr_ripple_10mhz``       slope records, then 20 mVpp square ripple with 1 ns edges
+``power``                                  zero input, 8 cycles after one, supply current with ``iref``
+``trim``                                   the production trim, then the held codes at the run's supply and
+                                           temperature
+``model``                                  block runs, fit, transistor and model DC points, the trim and the
+                                           tone on the model
+``osc``, ``ota``, ``bias``, ``bias_codes`` the blocks alone, printed as stretch rows
+``osc`` (core configuration)               the drawn core fed from testbench mirrors, step of ``p`` at each kick
+========================================== =======================================================================
+
+``make crossings`` runs the blocks, the macro and the drawn core at four
+crossings of the ranges (slow and cold at high supply, fast and hot at low
+supply, and passives against transistors), ``make blocks`` the oscillator's
+first-stage terms on the schematic, and ``make records`` records of one
+cycle against records of four. No block stopped working at a crossing, and
+every row that these testbenches feed holds there. Their figures are in the
+design notes (sections 4.5 and 6).
+
+12.2 Runs and CPU time
+----------------------
+
+CI runs ``make test``, which netlists, draws the core, runs the Tcl tests
+and then ``signoff run`` on both configurations. The last clean-clone run of
+that whole sequence, of commit 0d255cd, took 82.2 CPU minutes (12 min 21 s
+on 8 cores), before the ``model`` testbench joined the configuration. The
+macro's sign-off of commit 3920de0 is split by testbench below, each figure
+the wall time of that testbench's single-thread ngspice runs added up.
+
+================================================ ==== =========
+Testbench                                        Runs CPU (min)
+================================================ ==== =========
+``trim``                                         55   44.8
+``psr_step``                                     3    8.1
+``psr_ripple_10mhz``                             3    7.5
+``psr_ripple``                                   3    5.9
+``startup``                                      3    4.2
+``bias_codes``                                   3    1.5
+``modulate``                                     3    1.1
+``slope``                                        3    0.8
+``power``                                        1    0.7
+``bias``                                         15   0.6
+``osc``                                          3    0.4
+``ota``                                          3    0.0
+core configuration (DRC, LVS, extraction, fault) 3    about 1
+total of the testbenches above                        76.6
+================================================ ==== =========
+
+The CPU of the ``model`` testbench in a whole run has not been measured.
+Its longest part, the 2 s tone record of the model, took 8.8 s to 14.6 s
+of CPU in Icarus. ``make model-params``, ``make crossings``, ``make
+blocks``, ``make records`` and ``make datasheet-plots`` run outside CI.
+
+12.3 Planted faults
+-------------------
+
+The faults below are applied to a copy by the sign-off and must fail the
+named check.
+
+==================== =================================================== ==============
+Fault                Slip                                                Must fail
+==================== =================================================== ==============
+``ota_tail_width``   OTA tail units left 2.5 um wide at the 20 um length ``duty_slope``
+``ota_mirror_area``  OTA output mirror drawn 3u/3u in place of 30u/30u   ``sndr``
+``c3_lost_in_array`` the array map reads the ``C3`` units as ``C1``      LVS
+==================== =================================================== ==============
+
+The last whole runs caught ``ota_tail_width`` at every corner and
+``c3_lost_in_array`` by LVS. ``ota_mirror_area`` joined the configuration
+with the ``model`` testbench and has not been through a whole ``signoff
+run`` yet.
+
+13. Open items
+==============
+
+Every row of the specification is met, but the items below stay open and
+stand in ``signoff/pending`` or in the runs above.
+
+- A whole ``signoff run signoff/asdm.toml`` with the ``model`` testbench
+  has not been made, so ``sndr`` and ``model_agreement`` are judged by
+  ``make model-params`` alone, and ``signoff/pending`` still lists them
+  with the model, its SNDR code and the second circuit fault as not built.
+- Records of one cycle differ from records of four by 0.135% in frequency
+  at ``tt`` and +10 mV, against an aim of 0.1% (``make records``). The
+  first cycles ring by 0.15% about their mean. The duty agrees within
+  0.00037, and ``ss_cold`` within 0.047% and 0.00013.
+- The down diode sits at 101 mV (3.4 Ut) at ``ff_hot``, and its drain is
+  held at ``vdd/2``, 31 mV and 44 mV from the trip point at ``ss_cold`` and
+  ``ff_hot``. Neither mirror rule holds there, and the copy error measured
+  is -0.76% and +0.85% of ``Idown`` (design notes, section 3.21). Every
+  held frequency and offset row is met with this error in the circuit.
+- The stretch row ``bias_ic_ratio`` is missed at every corner, and
+  ``osc_trip_current``, ``osc_p_margin``, ``bias_bal_step`` and
+  ``bias_freq_step`` have no figure in the last whole run (section 4.2).
+- Transients of the whole macro still stop now and then at an edge of
+  ``y`` with a timestep too small in the kit's MOS models. The ``[spice]
+  options`` of the configuration make the stops rare, and the ``trim`` and
+  ``model`` testbenches rerun a stopped record with a shorter largest step
+  (design notes, sections 2.6 and 4.1). The cause is not resolved.
