@@ -552,9 +552,10 @@ Parameter           Unit      tt        ss_cold   ff_hot
 points, -10, 0 and +10 mV at FREQ 6, BAL 16 and at FREQ 13, BAL 6, each a
 record of one cycle, and the model at the same points. The largest duty
 difference is 0.0008 at ``tt``, 0.0038 at ``ss_cold`` and 0.0055 at
-``ff_hot`` (FREQ 13, BAL 6, zero input), against 0.01. No row holds the
-frequency, which the model gives within -0.46% at ``tt``, +5.7% at
-``ss_cold`` (FREQ 13, BAL 6, +10 mV) and -1.6% at ``ff_hot``. The model's
+``ff_hot`` (FREQ 13, BAL 6, zero input), against 0.01. The frequency,
+which no row holds, differs from the transistors' by at most -0.46% at
+``tt``, +5.7% at ``ss_cold`` (FREQ 13, BAL 6, +10 mV) and -1.6% at
+``ff_hot``. The model's
 duty slope at FREQ 6, BAL 16 is 24.32, 26.65 and 20.16 /V, against the
 ``duty_slope`` row's 24.35, 26.83 and 20.07 /V.
 
