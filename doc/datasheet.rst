@@ -122,7 +122,7 @@ Row                         Limit              Worst          Where             
 ``offset_trimmed_mismatch`` +-1 mV             -0.234 mV      tt, 0.55 V, 0 C, sample 8  macro, core extracted ``asdm``
 ``offset_held``             +-3 mV             0.422 mV       ss_cold, 0.55 V, 0 C       macro, core extracted ``asdm``
 ``offset_held_mismatch``    +-3 mV             -0.536 mV      tt, 0.65 V, 70 C, sample 3 macro, core extracted ``asdm``
-``offset_sigma_untrimmed``  reported           0.893 mV sigma tt, 10 samples             macro, core extracted ``asdm``
+``offset_sigma_untrimmed``  reported           0.884 mV sigma tt, 10 samples             macro, core extracted ``asdm``
 ``duty_slope``              15 to 30 /V        26.83 /V       ss_cold                    macro, core extracted ``asdm``
 ``psr_step``                +-2 mV             -0.482 mV      ff_hot                     macro, core extracted ``asdm``
 ``psr_ripple``              +-2 mV             0.024 mV       tt                         macro, core extracted ``asdm``
@@ -180,24 +180,20 @@ last whole ``signoff run signoff/asdm.toml``.
 =========================== ======================= ============= ========================= ==========================
 Row                         Limit                   Worst         Where                     Simulated on
 =========================== ======================= ============= ========================= ==========================
-``osc_trip_current``        at least 0.5 at ss_cold no figure                               oscillator, core extracted
-``osc_p_margin``            at least 0.12 V         no figure                               oscillator, core extracted
+``osc_trip_current``        at least 0.5 at ss_cold 0.584         ss_cold                   oscillator, core extracted
+``osc_p_margin``            at least 0.12 V         0.167 V       ss_cold                   oscillator, core extracted
 ``ota_gm``                  370 to 730 nS           652.5 nS      ss_cold                   OTA, schematic
 ``ota_noise``               at most 8 uVrms         7.72 uVrms    ff_hot                    OTA, schematic
-``bias_ic_ratio``           2.367 to 2.513          2.263, missed ff_hot                    bias block, schematic
-``bias_ic_drift``           -3% to +2.5%            +1.27%        ff_hot, 0.55 V, 70 C      bias block, schematic
-``bias_bal_step``           at least 0.27 nA        no figure                               bias block, schematic
-``bias_freq_step``          at least 1.56%          no figure                               bias block, schematic
+``bias_ic_ratio``           2.367 to 2.513          2.415         ss_cold                   bias block, schematic
+``bias_ic_drift``           -3% to +2.5%            +0.56%        ff_hot, 0.55 V, 70 C      bias block, schematic
+``bias_bal_step``           at least 0.27 nA        0.546 nA      ss_cold                   bias block, schematic
+``bias_freq_step``          at least 1.56%          2.92%         ff_hot                    bias block, schematic
 ``trim_freq_code``          2 to 13                 12            ss_cold                   macro, core extracted
 ``trim_freq_code_mismatch`` 2 to 13                 5             tt, 0.55 V, 0 C, sample 8 macro, core extracted
 =========================== ======================= ============= ========================= ==========================
 
-``bias_ic_ratio`` is missed at every corner, from 2.263 (``ff_hot``) to
-2.319 (``ss_cold``). In that run the ``osc`` testbench stopped at every
-point with no vector ``iref_first``, so ``osc_trip_current`` and
-``osc_p_margin`` have no figure, and ``bias_bal_step`` and
-``bias_freq_step`` were not yet rows of its configuration. The BAL and FREQ
-steps fitted by ``make model-params`` are given in section 6.3.
+Every stretch row is met. ``Ic/Im`` drifts from -0.11% (``ss_cold``,
+0.55 V, 0 C) to +0.56% (``ff_hot``, 0.55 V, 70 C) over the extremes.
 
 5. Operation
 ============
@@ -406,12 +402,12 @@ difference from the total.
 Branch                                         Current  Power    Source
 ============================================== ======== ======== ==============================================
 reference ``iref``                             10.3 nA  6.2 nW   ``bias`` testbench of the sign-off
-bias block                                     21.6 nA  13.0 nW  ``bias`` testbench, design notes, section 3.18
+bias block                                     22.4 nA  13.4 nW  ``bias`` testbench of the sign-off
 OTA                                            79.2 nA  47.5 nW  ``ota`` testbench of the sign-off
 charge source ``Iup``, always drawn            12.5 nA  7.5 nW   ``bias`` testbench of the sign-off
 discharge source ``Idown``, while ``y`` is low 6.4 nA   3.9 nW   12.6 nA times ``1 - D`` (0.51)
 first stage of ``inv1``, average               37.1 nA  22.3 nW  oscillator testbench of ``make blocks``
-chains, ``C3`` kicks, ``y`` load, leakage      21.1 nA  12.7 nW  difference from the total
+chains, ``C3`` kicks, ``y`` load, leakage      20.3 nA  12.2 nW  difference from the total
 total                                          188.2 nA 112.9 nW row ``power``
 ============================================== ======== ======== ==============================================
 
@@ -684,9 +680,6 @@ stand in ``signoff/pending`` or in the runs above.
   ``ff_hot``. Neither mirror rule holds there, and the copy error measured
   is -0.76% and +0.85% of ``Idown`` (design notes, section 3.21). Every
   held frequency and offset row is met with this error in the circuit.
-- The stretch row ``bias_ic_ratio`` is missed at every corner, and
-  ``osc_trip_current``, ``osc_p_margin``, ``bias_bal_step`` and
-  ``bias_freq_step`` have no figure in the last whole run (section 4.2).
 - Transients of the whole macro still stop now and then at an edge of
   ``y`` with a timestep too small in the kit's MOS models. The ``[spice]
   options`` of the configuration make the stops rare, and the ``trim`` and
