@@ -182,14 +182,8 @@ proc transistor_points {dir} {
     foreach pair $code_pairs {
         lassign $pair freq bal
         foreach level $levels {
-            set name [format %02d [incr index]]
-            set table [::asdm::spice::record_retried \
-                [list ::asdm::spice::record $session $name $level $freq $bal $vdd] \
-                rerun_count]
-            lassign [::asdm::figures::dc_point $table] found stats
-            if {abs($found - $level) > 1e-5} {
-                error "model: record $name sits at $found V, not at $level V"
-            }
+            set stats [::asdm::spice::dc_stats $session [format %02d [incr index]] \
+                $level $freq $bal $vdd rerun_count]
             dict set points [list $freq $bal $level] \
                 [list [dict get $stats duty] [dict get $stats freq]]
         }

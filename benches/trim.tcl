@@ -30,15 +30,8 @@ set rerun_count  0
 # Duty statistics of one record at a DC input.
 proc measure {session vdd freq bal level} {
     global record_count rerun_count
-    set index [format %02d [incr record_count]]
-    set table [::asdm::spice::record_retried \
-        [list ::asdm::spice::record $session $index $level $freq $bal $vdd] \
-        rerun_count]
-    lassign [::asdm::figures::dc_point $table] found stats
-    if {abs($found - $level) > 1e-5} {
-        error "trim: record $index sits at $found V, not at $level V"
-    }
-    return $stats
+    return [::asdm::spice::dc_stats $session [format %02d [incr record_count]] \
+        $level $freq $bal $vdd rerun_count]
 }
 
 # Inputs shorted at common mode, each code pair measured once.

@@ -166,7 +166,10 @@ proc ::asdm::sndr::frames {edges t_start frame count {t_end {}}} {
     set high 0.0
     set k 0
     set b [expr {$t_start + $frame}]
-    foreach {time next} $edges {
+    # An edge after the last frame, at y's last level, closes every frame
+    # that the record's own edges leave open.
+    set closing [list [expr {$stop + $frame}] [lindex $edges end]]
+    foreach {time next} [concat $edges $closing] {
         if {$time <= $t_start} {
             set level $next
             continue
@@ -189,18 +192,6 @@ proc ::asdm::sndr::frames {edges t_start frame count {t_end {}}} {
         }
         set from $time
         set level $next
-    }
-
-    # frames after the last edge
-    while {$k < $count} {
-        if {$level} {
-            set high [expr {$high + $b - $from}]
-        }
-        lappend averages [expr {$high / $frame}]
-        incr k
-        set from $b
-        set high 0.0
-        set b [expr {$t_start + ($k + 1) * $frame}]
     }
     return $averages
 }

@@ -194,6 +194,19 @@ proc ::asdm::spice::cycle {session index setup vdd vectors max_step} {
     return [::asdm::wave::read_table $path]
 }
 
+# Duty statistics of one record at a DC input, made again as
+# record_retried allows, whose reruns are counted in the caller's variable.
+proc ::asdm::spice::dc_stats {session index level freq bal vdd rerun_count} {
+    upvar 1 $rerun_count reruns
+    set table [record_retried \
+        [list ::asdm::spice::record $session $index $level $freq $bal $vdd] reruns]
+    lassign [::asdm::figures::dc_point $table] found stats
+    if {abs($found - $level) > 1e-5} {
+        error "spice: record $index sits at $found V, not at $level V"
+    }
+    return $stats
+}
+
 # The kit's MOS models stop a transient of the macro now and then with a
 # timestep too small at an edge of y, and which one moves with any change
 # of the circuit or the step.  A record that stops so is made again with
