@@ -133,7 +133,7 @@ blocks: netlists
 
 # one-cycle records against four-cycle records
 records: netlists layout
-	signoff sim benches/crossings.toml records --corner tt,ss_cold \
+	signoff sim benches/crossings.toml records --corner tt,ss_cold,ff_hot -j 3 \
 	    --out build/signoff/records
 
 clean:

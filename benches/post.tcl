@@ -25,7 +25,6 @@ set windows {
     slope            {}
     startup          {}
     power            {}
-    records          {}
     psr_step         {8 2}
     psr_ripple       {4 2}
     psr_ripple_10mhz {1 0}

@@ -990,8 +990,9 @@ point put ``p`` above the trip point still holds one whole cycle. The
 and ``make records`` compares one cycle with four at ``tt`` and
 ``ss_cold``. On the first cut it gave 0.024% and 0.005% in frequency and
 7e-5 and 2e-5 in duty, against 0.1% and 0.001. On the revised circuit with
-the extracted core it gives 0.135% and 0.047% in frequency and 0.00037 and
-0.00013 in duty, so the frequency at ``tt`` misses its 0.1% by 0.035%. The
+the extracted core it gave 0.135% and 0.047% in frequency and 0.00037 and
+0.00013 in duty, so the frequency at ``tt`` missed its 0.1% by 0.035%.
+Section 4.8 moves the start of the records and gives the figures now. The
 cycles of the +10 mV record at ``tt`` read 37.87, 37.77, 37.82, 37.83 and
 37.82 kHz: the loop rings by 0.15% about its mean for three cycles after
 the operating point, so a second or third cycle is no nearer than the
@@ -1064,6 +1065,49 @@ cycle skipped, at 10 MHz. The first cut's records read as listed below at
 
 At 1 MHz a single cycle reads up to 0.4 mV, because the ripple's phase at
 the crossings beats with the cycle, so four cycles are kept there.
+
+
+4.8 Where the records of a session start
+----------------------------------------
+
+The clean-clone ``.ci/run`` of commit 0fb371f, the first with the ``model``
+testbench and its fault, took 91.2 CPU minutes against the 90 budgeted,
+52.4 of them in the trim. Each DC record started with ``p`` at 0.45 of the
+supply, 23 mV below the trip point at ``tt``, 0.4 mV above it at
+``ss_cold``, where the record then waits half a cycle for ``y`` to fall,
+and 77 mV below it at ``ff_hot``, where the ramp to the first edge took
+10 us. From that start the first cycle at ``ff_hot`` and +10 mV ran 0.48%
+fast against the cycles after it, a corner that ``make records`` did not
+cover.
+
+A session's first record now places ``p_start`` for the records after it
+(``alterparam`` and ``reset``, which keep the mismatch draw): the level of
+``p`` a set part of the charge phase before the rising edge. The trip
+point is fixed by the supply and temperature, so this holds for every code
+and input of the session. The first cycle's frequency error against the
+four cycles after it, with the session primed at zero input, is listed
+below for the records at -10, 0 and +10 mV at ``tt``.
+
+================ =============================================
+Start            Frequency error of the first cycle
+================ =============================================
+0.45 of vdd      up to +0.135% (``make records`` before)
+5% of the phase  +0.10%, +0.20%, +0.47%
+15%              +0.035%, +0.006%, +0.054%
+30%              +0.016%, +0.037%, +0.146%
+50%              -0.004%, +0.070%, +0.253%
+================ =============================================
+
+At 5% the operating point leaves the first stage inside its transition,
+and the first cycle runs fast. At 10% the ``ss_cold`` records started
+above the trip point and waited half a cycle. The start is 15% of the
+phase, with the first edge 1.1 us to 3.2 us into a record. ``make
+records``, now a command testbench that primes its session as a trim point
+does, gives 0.050%, 0.026% and 0.104% in frequency at ``tt``, ``ss_cold``
+and ``ff_hot`` and at most 0.00033 in duty. The six whole-macro records of
+the ``model`` testbench took 25.6 s, 38.0 s and 24.3 s at the three
+corners against 33.4 s, 48.9 s and 32.0 s from the old start, measured
+with a start 5% of the phase before the trip point.
 
 5. Layout
 =========

@@ -14,6 +14,8 @@ namespace eval ::asdm::spice {
     variable attempts {0.1e-6 0.097e-6 0.085e-6}
     # where reruns are reported
     variable report stderr
+    # part of a charge phase before the trip point at which p starts
+    variable start_fraction 0.15
     # open sessions, by channel
     variable sessions
     array set sessions {}
@@ -41,8 +43,9 @@ proc ::asdm::spice::init_text {} {
 }
 
 # The macro in its fixture at one supply and temperature, with no control
-# section.  p starts beside the trip point of the first inverter, below it
-# at most corners, so the first edge of y comes early.
+# section.  p starts at p_start, beside the trip point of the first
+# inverter, so the first edge of y comes early.  A session moves p_start
+# closer once its first record has shown where the trip point lies.
 proc ::asdm::spice::dc_circuit {header netlist vdd temp freq bal} {
     variable root
     return [string cat \
@@ -56,7 +59,8 @@ proc ::asdm::spice::dc_circuit {header netlist vdd temp freq bal} {
         "vload    vdd_load  0  {vdd}\n" \
         "vid_src  vid       0  dc 0\n" \
         ".include [file join $root benches fixture.spice]\n" \
-        ".ic v(xdut.p)=[format %.4g [expr {0.45 * $vdd}]]\n" \
+        ".param p_start=[format %.4g [expr {0.45 * $vdd}]]\n" \
+        ".ic v(xdut.p)={p_start}\n" \
         ".end\n"]
 }
 
@@ -145,19 +149,53 @@ proc ::asdm::spice::code_commands {freq bal} {
 }
 
 # One record at a DC input from the operating point to the second rising
-# edge of y.  Returns the table.
-proc ::asdm::spice::record {session index level freq bal vdd max_step} {
-    return [cycle $session $index \
+# edge of y.  Returns the table.  After the session's first record, p
+# starts where it stood 15% of a charge phase before the trip point, which
+# the supply and temperature fix and the codes and input do not move.
+# That cuts the ramp before the first edge from up to half a cycle to one
+# to three microseconds.  Starting closer leaves the first stage inside its
+# transition at the operating point, and the first cycle then runs 0.5%
+# fast (design notes 4.8).
+proc ::asdm::spice::record {session index level freq bal vdd max_step {rises 2}} {
+    variable sessions
+    set table [cycle $session $index \
         [concat [code_commands $freq $bal] [list "alter @vid_src\[dc\] = $level"]] \
-        $vdd {v(y) v(vid) v(vdd)} $max_step]
+        $vdd {v(y) v(vid) v(vdd) v(xdut.p)} $max_step $rises]
+    if {![info exists sessions($session,started)]} {
+        set sessions($session,started) 1
+        command $session \
+            "alterparam p_start = [format %.5g [start_level $table]]" "reset"
+    }
+    return $table
+}
+
+# v(p) start_fraction of the last charge phase before the rising edge that
+# ends it.
+proc ::asdm::spice::start_level {table} {
+    variable start_fraction
+    set cycles [::asdm::wave::cycles [::asdm::figures::edges $table] 0 1]
+    if {[llength $cycles] == 0} {
+        error "spice: a record holds no whole cycle to place p_start"
+    }
+    lassign [lindex $cycles end] rise fall next
+    set target [expr {$next - $start_fraction * ($next - $fall)}]
+    set times [::asdm::wave::column $table time]
+    set values [::asdm::wave::column $table v(xdut.p)]
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t0 <= $target && $target <= $t1 && $t1 > $t0} {
+            return [expr {$v0 + ($v1 - $v0) * ($target - $t0) / ($t1 - $t0)}]
+        }
+    }
+    error "spice: no sample of p at [format %.4g $target] s"
 }
 
 # One record after the setup commands, from the operating point to the
-# second rising edge of y: one whole cycle after the first edge, where
-# charge redistribution has put p on the limit cycle.  The first stop
-# waits for y low, which it already is unless the operating point put p
-# above the trip point.  vectors are written to the table.
-proc ::asdm::spice::cycle {session index setup vdd vectors max_step} {
+# second rising edge of y (or to edge rises): one whole cycle after the
+# first edge, where charge redistribution has put p on the limit cycle.
+# The first stop waits for y low, which it already is unless the operating
+# point put p above the trip point.  vectors are written to the table.
+proc ::asdm::spice::cycle {session index setup vdd vectors max_step {rises 2}} {
     variable sessions
     variable record_limit
     set dir $sessions($session,dir)
@@ -168,18 +206,22 @@ proc ::asdm::spice::cycle {session index setup vdd vectors max_step} {
         if {[llength $setup] > 0} {
             command $session {*}$setup
         }
-        set steps [list \
-            [list "stop when v(y) < $half" \
-                "tran 0.1u [format %.6g $record_limit] 0 [format %.6g $max_step]"] \
-            [list "delete all" "stop when v(y) > $half" "resume"] \
-            [list "delete all" "stop when v(y) < $half" "resume"] \
-            [list "delete all" "stop when v(y) > $half" "resume"]]
+        set steps [list [list "stop when v(y) < $half" \
+            "tran 0.1u [format %.6g [expr {$rises / 2.0 * $record_limit}]] 0\
+                [format %.6g $max_step]"]]
+        for {set rise 1} {$rise <= $rises} {incr rise} {
+            if {$rise > 1} {
+                lappend steps [list "delete all" "stop when v(y) < $half" "resume"]
+            }
+            lappend steps [list "delete all" "stop when v(y) > $half" "resume"]
+        }
         set edge 0
         foreach step $steps {
             incr edge
             if {![regexp {condition met} [command $session {*}$step]]} {
                 error "spice: record $index in $dir reached\
-                    [format %.3g $record_limit] s before edge $edge of y"
+                    [format %.3g [expr {$rises / 2.0 * $record_limit}]] s\
+                    before edge $edge of y"
             }
         }
         command $session "delete all" \

@@ -12,6 +12,13 @@ vsup vdd 0 0.6
 vid_src vid 0 dc 0
 vy y 0 pulse(0 0.6 1u 1n 1n 4u 10u)
 ry y 0 1k
+.subckt lag y
+rlag y p 1meg
+clag p 0 1p
+.ends
+xdut y lag
+.param p_start=0.1
+.ic v(xdut.p)={p_start}
 ef3 f3 0 vdd 0 0
 ef2 f2 0 vdd 0 0
 ef1 f1 0 vdd 0 0
@@ -40,7 +47,7 @@ test spice-session-1 {a record holds one whole cycle after the first edge} -body
         [llength [dict get $edges fall]] \
         [format %.3f [expr {1e6 * [lindex [dict get $table time] end]}]] \
         [expr {[lindex [dict get $table v(vid)] end]}]
-} -result {{time v(y) v(vid) v(vdd)} 2 1 11.001 0.01}
+} -result {{time v(y) v(vid) v(vdd) v(xdut.p)} 2 1 11.001 0.01}
 
 test spice-session-2 {an unknown subcircuit fails} -body {
     session_record unknown [string map {{ry y 0 1k} {xdut y 0 nokit_cell}} $good]
@@ -77,6 +84,22 @@ test spice-session-5 {a session records again after a failed record} -body {
     }
 } -result {1 2}
 
+# p ramps from 0.1 V at the falling edge (20 us) to 0.3 V at the rising
+# edge (30 us), so 15% of that phase before the edge it stands at 0.27 V.
+test spice-start-1 {p starts 15% of a charge phase before the trip} -body {
+    set table [dict create \
+        time    {0 10e-6 10.001e-6 20e-6 20.001e-6 30e-6 30.001e-6 31e-6} \
+        v(y)    {0 0 0.6 0.6 0 0 0.6 0.6} \
+        v(vdd)  {0.6 0.6 0.6 0.6 0.6 0.6 0.6 0.6} \
+        v(xdut.p) {0.2 0.3 0.4 0.3 0.1 0.3 0.4 0.38}]
+    format %.4f [::asdm::spice::start_level $table]
+} -result 0.2700
+
+test spice-start-2 {a record without a whole cycle cannot place p} -body {
+    ::asdm::spice::start_level [dict create time {0 1e-6 2e-6} v(y) {0 0.6 0.6} \
+        v(vdd) {0.6 0.6 0.6} v(xdut.p) {0.2 0.3 0.3}]
+} -returnCodes error -match glob -result {*no whole cycle*}
+
 test spice-codes-1 {codes go to the trim pins bit by bit} -body {
     lmap command [::asdm::spice::code_commands 9 21] {lindex $command end}
 } -result {1 0 0 1 1 0 1 0 1}
@@ -85,7 +108,7 @@ test spice-circuit-1 {the circuit holds the run's supply, temperature and codes}
     set circuit [::asdm::spice::dc_circuit header.spice cells.spice 0.55 0 9 21]
     list [regexp {\.temp 0\n\.param vdd=0.55\n} $circuit] \
         [regexp {\.param freq_code=9 bal_code=21\n} $circuit] \
-        [regexp {\.ic v\(xdut\.p\)=0.2475\n} $circuit] \
+        [regexp {\.param p_start=0.2475\n\.ic v\(xdut\.p\)=\{p_start\}\n} $circuit] \
         [regexp {\.control} $circuit]
 } -result {1 1 1 0}
 
