@@ -102,11 +102,12 @@ figure, where that figure lies and what it was simulated on. The view
 "macro, core extracted" is the whole macro with ``asdm_ota`` and
 ``asdm_bias`` from their schematic netlists and the oscillator core
 ``asdm_osc`` from its capacitance-only extraction. The run column names the
-command: ``asdm`` is the last whole ``signoff run signoff/asdm.toml``,
-``asdm_osc`` is ``signoff run signoff/asdm_osc.toml``, and ``model`` is
-``make model-params``, which runs ``signoff sim signoff/asdm.toml model
---corner tt,ss_cold,ff_hot``. Mismatch rows hold 10 samples at each of the
-four supply and temperature extremes of ``tt``. Every row is met.
+command, both from the clean-clone ``.ci/run`` of commit 930e173: ``asdm``
+is ``signoff run signoff/asdm.toml`` and ``asdm_osc`` is ``signoff run
+signoff/asdm_osc.toml``. The model rows come from the ``model`` testbench
+of the first. Mismatch rows hold 10 samples at each of the four supply and
+temperature extremes of ``tt``. Every row is met, and both runs end with
+``SIGNOFF PASS``.
 
 =========================== ================== ============== ========================== ===================== ============
 Row                         Limit              Worst          Where                      Simulated on          Run
@@ -116,21 +117,21 @@ Row                         Limit              Worst          Where             
 ``startup``                 at most 200 us     49.8 us        ss_cold                    macro, core extracted ``asdm``
 ``freq_trimmed``            47.5 to 52.5 kHz   48.88 kHz      ss_cold                    macro, core extracted ``asdm``
 ``freq_held``               42.5 to 57.5 kHz   54.45 kHz      tt, 0.55 V, 70 C           macro, core extracted ``asdm``
-``freq_trimmed_mismatch``   47.5 to 52.5 kHz   48.70 kHz      tt, 0.55 V, 0 C, sample 8  macro, core extracted ``asdm``
+``freq_trimmed_mismatch``   47.5 to 52.5 kHz   48.71 kHz      tt, 0.55 V, 0 C, sample 8  macro, core extracted ``asdm``
 ``freq_held_mismatch``      42.5 to 57.5 kHz   54.42 kHz      tt, 0.55 V, 70 C, sample 1 macro, core extracted ``asdm``
-``offset_trimmed``          +-1 mV             0.055 mV       ss_cold                    macro, core extracted ``asdm``
-``offset_trimmed_mismatch`` +-1 mV             -0.234 mV      tt, 0.55 V, 0 C, sample 8  macro, core extracted ``asdm``
+``offset_trimmed``          +-1 mV             -0.071 mV      tt                         macro, core extracted ``asdm``
+``offset_trimmed_mismatch`` +-1 mV             -0.239 mV      tt, 0.55 V, 0 C, sample 2  macro, core extracted ``asdm``
 ``offset_held``             +-3 mV             0.422 mV       ss_cold, 0.55 V, 0 C       macro, core extracted ``asdm``
-``offset_held_mismatch``    +-3 mV             -0.536 mV      tt, 0.65 V, 70 C, sample 3 macro, core extracted ``asdm``
+``offset_held_mismatch``    +-3 mV             -0.534 mV      tt, 0.65 V, 70 C, sample 3 macro, core extracted ``asdm``
 ``offset_sigma_untrimmed``  reported           0.884 mV sigma tt, 10 samples             macro, core extracted ``asdm``
 ``duty_slope``              15 to 30 /V        26.83 /V       ss_cold                    macro, core extracted ``asdm``
 ``psr_step``                +-2 mV             -0.482 mV      ff_hot                     macro, core extracted ``asdm``
 ``psr_ripple``              +-2 mV             0.024 mV       tt                         macro, core extracted ``asdm``
 ``psr_ripple_10mhz``        +-2 mV (stretch)   0.058 mV       ff_hot                     macro, core extracted ``asdm``
 ``power``                   at most 150 nW     112.9 nW       tt                         macro, core extracted ``asdm``
-``sndr``                    at least 50 dB     57.90 dB       ff_hot                     model                 ``model``
-``sndr_54``                 54 dB (stretch)    57.90 dB       ff_hot                     model                 ``model``
-``model_agreement``         at most 0.01       0.0055         ff_hot                     model against macro,  ``model``
+``sndr``                    at least 50 dB     57.90 dB       ff_hot                     model                 ``asdm``
+``sndr_54``                 54 dB (stretch)    57.90 dB       ff_hot                     model                 ``asdm``
+``model_agreement``         at most 0.01       0.0042         ss_cold                    model against macro,  ``asdm``
                                                                                          core extracted
 ``hysteresis_step``         0.11875 to 0.13125 0.1198         ff_hot                     core alone, extracted ``asdm_osc``
 =========================== ================== ============== ========================== ===================== ============
@@ -142,17 +143,18 @@ Row                         Range over the corners and extremes
 =========================== ==========================================
 ``function``                0.401 (ff_hot) to 0.537 (ss_cold)
 ``startup``                 9.3 us (ff_hot) to 49.8 us (ss_cold)
-``freq_trimmed``            48.88 kHz (ss_cold) to 49.95 kHz (tt)
+``freq_trimmed``            48.88 kHz (ss_cold) to 49.92 kHz (tt)
 ``freq_held``               45.95 kHz (ss_cold, 0.55 V, 0 C) to
                             54.45 kHz (tt, 0.55 V, 70 C)
-``freq_trimmed_mismatch``   48.70 kHz to 50.03 kHz
-``freq_held_mismatch``      45.89 kHz to 54.42 kHz
-``offset_held``             -0.266 mV to 0.422 mV
-``offset_held_mismatch``    -0.536 mV to 0.452 mV
+``freq_trimmed_mismatch``   48.71 kHz to 50.00 kHz
+``freq_held_mismatch``      45.93 kHz to 54.42 kHz
+``offset_trimmed``          -0.071 mV (tt) to 0.053 mV (ss_cold)
+``offset_held``             -0.265 mV to 0.422 mV
+``offset_held_mismatch``    -0.534 mV to 0.477 mV
 ``duty_slope``              20.07 /V (ff_hot) to 26.83 /V (ss_cold)
 ``psr_step``                -0.482 mV to -0.321 mV
 ``sndr``                    57.90 dB (ff_hot) to 58.78 dB (ss_cold)
-``model_agreement``         0.0008 (tt) to 0.0055 (ff_hot)
+``model_agreement``         0.0011 (tt) to 0.0042 (ss_cold)
 ``hysteresis_step``         0.1198 (ff_hot) to 0.1254 (ss_cold)
 =========================== ==========================================
 
@@ -162,20 +164,17 @@ devices are silent in transient, so the noise of this clocked circuit is an
 estimate from ``.noise`` of the OTA, the bias block and the sources
 (section 10).
 
-The ``sndr`` and ``model_agreement`` rows of the last whole ``signoff run
-signoff/asdm.toml`` read "not measured", because that run predates the
-``model`` testbench. Their figures above are from ``make model-params`` on
-the same circuits. The table of that sign-off labels every row of the
-macro "schematic", although the run simulated the oscillator core from
-its extraction and, as its notes state, only ``asdm_ota`` and
-``asdm_bias`` from their netlists.
+The table of that sign-off labels every row of the macro "met on the
+schematic", although the run simulated the oscillator core from its
+extraction and, as its notes state, only ``asdm_ota`` and ``asdm_bias``
+from their netlists.
 
 4.2 Stretch rows of the project
 -------------------------------
 
 The configuration ``signoff/asdm.toml`` adds the stretch rows below, which
 hold the budgets of the blocks and gate nothing. Their figures are from the
-last whole ``signoff run signoff/asdm.toml``.
+same ``signoff run signoff/asdm.toml``.
 
 =========================== ======================= ============= ========================= ==========================
 Row                         Limit                   Worst         Where                     Simulated on
@@ -309,7 +308,7 @@ FREQ step of ``Iup + Idown``, % at code 6       3.01      3.01      2.89
 -----------------
 
 The figures of the blocks alone are listed below. The OTA rows are from the
-``ota`` testbench of the last whole ``signoff run signoff/asdm.toml`` on the
+``ota`` testbench of the same ``signoff run signoff/asdm.toml`` on the
 schematic. The oscillator rows are from the oscillator testbench of ``make
 blocks`` on the schematic, fed from ideal testbench bias at 12.2 nA.
 
@@ -371,18 +370,18 @@ and falls by about 7.7% at 0.65 V. From 49.3 kHz these give 53.8 kHz and
 leave the drift of the currents and of the loop delay the same room on
 either side.
 
-The trim of the last whole ``signoff run signoff/asdm.toml`` chose FREQ 7
-at ``tt``, 12 at ``ss_cold`` and 3 at ``ff_hot``, and 5 to 8 over the
-mismatch samples, and left the offset within -0.054 mV to 0.055 mV at the
-corners. The figure below shows the frequency at zero input with that trim
+The trim of the same ``signoff run signoff/asdm.toml`` chose FREQ 7 at
+``tt``, 12 at ``ss_cold`` and 3 at ``ff_hot`` with BAL 15 at each, and 5 to
+8 over the mismatch samples, and left the offset within -0.071 mV to
+0.053 mV at the corners. The figure below shows the frequency at zero input with that trim
 held.
 
 .. figure:: freq_held.png
    :width: 80%
 
    Frequency at zero input with the trim from 0.6 V and 27 C held, rows
-   ``freq_held`` and ``freq_trimmed`` of the last whole ``signoff run
-   signoff/asdm.toml`` (``trim`` testbench, macro with the core extracted),
+   ``freq_held`` and ``freq_trimmed`` of ``signoff run signoff/asdm.toml``
+   in the clean-clone ``.ci/run`` of commit 930e173 (``trim`` testbench, macro with the core extracted),
    drawn by ``make datasheet-plots``.
 
 The highest held frequency is at ``tt``, 0.55 V and 70 C, and the lowest at
@@ -430,7 +429,7 @@ over 2000 frames of 1 ms, a 10 Hz sine is fitted, and the residue from
 to it as power. The results are listed below.
 
 =============================================== ========= ========= =========
-Figure (``make model-params``)                  tt        ss_cold   ff_hot
+Figure (``model`` testbench)                    tt        ss_cold   ff_hot
 =============================================== ========= ========= =========
 codes of the trim on the model, FREQ and BAL    7, 15     14, 14    4, 15
 in-band noise from ``.noise``, uVrms            8.18      7.89      8.94
@@ -446,8 +445,9 @@ production trim in section 8, which runs at 0.6 V and 27 C.
    :width: 80%
 
    Spectrum of the model's frame averages at ``ff_hot``, the corner of the
-   lowest SNDR, relative to the 10 Hz tone, from ``make model-params``
-   (``tone/frames.txt``), drawn by ``make datasheet-plots``. The
+   lowest SNDR, relative to the 10 Hz tone, from the ``model`` testbench
+   of ``signoff run signoff/asdm.toml`` in the clean-clone ``.ci/run`` of
+   commit 930e173 (``tone/frames.txt``), drawn by ``make datasheet-plots``. The
    ``.noise`` estimate is not in these samples and enters the SNDR as
    power.
 
@@ -544,14 +544,14 @@ Parameter           Unit      tt        ss_cold   ff_hot
 11.4 Agreement with the transistors
 -----------------------------------
 
-``make model-params`` runs the whole macro, core extracted, at six DC
+The ``model`` testbench runs the whole macro, core extracted, at six DC
 points, -10, 0 and +10 mV at FREQ 6, BAL 16 and at FREQ 13, BAL 6, each a
-record of one cycle, and the model at the same points. The largest duty
-difference is 0.0008 at ``tt``, 0.0038 at ``ss_cold`` and 0.0055 at
-``ff_hot`` (FREQ 13, BAL 6, zero input), against 0.01. The frequency,
-which no row holds, differs from the transistors' by at most -0.46% at
-``tt``, +5.7% at ``ss_cold`` (FREQ 13, BAL 6, +10 mV) and -1.6% at
-``ff_hot``. The model's
+record of one cycle, and the model at the same points. In the sign-off of
+commit 930e173 the largest duty difference is 0.0011 at ``tt`` and 0.0042
+at ``ss_cold`` (FREQ 6, BAL 16, +10 mV), and 0.0040 at ``ff_hot`` (FREQ 13,
+BAL 6, zero input), against 0.01. The frequency, which no row holds,
+differs from the transistors' by at most -0.46% at ``tt``, +5.9% at
+``ss_cold`` (FREQ 13, BAL 6, +10 mV) and -1.1% at ``ff_hot``. The model's
 duty slope at FREQ 6, BAL 16 is 24.32, 26.65 and 20.16 /V, against the
 ``duty_slope`` row's 24.35, 26.83 and 20.07 /V.
 
@@ -559,8 +559,8 @@ duty slope at FREQ 6, BAL 16 is 24.32, 26.65 and 20.16 /V, against the
    :width: 80%
 
    Duty against input, model curves at FREQ 6, BAL 16 and transistor
-   points (macro, core extracted) from ``make model-params`` at ``tt``,
-   ``ss_cold`` and ``ff_hot``, drawn by ``make datasheet-plots``.
+   points (macro, core extracted) from the same ``model`` testbench at
+   ``tt``, ``ss_cold`` and ``ff_hot``, drawn by ``make datasheet-plots``.
 
 .. figure:: model_freq.png
    :width: 80%
@@ -612,35 +612,38 @@ design notes (sections 4.5 and 6).
 ----------------------
 
 CI runs ``make test``, which netlists, draws the core, runs the Tcl tests
-and then ``signoff run`` on both configurations. The last clean-clone run of
-that whole sequence, of commit 0d255cd, took 82.2 CPU minutes (12 min 21 s
-on 8 cores), before the ``model`` testbench joined the configuration. The
-macro's sign-off of commit 3920de0 is split by testbench below, each figure
-the wall time of that testbench's single-thread ngspice runs added up.
+(147 passed, 0 failed) and then ``signoff run`` on both configurations.
+The clean-clone ``.ci/run`` of commit 930e173 took 85.3 CPU minutes
+(5077 s user and 38 s system time of ``/usr/bin/time``) and 13 min 1 s on
+8 cores, and both configurations ended with ``SIGNOFF PASS``. Its sign-off
+of the macro is split by testbench below, each figure the wall time of
+that testbench's single-thread runs added up. The CPU of one commit varies
+by up to 15% between runs on this machine.
 
 ================================================ ==== =========
 Testbench                                        Runs CPU (min)
 ================================================ ==== =========
-``trim``                                         55   44.8
-``psr_step``                                     3    8.1
-``psr_ripple_10mhz``                             3    7.5
-``psr_ripple``                                   3    5.9
-``startup``                                      3    4.2
+``trim``                                         55   48.1
+``psr_ripple_10mhz``                             3    7.8
+``psr_step``                                     3    7.2
+``psr_ripple``                                   3    5.7
+``startup``                                      3    3.7
+``model``                                        3    3.1
 ``bias_codes``                                   3    1.5
-``modulate``                                     3    1.1
+``modulate``                                     3    1.0
 ``slope``                                        3    0.8
-``power``                                        1    0.7
-``bias``                                         15   0.6
-``osc``                                          3    0.4
+``power``                                        1    0.6
+``bias``                                         15   0.5
+``osc``                                          3    0.3
 ``ota``                                          3    0.0
+fault ``ota_mirror_area`` (``model``)            3    2.8
+fault ``ota_tail_width`` (``slope``)             3    0.7
 core configuration (DRC, LVS, extraction, fault) 3    about 1
-total of the testbenches above                        76.6
+total of the testbenches above                        84.8
 ================================================ ==== =========
 
-The CPU of the ``model`` testbench in a whole run has not been measured.
-Its longest part, the 2 s tone record of the model, took 8.8 s to 14.6 s
-of CPU in Icarus. ``make model-params``, ``make crossings``, ``make
-blocks``, ``make records`` and ``make datasheet-plots`` run outside CI.
+``make model-params``, ``make crossings``, ``make blocks``, ``make
+records`` and ``make datasheet-plots`` run outside CI.
 
 12.3 Planted faults
 -------------------
@@ -656,10 +659,9 @@ Fault                Slip                                                Must fa
 ``c3_lost_in_array`` the array map reads the ``C3`` units as ``C1``      LVS
 ==================== =================================================== ==============
 
-The last whole runs caught ``ota_tail_width`` at every corner and
-``c3_lost_in_array`` by LVS. ``ota_mirror_area`` joined the configuration
-with the ``model`` testbench and has not been through a whole ``signoff
-run`` yet.
+The sign-off of commit 930e173 caught each of them at every corner:
+``ota_tail_width`` gave a duty slope of 11.53 to 14.46 /V, ``ota_mirror_area``
+an SNDR of 46.09 to 47.19 dB, and ``c3_lost_in_array`` failed LVS.
 
 13. Open items
 ==============
@@ -667,14 +669,10 @@ run`` yet.
 Every row of the specification is met, but the items below stay open and
 stand in ``signoff/pending`` or in the runs above.
 
-- A whole ``signoff run signoff/asdm.toml`` with the ``model`` testbench
-  has not been made, so ``sndr`` and ``model_agreement`` are judged by
-  ``make model-params`` alone, and ``signoff/pending`` still lists them
-  with the model, its SNDR code and the second circuit fault as not built.
-- Records of one cycle differ from records of four by 0.135% in frequency
-  at ``tt`` and +10 mV, against an aim of 0.1% (``make records``). The
-  first cycles ring by 0.15% about their mean. The duty agrees within
-  0.00037, and ``ss_cold`` within 0.047% and 0.00013.
+- Records of one cycle differ from records of four by 0.104% in frequency
+  at ``ff_hot`` and +10 mV, against an aim of 0.1% (``make records``,
+  design notes, section 4.8). ``tt`` gives 0.050% and ``ss_cold`` 0.026%,
+  and the duty agrees within 0.00033 at every corner.
 - The down diode sits at 101 mV (3.4 Ut) at ``ff_hot``, and its drain is
   held at ``vdd/2``, 31 mV and 44 mV from the trip point at ``ss_cold`` and
   ``ff_hot``. Neither mirror rule holds there, and the copy error measured

@@ -1107,7 +1107,9 @@ does, gives 0.050%, 0.026% and 0.104% in frequency at ``tt``, ``ss_cold``
 and ``ff_hot`` and at most 0.00033 in duty. The six whole-macro records of
 the ``model`` testbench took 25.6 s, 38.0 s and 24.3 s at the three
 corners against 33.4 s, 48.9 s and 32.0 s from the old start, measured
-with a start 5% of the phase before the trip point.
+with a start 5% of the phase before the trip point. The clean-clone
+``.ci/run`` of commit 930e173, with the start at 15%, took 85.3 CPU
+minutes, 48.1 of them in the trim.
 
 5. Layout
 =========
@@ -1723,11 +1725,12 @@ Each source is now held at the mean of ``p`` in its own phase, the OTA is
 swept at both means, and its ``Gm`` has its own FREQ law from a sweep at
 FREQ 15. The model carries the OTA's shift (0.16 nA to 0.18 nA) in either
 phase. The error became 0.0008 at ``tt``, 0.0038 at ``ss_cold`` and 0.0055
-at ``ff_hot``.
+at ``ff_hot``, and 0.0011, 0.0042 and 0.0040 once the whole-macro records
+started as section 4.8 describes.
 
-What remains at ``ff_hot`` is a nearly even 0.003 to 0.0055 over all six
-points, about 0.11 nA of net leakage out of ``p`` that the model does not
-carry. The core on bench mirrors shows 0.0035 to 0.0047 of the same sign
+What remains at ``ff_hot`` is a nearly even +0.0028 to +0.0040 over all
+six points, about 0.09 nA of net leakage out of ``p`` that the model does
+not carry. The core on bench mirrors shows 0.0035 to 0.0047 of the same sign
 at ``ff_hot``, but 0.011 at ``ss_cold``, which the macro does not show, so
 those runs are not used to correct the model.
 
@@ -1755,15 +1758,17 @@ six whole-macro records take 33 s.
 7.9 Model figures
 -----------------
 
-The figures of the ``model`` bench at each corner (``make model-params``)
-are listed below. The SNDR holds the model's own error over the band and
-the noise estimate of section 7.5 added as power. The model alone gives 71.1 dB to
+The figures of the ``model`` bench at each corner are listed below, from
+``signoff sim signoff/asdm.toml model --corner tt,ss_cold,ff_hot`` on
+commit 930e173, whose records start as section 4.8 describes. The SNDR
+holds the model's own error over the band and the noise estimate of
+section 7.5 added as power. The model alone gives 71.1 dB to
 76.4 dB, so the noise sets the figure.
 
 =========================== ========= ========= =========
 Figure                      tt        ss_cold   ff_hot
 =========================== ========= ========= =========
-duty_error                  0.00081   0.00385   0.00554
+duty_error                  0.00110   0.00417   0.00402
 sndr_db, noise estimated    58.57     58.78     57.90
 sndr_db, model alone        72.74     71.10     76.38
 slope_per_v, model          24.32     26.65     20.16

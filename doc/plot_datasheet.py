@@ -119,10 +119,14 @@ def read_frames(path):
 
 
 def read_figures(path):
-    """'name = value' lines of a bench's command.log."""
+    """'name = value' lines of a bench's command.log.
+
+    The bench's own remarks on standard error, lines that start with
+    'model: ', stand in the same log and are passed over.
+    """
     figures = {}
     for line_number, line in enumerate(read_text(path).splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or line.startswith("model: "):
             continue
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
         if not match:

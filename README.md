@@ -31,87 +31,94 @@ currents, and the duty cycle is `D = (Iup + Gm*vin)/(Iup + Idown)`.
 The table below gives each row of the specification with its worst value
 over the corners `tt` (0.6 V, 27 C), `ss_cold` (0.55 V, 0 C) and `ff_hot`
 (0.65 V, 70 C), and over the supply and temperature extremes and the 10
-mismatch samples where the row has them. Every figure is from ngspice, made
-by `signoff run signoff/asdm.toml` and `signoff run signoff/asdm_osc.toml`,
-the full sign-off that `make test` ran in a clean clone (`.ci/run`,
-commits b474727 and 3920de0, which gave the same figures). The oscillator
-core `asdm_osc` is simulated from its extracted layout and the bias block
-and the OTA from their schematics, so every row of the macro has the
-extracted core in it. The three model rows come from the `model` bench,
-which fits the real-number model `model/asdm.sv` to runs of the three cells
-at each corner and runs it in Icarus. Their figures are from
-`make model-params` (`signoff sim signoff/asdm.toml model` at the three
-corners), and the model bench is part of the same sign-off.
+mismatch samples where the row has them. Every figure is from
+`signoff run signoff/asdm.toml` and `signoff run signoff/asdm_osc.toml`, the
+full sign-off that `make test` ran in the clean-clone `.ci/run` of commit
+930e173, where both ended with `SIGNOFF PASS`. The oscillator core
+`asdm_osc` is simulated from its extracted layout and the bias block and the
+OTA from their schematics, so every row of the macro has the extracted core
+in it. The three model rows come from the `model` testbench of the same
+run, which fits the real-number model `model/asdm.sv` to runs of the three
+cells at the run's corner, runs it in Icarus, and compares it with the whole
+macro. The datasheet (`doc/datasheet.rst`) gives every row with its run and
+the figures behind it.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
 | `function_tt` duty swing, +-10 mV | 0.2 to 0.8 | 0.487 | tt | met |
 | `function` duty swing, +-10 mV | 0.2 to 0.8 | 0.401 (0.537 at ss_cold) | ff_hot | met |
 | `startup` to the third edge of `y` | at most 200 us | 49.8 us | ss_cold | met |
-| `freq_trimmed`, extracted core | 47.5 to 52.5 kHz | 48.88 to 49.95 kHz | ss_cold, tt | met |
+| `freq_trimmed`, extracted core | 47.5 to 52.5 kHz | 48.88 to 49.92 kHz | ss_cold, tt | met |
 | `freq_held`, extracted core | 42.5 to 57.5 kHz | 45.95 to 54.45 kHz | tt 70 C 0.55 V | met |
-| `freq_trimmed_mismatch`, extracted core | 47.5 to 52.5 kHz | 48.70 to 50.03 kHz | tt | met |
-| `freq_held_mismatch`, extracted core | 42.5 to 57.5 kHz | 45.89 to 54.42 kHz | tt 70 C 0.55 V | met |
-| `offset_trimmed`, extracted core | +-1 mV | 0.055 mV | ss_cold | met |
-| `offset_trimmed_mismatch`, extracted core | +-1 mV | -0.234 mV | tt 0 C 0.55 V | met |
+| `freq_trimmed_mismatch`, extracted core | 47.5 to 52.5 kHz | 48.71 to 50.00 kHz | tt | met |
+| `freq_held_mismatch`, extracted core | 42.5 to 57.5 kHz | 45.93 to 54.42 kHz | tt 70 C 0.55 V | met |
+| `offset_trimmed`, extracted core | +-1 mV | -0.071 mV | tt | met |
+| `offset_trimmed_mismatch`, extracted core | +-1 mV | -0.239 mV | tt 0 C 0.55 V | met |
 | `offset_held`, extracted core | +-3 mV | 0.422 mV | ss_cold 0 C 0.55 V | met |
-| `offset_held_mismatch`, extracted core | +-3 mV | -0.536 mV | tt 70 C 0.65 V | met |
-| `offset_sigma_untrimmed` (reported), extracted core | none | 0.88 mV sigma | tt | reported |
+| `offset_held_mismatch`, extracted core | +-3 mV | -0.534 mV | tt 70 C 0.65 V | met |
+| `offset_sigma_untrimmed` (reported), extracted core | none | 0.884 mV sigma | tt | reported |
 | `duty_slope` | 15 to 30 /V | 20.1 and 26.8 /V | ff_hot, ss_cold | met |
 | `psr_step` | +-2 mV | -0.482 mV | ff_hot | met |
 | `psr_ripple`, 1 MHz | +-2 mV | 0.024 mV | tt | met |
 | `psr_ripple_10mhz` (stretch) | +-2 mV | 0.058 mV | ff_hot | met |
 | `power` | at most 150 nW | 112.9 nW | tt | met |
-| `hysteresis_step`, drawn core, extracted | 0.11875 to 0.13125 | 0.1198 to 0.1254 | ff_hot, ss_cold | met |
 | `sndr`, model, noise estimated from `.noise` | at least 50 dB | 57.90 dB | ff_hot | met |
 | `sndr_54` (stretch), model, noise estimated | at least 54 dB | 57.90 dB | ff_hot | met |
-| `model_agreement`, model against the macro with the extracted core | at most 0.01 | 0.0055 | ff_hot | met |
+| `model_agreement`, model against the macro with the extracted core | at most 0.01 | 0.0042 | ss_cold | met |
+| `hysteresis_step`, drawn core, extracted | 0.11875 to 0.13125 | 0.1198 to 0.1254 | ff_hot, ss_cold | met |
+
+The SNDR adds the in-band noise of the OTA, the sources and the bias from
+`.noise` (7.9 to 8.9 uVrms) to the model's own error as power, because
+ngspice's devices are silent in a transient, so its noise is an estimate.
+The model alone gives 71.1 to 76.4 dB.
 
 The trim aims at 49.3 kHz and chose FREQ codes 3 to 12 over the corners and
 5 to 8 over the mismatch samples, two or more codes from either end. The
 drawn core passes the kit's KLayout DRC deck with no error, matches its
 schematic in netgen, and measures 101.4 um by 167.3 um. The planted faults
-are caught: an OTA tail width slip fails `duty_slope` at every corner, the
-OTA's output mirror drawn with a hundredth of its area raises the noise
-estimate so that the model's `sndr` fails at every corner, and a `C3` unit
-drawn as `C1` fails LVS.
+are caught at every corner: an OTA tail width slip fails `duty_slope`
+(11.5 to 14.5 /V), the OTA's output mirror drawn with a hundredth of its
+area raises the noise estimate so that the model's `sndr` fails (46.1 to
+47.2 dB), and a `C3` unit drawn as `C1` fails LVS.
 
-Everything not yet met or built is listed in `signoff/pending` with its
-reason.
+Two items of the plan stay open in `signoff/pending`, with their reasons:
+records of one cycle against records of four (0.104% in frequency at
+`ff_hot` against a 0.1% aim) and the down mirror's diode voltage at
+`ff_hot`.
 
 ## CPU time of the sign-off
 
-The clean-clone `.ci/run` of commit 3920de0 took 11 min 4 s of wall time on
-8 cores and 77.4 CPU minutes (4612 s user and 30 s system time of
-`/usr/bin/time`), which includes netlisting, drawing, the Tcl tests and
-both sign-off runs. The same run took 87.3 CPU minutes on commit b474727
-and 89.2 on commit 0476393, which differ from 3920de0 only by the `osc`
-testbench (0.4 CPU minutes), a Tcl test, comments and documents, so the CPU
-of one commit varies by about 15% on this machine. The last clean-clone
-run, of commit 0d255cd, whose later changes touch documents alone, took
-12 min 21 s and 82.2 CPU minutes (4901 s user and 32 s system time). A trim point costs
-about 15% more CPU with eight runs at once than alone (52.9 s alone for the
-point at `tt`, 0.55 V and 0 C). The table below splits the macro's
-sign-off of commit 3920de0 by testbench. Each figure adds up the wall time
-of that testbench's run folders, each run a single ngspice thread, so it
-stands for CPU time.
+The clean-clone `.ci/run` of commit 930e173 took 13 min 1 s of wall time on
+8 cores and 85.3 CPU minutes (5077 s user and 38 s system time of
+`/usr/bin/time`), which includes netlisting, drawing, the Tcl tests (147
+passed, 0 failed) and both sign-off runs. The first clean-clone run with the
+`model` testbench, of commit 0fb371f, took 91.2 CPU minutes, over the 90
+budgeted; the records of a session then moved their start nearer the trip
+point (design notes 4.8). Earlier runs of one commit varied by up to 15%
+on this machine (77.4 and 87.3 CPU minutes for commits whose figures were
+identical). The table below splits the macro's sign-off of commit 930e173
+by testbench. Each figure adds up the wall time of that testbench's run
+folders, each run a single ngspice thread, so it stands for CPU time.
 
 | Testbench | Runs | CPU (min) |
 |---|---|---|
-| `trim` | 55 | 44.8 |
-| `psr_step` | 3 | 8.1 |
-| `psr_ripple_10mhz` | 3 | 7.5 |
-| `psr_ripple` | 3 | 5.9 |
-| `startup` | 3 | 4.2 |
+| `trim` | 55 | 48.1 |
+| `psr_ripple_10mhz` | 3 | 7.8 |
+| `psr_step` | 3 | 7.2 |
+| `psr_ripple` | 3 | 5.7 |
+| `startup` | 3 | 3.7 |
+| `model` | 3 | 3.1 |
 | `bias_codes` | 3 | 1.5 |
-| `modulate` | 3 | 1.1 |
+| `modulate` | 3 | 1.0 |
 | `slope` | 3 | 0.8 |
-| `power` | 1 | 0.7 |
-| `bias` | 15 | 0.6 |
-| `osc` | 3 | 0.4 |
+| `power` | 1 | 0.6 |
+| `bias` | 15 | 0.5 |
+| `osc` | 3 | 0.3 |
 | `ota` | 3 | 0.0 |
+| fault `ota_mirror_area` (reruns `model`) | 3 | 2.8 |
+| fault `ota_tail_width` (reruns `slope`) | 3 | 0.7 |
 | core configuration (DRC, LVS, extraction, `osc`, fault) | 3 | about 1 |
-| total of the testbenches above | | 76.6 |
+| total of the testbenches above | | 84.8 |
 
 ## Ports
 
@@ -146,11 +153,12 @@ specification on `signoff/asdm.toml` (the macro) and `signoff/asdm_osc.toml`
 | `make tcltest` | runs the Tcl tests of the duty extraction, the figures, the trim search, the ngspice sessions, the SNDR measurement, the model fit and the model in Icarus and Verilator |
 | `make model-check` | builds the model in Icarus and Verilator and runs its tests alone |
 | `make model-params` | runs the `model` bench at the three corners and copies the fitted parameter files into `model/` |
+| `make datasheet-plots` | redraws the datasheet's curves from the runs of the model and the sign-off (needs matplotlib) |
 | `make test` | all of the above, then `signoff run` on both configurations and the pending list; `.ci/run` calls it |
 | `make plots`, `make layout-plot` | redraw `doc/waveform_tt.png` (needs matplotlib) and `doc/asdm_osc_layout.png` |
 | `make crossings` | the blocks, the macro and the drawn core at the crossings of the ranges, outside CI |
 | `make blocks` | the oscillator's first-stage terms on the schematic and the bias block's settling, outside CI |
-| `make records` | records of one cycle against records of four at `tt` and `ss_cold`, outside CI |
+| `make records` | records of one cycle against records of four at `tt`, `ss_cold` and `ff_hot`, outside CI |
 
 ## Layout of the repository
 
