@@ -1783,4 +1783,11 @@ at 3u/3u instead of 30u/30u. The ``ota`` deck, run by hand in ngspice on
 the patched schematic netlist, gave 31.7 uV, 30.6 uV and 34.7 uV of noise
 at ``tt``, ``ss_cold`` and ``ff_hot`` against 7.10 uV, 6.80 uV and 7.72 uV,
 with ``Gm`` unchanged, so of the gating rows only the model's SNDR can see
-it.
+it. In the sign-off of commit 930e173 the fault gave an SNDR of 46.09 dB to
+47.19 dB and failed ``sndr`` at every corner.
+
+The in-band noise of the OTA, the sources and the bias, 8.18 uV, 7.89 uV
+and 8.94 uV, exceeds the plan's 8 uV at ``tt`` and ``ff_hot``. The sources
+and the bias add about 4 uV to the OTA's own 7.1 uV to 7.7 uV. The SNDR
+still meets its 54 dB stretch row, and the excess stays open in
+``signoff/pending``.

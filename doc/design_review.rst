@@ -162,8 +162,10 @@ cover is not built yet says so and stays open in ``signoff/pending``.
        minutes.
      - moderate
      - Records of one cycle after the first edge.
-     - ``make records`` against records of four cycles at ``tt`` and
-       ``ss_cold`` (design notes 4.5).
+     - ``make records`` against records of four cycles at ``tt``,
+       ``ss_cold`` and ``ff_hot``, with the session primed as a trim point
+       is (design notes 4.5 and 4.8), open in ``signoff/pending`` at
+       0.104% against 0.1%.
    * - R17
      - A duty-error row on the drawn core cannot see the capacitor array.
      - moderate
