@@ -669,6 +669,13 @@ an SNDR of 46.09 to 47.19 dB, and ``c3_lost_in_array`` failed LVS.
 Every row of the specification is met, but the items below stay open and
 stand in ``signoff/pending`` or in the runs above.
 
+- The in-band noise of the OTA, the sources and the bias from ``.noise``
+  is 8.18, 7.89 and 8.94 uVrms at ``tt``, ``ss_cold`` and ``ff_hot``,
+  above the 8 uVrms budgeted for it. ``sndr`` and its 54 dB stretch row are
+  met with it.
+- The sign-off's own table marks every row of the macro "met on the
+  schematic", the rows on the extracted core and the model rows too. Section
+  4.1 gives what each row was simulated on.
 - Records of one cycle differ from records of four by 0.104% in frequency
   at ``ff_hot`` and +10 mV, against an aim of 0.1% (``make records``,
   design notes, section 4.8). ``tt`` gives 0.050% and ``ss_cold`` 0.026%,
