@@ -907,7 +907,7 @@ diode meets the rule by its ``Vgs`` alone (178 mV at ``ff_hot``), and
 removes at the trim point.
 
 3.21 Down diode held at half the supply (open)
----------------------------------------------
+----------------------------------------------
 
 The amplifier holds the down diode's drain at ``vdd/2``. With the resized
 first stage the trip point, about which ``p`` and the discharge units'
