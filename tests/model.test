@@ -186,6 +186,23 @@ test model-simulators-1 {both simulators give the same half periods} -body {
     set result
 } -result {1 1 1 1}
 
+# The parameter files that the model testbench fitted at each corner, with
+# the phase shift and the OTA's own FREQ law, at FREQ 13, BAL 6 and -10 mV.
+test model-simulators-2 {both simulators agree on each corner's fitted file} -body {
+    set dir [file join $scratch corners]
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set result {}
+    foreach corner {tt ss_cold ff_hot} {
+        set params [file join $root model asdm_$corner.par]
+        set icarus [::asdm::model::dc_point [icarus] $dir $params 13 6 -0.01 4]
+        set verilator [::asdm::model::dc_point [verilator] $dir $params 13 6 -0.01 4]
+        set expect [expected [::asdm::model::parameters $params] 13 6 -0.01]
+        lappend result [expr {abs([dict get $icarus duty] - [dict get $verilator duty]) < 1e-9
+            && abs([dict get $icarus duty] / [dict get $expect duty] - 1.0) < 1e-9}]
+    }
+    set result
+} -result {1 1 1}
+
 # ----------------------------------------------------------------------------
 # Tone input
 # ----------------------------------------------------------------------------
