@@ -23,9 +23,9 @@ each unit a 5.7 um square ``cap_cmim`` of about 50 fF. When ``p`` crosses
 the trip point of ``inv1``, the bottom plate of ``C3`` moves by ``vdd`` and
 ``p`` steps by ``H = C3*vdd/(C1+C2+C3+Cp)``, about ``vdd/8``, with ``Cp``
 the gate and wiring capacitance at ``p`` (1.9 to 3.4 units on the extracted
-core), so the loop needs no comparator bias. The even chain ``inv2`` drives ``y``, which steers the
-charge current ``Iup`` into ``p`` while low and the discharge current
-``Idown`` out of ``p`` while high. A current DAC (``asdm_bias``) forms every
+core), so the loop needs no comparator bias. The even chain ``inv2`` drives
+``y``, which steers the charge current ``Iup`` into ``p`` while low and the
+discharge current ``Idown`` out of ``p`` while high. A current DAC (``asdm_bias``) forms every
 current from the reference ``iref`` under the FREQ and BAL codes. The
 block diagram is shown below.
 
