@@ -618,7 +618,9 @@ The clean-clone ``.ci/run`` of commit 930e173 took 85.3 CPU minutes
 8 cores, and both configurations ended with ``SIGNOFF PASS``. Its sign-off
 of the macro is split by testbench below, each figure the wall time of
 that testbench's single-thread runs added up. The CPU of one commit varies
-by up to 15% between runs on this machine.
+by up to 15% between runs on this machine. The clean-clone run of commit
+08eefb0, which adds a model test and documents, gave the same figure for
+every row in 79.1 CPU minutes and 11 min 40 s, with 148 Tcl tests passed.
 
 ================================================ ==== =========
 Testbench                                        Runs CPU (min)

@@ -94,7 +94,10 @@ The clean-clone `.ci/run` of commit 930e173 took 13 min 1 s of wall time on
 passed, 0 failed) and both sign-off runs. The first clean-clone run with the
 `model` testbench, of commit 0fb371f, took 91.2 CPU minutes, over the 90
 budgeted; the records of a session then moved their start nearer the trip
-point (design notes 4.8). Earlier runs of one commit varied by up to 15%
+point (design notes 4.8). The clean-clone run of commit 08eefb0, whose
+changes since 930e173 are a model test and documents, gave the same figure
+for every row and took 11 min 40 s and 79.1 CPU minutes (4709 s user and
+35 s system time), with 148 Tcl tests passed. Earlier runs of one commit varied by up to 15%
 on this machine (77.4 and 87.3 CPU minutes for commits whose figures were
 identical). The table below splits the macro's sign-off of commit 930e173
 by testbench. Each figure adds up the wall time of that testbench's run
