@@ -14,7 +14,7 @@ CONFIG   := signoff/asdm.toml
 CONFIGS  := signoff/asdm_osc.toml $(CONFIG)
 
 .PHONY: all netlists layout layout-plot tcltest signoff sim test plots crossings blocks records \
-        model-params clean
+        model-check model-params datasheet-plots clean
 
 all: netlists
 
@@ -81,7 +81,6 @@ plots: netlists layout
 	    build/signoff/asdm.sim.waveform/spec/waveform/tt/waveform.txt doc/waveform_tt.png
 
 # The test file builds the model with Icarus and with Verilator.
-.PHONY: model-check
 model-check:
 	tclsh tests/run.tcl tests/model.test
 
@@ -105,7 +104,6 @@ model-params: netlists layout
 MODEL_RUNS     ?= build/signoff/model/spec/model
 SIGNOFF_VALUES ?= build/signoff/asdm/spec/values.csv
 
-.PHONY: datasheet-plots
 datasheet-plots:
 	python3 doc/plot_datasheet.py $(MODEL_RUNS) $(SIGNOFF_VALUES) doc
 

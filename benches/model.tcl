@@ -44,7 +44,7 @@ proc printed {session names} {
     foreach name $names {
         set pattern "^[string map {( \\( ) \\) . \\.} $name]\\s*=\\s*(\\S+)"
         if {![regexp -line -nocase $pattern $text -> value]
-                || ![::asdm::fit::is_finite $value]} {
+                || ![::asdm::linear::is_finite $value]} {
             error "model: ngspice printed no value of $name"
         }
         lappend values $value
@@ -63,7 +63,7 @@ proc trip_point {session vdd} {
     set text [::asdm::spice::command $session \
         "meas dc trip when v(yref)=[format %.4g [expr {0.5 * $vdd}]] cross=1"]
     if {![regexp -line {^trip\s*=\s*(\S+)} $text -> trip]
-            || ![::asdm::fit::is_finite $trip]} {
+            || ![::asdm::linear::is_finite $trip]} {
         error "model: the reference copy's y never crossed vdd/2"
     }
     ::asdm::spice::command $session "destroy all"
@@ -282,13 +282,8 @@ proc tone_sndr {image dir params freq bal noise_v} {
 
 proc main {} {
     global env root rerun_count code_pairs
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD
-            SIGNOFF_TEMP SIGNOFF_CORNER} {
-        if {![info exists env($name)]} {
-            puts stderr "model: $name is not set"
-            exit 2
-        }
-    }
+    ::asdm::spice::require_env model {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR
+        SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER}
     set folder $env(SIGNOFF_DIR)
     set vdd $env(SIGNOFF_VDD)
     set corner $env(SIGNOFF_CORNER)

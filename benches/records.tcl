@@ -6,12 +6,8 @@
 set here [file dirname [info script]]
 source [file join $here .. tcl spice.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![info exists env($name)]} {
-        puts stderr "records: $name is not set"
-        exit 2
-    }
-}
+::asdm::spice::require_env records \
+    {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP}
 set vdd $env(SIGNOFF_VDD)
 set rerun_count 0
 

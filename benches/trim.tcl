@@ -7,12 +7,8 @@ set here [file dirname [info script]]
 source [file join $here .. tcl trim.tcl]
 source [file join $here .. tcl spice.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![info exists env($name)]} {
-        puts stderr "trim: $name is not set"
-        exit 2
-    }
-}
+::asdm::spice::require_env trim \
+    {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP}
 set header  $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set folder  $env(SIGNOFF_DIR)

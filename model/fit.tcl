@@ -3,143 +3,12 @@
 # ============================================================================
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] .. tcl linear.tcl]
 
 namespace eval ::asdm::fit {
     # codes of the block runs' reference point
     variable freq_nominal 6
     variable bal_center   16
-}
-
-# ----------------------------------------------------------------------------
-# Least squares
-# ----------------------------------------------------------------------------
-
-# True for a finite number; nan and inf are no measurement.
-proc ::asdm::fit::is_finite {value} {
-    if {![string is double -strict $value]} {
-        return 0
-    }
-    if {[catch {expr {abs($value) < 1e300}} result]} {
-        return 0
-    }
-    return $result
-}
-
-# Solves the normal equations of rows * x = rhs by Gaussian elimination
-# with partial pivoting.  A singular or nearly singular system is an error.
-proc ::asdm::fit::least_squares {rows rhs} {
-    set count [llength $rows]
-    if {$count == 0 || $count != [llength $rhs]} {
-        error "fit: [llength $rhs] values for $count rows"
-    }
-    set size [llength [lindex $rows 0]]
-    if {$count < $size} {
-        error "fit: $count points for $size unknowns"
-    }
-    foreach row $rows value $rhs {
-        if {[llength $row] != $size} {
-            error "fit: a row of [llength $row] terms among rows of $size"
-        }
-        foreach term [concat $row [list $value]] {
-            if {![is_finite $term]} {
-                error "fit: '$term' is not a number"
-            }
-        }
-    }
-
-    # normal equations, columns scaled to unit size
-    set scales {}
-    for {set j 0} {$j < $size} {incr j} {
-        set largest 0.0
-        foreach row $rows {
-            set largest [expr {max($largest, abs([lindex $row $j]))}]
-        }
-        if {$largest == 0.0} {
-            error "fit: unknown $j has no term in any row"
-        }
-        lappend scales [expr {double($largest)}]
-    }
-    set matrix {}
-    for {set i 0} {$i < $size} {incr i} {
-        set line {}
-        for {set j 0} {$j < $size} {incr j} {
-            set sum 0.0
-            foreach row $rows {
-                set sum [expr {$sum + [lindex $row $i] / [lindex $scales $i] \
-                    * [lindex $row $j] / [lindex $scales $j]}]
-            }
-            lappend line $sum
-        }
-        set sum 0.0
-        foreach row $rows value $rhs {
-            set sum [expr {$sum + [lindex $row $i] / [lindex $scales $i] * $value}]
-        }
-        lappend line $sum
-        lappend matrix $line
-    }
-
-    # elimination
-    for {set k 0} {$k < $size} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
-                set pivot $i
-            }
-        }
-        if {abs([lindex $matrix $pivot $k]) < 1e-12 * $count} {
-            error "fit: the points do not fix unknown $k"
-        }
-        set swap [lindex $matrix $k]
-        lset matrix $k [lindex $matrix $pivot]
-        lset matrix $pivot $swap
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
-            for {set j $k} {$j <= $size} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] \
-                    - $factor * [lindex $matrix $k $j]}]
-            }
-        }
-    }
-    set solution [lrepeat $size 0.0]
-    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $matrix $i $size]
-        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $solution $j]}]
-        }
-        lset solution $i [expr {$sum / [lindex $matrix $i $i]}]
-    }
-    set result {}
-    foreach value $solution scale $scales {
-        lappend result [expr {$value / $scale}]
-    }
-    return $result
-}
-
-# Largest absolute difference between rows * x and rhs.
-proc ::asdm::fit::residue {rows rhs solution} {
-    set largest 0.0
-    foreach row $rows value $rhs {
-        set sum 0.0
-        foreach term $row coefficient $solution {
-            set sum [expr {$sum + $term * $coefficient}]
-        }
-        set largest [expr {max($largest, abs($sum - $value))}]
-    }
-    return $largest
-}
-
-# Coefficients c0 to c(order) of a polynomial in x, lowest first.
-proc ::asdm::fit::polynomial {xs ys order} {
-    set rows {}
-    foreach x $xs {
-        set row {}
-        for {set power 0} {$power <= $order} {incr power} {
-            lappend row [expr {double($x) ** $power}]
-        }
-        lappend rows $row
-    }
-    set solution [least_squares $rows $ys]
-    return [list $solution [residue $rows $ys $solution]]
 }
 
 # ----------------------------------------------------------------------------
@@ -168,8 +37,8 @@ proc ::asdm::fit::sources {bal freq} {
         lappend ups $up
         lappend downs $down
     }
-    lassign [polynomial $steps $ups 1] up_line up_residue
-    lassign [polynomial $steps $downs 1] down_line down_residue
+    lassign [::asdm::linear::polynomial $steps $ups 1] up_line up_residue
+    lassign [::asdm::linear::polynomial $steps $downs 1] down_line down_residue
     lassign $up_line up_center up_step
     lassign $down_line down_center down_step
 
@@ -181,7 +50,7 @@ proc ::asdm::fit::sources {bal freq} {
         lappend codes $code
         lappend sums [expr {$up + $down}]
     }
-    lassign [polynomial $codes $sums 1] sum_line sum_residue
+    lassign [::asdm::linear::polynomial $codes $sums 1] sum_line sum_residue
     lassign $sum_line intercept unit
     if {$unit <= 0} {
         error "fit: Iup + Idown does not rise with FREQ"
@@ -224,17 +93,17 @@ proc ::asdm::fit::ota {inputs charging discharging high high_code} {
         lappend mean [expr {0.5 * ($a + $b)}]
         lappend shifts [expr {0.5 * ($a - $b)}]
     }
-    lassign [polynomial $inputs $mean 3] coefficients largest
+    lassign [::asdm::linear::polynomial $inputs $mean 3] coefficients largest
     lassign $coefficients i0 g1 g2 g3
     if {$g1 <= 0} {
         error "fit: the OTA's transconductance [format %.3g $g1] S is not positive"
     }
-    lassign [polynomial $inputs $high 3] high_coefficients
+    lassign [::asdm::linear::polynomial $inputs $high 3] high_coefficients
     set ratio [expr {[lindex $high_coefficients 1] / $g1}]
     if {$ratio <= 1.0} {
         error "fit: Gm does not rise from FREQ $freq_nominal to FREQ $high_code"
     }
-    set shift [lindex [polynomial $inputs $shifts 0] 0 0]
+    set shift [lindex [::asdm::linear::polynomial $inputs $shifts 0] 0 0]
     return [dict create ota_i0 $i0 ota_g1 $g1 ota_g2 $g2 ota_g3 $g3 \
         ota_shift $shift \
         ota_freq_offset [expr {($high_code - $ratio * $freq_nominal) / ($ratio - 1.0)}] \
@@ -260,7 +129,7 @@ proc ::asdm::fit::charge {vdd runs} {
         lappend charges [expr {[dict get $run t_low] * $up}] \
             [expr {[dict get $run t_high] * $down}]
     }
-    set solution [least_squares $rows $charges]
+    set solution [::asdm::linear::least_squares $rows $charges]
     lassign $solution c3 tau_up tau_down
     if {$c3 <= 0} {
         error "fit: the kicking capacitance [format %.3g $c3] F is not positive"
@@ -270,7 +139,7 @@ proc ::asdm::fit::charge {vdd runs} {
         set mean [expr {$mean + $value / [llength $charges]}]
     }
     return [dict create c3 $c3 tau_up $tau_up tau_down $tau_down \
-        residue [expr {[residue $rows $charges $solution] / $mean}]]
+        residue [expr {[::asdm::linear::residue $rows $charges $solution] / $mean}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -316,7 +185,7 @@ proc ::asdm::fit::write_parameters {path parameters comments} {
         }
         set value [dict get $parameters $name]
         if {$name ne "corner"} {
-            if {![is_finite $value]} {
+            if {![::asdm::linear::is_finite $value]} {
                 error "fit: $name is '$value', not a number"
             }
             set value [format %.6e $value]

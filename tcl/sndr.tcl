@@ -3,6 +3,7 @@
 # ============================================================================
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] linear.tcl]
 
 namespace eval ::asdm::sndr {
     namespace export read_edges frames fit3 fit4 band_power measure
@@ -197,103 +198,27 @@ proc ::asdm::sndr::frames {edges t_start frame count {t_end {}}} {
 }
 
 # ----------------------------------------------------------------------------
-# Linear algebra
+# Least squares
 # ----------------------------------------------------------------------------
 
-# Solves the square system matrix * x = vector by Gaussian elimination with
-# partial pivoting.  matrix is a list of rows.
-proc ::asdm::sndr::solve {matrix vector} {
-    set size [llength $vector]
-    set rows {}
-    foreach row $matrix value $vector {
-        lappend rows [concat $row [list $value]]
-    }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        set largest [expr {abs([lindex $rows $column $column])}]
-        for {set r [expr {$column + 1}]} {$r < $size} {incr r} {
-            set candidate [expr {abs([lindex $rows $r $column])}]
-            if {$candidate > $largest} {
-                set pivot $r
-                set largest $candidate
-            }
-        }
-        if {$largest == 0.0} {
-            error "sndr: singular fit, the samples cannot separate the\
-                sine from the offset"
-        }
-        if {$pivot != $column} {
-            set swap [lindex $rows $pivot]
-            lset rows $pivot [lindex $rows $column]
-            lset rows $column $swap
-        }
-        set top [lindex $rows $column]
-        set head [expr {double([lindex $top $column])}]
-        for {set r [expr {$column + 1}]} {$r < $size} {incr r} {
-            set row [lindex $rows $r]
-            set factor [expr {[lindex $row $column] / $head}]
-            set reduced {}
-            foreach x $row y $top {
-                lappend reduced [expr {$x - $factor * $y}]
-            }
-            lset rows $r $reduced
-        }
-    }
-    set result [lrepeat $size 0.0]
-    for {set r [expr {$size - 1}]} {$r >= 0} {incr r -1} {
-        set row [lindex $rows $r]
-        set sum [lindex $row $size]
-        for {set c [expr {$r + 1}]} {$c < $size} {incr c} {
-            set sum [expr {$sum - [lindex $row $c] * [lindex $result $c]}]
-        }
-        lset result $r [expr {double($sum) / [lindex $row $r]}]
-    }
-    return $result
-}
-
 # Least-squares coefficients of the basis cos, sin, 1 and, when slopes is
-# given, slopes.  The sums run in one pass, which is the cost of a fit.
+# given, slopes.
 proc ::asdm::sndr::least_squares {cosines sines samples {slopes {}}} {
-    set count [llength $samples]
-    foreach name {cc cs ss c1 s1 xc xs x1 cd sd dd d1 xd} {
-        set $name 0.0
-    }
+    set rows {}
     if {[llength $slopes] == 0} {
-        foreach c $cosines s $sines x $samples {
-            set cc [expr {$cc + $c * $c}]
-            set cs [expr {$cs + $c * $s}]
-            set ss [expr {$ss + $s * $s}]
-            set c1 [expr {$c1 + $c}]
-            set s1 [expr {$s1 + $s}]
-            set xc [expr {$xc + $x * $c}]
-            set xs [expr {$xs + $x * $s}]
-            set x1 [expr {$x1 + $x}]
+        foreach c $cosines s $sines {
+            lappend rows [list $c $s 1.0]
         }
-        return [solve [list \
-            [list $cc $cs $c1] \
-            [list $cs $ss $s1] \
-            [list $c1 $s1 $count]] [list $xc $xs $x1]]
+    } else {
+        foreach c $cosines s $sines d $slopes {
+            lappend rows [list $c $s 1.0 $d]
+        }
     }
-    foreach c $cosines s $sines d $slopes x $samples {
-        set cc [expr {$cc + $c * $c}]
-        set cs [expr {$cs + $c * $s}]
-        set ss [expr {$ss + $s * $s}]
-        set c1 [expr {$c1 + $c}]
-        set s1 [expr {$s1 + $s}]
-        set cd [expr {$cd + $c * $d}]
-        set sd [expr {$sd + $s * $d}]
-        set dd [expr {$dd + $d * $d}]
-        set d1 [expr {$d1 + $d}]
-        set xc [expr {$xc + $x * $c}]
-        set xs [expr {$xs + $x * $s}]
-        set x1 [expr {$x1 + $x}]
-        set xd [expr {$xd + $x * $d}]
+    if {[catch {::asdm::linear::least_squares $rows $samples} solution]} {
+        error "sndr: singular fit, the samples cannot separate the sine from\
+            the offset ($solution)"
     }
-    return [solve [list \
-        [list $cc $cs $c1 $cd] \
-        [list $cs $ss $s1 $sd] \
-        [list $c1 $s1 $count $d1] \
-        [list $cd $sd $d1 $dd]] [list $xc $xs $x1 $xd]]
+    return $solution
 }
 
 # ----------------------------------------------------------------------------

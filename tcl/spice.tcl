@@ -21,6 +21,18 @@ namespace eval ::asdm::spice {
     array set sessions {}
 }
 
+# A command bench stops with status 2 when signoff has not set its
+# environment.
+proc ::asdm::spice::require_env {bench names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)]} {
+            puts stderr "$bench: $name is not set"
+            exit 2
+        }
+    }
+}
+
 proc ::asdm::spice::write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text

@@ -282,16 +282,6 @@ test sndr-fit3-4 {non-numeric sample fails} -body {
     ::asdm::sndr::fit3 {0.1 0.2 nan 0.4} 1000 10
 } -returnCodes error -result {sndr: sample 2 is 'nan', not a number}
 
-# Integer entries, and the pivot is the larger entry of its column
-# wherever it sits.
-test sndr-solve-1 {pivot in the second row} -body {
-    lmap x [::asdm::sndr::solve {{0 2 1} {3 1 0} {1 0 4}} {6 5 9}] {format %.9f $x}
-} -result {1.000000000 2.000000000 2.000000000}
-
-test sndr-solve-2 {pivot in the first row} -body {
-    lmap x [::asdm::sndr::solve {{3 1 0} {0 2 1} {1 0 4}} {5 6 9}] {format %.9f $x}
-} -result {1.000000000 2.000000000 2.000000000}
-
 test sndr-band-1 {a sine on the low edge bin gives A^2/2} -body {
     format %.9f [::asdm::sndr::band_power [sine 0.3 0.5 0.2] 1000 0.5 30]
 } -result 0.045000000
