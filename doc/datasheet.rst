@@ -620,7 +620,9 @@ of the macro is split by testbench below, each figure the wall time of
 that testbench's single-thread runs added up. The CPU of one commit varies
 by up to 15% between runs on this machine. The clean-clone run of commit
 08eefb0, which adds a model test and documents, gave the same figure for
-every row in 79.1 CPU minutes and 11 min 40 s, with 148 Tcl tests passed.
+every row in 79.1 CPU minutes and 11 min 40 s, with 148 Tcl tests passed,
+and that of commit 7cab253 gave them again in 84.4 CPU minutes and
+12 min 29 s.
 
 ================================================ ==== =========
 Testbench                                        Runs CPU (min)

@@ -97,7 +97,11 @@ budgeted; the records of a session then moved their start nearer the trip
 point (design notes 4.8). The clean-clone run of commit 08eefb0, whose
 changes since 930e173 are a model test and documents, gave the same figure
 for every row and took 11 min 40 s and 79.1 CPU minutes (4709 s user and
-35 s system time), with 148 Tcl tests passed. Earlier runs of one commit varied by up to 15%
+35 s system time), with 148 Tcl tests passed. The clean-clone run of commit
+7cab253, which shares one least-squares solver between the fit and the SNDR
+code, also gave the same figure for every row, with both sign-offs ending in
+`SIGNOFF PASS`, and took 12 min 29 s and 84.4 CPU minutes (5026 s user and
+36 s system time). Earlier runs of one commit varied by up to 15%
 on this machine (77.4 and 87.3 CPU minutes for commits whose figures were
 identical). The table below splits the macro's sign-off of commit 930e173
 by testbench. Each figure adds up the wall time of that testbench's run
