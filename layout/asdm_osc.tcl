@@ -113,7 +113,6 @@ set p_columns   {3 4}
 set stub_width   0.2
 set track_width  0.3
 set track_pitch  0.8
-set via_pad      0.3
 set spine_width  0.4
 set spine_pitch  1.2
 set channel_edge 1.3
@@ -121,60 +120,10 @@ set spine_first  {kick vdd space p space vss space}
 set ports        {vdd vss p bias_up bias_down y}
 
 # ============================================================================
-# Helpers
-# ============================================================================
-proc snap {value} {
-    return [format %.3f [expr {round($value/0.005)*0.005}]]
-}
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    set xa [snap [expr {min($x1, $x2)}]]
-    set xb [snap [expr {max($x1, $x2)}]]
-    set ya [snap [expr {min($y1, $y2)}]]
-    set yb [snap [expr {max($y1, $y2)}]]
-    box $xa $ya $xb $yb
-    paint $layer
-}
-
-proc paint_square {layer x y size} {
-    set half [expr {$size/2.0}]
-    paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Contacts are painted over their pads, never under, so the pads stay whole.
-proc via {lower x y} {
-    global via_pad
-    switch $lower {
-        1 { paint_square metal1 $x $y $via_pad; paint_square metal2 $x $y $via_pad
-            paint_square via1 $x $y 0.2 }
-        2 { paint_square metal2 $x $y $via_pad; paint_square metal3 $x $y $via_pad
-            paint_square via2 $x $y 0.2 }
-        3 { paint_square metal3 $x $y 0.4; paint_square metal4 $x $y 0.4
-            paint_square via3 $x $y 0.2 }
-        4 { paint_square metal4 $x $y 0.4; paint_square metal5 $x $y 0.4
-            paint_square via4 $x $y 0.2 }
-        5 { paint_square metal5 $x $y 0.7; paint_square metal6 $x $y 1.7
-            paint_square via5 $x $y 0.7 }
-    }
-}
-
-proc put_label {name layer x y isport} {
-    set x [snap $x]
-    set y [snap $y]
-    box $x $y $x $y
-    label $name c $layer
-    if {$isport} {
-        select area label
-        port make
-        select clear
-    }
-}
-
-# ============================================================================
 # Drawing
 # ============================================================================
 set script_folder [file dirname [file normalize [info script]]]
+source [file join $script_folder draw.tcl]
 set out_folder [file join [file dirname $script_folder] build layout]
 file mkdir $out_folder
 

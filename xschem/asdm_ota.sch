@@ -241,18 +241,21 @@ T {mirror unit, same as
 load MLN (three units,
 B = 3)} 2270 -95 0 0 0.2 0.2 {}
 T {PMOS output mirror} 2840 -580 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -480 0 0 {name=MPD l=30u w=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -480 0 0 {name=MPD l=30u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -510 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 2920 -450 0 1 {name=l106 lab=mirror}
 C {lab_pin.sym} 2920 -480 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 2880 -480 0 0 {name=l108 lab=mirror}
 T {diode, 900 um2: its 1/f
 led the in-band noise;
-W/L = 1 keeps headroom} 2830 -435 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3180 -480 0 0 {name=MPO l=30u w=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+W/L = 1 keeps headroom;
+three 10 um fingers, the
+widest the cards allow} 2830 -435 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3180 -480 0 0 {name=MPO l=30u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3200 -510 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 3200 -450 0 1 {name=l110 lab=out}
 C {lab_pin.sym} 3200 -480 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 3160 -480 0 0 {name=l112 lab=mirror}
 T {sources into out,
-1:1 copy of MPD} 3110 -435 0 0 0.2 0.2 {}
+1:1 copy of MPD, fingers
+as MPD} 3110 -435 0 0 0.2 0.2 {}
