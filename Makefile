@@ -31,21 +31,25 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Drawn oscillator core
+# Drawn blocks
 # ----------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/asdm_osc.gds
+# every script but the shared helpers draws one cell of its own name
+LAYOUT_CELLS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS      := $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
 
 # Magic runs in the build folder, where any file it leaves belongs.
-build/layout/asdm_osc.gds: layout/asdm_osc.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../layout/asdm_osc.tcl > magic.log 2>&1 </dev/null
-	@grep -q '^asdm_osc: ' build/layout/magic.log && test -s $@ \
-	    || { cat build/layout/magic.log; exit 1; }
-	@grep '^asdm_osc: ' build/layout/magic.log
+	    ../../layout/$*.tcl > $*.log 2>&1 </dev/null
+	@grep -q '^$*: ' build/layout/$*.log && test -s $@ \
+	    || { cat build/layout/$*.log; exit 1; }
+	@grep '^$*: ' build/layout/$*.log
 
 layout-plot: layout
 	klayout -zz -r doc/plot_layout.py \
