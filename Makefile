@@ -31,6 +31,26 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Top cells
+# ----------------------------------------------------------------------------
+# The benches simulate the top cell with the wiring of the drawn top beside
+# its instances.  LVS reads the top cell alone, joined with the leaf cells.
+TOPS := build/spice/asdm.spice build/macro/asdm.spice
+
+netlists: $(TOPS)
+
+build/spice/asdm.spice: spice/asdm.spice spice/asdm_wiring.spice
+	@mkdir -p build/spice
+	awk 'FNR == NR { wiring = wiring $$0 "\n"; next } \
+	     /^\.ends asdm/ { printf "%s", wiring } { print }' \
+	    spice/asdm_wiring.spice spice/asdm.spice > $@
+	@grep -q '^cw_p ' $@ || { echo "no wiring in $@"; exit 1; }
+
+build/macro/asdm.spice: spice/asdm.spice $(NETLISTS)
+	@mkdir -p build/macro
+	cat $(NETLISTS) spice/asdm.spice > $@
+
+# ----------------------------------------------------------------------------
 # Drawn blocks
 # ----------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

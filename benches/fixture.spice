@@ -50,7 +50,7 @@ rb0  b0_src  bal0   1k
 * ----------------------------------------------------------------------------
 * Macro and its load
 * ----------------------------------------------------------------------------
-.include spice/asdm.spice
+.include build/spice/asdm.spice
 
 xdut   vdd 0 inp inn iref_pin freq3 freq2 freq1 freq0
 +      bal4 bal3 bal2 bal1 bal0 y  asdm

@@ -13,12 +13,4 @@ xbias  vdd vss iref freq3 freq2 freq1 freq0 bal4 bal3 bal2 bal1 bal0
 xota   vdd vss inp inn p bias_tail  asdm_ota
 xosc   vdd vss p bias_up bias_down y  asdm_osc
 
-* ----------------------------------------------------------------------------
-* Wire estimates on inter-block nets, to the substrate
-* ----------------------------------------------------------------------------
-cw_tail  bias_tail  vss  10f
-cw_up    bias_up    vss  10f
-cw_down  bias_down  vss  10f
-cw_p     p          vss  10f
-
 .ends asdm
