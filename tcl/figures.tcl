@@ -129,6 +129,7 @@ proc ::asdm::figures::modulate {tables} {
         duty_zero  [dict get $zero duty] \
         duty_pos   [dict get $positive duty] \
         duty_swing [expr {[dict get $positive duty] - [dict get $negative duty]}] \
+        offset_mv  [shift_mv [dict get $zero duty] 0.5 [slope_of $points]] \
         freq_khz   [expr {1e-3 * [dict get $zero freq]}]]
 }
 

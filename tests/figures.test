@@ -36,6 +36,27 @@ test figures-modulate-2 {records in any order} -body {
     format %.4f [dict get $figures duty_swing]
 } -result 0.4400
 
+# The input at which the duty is one half, from the three points of one run.
+test figures-modulate-3 {offset of a modulator whose duty sits high} -body {
+    set tables {}
+    foreach level {-0.01 0.0 0.01} {
+        lappend tables [::synthetic::table [list [dc_segment 100e-6 $level 0.6 22.0 0.011]]]
+    }
+    format %.3f [dict get [::asdm::figures::modulate $tables] offset_mv]
+} -result -0.500
+
+test figures-modulate-4 {offset of a modulator whose duty sits low, twice the slope} -body {
+    set tables {}
+    foreach level {0.01 0.0 -0.01} {
+        lappend tables [::synthetic::table [list [dc_segment 100e-6 $level 0.6 44.0 -0.011]]]
+    }
+    format %.3f [dict get [::asdm::figures::modulate $tables] offset_mv]
+} -result 0.250
+
+test figures-modulate-5 {falling slope fails the offset} -body {
+    ::asdm::figures::modulate [dc_records {-0.01 0.0 0.01} -22.0]
+} -returnCodes error -match glob -result {*slope*not positive*}
+
 test figures-slope-1 {slope per volt, sign kept} -body {
     format %.2f [dict get [::asdm::figures::slope [dc_records {0.01 -0.01} -18.0]] \
         duty_slope_per_v]
