@@ -11,10 +11,10 @@ CELLS    := asdm_bias asdm_ota asdm_osc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/asdm.toml
-CONFIGS  := signoff/asdm_osc.toml $(CONFIG)
+CONFIGS  := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
 
-.PHONY: all netlists layout layout-plot tcltest signoff sim test plots crossings blocks records \
-        model-check model-params datasheet-plots clean
+.PHONY: all netlists layout layout-plot extracted tcltest signoff sim test plots crossings \
+        blocks records model-check model-params datasheet-plots clean
 
 all: netlists
 
@@ -74,6 +74,24 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 layout-plot: layout
 	klayout -zz -r doc/plot_layout.py \
 	    -rd gds=build/layout/asdm_osc.gds -rd png=doc/asdm_osc_layout.png
+
+# ----------------------------------------------------------------------------
+# Extracted blocks with their fingers folded back
+# ----------------------------------------------------------------------------
+# Drawn cells with a configuration of kind analog.  Magic extracts every
+# finger and dummy as a device of its own, so each is simulated from a
+# netlist whose fingers are folded back into the schematic's instances.
+FOLDED_CELLS := asdm_osc
+
+extracted: $(FOLDED_CELLS:%=build/folded/%.spice)
+
+# signoff extract writes the netlist that the extracted key names, once a
+# configuration has one, so Magic's own netlist comes from a copy without it.
+build/folded/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml tcl/fold.tcl
+	@mkdir -p build/folded
+	grep -v '^[[:space:]]*extracted[[:space:]]*=' signoff/$*.toml > build/folded/$*.magic.toml
+	signoff extract build/folded/$*.magic.toml $*
+	tclsh tcl/fold.tcl build/extracted/$*.spice build/xschem/$*.spice $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -153,10 +171,11 @@ blocks: netlists
 	signoff sim benches/crossings.toml osc_devices bias_startup --schematic \
 	    --out build/signoff/blocks_nominal
 
-# one-cycle records against four-cycle records
+# one-cycle records of the sessions and of the modulate deck against
+# longer records
 records: netlists layout
-	signoff sim benches/crossings.toml records --corner tt,ss_cold,ff_hot -j 3 \
-	    --out build/signoff/records
+	signoff sim benches/crossings.toml records plain_records \
+	    --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/records
 
 clean:
 	rm -rf build
