@@ -8,8 +8,11 @@ ASDM psr_ripple_10mhz: duty shift for 20 mVpp, 10 MHz square supply ripple
 * ----------------------------------------------------------------------------
 * Supplies and stimulus
 * ----------------------------------------------------------------------------
-vsup     vdd       rip  pwl(0 {vdd} 50u {vdd} 50.001u {vdd-10m})
-vrip     rip       0    pulse(0 20m 50u 1n 1n 49n 100n)
+* The ripple starts at 100 us, so that the cycle before it is the third
+* or later.  The first cycles after the operating point ring, and at 50 us
+* the cycle before the onset was the first at ff_hot (design notes 4.9).
+vsup     vdd       rip  pwl(0 {vdd} 100u {vdd} 100.001u {vdd-10m})
+vrip     rip       0    pulse(0 20m 100u 1n 1n 49n 100n)
 vload    vdd_load  0    {vdd}
 vid_src  vid       0    dc 0
 
@@ -59,11 +62,11 @@ delete all
 wrdata wave_2_pos.txt v(y) v(vid) v(vdd)
 destroy all
 
-* ripple from 50 us, centred on the supply, 1 ns edges
+* ripple from 100 us, centred on the supply, 1 ns edges
 * The record ends at the rising edge of y that closes the last cycle of
 * the window after the onset.
 alter @vid_src[dc] = 0
-stop when time > 50u
+stop when time > 100u
 tran 0.1u 600u 0 0.1u
 repeat 2
   delete all
