@@ -236,6 +236,19 @@ drain follows ``p`` while it discharges and rests on its dump node at
 6. Circuit
 ==========
 
+Every transistor is an ``sg13_lv`` device, whose model cards state a valid
+range of L from 0.13 um to 10 um and of W from 0.15 um to 10 um. Widths
+above 10 um are split into fingers of at most 10 um, and long gates stay
+single gates. 102 of the macro's 178 transistors are longer than 10 um,
+every device of the OTA among them (design notes, section 8). The kit
+characterises neither flicker noise nor mismatch beyond 10 um of length,
+so the figures that rest on them rest on the model's extrapolation: the
+OTA's in-band noise and with it the noise estimate in ``sndr`` and
+``sndr_54`` (section 10), and the mismatch rows of the trim
+(``freq_trimmed_mismatch``, ``freq_held_mismatch``,
+``offset_trimmed_mismatch``, ``offset_held_mismatch`` and
+``offset_sigma_untrimmed``).
+
 6.1 Transconductor
 ------------------
 

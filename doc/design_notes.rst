@@ -1111,6 +1111,110 @@ with a start 5% of the phase before the trip point. The clean-clone
 ``.ci/run`` of commit 930e173, with the start at 15%, took 85.3 CPU
 minutes, 48.1 of them in the trim.
 
+4.9 Where the plain decks start
+-------------------------------
+
+The plain decks started every DC record from its operating point with
+``p`` at 0.27 V and read the cycle after the first edge. 0.27 V lies about
+23 mV below the trip point at ``tt``, above it at ``ss_cold``, where a
+record first waits half a cycle for ``y`` to fall, and about 100 mV below
+it at ``ff_hot``, where the first edge comes 9 us to 21 us into a record.
+At ``ff_hot`` and +10 mV that cycle read a duty of 0.6926 against 0.6943
+in the four cycles after it.
+
+``modulate`` and ``slope`` now start as the sessions do (4.8). A first
+record at zero input, which writes no waveform, gives the level of ``p``
+15% of a charge phase before the rising edge that ends it (``meas``), and
+``alterparam`` and ``reset`` start every record after it there. If the
+level cannot be measured, the deck quits before its first record, and its
+figure fails for want of a waveform.
+
+The testbench ``plain_records`` of ``make records`` runs the ``modulate``
+deck itself with its records carried on to the sixth rising edge, and
+compares the first whole cycle of each record with the four after it.
+``signoff sim benches/crossings.toml records plain_records --corner
+tt,ss_cold,ff_hot -j 2``, the command of ``make records`` on two cores,
+gave the new start's figures listed below. The old start's come from the
+same testbench on a copy of the deck without its first record, in a
+scratch configuration. Each difference is the first cycle less the four
+after it, in duty and in frequency, and the settled duty is that of the
+new start.
+
+======== ======= ========= ================== ==================
+Corner   Input   Settled   Old start          New start
+                 duty      (duty, frequency)  (duty, frequency)
+======== ======= ========= ================== ==================
+tt       -10 mV  0.24945   +0.00011, +0.011%  +0.00033, +0.037%
+tt       0       0.49329   -0.00027, +0.044%  +0.00005, +0.010%
+tt       +10 mV  0.73748   -0.00044, +0.157%  -0.00015, +0.056%
+ss_cold  -10 mV  0.21358   -0.00012, +0.018%  +0.00033, +0.031%
+ss_cold  0       0.48195   -0.00011, +0.022%  +0.00016, -0.004%
+ss_cold  +10 mV  0.75114   -0.00016, +0.062%  -0.00004, +0.028%
+ff_hot   -10 mV  0.29121   -0.00058, -0.052%  +0.00042, +0.076%
+ff_hot   0       0.49249   -0.00145, +0.127%  +0.00006, +0.055%
+ff_hot   +10 mV  0.69441   -0.00178, +0.491%  -0.00032, +0.119%
+======== ======= ========= ================== ==================
+
+The first cycle's frequency at ``ff_hot`` and +10 mV is 0.119% off, above
+the 0.1% aimed at, and every duty lies within 0.00045. The sessions'
+records in the same run gave 0.050%, 0.028% and 0.103% in frequency and
+at most 0.00030 in duty at ``tt``, ``ss_cold`` and ``ff_hot``. The slope
+from the first cycles lies 0.097%, 0.070% and 0.183% below the
+settled slope at ``tt``, ``ss_cold`` and ``ff_hot`` with the new start,
+against 0.112%, 0.008% and 0.298% with the old one. What remains is the
+ringing of 4.5, which the second and third cycles share: from the old
+start the second cycle lies up to 0.00040 in duty from the three after it
+(``tt``, +10 mV), and from the new start the first lies up to 0.00045 from
+them (``ff_hot``, -10 mV). Reading the second cycle was therefore no nearer
+the settled figure, and it cost more. With ``signoff sim signoff/asdm.toml
+modulate --corner tt`` (user CPU of the whole command, about 5.6 s of it
+outside ngspice) the old deck took 25.7 s, the new one 30.3 s, and the old
+one carried on to the second cycle 37.3 s. The first record costs less
+than one more cycle for each record, because the records after it no
+longer ramp to their first edge, which took up to 21 us at ``ff_hot`` and
+32 us at ``ss_cold``. In ``plain_records`` the new start took 9.6 s, 3.4 s
+and 11.0 s more than the old one at ``tt``, ``ss_cold`` and ``ff_hot``, in
+runs of 73 s to 95 s. ``slope`` took 23.8 s against 19.6 s at ``tt``. The
+figures at ``tt`` moved as listed below.
+
+=========================== ========= =========
+Figure at ``tt``            Old start New start
+=========================== ========= =========
+``modulate`` duty at -10 mV 0.24956   0.24978
+``modulate`` duty at 0      0.49300   0.49334
+``modulate`` duty at +10 mV 0.73703   0.73733
+``modulate`` duty swing     0.48747   0.48755
+``modulate`` frequency, kHz 48.541    48.525
+``slope``, /V               24.374    24.378
+=========================== ========= =========
+
+``power`` averages the eight cycles after the first and needs no change.
+At ``tt`` they read a duty of 0.49324, against 0.49321 in the last five
+cycles of the record. The supply decks take their slope from two one-cycle
+records, whose error moves a shift by the same fraction, 0.3% or less, and
+keep the old start. Their windows read cycles after the first, with two
+exceptions. At ``ss_cold`` the four cycles before the 1 MHz ripple at
+140 us include the first, whose 0.00015 of duty moves the shift by an
+estimated 0.0015 mV, and that deck is unchanged. The 10 MHz deck compares one cycle before the
+ripple with one after it, and with the ripple at 50 us the cycle before it
+was the first at ``ss_cold`` and ``ff_hot`` and the second at ``tt``. Its
+ripple now starts at 100 us, where the cycle before it is the third or
+later. ``signoff sim signoff/asdm.toml psr_ripple_10mhz`` at each corner
+gives the results below, the old deck from a scratch configuration.
+
+======== ================== ================== ========================
+Corner   Shift, ripple at   Shift, ripple at   CPU (s), 50 us / 100 us
+         50 us (mV)         100 us (mV)
+======== ================== ================== ========================
+tt       +0.0038            -0.0070            185.3 / 149.3
+ss_cold  +0.0050            +0.0062            285.2 / 219.2
+ff_hot   +0.0306            +0.0051            114.5 / 153.4
+======== ================== ================== ========================
+
+The CPU of the 10 MHz deck follows the time from the onset to the end of
+the window after it, which moves with the phase of the cycle at the
+onset. Over the three corners it fell from 585 s to 522 s.
+
 5. Layout
 =========
 
@@ -1791,3 +1895,192 @@ and 8.94 uV, exceeds the plan's 8 uV at ``tt`` and ``ff_hot``. The sources
 and the bias add about 4 uV to the OTA's own 7.1 uV to 7.7 uV. The SNDR
 still meets its 54 dB stretch row, and the excess stays open in
 ``signoff/pending``.
+
+8. Devices beyond the model cards' range
+========================================
+
+The ``sg13_lv`` model cards state a valid range of L from 0.13 um to 10 um
+and of W from 0.15 um to 10 um, in the header of each model of the kit's
+low-voltage MOS parameters. Counted per finger (W/ng), 102 of the macro's
+178 MOS devices lie beyond it: all 28 of the OTA, 66 of the 122 in the bias
+block and 8 of the 28 in the core. Every one of them is beyond it in length
+only. Since the OTA's output mirror was redrawn as three 10 um fingers, no
+finger is wider than 10 um.
+
+Long gates stay single gates. The model carries the halo implant's
+threshold term smoothly on in ``1/L``: at ``tt`` a 0.8 um wide NMOS diode at
+equal ``I*L/W`` sits at 291, 274, 261 and 252 mV for L = 10, 30, 75 and
+150 um. Fifteen 10 um units in series sit at 293 mV, 41 mV above one
+150 um gate, so a stack is another device and not a safe copy, and it
+costs 2.6 times the simulation. The stacks of 30 um to 60 um units in the
+bias block are the design's own choice (3.8, 3.14, 3.15), not a
+replacement for longer gates.
+
+The operating points below come from one ``.op`` of the three blocks on
+the schematic at ``tt``, run with ``signoff sim --schematic --corner tt``
+from a deck outside the repository: the blocks connected as in the top
+cell, ``iref`` at 10 nA, both inputs at 0.1 V, FREQ 6, BAL 16, and ``p``
+held at ``vdd/2``, beside the 0.293 V trip point. The first stage and the
+dump stack therefore show their currents at that instant, not their
+averages over a cycle. Voltages are magnitudes. A stack in series gives
+the gate-to-source voltage of its lowest unit, the drain-to-source voltage
+of the whole stack, and ``gm/Id`` from its lowest unit to its highest. A
+``gm/Id`` near 30 /V is weak inversion. The devices are listed below,
+identical units on one line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 11 11 8 8 22
+
+   * - Devices
+     - Finger W/L, fingers
+     - ``Vgs`` (mV)
+     - ``Vds`` (mV)
+     - ``Id`` (nA)
+     - ``gm/Id`` (1/V)
+     - Why that long
+   * - OTA tails ``XMTA1`` to ``XMTA4``, ``XMTB1`` to ``XMTB4``
+     - PMOS 5u/20u
+     - 265
+     - 222
+     - 2.58
+     - 30.7
+     - flicker noise, area grown at fixed W/L so that ``Gm`` and the
+       headroom stay (1.3)
+   * - OTA inputs ``XMA1`` to ``XMA5``, ``XMB1`` to ``XMB5``
+     - PMOS 10u/20u
+     - 278
+     - 124
+     - 2.06
+     - 32.1
+     - flicker noise and offset, area at fixed W/L (1.3)
+   * - OTA loads ``XMLP``, ``XMLN`` and copies ``XMSP1`` to ``XMSP3``,
+       ``XMSN1`` to ``XMSN3``
+     - NMOS 0.8u/150u
+     - 254
+     - 254 to 300
+     - 10.2 to 10.3
+     - 14.9
+     - output resistance, since 3u/40u gave ``Gm*rout`` of 50 through
+       barrier lowering (1.2), and 120 um2 for offset and noise
+   * - OTA output mirror ``XMPD``, ``XMPO``
+     - PMOS 10u/30u, 3
+     - 304
+     - 300 to 304
+     - 30.8
+     - 28.2
+     - flicker noise, 900 um2 at fixed W/L (1.3)
+   * - first stage ``XMN1``
+     - NMOS 0.4u/12u
+     - 300
+     - 70
+     - 58.1
+     - 11.6
+     - one long gate has a lower threshold than a stack of shorter ones,
+       and a wide, long device shifts least at ``ss`` (2.3)
+   * - down units ``XMD1`` to ``XMD4`` (core) and down diode ``XMD``
+       (bias)
+     - NMOS 0.3u/40u
+     - 181
+     - 295 to 300
+     - 3.16
+     - 22.9
+     - the diode sits at 0.18 V at ``tt`` and 0.10 V at ``ff_hot``, so a
+       unit at 0.3 V copies it closely (2.2, 3.8)
+   * - dump stack ``XMDN1`` to ``XMDN3``, in series
+     - NMOS 0.15u/15u
+     - 323
+     - 323
+     - 14.3
+     - 7.4 to 16.1
+     - holds ``dump`` near the level of ``p`` while it sinks the dumped
+       charge current
+   * - ``iref`` diode ``XMRA`` to ``XMRF``, six in series
+     - NMOS 0.3u/30u, 4
+     - 253
+     - 253
+     - 10.2
+     - 11.3 to 25.4
+     - at least 4 Ut at ``ff_hot`` (182 mV, 3.8), and a drift of 0.3% from
+       27 C to 70 C (3.14)
+   * - its quarter copy ``XMCA`` to ``XMCF``, six in series
+     - NMOS 0.3u/30u
+     - 253
+     - 329
+     - 2.57
+     - 11.3 to 25.4
+     - one finger of the ``iref`` diode
+   * - ``pref`` diode ``XMP`` and FREQ legs ``XMPF``, ``XMPF0`` to
+       ``XMPF3``
+     - PMOS 0.15u/24u, 32, 27 and 1 to 8
+     - 271
+     - 271 to 407
+     - 0.08 to 2.56
+     - 31.5
+     - one finger is one FREQ step, at least 4 Ut at ``ff_hot`` (140 mV),
+       and 24 um rather than 16 um for the drift at ``ff_hot`` (3.14)
+   * - ``nim`` diode ``XMNA`` to ``XMNF`` and its copies ``XMXA`` to
+       ``XMXF``, ``XMQA`` to ``XMQF``, six in series each
+     - NMOS 0.3u/30u
+     - 254
+     - 254 to 346
+     - 2.59 to 2.62
+     - 11.3 to 25.3
+     - at least 4 Ut at ``ff_hot`` (180 mV, 3.8), and a drift of 0.16% in
+       six units against 2.45% in three narrower ones (3.14)
+   * - tail diode ``XMT``
+     - PMOS 5u/20u
+     - 265
+     - 265
+     - 2.58
+     - 30.7
+     - one OTA tail unit at ``Im/4``
+   * - ``pbal`` diode ``XMB`` and BAL legs ``XMBU``, ``XMBD``, ``XMB0`` to
+       ``XMB4``
+     - PMOS 0.15u/16u, 37, 30, 29 and 1 to 16
+     - 254
+     - 254 to 344
+     - 0.07 to 2.60
+     - 32.1
+     - one finger is one BAL step, at least 4 Ut at ``ff_hot`` (128 mV,
+       3.8)
+   * - amplifier load ``XMALA`` to ``XMALC``, ``XMAOA`` to ``XMAOC``,
+       three in series a side
+     - NMOS 0.15u/30u
+     - 166
+     - 166 to 181
+     - 0.68
+     - 19.0 to 28.0
+     - the density of the down diode, so that ``amp_mirror`` sits near
+       ``bias_down`` (3.8)
+   * - half-supply divider ``XMH1A``, ``XMH1B``, ``XMH2A``, ``XMH2B``, two
+       in series a side
+     - PMOS 0.15u/16u
+     - 300
+     - 300
+     - 0.15
+     - 28.3 to 31.3
+     - two equal diodes, each in its own well, set ``half_vdd`` from
+       0.15 nA (3.8)
+   * - fold diode ``XMFA`` to ``XMFC`` and its copy ``XMMA`` to ``XMMC``,
+       three in series each
+     - NMOS 0.3u/60u
+     - 256
+     - 256 to 330
+     - 3.12 to 3.15
+     - 10.8 to 20.8
+     - at least 4 Ut at ``ff_hot`` (186 mV, 3.8), and three 60 um units in
+       place of six 30 um units, which stopped the start-up transient (3.15)
+   * - start-up discharge ``XMZA`` to ``XMZD``, four in series
+     - NMOS 0.3u/30u
+     - 253
+     - 0.1
+     - 0.02 or less
+     - off
+     - about 0.4 ``iref`` discharges ``start`` during the supply ramp
+       (3.17), off afterwards
+
+The kit characterises neither flicker noise nor mismatch beyond 10 um of
+length, so the OTA's in-band noise, the untrimmed offset and the mismatch
+samples of the trim rest on the model's extrapolation there. The
+datasheet says so in section 6.

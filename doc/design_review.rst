@@ -175,3 +175,55 @@ cover is not built yet says so and stays open in ``signoff/pending``.
        (design notes 5).
      - Row ``hysteresis_step`` in ``signoff/asdm_osc.toml`` on the
        extracted core at every corner.
+   * - R18
+     - 102 of the 178 MOS devices lie beyond the range that the ``sg13_lv``
+       model cards state (L 0.13 to 10 um, W 0.15 to 10 um), and the OTA's
+       output mirror was two single 30 um wide gates. The kit
+       characterises neither flicker noise nor mismatch beyond 10 um, and
+       no document said which figures rest on the extrapolation.
+     - moderate
+     - Widths above 10 um are fingers of at most 10 um (the output mirror
+       is three 10u/30u fingers), and long gates stay single gates. The
+       design notes list every device beyond the range with its operating
+       point and reason, and the datasheet names the figures that rest on
+       the extrapolation.
+     - The device table of design notes 8, from an ``.op`` at ``tt`` on
+       the schematic. ``signoff sim signoff/asdm.toml ota --corner tt`` on
+       the fingered mirror gives 599.7 nS and 7.11 uVrms against 599 nS
+       and 7.10 uVrms before. The drawn blocks' LVS.
+   * - R19
+     - Once the core was drawn, the locked ``about`` strings still called
+       ``function_tt``, ``function`` and ``startup`` schematic rows.
+     - minor
+     - The lock says "whole modulator" and "supply ramp", with no limit
+       changed, and the copy in ``signoff/`` follows it.
+     - ``signoff lock`` in CI, which compares the copy with the lock.
+   * - R20
+     - The plain decks started every record with ``p`` at 0.27 V and read
+       the cycle after the first edge. At ``ff_hot`` and +10 mV that cycle
+       read 0.6926 against 0.6943 in the four cycles after it, and the
+       10 MHz ripple deck compared the ripple with the first cycle there.
+     - minor
+     - ``modulate`` and ``slope`` place ``p_start`` from a first record at
+       zero input, as the sessions do, and the 10 MHz ripple starts at
+       100 us, after the third cycle. ``power`` and the other supply decks
+       read settled cycles and are unchanged (design notes 4.9).
+     - Bench ``plain_records`` of ``make records`` at ``tt``, ``ss_cold``
+       and ``ff_hot``: the first cycle lies within 0.00045 in duty and
+       0.12% in frequency of the four after it, against 0.0018 and 0.49%
+       before (design notes 4.9).
+   * - R21
+     - Magic extracts every drawn finger and dummy as a device of its own.
+       The bias block's 122 instances are 327 fingers, and one trim point
+       at ``tt`` took 96.0 s of CPU with them against 38.6 s with the
+       schematic's instances.
+     - serious
+     - ``tcl/fold.tcl`` folds Magic's extraction back into the
+       schematic's instances, drops shorted dummies and keeps every
+       capacitor, and ``make extracted`` writes ``build/folded/CELL.spice``
+       for each drawn cell, which the configurations take through the
+       sign-off's ``extracted`` key.
+     - ``tests/fold.test``. On the core, 96 extracted devices fold to 58,
+       the sign-off's LVS matches the folded netlist (58 devices, 6 ports)
+       with all 427.3 fF of wiring kept, and the ``osc`` bench at ``tt``
+       gives a step ratio of 0.1232 on either netlist.
