@@ -71,9 +71,15 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	    || { cat build/layout/$*.log; exit 1; }
 	@grep '^$*: ' build/layout/$*.log
 
+# The macro places the drawn blocks, so it is drawn after them.  Its run
+# also writes the LEF abstract beside the GDS.
+build/layout/asdm.gds: $(filter-out build/layout/asdm.gds,$(LAYOUTS))
+
 layout-plot: layout
 	klayout -zz -r doc/plot_layout.py \
 	    -rd gds=build/layout/asdm_osc.gds -rd png=doc/asdm_osc_layout.png
+	klayout -zz -r doc/plot_layout.py \
+	    -rd gds=build/layout/asdm.gds -rd png=doc/asdm_layout.png
 
 # ----------------------------------------------------------------------------
 # Extracted blocks with their fingers folded back
@@ -81,7 +87,7 @@ layout-plot: layout
 # Drawn cells with a configuration of kind analog.  Magic extracts every
 # finger and dummy as a device of its own, so each is simulated from a
 # netlist whose fingers are folded back into the schematic's instances.
-FOLDED_CELLS := asdm_osc
+FOLDED_CELLS := asdm_osc asdm_ota asdm_bias
 
 extracted: $(FOLDED_CELLS:%=build/folded/%.spice)
 
@@ -100,7 +106,7 @@ tcltest:
 	tclsh tests/run.tcl
 
 # Both configurations run, and either failing fails the target.
-signoff: netlists layout
+signoff: netlists layout extracted
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

@@ -54,9 +54,20 @@ proc plain_deck {path} {
     set root [file normalize [file join $here ..]]
     set lines [split $text \n]
     set body [join [lrange $lines 1 end] \n]
+
+    # the records' control section, inlined so that it can be edited
+    set records_path [file join $root benches dc_records.spice]
+    set channel [open $records_path r]
+    set records [read $channel]
+    close $channel
+    if {[regsub {(?n)^\.include benches/dc_records\.spice$} $body \
+            [string map {\\ \\\\ & \\&} $records] body] != 1} {
+        error "$path does not include benches/dc_records.spice"
+    }
+
     foreach {pattern replacement what} {
-        {(?n)^let rises = 1$}            {let rises = 5}          "let rises = 1"
-        {(?n)^tran 0\.1u 200u 0 0\.1u$}  {tran 0.1u 400u 0 0.1u}  "tran 0.1u 200u 0 0.1u"
+        {(?n)^let rises = 1$}                    {let rises = 5}             "let rises = 1"
+        {(?n)^(\s*)tran 0\.1u 200u 0 0\.1u$}     {\1tran 0.1u 400u 0 0.1u}  "tran 0.1u 200u 0 0.1u"
     } {
         if {[regsub -all $pattern $body $replacement body] == 0} {
             error "$path holds no line '$what'"
@@ -96,7 +107,10 @@ proc plain_records {path} {
         error "ngspice in $dir: [string trim $line]"
     }
     set paths [lsort [glob -nocomplain -directory $dir wave_*.txt]]
-    set expected [regexp -all -line {^wrdata } $deck]
+    if {![regexp -line {^set levels = \(([^)]*)\)$} $deck -> levels]} {
+        error "[file tail $path] sets no levels"
+    }
+    set expected [llength $levels]
     if {[llength $paths] != $expected || $expected == 0} {
         error "[file tail $path] wrote [llength $paths] of its $expected\
             waveform files in $dir"
@@ -108,7 +122,6 @@ proc plain_records {path} {
     set settled_points {}
     foreach wave $paths {
         set table [::asdm::wave::read_table $wave]
-        set name [lindex [split [file rootname [file tail $wave]] _] end]
         set edges [::asdm::figures::edges $table]
         set rises [dict get $edges rise]
         if {[llength $rises] < 6} {
@@ -120,6 +133,7 @@ proc plain_records {path} {
         set settled [::asdm::wave::stats [::asdm::wave::cycles $edges \
             [lindex $rises 1] [lindex $rises 5]]]
         set level [lindex [::asdm::wave::column $table v(vid)] 0]
+        set name [expr {$level < -1e-6 ? "neg" : $level > 1e-6 ? "pos" : "zero"}]
         lappend first_points [list $level $first]
         lappend settled_points [list $level $settled]
         set freq_pct [expr {100.0 * ([dict get $first freq] / [dict get $settled freq] - 1.0)}]

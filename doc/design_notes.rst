@@ -2084,3 +2084,173 @@ The kit characterises neither flicker noise nor mismatch beyond 10 um of
 length, so the OTA's in-band noise, the untrimmed offset and the mismatch
 samples of the trim rest on the model's extrapolation there. The
 datasheet says so in section 6.
+
+9. OTA layout
+=============
+
+The OTA ``asdm_ota`` is drawn by ``layout/asdm_ota.tcl`` in thirteen rows
+from top to bottom: the doublet input row, the tail row, ten rows of one
+150 um load each, and the PMOS output mirror. Every unit is a kit generator
+cell with its own guard ring, and the rings of a row are bridged on Metal1.
+Gates, diffusions and taps leave on Metal2 stubs to Metal3 tracks in the
+channels between rows, and nets that reach more than one channel run on
+Metal4 spine columns east of the rows. The cell measures 296.1 um by
+133.7 um, with its lower left corner at the origin. The 150 um gates are
+single long gates, one to a row, which leaves about 140 um by 75 um empty
+west of the loads.
+
+9.1 Matching
+------------
+
+The table below gives the order of each matched group, left to right or
+top to bottom (``D`` a dummy with gate, source and drain on its rail).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Group
+     - Order
+   * - input units
+     - D, XMA1, XMB2, XMB3, XMB1, XMA5, D, XMA2, XMA3, XMB4, XMA4, XMB5, D
+   * - tail units
+     - D, A, B, B, A, A, B, B, A, D, drawn gate side down and shifted by
+       half a unit
+   * - loads, one to a row
+     - D, SP1, SN1, SN2, LP, LN, SP2, SP3, SN3, D
+   * - output mirror
+     - D, PD, PO, PO, PD, PD, PO, D, in 10 um fingers
+
+Five ``inp`` and five ``inn`` units cannot share a centroid on ten equal
+slots, because the slot sums are odd, so a dummy takes the centre slot and
+both sides sit at slot 6 of 11. The loads keep both sides' centroids at the
+middle of the stack with the diodes beside it, so each load diode sits 2/3
+of a pitch from its copies' centroid. The mirror's three and three fingers
+leave the centroids of ``XMPD`` and ``XMPO`` 1/3 of a pitch apart.
+
+9.2 Pins
+--------
+
+Every port is labelled on the metal that reaches the cell edge. The table
+below lists them in cell coordinates (um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Shape
+     - Edge
+   * - ``inp``
+     - Metal4
+     - x 140.96 to 141.36, y 131.54 to 133.69
+     - north
+   * - ``inn``
+     - Metal4
+     - x 146.96 to 147.36, y 132.34 to 133.69
+     - north
+   * - ``out``
+     - Metal4
+     - x 294.66 to 295.06, y 0 to 85.82
+     - south
+   * - ``bias_tail``
+     - Metal4
+     - x 0 to 0.4, y 9.89 to 101.38
+     - west
+   * - ``vdd``
+     - Metal5
+     - y 122.05 to 124.05, full width
+     - west and east
+   * - ``vss``
+     - Metal5
+     - y 58.48 to 60.48, full width
+     - west and east
+
+Metal5 carries only the two rails.
+
+9.3 Bandwidth of Gm
+-------------------
+
+The row of ``signoff/asdm_ota.toml`` holds the -3 dB frequency of ``Gm``
+from ``.ac`` (``benches/ota_ac.sp``), with the output held at ``vdd/2``, at
+100 times the 30 Hz band or more. The table below compares the extraction
+(``signoff run signoff/asdm_ota.toml``) with the schematic
+(``signoff sim signoff/asdm_ota.toml ota_ac --schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -3 dB, extracted
+     - -3 dB, schematic
+     - Gm at low frequency, extracted
+   * - ``tt``
+     - 7.12 kHz
+     - 7.97 kHz
+     - 600.2 nS
+   * - ``ss_cold``
+     - 7.69 kHz
+     - 8.62 kHz
+     - 653.7 nS
+   * - ``ff_hot``
+     - 6.52 kHz
+     - 7.28 kHz
+     - 503.2 nS
+
+At ``tt`` the load diode's ``gm`` of 149 nS against four 0.755 pF gates
+puts a pole at 7.9 kHz at ``sum_p``, and the mirror diode's 841 nS against
+6.0 pF one at 22 kHz at ``mirror``. The ``sum_n`` half passes both poles and
+the ``sum_p`` half only the first, which estimates 7.3 kHz against the
+7.97 kHz simulated. The drawing adds 347, 333 and 299 fF at ``sum_p``,
+``sum_n`` and ``mirror``, which explains the drop of about 11%. ``Gm`` is
+flat at 600 nS up to 100 Hz, with 0.3 degrees of phase at 30 Hz.
+
+9.4 Failures met
+----------------
+
+- A centroid shared by five ``inp`` and five ``inn`` units does not exist
+  on ten slots. A centre dummy was added.
+- With the input and tail rows at the same unit pitch, their diffusion
+  stubs met at the same x in the shared channel. The tail row is shifted by
+  half a unit.
+- Moving a selected area in Magic moved the paint and labels but not the
+  generator cells, and the cell came out 265.9 um tall. The cells are moved
+  one by one, and the script stops if the corner is not at the origin.
+- Magic moved an inner net label from Metal3 onto a Via2. Labels sit
+  0.18 um west of the first via of their track.
+- The ``out`` spine column touched both the east and the south edges. The
+  supply rails reach 1 um past the spine, so only they touch the east
+  edge.
+
+9.5 Faults
+----------
+
+The layout fault ``ota_input_gate`` puts the gate of ``XMA3`` on ``inn`` in
+the script. LVS catches it (nine devices on one side in the layout, eight in
+the schematic). The two circuit faults of the macro write their slip into
+the schematic and the script alike, so the drawn OTA still matches and only
+the row they aim at sees them. In copies with them applied, LVS matched, DRC
+was clean and ``gm_bandwidth`` was met, and the macro's rows with the drawn
+OTA gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - ``tt``
+     - ``ss_cold``
+     - ``ff_hot``
+     - Limit
+   * - ``ota_tail_width``
+     - ``duty_slope``
+     - 13.35 /V
+     - 14.48 /V
+     - 11.54 /V
+     - 15 to 30 /V
+   * - ``ota_mirror_area``
+     - ``sndr``
+     - 46.76 dB
+     - 47.03 dB
+     - 45.96 dB
+     - at least 50 dB

@@ -1,5 +1,5 @@
 # ============================================================================
-# plot_layout.py  draws the built oscillator core GDS to a PNG
+# plot_layout.py  draws a built GDS to a PNG
 # ============================================================================
 """Run as ``klayout -zz -r doc/plot_layout.py -rd gds=IN -rd png=OUT``."""
 
