@@ -13,172 +13,181 @@
 # one side.  A device of more than one finger is drawn as that many
 # parallel units of w/fingers.  The gate leaves on the side named.  A
 # cap_cmim (type cap, w its side) lies west-aligned in its column, with its
-# top plate net as left and its bottom plate net as right.  The down loop
-# sits at the top of the loads column, under the north pins, so that
-# bias_down and amp_mirror stay on one short track each.  The start-up
+# top plate net as left and its bottom plate net as right, both taken to
+# the west channel, or with side x, the bottom plate to the east channel.
+# The down loop and the up diodes sit at the top of the loads column, the
+# east column, with bias_down and bias_up on its east side only, so that
+# each stays on one short track under the north-east pins.  The start-up
 # pulse is held by CST against the parasitic capacitance of start, so
 # every device on start sits beside CST on one short track.
-#   name    type  w     l     fingers  column  left        gate        right     bulk        gate side
+#   name    type  w     l     fingers  column  left        gate        right       bulk        gate side
 set devices {}
 
 # iref mirror and its copies
 # Six long units in series on both sides, the diode with four fingers,
 # keep the copy flat from 27 C to 70 C at ff_hot.
 append devices {
-    XMRA    nmos  1.2   30    4        stacks  iref        iref        mr_1      vss         w
-    XMRB    nmos  1.2   30    4        stacks  mr_2        iref        mr_1      vss         w
-    XMRC    nmos  1.2   30    4        stacks  mr_2        iref        mr_3      vss         w
-    XMRD    nmos  1.2   30    4        stacks  mr_4        iref        mr_3      vss         w
-    XMRE    nmos  1.2   30    4        stacks  mr_4        iref        mr_5      vss         w
-    XMRF    nmos  1.2   30    4        stacks  vss         iref        mr_5      vss         w
-    XMCA    nmos  0.3   30    1        stacks  pref        iref        mc_1      vss         w
-    XMCB    nmos  0.3   30    1        stacks  mc_2        iref        mc_1      vss         w
-    XMCC    nmos  0.3   30    1        stacks  mc_2        iref        mc_3      vss         w
-    XMCD    nmos  0.3   30    1        stacks  mc_4        iref        mc_3      vss         w
-    XMCE    nmos  0.3   30    1        stacks  mc_4        iref        mc_5      vss         w
-    XMCF    nmos  0.3   30    1        stacks  vss         iref        mc_5      vss         w
-    XMZA    nmos  0.3   30    1        stacks  start       iref        mz_1      vss         w
-    XMZB    nmos  0.3   30    1        stacks  mz_2        iref        mz_1      vss         w
-    XMZC    nmos  0.3   30    1        stacks  mz_2        iref        mz_3      vss         w
-    XMZD    nmos  0.3   30    1        stacks  vss         iref        mz_3      vss         w
+    XMRA    nmos  1.2   30    4        stacks  iref        iref        mr_1        vss         w
+    XMRB    nmos  1.2   30    4        stacks  mr_2        iref        mr_1        vss         w
+    XMRC    nmos  1.2   30    4        stacks  mr_2        iref        mr_3        vss         w
+    XMRD    nmos  1.2   30    4        stacks  mr_4        iref        mr_3        vss         w
+    XMRE    nmos  1.2   30    4        stacks  mr_4        iref        mr_5        vss         w
+    XMRF    nmos  1.2   30    4        stacks  vss         iref        mr_5        vss         w
+    XMCA    nmos  0.3   30    1        stacks  pref        iref        mc_1        vss         w
+    XMCB    nmos  0.3   30    1        stacks  mc_2        iref        mc_1        vss         w
+    XMCC    nmos  0.3   30    1        stacks  mc_2        iref        mc_3        vss         w
+    XMCD    nmos  0.3   30    1        stacks  mc_4        iref        mc_3        vss         w
+    XMCE    nmos  0.3   30    1        stacks  mc_4        iref        mc_5        vss         w
+    XMCF    nmos  0.3   30    1        stacks  vss         iref        mc_5        vss         w
+    XMZA    nmos  0.3   30    1        stacks  start       iref        mz_1        vss         w
+    XMZB    nmos  0.3   30    1        stacks  mz_2        iref        mz_1        vss         w
+    XMZC    nmos  0.3   30    1        stacks  mz_2        iref        mz_3        vss         w
+    XMZD    nmos  0.3   30    1        stacks  vss         iref        mz_3        vss         w
 }
 
 # start-up pulse
 append devices {
-    XMZRA   nmos  0.3   1     1        stacks  vdd         start       mzr_1     vss         w
-    XMZRB   nmos  0.3   1     1        stacks  iref        start       mzr_1     vss         w
-    XMZNB   nmos  0.15  0.13  1        stacks  vss         start       mzn_1     vss         w
-    XMZNA   nmos  0.15  0.13  1        stacks  start_b     start       mzn_1     vss         w
-    XMZP    pmos  0.15  1     1        stacks  start_b     start       vdd       vdd         w
-    XCST    cap   8     -     1        stacks  vdd         -           start     -           -
+    XMZRA   nmos  0.3   1     1        stacks  vdd         start       mzr_1       vss         w
+    XMZRB   nmos  0.3   1     1        stacks  iref        start       mzr_1       vss         w
+    XMZNB   nmos  0.15  0.13  1        stacks  vss         start       mzn_1       vss         w
+    XMZNA   nmos  0.15  0.13  1        stacks  start_b     start       mzn_1       vss         w
+    XMZP    pmos  0.15  1     1        stacks  start_b     start       vdd         vdd         w
+    XCST    cap   8     -     1        stacks  vdd         -           start       -           -
 }
 
 # nim mirror and its copies
 append devices {
-    XMNA    nmos  0.3   30    1        stacks  nim         nim         mn_1      vss         w
-    XMNB    nmos  0.3   30    1        stacks  mn_2        nim         mn_1      vss         w
-    XMNC    nmos  0.3   30    1        stacks  mn_2        nim         mn_3      vss         w
-    XMND    nmos  0.3   30    1        stacks  mn_4        nim         mn_3      vss         w
-    XMNE    nmos  0.3   30    1        stacks  mn_4        nim         mn_5      vss         w
-    XMNF    nmos  0.3   30    1        stacks  vss         nim         mn_5      vss         w
-    XMXA    nmos  0.3   30    1        stacks  bias_tail   nim         mx_1      vss         w
-    XMXB    nmos  0.3   30    1        stacks  mx_2        nim         mx_1      vss         w
-    XMXC    nmos  0.3   30    1        stacks  mx_2        nim         mx_3      vss         w
-    XMXD    nmos  0.3   30    1        stacks  mx_4        nim         mx_3      vss         w
-    XMXE    nmos  0.3   30    1        stacks  mx_4        nim         mx_5      vss         w
-    XMXF    nmos  0.3   30    1        stacks  vss         nim         mx_5      vss         w
-    XMQA    nmos  0.3   30    1        stacks  pbal        nim         mq_1      vss         w
-    XMQB    nmos  0.3   30    1        stacks  mq_2        nim         mq_1      vss         w
-    XMQC    nmos  0.3   30    1        stacks  mq_2        nim         mq_3      vss         w
-    XMQD    nmos  0.3   30    1        stacks  mq_4        nim         mq_3      vss         w
-    XMQE    nmos  0.3   30    1        stacks  mq_4        nim         mq_5      vss         w
-    XMQF    nmos  0.3   30    1        stacks  vss         nim         mq_5      vss         w
+    XMNA    nmos  0.3   30    1        stacks  nim         nim         mn_1        vss         w
+    XMNB    nmos  0.3   30    1        stacks  mn_2        nim         mn_1        vss         w
+    XMNC    nmos  0.3   30    1        stacks  mn_2        nim         mn_3        vss         w
+    XMND    nmos  0.3   30    1        stacks  mn_4        nim         mn_3        vss         w
+    XMNE    nmos  0.3   30    1        stacks  mn_4        nim         mn_5        vss         w
+    XMNF    nmos  0.3   30    1        stacks  vss         nim         mn_5        vss         w
+    XMXA    nmos  0.3   30    1        stacks  bias_tail   nim         mx_1        vss         w
+    XMXB    nmos  0.3   30    1        stacks  mx_2        nim         mx_1        vss         w
+    XMXC    nmos  0.3   30    1        stacks  mx_2        nim         mx_3        vss         w
+    XMXD    nmos  0.3   30    1        stacks  mx_4        nim         mx_3        vss         w
+    XMXE    nmos  0.3   30    1        stacks  mx_4        nim         mx_5        vss         w
+    XMXF    nmos  0.3   30    1        stacks  vss         nim         mx_5        vss         w
+    XMQA    nmos  0.3   30    1        stacks  pbal        nim         mq_1        vss         w
+    XMQB    nmos  0.3   30    1        stacks  mq_2        nim         mq_1        vss         w
+    XMQC    nmos  0.3   30    1        stacks  mq_2        nim         mq_3        vss         w
+    XMQD    nmos  0.3   30    1        stacks  mq_4        nim         mq_3        vss         w
+    XMQE    nmos  0.3   30    1        stacks  mq_4        nim         mq_5        vss         w
+    XMQF    nmos  0.3   30    1        stacks  vss         nim         mq_5        vss         w
 }
 
 # fold mirror
 # Three 0.3u/60u in series, since six 0.3u/30u stopped the start-up
 # transient on a timestep too small at fold.
 append devices {
-    XMFA    nmos  0.3   60    1        loads   fold        fold        mf_1      vss         w
-    XMFB    nmos  0.3   60    1        loads   mf_2        fold        mf_1      vss         w
-    XMFC    nmos  0.3   60    1        loads   mf_2        fold        vss       vss         w
-    XMMA    nmos  0.3   60    1        loads   bias_up     fold        mm_1      vss         w
-    XMMB    nmos  0.3   60    1        loads   mm_2        fold        mm_1      vss         w
-    XMMC    nmos  0.3   60    1        loads   mm_2        fold        vss       vss         w
+    XMFA    nmos  0.3   60    1        loads   fold        fold        mf_1        vss         w
+    XMFB    nmos  0.3   60    1        loads   mf_2        fold        mf_1        vss         w
+    XMFC    nmos  0.3   60    1        loads   mf_2        fold        vss         vss         w
+    XMMA    nmos  0.3   60    1        loads   mm_1        fold        bias_up     vss         w
+    XMMB    nmos  0.3   60    1        loads   mm_1        fold        mm_2        vss         w
+    XMMC    nmos  0.3   60    1        loads   vss         fold        mm_2        vss         w
 }
 
 # decoupling
 append devices {
-    XCT     cap   4     -     1        loads   vdd         -           bias_tail -           -
-    XCU     cap   4     -     1        loads   vdd         -           bias_up   -           -
-    XCH1    cap   8     -     1        loads   vdd         -           half_vdd  -           -
-    XCH2    cap   8     -     1        loads   half_vdd    -           vss       -           -
+    XCT     cap   4     -     1        loads   vdd         -           bias_tail   -           -
+    XCU     cap   4     -     1        loads   vdd         -           bias_up     -           x
+    XCH1    cap   8     -     1        loads   vdd         -           half_vdd    -           -
+    XCH2    cap   8     -     1        loads   half_vdd    -           vss         -           -
+}
+
+# up diodes and their kick
+append devices {
+    XMU0A   pmos  2.5   10    1        loads   umid        bias_up     vdd         vdd         e
+    XMU0B   pmos  2.5   10    1        loads   umid        bias_up     bias_up     vdd         e
+    XMU1A   pmos  2.5   10    1        loads   umid        bias_up     vdd         vdd         e
+    XMU1B   pmos  2.5   10    1        loads   umid        bias_up     bias_up     vdd         e
+    XMK3    pmos  2     1     1        loads   vss         start_b     bias_up     bias_up     w
 }
 
 # down amplifier
 # The load runs at the current density of the down diode, so amp_mirror
-# stays near bias_down at every corner.
+# stays near bias_down at every corner.  Each input is split into 2.7u
+# straight and 1.3u crossed, which leaves the pair 0.35 of the gm of a
+# plain pair at the same current.
 append devices {
-    XMATA   pmos  2.5   10    1        loads   mat_1       bias_tail   vdd       vdd         w
-    XMATB   pmos  2.5   10    1        loads   mat_1       bias_tail   amp_tail  vdd         w
-    XMA1    pmos  4     1     1        loads   amp_mirror  xdown       amp_tail  amp_tail    w
-    XMA2    pmos  4     1     1        loads   bias_down   half_vdd    amp_tail  amp_tail    w
-    XMDK    pmos  2     1     1        loads   bias_down   start_b     xdown     xdown       e
-    XMALA   nmos  0.15  30    1        loads   amp_mirror  amp_mirror  mal_1     vss         w
-    XMALB   nmos  0.15  30    1        loads   mal_2       amp_mirror  mal_1     vss         w
-    XMALC   nmos  0.15  30    1        loads   mal_2       amp_mirror  vss       vss         w
-    XMAOA   nmos  0.15  30    1        loads   bias_down   amp_mirror  mao_1     vss         w
-    XMAOB   nmos  0.15  30    1        loads   mao_2       amp_mirror  mao_1     vss         w
-    XMAOC   nmos  0.15  30    1        loads   mao_2       amp_mirror  vss       vss         w
+    XMATA   pmos  2.5   10    1        loads   vdd         bias_tail   mat_1       vdd         w
+    XMATB   pmos  2.5   10    1        loads   amp_tail    bias_tail   mat_1       vdd         w
+    XMA1    pmos  2.7   1     1        loads   amp_tail    xdown       amp_mirror  amp_tail    w
+    XMA2X   pmos  1.3   1     1        loads   amp_tail    half_vdd    amp_mirror  amp_tail    w
+    XMA1X   pmos  1.3   1     1        loads   amp_tail    xdown       bias_down   amp_tail    w
+    XMA2    pmos  2.7   1     1        loads   amp_tail    half_vdd    bias_down   amp_tail    w
+    XMALA   nmos  0.15  30    1        loads   mal_1       amp_mirror  amp_mirror  vss         e
+    XMALB   nmos  0.15  30    1        loads   mal_1       amp_mirror  mal_2       vss         e
+    XMALC   nmos  0.15  30    1        loads   vss         amp_mirror  mal_2       vss         e
+    XMAOA   nmos  0.15  30    1        loads   mao_1       amp_mirror  bias_down   vss         e
+    XMAOB   nmos  0.15  30    1        loads   mao_1       amp_mirror  mao_2       vss         e
+    XMAOC   nmos  0.15  30    1        loads   vss         amp_mirror  mao_2       vss         e
 }
 
 # down diode and compensation
 # The diode keeps the 0.3u/40u of the down units it feeds.
 append devices {
-    XMD     nmos  0.3   40    1        loads   xdown       bias_down   vss       vss         w
-    XCD     cap   6     -     1        loads   bias_down   -           vss       -           -
-    XCDC    cap   18    -     1        loads   xdown       -           bias_down -           -
+    XMD     nmos  0.3   40    1        loads   xdown       bias_down   vss         vss         e
+    XMDK    pmos  2     1     1        loads   xdown       start_b     bias_down   xdown       w
+    XCDC    cap   16    -     1        loads   xdown       -           bias_down   -           x
 }
 
 # tail, up and half-supply diodes, kicks
 append devices {
-    XMT     pmos  5     20    1        mirrors bias_tail   bias_tail   vdd       vdd         w
-    XMU0A   pmos  2.5   10    1        mirrors vdd         bias_up     umid      vdd         w
-    XMU0B   pmos  2.5   10    1        mirrors bias_up     bias_up     umid      vdd         w
-    XMU1A   pmos  2.5   10    1        mirrors vdd         bias_up     umid      vdd         w
-    XMU1B   pmos  2.5   10    1        mirrors bias_up     bias_up     umid      vdd         w
-    XMH1A   pmos  0.15  16    1        mirrors vdd         half_vdd    mh_1      vdd         w
-    XMH1B   pmos  0.15  16    1        mirrors half_vdd    half_vdd    mh_1      vdd         w
-    XMKN0   pmos  0.15  10    1        mirrors nim         start_b     vdd       vdd         e
-    XMKN1   pmos  0.15  10    1        mirrors fold        start_b     vdd       vdd         e
-    XMH2A   pmos  0.15  16    1        mirrors half_vdd    vss         mh_2      half_vdd    w
-    XMH2B   pmos  0.15  16    1        mirrors vss         vss         mh_2      half_vdd    w
-    XMK0    pmos  2     1     1        mirrors pref        start_b     vss       pref        e
-    XMK1    pmos  2     1     1        mirrors pbal        start_b     vss       pbal        e
-    XMK2    pmos  2     1     1        mirrors bias_tail   start_b     vss       bias_tail   e
-    XMK3    pmos  2     1     1        mirrors bias_up     start_b     vss       bias_up     e
+    XMT     pmos  5     20    1        mirrors bias_tail   bias_tail   vdd         vdd         w
+    XMH1A   pmos  0.15  16    1        mirrors vdd         half_vdd    mh_1        vdd         w
+    XMH1B   pmos  0.15  16    1        mirrors half_vdd    half_vdd    mh_1        vdd         w
+    XMKN0   pmos  0.15  10    1        mirrors nim         start_b     vdd         vdd         e
+    XMKN1   pmos  0.15  10    1        mirrors fold        start_b     vdd         vdd         e
+    XMH2A   pmos  0.15  16    1        mirrors half_vdd    vss         mh_2        half_vdd    w
+    XMH2B   pmos  0.15  16    1        mirrors vss         vss         mh_2        half_vdd    w
+    XMK0    pmos  2     1     1        mirrors pref        start_b     vss         pref        e
+    XMK1    pmos  2     1     1        mirrors pbal        start_b     vss         pbal        e
+    XMK2    pmos  2     1     1        mirrors bias_tail   start_b     vss         bias_tail   e
 }
 
 # code inverters and steering switches
 # A FREQ leg is steered to nim or to vss, so its open switch to nim is
 # reverse biased, and a BAL leg to xdown or to fold.
 append devices {
-    XMI3N   nmos  0.15  2     1        logic   vss         freq0       freq0_b   vss         e
-    XMI3P   pmos  0.3   1     1        logic   vdd         freq0       freq0_b   vdd         e
-    XMSN0   pmos  0.5   0.5   1        logic   nim         freq0_b     fleg0     vdd         e
-    XMSV0   pmos  0.5   0.5   1        logic   vss         freq0       fleg0     vdd         e
-    XMI2N   nmos  0.15  2     1        logic   vss         freq1       freq1_b   vss         e
-    XMI2P   pmos  0.3   1     1        logic   vdd         freq1       freq1_b   vdd         e
-    XMSN1   pmos  0.5   0.5   1        logic   nim         freq1_b     fleg1     vdd         e
-    XMSV1   pmos  0.5   0.5   1        logic   vss         freq1       fleg1     vdd         e
-    XMI1N   nmos  0.15  2     1        logic   vss         freq2       freq2_b   vss         e
-    XMI1P   pmos  0.3   1     1        logic   vdd         freq2       freq2_b   vdd         e
-    XMSN2   pmos  0.5   0.5   1        logic   nim         freq2_b     fleg2     vdd         e
-    XMSV2   pmos  0.5   0.5   1        logic   vss         freq2       fleg2     vdd         e
-    XMI0N   nmos  0.15  2     1        logic   vss         freq3       freq3_b   vss         e
-    XMI0P   pmos  0.3   1     1        logic   vdd         freq3       freq3_b   vdd         e
-    XMSN3   pmos  0.5   0.5   1        logic   nim         freq3_b     fleg3     vdd         e
-    XMSV3   pmos  0.5   0.5   1        logic   vss         freq3       fleg3     vdd         e
-    XMI8N   nmos  0.15  2     1        logic   vss         bal0        bal0_b    vss         e
-    XMI8P   pmos  0.3   1     1        logic   vdd         bal0        bal0_b    vdd         e
-    XMSD0   pmos  0.3   1     1        logic   xdown       bal0_b      bleg0     vdd         e
-    XMSU0   pmos  0.3   1     1        logic   fold        bal0        bleg0     vdd         e
-    XMI7N   nmos  0.15  2     1        logic   vss         bal1        bal1_b    vss         e
-    XMI7P   pmos  0.3   1     1        logic   vdd         bal1        bal1_b    vdd         e
-    XMSD1   pmos  0.3   1     1        logic   xdown       bal1_b      bleg1     vdd         e
-    XMSU1   pmos  0.3   1     1        logic   fold        bal1        bleg1     vdd         e
-    XMI6N   nmos  0.15  2     1        logic   vss         bal2        bal2_b    vss         e
-    XMI6P   pmos  0.3   1     1        logic   vdd         bal2        bal2_b    vdd         e
-    XMSD2   pmos  0.3   1     1        logic   xdown       bal2_b      bleg2     vdd         e
-    XMSU2   pmos  0.3   1     1        logic   fold        bal2        bleg2     vdd         e
-    XMI5N   nmos  0.15  2     1        logic   vss         bal3        bal3_b    vss         e
-    XMI5P   pmos  0.3   1     1        logic   vdd         bal3        bal3_b    vdd         e
-    XMSD3   pmos  0.3   1     1        logic   xdown       bal3_b      bleg3     vdd         e
-    XMSU3   pmos  0.3   1     1        logic   fold        bal3        bleg3     vdd         e
-    XMI4N   nmos  0.15  2     1        logic   vss         bal4        bal4_b    vss         e
-    XMI4P   pmos  0.3   1     1        logic   vdd         bal4        bal4_b    vdd         e
-    XMSD4   pmos  0.3   1     1        logic   xdown       bal4_b      bleg4     vdd         e
-    XMSU4   pmos  0.3   1     1        logic   fold        bal4        bleg4     vdd         e
+    XMI3N   nmos  0.15  2     1        logic   vss         freq0       freq0_b     vss         e
+    XMI3P   pmos  0.3   1     1        logic   vdd         freq0       freq0_b     vdd         e
+    XMSN0   pmos  0.5   0.5   1        logic   nim         freq0_b     fleg0       vdd         e
+    XMSV0   pmos  0.5   0.5   1        logic   vss         freq0       fleg0       vdd         e
+    XMI2N   nmos  0.15  2     1        logic   vss         freq1       freq1_b     vss         e
+    XMI2P   pmos  0.3   1     1        logic   vdd         freq1       freq1_b     vdd         e
+    XMSN1   pmos  0.5   0.5   1        logic   nim         freq1_b     fleg1       vdd         e
+    XMSV1   pmos  0.5   0.5   1        logic   vss         freq1       fleg1       vdd         e
+    XMI1N   nmos  0.15  2     1        logic   vss         freq2       freq2_b     vss         e
+    XMI1P   pmos  0.3   1     1        logic   vdd         freq2       freq2_b     vdd         e
+    XMSN2   pmos  0.5   0.5   1        logic   nim         freq2_b     fleg2       vdd         e
+    XMSV2   pmos  0.5   0.5   1        logic   vss         freq2       fleg2       vdd         e
+    XMI0N   nmos  0.15  2     1        logic   vss         freq3       freq3_b     vss         e
+    XMI0P   pmos  0.3   1     1        logic   vdd         freq3       freq3_b     vdd         e
+    XMSN3   pmos  0.5   0.5   1        logic   nim         freq3_b     fleg3       vdd         e
+    XMSV3   pmos  0.5   0.5   1        logic   vss         freq3       fleg3       vdd         e
+    XMI8N   nmos  0.15  2     1        logic   vss         bal0        bal0_b      vss         e
+    XMI8P   pmos  0.3   1     1        logic   vdd         bal0        bal0_b      vdd         e
+    XMSD0   pmos  0.3   1     1        logic   xdown       bal0_b      bleg0       vdd         e
+    XMSU0   pmos  0.3   1     1        logic   fold        bal0        bleg0       vdd         e
+    XMI7N   nmos  0.15  2     1        logic   vss         bal1        bal1_b      vss         e
+    XMI7P   pmos  0.3   1     1        logic   vdd         bal1        bal1_b      vdd         e
+    XMSD1   pmos  0.3   1     1        logic   xdown       bal1_b      bleg1       vdd         e
+    XMSU1   pmos  0.3   1     1        logic   fold        bal1        bleg1       vdd         e
+    XMI6N   nmos  0.15  2     1        logic   vss         bal2        bal2_b      vss         e
+    XMI6P   pmos  0.3   1     1        logic   vdd         bal2        bal2_b      vdd         e
+    XMSD2   pmos  0.3   1     1        logic   xdown       bal2_b      bleg2       vdd         e
+    XMSU2   pmos  0.3   1     1        logic   fold        bal2        bleg2       vdd         e
+    XMI5N   nmos  0.15  2     1        logic   vss         bal3        bal3_b      vss         e
+    XMI5P   pmos  0.3   1     1        logic   vdd         bal3        bal3_b      vdd         e
+    XMSD3   pmos  0.3   1     1        logic   xdown       bal3_b      bleg3       vdd         e
+    XMSU3   pmos  0.3   1     1        logic   fold        bal3        bleg3       vdd         e
+    XMI4N   nmos  0.15  2     1        logic   vss         bal4        bal4_b      vss         e
+    XMI4P   pmos  0.3   1     1        logic   vdd         bal4        bal4_b      vdd         e
+    XMSD4   pmos  0.3   1     1        logic   xdown       bal4_b      bleg4       vdd         e
+    XMSU4   pmos  0.3   1     1        logic   fold        bal4        bleg4       vdd         e
 }
 
 # ----------------------------------------------------------------------------
@@ -201,9 +210,10 @@ set arrays {
 # Floorplan
 # ----------------------------------------------------------------------------
 # Columns from west to east, each with a channel of vertical Metal3 tracks
-# on either side.  The BAL array sits next to the down loop, which keeps
-# xdown short.
-set columns {stacks loads bal_a bal_b logic freq mirrors}
+# on either side.  The loads column with the down loop is the east column,
+# under the oscillator core's bias columns in the macro, and the BAL array
+# sits next to it, which keeps xdown short.
+set columns {stacks mirrors freq logic bal_b bal_a loads}
 
 # Net classes for the order of tracks.  Logic lines keep a vss track
 # between them and the bias lines in every half channel and in the band.
@@ -526,7 +536,12 @@ foreach column $columns {
         if {$type eq "cap"} {
             set quarter [expr {max(0.9, $width/4.0)}]
             add_pin $index e $left $column $fx2 [expr {$y + $quarter}] cap_top
-            add_pin $index e $right $column $fx2 [expr {$y - $quarter}] cap_bottom
+            if {$side eq "x"} {
+                add_pin [expr {$index + 1}] w $right $column $fx2 [expr {$y - $quarter}] \
+                    cap_bottom_east
+            } else {
+                add_pin $index e $right $column $fx2 [expr {$y - $quarter}] cap_bottom
+            }
             continue
         }
         add_pin $index e $left $column $dx [expr {$y + $dy}] pin
@@ -536,10 +551,15 @@ foreach column $columns {
         } else {
             add_pin [expr {$index + 1}] w $gate $column $gx [expr {$y + $gy}] gate
         }
-        # one tap for each run of joined rings, on the bottom edge of its ring
+        # One tap for each run of joined rings, on the bottom edge of its
+        # ring.  A well on a signal net is tapped on the side of that net.
         if {!$unit_bridged($name)} {
-            add_pin [expr {$index + 1}] w $bulk $column [expr {$fx2 - 0.6}] \
-                [expr {$y + $fy1}] tap
+            if {$bulk ne "vdd" && $bulk ne "vss" && $bulk eq $left} {
+                add_pin $index e $bulk $column [expr {$fx1 + 0.6}] [expr {$y + $fy1}] tap
+            } else {
+                add_pin [expr {$index + 1}] w $bulk $column [expr {$fx2 - 0.6}] \
+                    [expr {$y + $fy1}] tap
+            }
         }
     }
 }
@@ -888,6 +908,14 @@ foreach key $half_keys {
                 set xs [expr {$west + 0.3}]
                 via 4 $xs $y
                 paint_rect metal4 $xt [expr {$y - 0.2}] $xs [expr {$y + 0.2}]
+                via 3 $xt $y
+            }
+            cap_bottom_east {
+                # Via4 on the bottom plate's east edge, Metal4 across the column
+                set west [expr {$column_x($column) - $column_width($column)/2.0}]
+                set xs [expr {$west + 2.0*$dx - 0.3}]
+                via 4 $xs $y
+                paint_rect metal4 $xs [expr {$y - 0.2}] $xt [expr {$y + 0.2}]
                 via 3 $xt $y
             }
             default {

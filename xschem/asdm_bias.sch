@@ -539,18 +539,18 @@ C {lab_pin.sym} 640 2920 0 0 {name=l463 lab=bias_tail}
 C {lab_pin.sym} 680 2890 0 1 {name=l464 lab=mat_1}
 C {lab_pin.sym} 680 2920 0 1 {name=l465 lab=vdd}
 T {series unit} 600 2965 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 2700 0 0 {name=MA1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 2700 0 0 {name=MA1 l=1u w=2.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 2730 0 1 {name=l466 lab=amp_mirror}
 C {lab_pin.sym} 900 2700 0 0 {name=l467 lab=xdown}
 C {lab_pin.sym} 940 2670 0 1 {name=l468 lab=amp_tail}
 C {lab_pin.sym} 940 2700 0 1 {name=l469 lab=amp_tail}
-T {wide pair, tail headroom at ss_cold} 860 2745 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 2700 0 0 {name=MA2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {straight half of the input, 2.7u of 4u; 4u keeps tail headroom at ss_cold} 860 2745 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 2700 0 0 {name=MA2 l=1u w=2.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1200 2730 0 1 {name=l470 lab=bias_down}
 C {lab_pin.sym} 1160 2700 0 0 {name=l471 lab=half_vdd}
 C {lab_pin.sym} 1200 2670 0 1 {name=l472 lab=amp_tail}
 C {lab_pin.sym} 1200 2700 0 1 {name=l473 lab=amp_tail}
-T {wide pair, tail headroom at ss_cold} 1120 2745 0 0 0.16 0.16 {}
+T {straight half of the reference input, 2.7u of 4u} 1120 2745 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 2920 0 0 {name=MALA l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 2890 0 1 {name=l474 lab=amp_mirror}
 C {lab_pin.sym} 900 2920 0 0 {name=l475 lab=amp_mirror}
@@ -587,20 +587,28 @@ C {lab_pin.sym} 1160 3360 0 0 {name=l495 lab=amp_mirror}
 C {lab_pin.sym} 1200 3390 0 1 {name=l496 lab=vss}
 C {lab_pin.sym} 1200 3360 0 1 {name=l497 lab=vss}
 T {series unit} 1120 3405 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 2700 0 0 {name=CDC model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 2700 0 0 {name=CDC model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 2670 0 1 {name=l498 lab=xdown}
 C {lab_pin.sym} 1700 2730 0 1 {name=l499 lab=bias_down}
-T {splits the poles of xdown and bias_down} 1640 2745 0 0 0.16 0.16 {}
+T {Miller across MD, 16u: damping against slew after the start-up pulse} 1640 2745 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 2700 0 0 {name=MDK l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 2730 0 1 {name=l500 lab=bias_down}
 C {lab_pin.sym} 1420 2700 0 0 {name=l501 lab=start_b}
 C {lab_pin.sym} 1460 2670 0 1 {name=l502 lab=xdown}
 C {lab_pin.sym} 1460 2700 0 1 {name=l503 lab=xdown}
 T {makes MD a diode during the start-up pulse, PMOS for no leakage when off} 1380 2745 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 2920 0 0 {name=CD model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 2890 0 1 {name=l504 lab=bias_down}
-C {lab_pin.sym} 1700 2950 0 1 {name=l505 lab=vss}
-T {decap to vss} 1640 2965 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 2920 0 0 {name=MA1X l=1u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 2950 0 1 {name=l630 lab=bias_down}
+C {lab_pin.sym} 1420 2920 0 0 {name=l631 lab=xdown}
+C {lab_pin.sym} 1460 2890 0 1 {name=l632 lab=amp_tail}
+C {lab_pin.sym} 1460 2920 0 1 {name=l633 lab=amp_tail}
+T {crossed half, 1.3u: pair gm 0.35 of a plain pair's at the same current} 1380 2965 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2920 0 0 {name=MA2X l=1u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 2950 0 1 {name=l634 lab=amp_mirror}
+C {lab_pin.sym} 1680 2920 0 0 {name=l635 lab=half_vdd}
+C {lab_pin.sym} 1720 2890 0 1 {name=l636 lab=amp_tail}
+C {lab_pin.sym} 1720 2920 0 1 {name=l637 lab=amp_tail}
+T {crossed half on half_vdd, keeps both mirror sides at Itail/2} 1640 2965 0 0 0.16 0.16 {}
 T {Half-supply divider} 2100 2590 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2700 0 0 {name=MH1A l=16u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2730 0 1 {name=l506 lab=mh_1}
