@@ -13,7 +13,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/asdm.toml
 CONFIGS  := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
 
-.PHONY: all netlists layout layout-plot extracted tcltest signoff sim test plots crossings \
+.PHONY: all netlists layout layout-plot extracted wiring tcltest signoff sim test plots crossings \
         blocks records model-check model-params datasheet-plots clean
 
 all: netlists
@@ -44,7 +44,7 @@ build/spice/asdm.spice: spice/asdm.spice spice/asdm_wiring.spice
 	awk 'FNR == NR { wiring = wiring $$0 "\n"; next } \
 	     /^\.ends asdm/ { printf "%s", wiring } { print }' \
 	    spice/asdm_wiring.spice spice/asdm.spice > $@
-	@grep -q '^cw_p ' $@ || { echo "no wiring in $@"; exit 1; }
+	@grep -q '^cw' $@ || { echo "no wiring in $@"; exit 1; }
 
 build/macro/asdm.spice: spice/asdm.spice $(NETLISTS)
 	@mkdir -p build/macro
@@ -98,6 +98,17 @@ build/folded/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml tcl
 	grep -v '^[[:space:]]*extracted[[:space:]]*=' signoff/$*.toml > build/folded/$*.magic.toml
 	signoff extract build/folded/$*.magic.toml $*
 	tclsh tcl/fold.tcl build/extracted/$*.spice build/xschem/$*.spice $@
+
+# ----------------------------------------------------------------------------
+# Wiring of the drawn top
+# ----------------------------------------------------------------------------
+# The flat extraction of the macro less the blocks' own extractions gives
+# the capacitors that the benches put beside the blocks.  The file is
+# committed, so this runs after the top or a block is redrawn.
+wiring: layout extracted build/macro/asdm.spice
+	signoff extract signoff/asdm_macro.toml asdm
+	tclsh tcl/wiring.tcl build/extracted/asdm.spice spice/asdm.spice spice/asdm_wiring.spice \
+	    $(FOLDED_CELLS:%=build/extracted/%.spice)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

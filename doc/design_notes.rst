@@ -397,7 +397,8 @@ diodes are series stacks of long units 0.3u wide per finger, and the PMOS
 reference fingers are 0.15u/24u (``pref``) and 0.15u/16u (``pbal``), so each
 diode runs at a higher current density than before. The down diode must keep
 the 0.3u/40u geometry of the down units, and its ``Vgs`` is only 0.10 V at
-``ff_hot``. Its gate is therefore driven by an amplifier (PMOS pair 4u/1u,
+``ff_hot``. Its gate is therefore driven by an amplifier (PMOS pair 4u/1u, since split into 2.7u straight
+and 1.3u crossed halves (3.22),
 tail of two tail units in series, NMOS load at the density of the down
 diode) that holds its drain ``xdown`` at ``half_vdd``. The down units'
 drains follow ``p``, whose mean is the trip point of ``inv1``, designed near
@@ -923,6 +924,105 @@ row is met with this error in the circuit. A reference that tracks the trip
 point, a scaled copy of the first stage with its input on its output, would
 remove it, but the smallest copy that keeps the first stage's channel
 lengths draws about 26 nA at ``tt``.
+
+3.22 Down loop damped by a split input pair
+-------------------------------------------
+
+A BAL step enters the down loop as a current into ``xdown``. The loop
+integrates the error on ``CDC``, so the response of ``Idown`` has a zero at
+``gm_A/CDC``, and to return ``xdown`` to ``half_vdd`` the down diode must also
+carry away the charge ``CDC*dV(bias_down)``. Even a well-damped loop
+therefore overshoots by about ``gm_A/gm_MD``, which was 0.30 with the 4u/1u
+pair at ``Im/8``. A larger ``CDC`` keeps that ratio and the ratio of the
+right-half-plane zero ``gm_MD/CDC`` to the crossover. The drawn block adds
+capacitance at ``xdown`` and ``bias_down``, which lowers the second pole, and
+the step row of ``signoff/asdm_bias.toml`` (``bias_step``, BAL 16 to 24)
+read an overshoot of 35.4%, 32.0% and 36.5% on the extraction at ``tt``,
+``ss_cold`` and ``ff_hot`` against at most 20%. ``CDC`` grown by 300 fF and
+700 fF gave 32.5% and 31.8% at ``tt`` on the schematic.
+
+Each input of the pair is now split into 2.7u straight and 1.3u crossed
+(``XMA1X``, ``XMA2X``), which leaves 0.35 of the pair's ``gm`` at the same
+tail current and mirror density, so the block draws the same current.
+``CDC`` is 16u x 16u and ``CD`` is removed, which cost about one point of
+overshoot and some start-up time. The loop gain was taken by Tian's method
+at ``bias_down`` on the schematic with the old drawing's extracted wiring
+added, and is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin before
+     - Phase margin after
+     - Crossover after
+     - ``gm_A/gm_MD`` after
+   * - ``tt``
+     - 41.6 degrees
+     - 69.0 degrees
+     - 2.58 kHz
+     - 0.10
+   * - ``ss_cold``
+     - 47.2 degrees
+     - 70.2 degrees
+     - 2.36 kHz
+     - 0.095
+   * - ``ff_hot``
+     - 43.8 degrees
+     - 72.4 degrees
+     - 2.07 kHz
+     - 0.083
+
+``signoff run signoff/asdm_bias.toml`` on the redrawn block gives an
+overshoot of 14.4%, 11.8% and 9.0% and a settling of 40.0 us, 36.1 us and
+55.5 us at ``tt``, ``ss_cold`` and ``ff_hot``. Settling is now set by the
+recovery of ``Iup`` through the fold mirror.
+
+A lower ``gm`` also lowers the amplifier's slew current, and the start of
+the block depends on how fast the amplifier follows the bias chain out of
+the start-up kick. The variants below were run on the schematic with the
+drawn wiring, in the ``bias_step`` deck with the step moved to 800 us. The
+start-up column is the last time ``Idown`` lies outside 1% after a dead
+supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Overshoot, ``tt``
+     - Start-up, ``tt``
+     - Start-up, ``ff_hot``
+   * - 4u pair, ``CDC`` 18u, ``CD``
+     - 35.2%
+     - 192 us
+     - 249 us
+   * - split 0.25, ``CDC`` 18u
+     - 7.3%
+     - 452 us
+     - not run
+   * - split 0.3, ``CDC`` 16u, no ``CD``
+     - 11.7%
+     - 255 us
+     - about 400 us
+   * - split 0.35, ``CDC`` 16u, no ``CD`` (adopted)
+     - 14.3%
+     - 168 us
+     - 342 us
+
+A nulling resistor in series with ``CDC`` would need at least 14 MOhm
+(``1/gm_MD``), about 10,000 squares of ``rhigh`` with about 0.5 pF to the
+substrate, and an ideal 5 to 30 MOhm moved the overshoot by less than one
+point. A tail of ``Im/32`` gave 5.5% but left ``xdown`` 8 mV low 400 us after
+the start, and a four-unit load settled in 325 us to 430 us.
+
+At ``ff_hot`` the amplifier's mirror diode sits at 70 mV against 102 mV on
+``bias_down``, and its copy error over the lower ``gm`` moves the down
+drain offset of the ``bias`` testbench from -4.0 mV to -13.7 mV. ``Idown``
+moves by -0.2%, and every bias row holds. In ``bias_startup`` of
+``benches/crossings.toml`` ``Idown`` settles to 1% in 199 us, 173 us and
+398 us at ``tt``, ``ss_cold`` and ``ff_hot``, against 148 us, 179 us and
+120 us before. The macro's ``startup`` row reads the third rising edge of
+``y``, 68.9 us at ``ss_cold`` with the folded extractions.
 
 4. Simulation
 =============
@@ -1902,7 +2002,7 @@ still meets its 54 dB stretch row, and the excess stays open in
 The ``sg13_lv`` model cards state a valid range of L from 0.13 um to 10 um
 and of W from 0.15 um to 10 um, in the header of each model of the kit's
 low-voltage MOS parameters. Counted per finger (W/ng), 102 of the macro's
-178 MOS devices lie beyond it: all 28 of the OTA, 66 of the 122 in the bias
+180 MOS devices lie beyond it: all 28 of the OTA, 66 of the 124 in the bias
 block and 8 of the 28 in the core. Every one of them is beyond it in length
 only. Since the OTA's output mirror was redrawn as three 10 um fingers, no
 finger is wider than 10 um.
@@ -2254,3 +2354,93 @@ OTA gave the figures below.
      - 47.03 dB
      - 45.96 dB
      - at least 50 dB
+
+10. Bias block layout
+=====================
+
+The bias block ``asdm_bias`` is drawn by ``layout/asdm_bias.tcl`` as columns
+of flat kit units, each in its own guard ring, with vertical Metal3 tracks
+between the columns and a Metal4 band under the Metal5 supply rails. From
+west to east the columns hold the reference stacks, the mirrors, the FREQ
+array, the logic, the two BAL columns and the loads. The block measures
+295.4 um by 226.6 um.
+
+10.1 Matching
+-------------
+
+The FREQ units (0.15u/24u on ``pref``) fill one column of 74 units with a
+dummy at each end, and the BAL units (0.15u/16u on ``pbal``) two columns of
+127 units with five dummies. Each leg is placed in mirrored pairs about the
+array's centre, so every leg's centroid lies within 0.02 of a row of the
+centre except the single units: ``XMPF0`` is half a row off, and ``XMB0``
+half a column and half a row, with the spare dummy as its mirror. The
+reference stack and its copies sit side by side in one orientation. Stacks
+alternate drain and source, so every inner node stays on one side, and long
+gates stay single gates. The capacitors are plain ``cap_cmim`` units.
+
+10.2 Down loop and pins
+-----------------------
+
+The loads column is the east column. In the macro it lies under the
+oscillator core's bias columns, and the BAL array beside it keeps ``xdown``
+short. The down loop and the up diodes sit at its top, with ``bias_down``
+and ``bias_up`` on its east side only, so each stays on one track up to its
+pin at the north-east corner. ``CDC`` takes its bottom plate to the east
+channel on Metal4, and a well on a signal net is tapped on that net's side.
+Every device on ``start`` sits beside ``CST``, and ``start_b`` runs in the
+west channel of the loads with a ``vss`` shield. The wiring at ``tt`` is
+110.6 fF on ``xdown``, 45.2 fF on ``bias_down`` and 87.8 fF on
+``amp_mirror``, 3562 fF over the block. The pins are listed below in cell
+coordinates (um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - ``bias_down``
+     - Metal4
+     - north edge, x 293.04 to 293.44
+   * - ``bias_up``
+     - Metal4
+     - north edge, x 291.44 to 291.84
+   * - ``bias_tail``
+     - Metal4
+     - west edge, y 225.48 to 226.08
+   * - ``iref``
+     - Metal4
+     - south edge, x 6.2 to 6.6
+   * - ``bal0`` to ``bal4``, ``freq0`` to ``freq3``
+     - Metal4
+     - south edge, centres at x 131.32, 132.92, 133.72, 134.52, 135.32,
+       136.12, 136.92, 137.72 and 138.52
+   * - ``vss``, ``vdd``
+     - Metal5
+     - rails at y 28.7 to 30.7 and 31.7 to 33.7, full width
+
+10.3 Failures met
+-----------------
+
+- Via1 was painted on terminals that the generator already covers with
+  Metal2 and its own vias, which gave 286 V1.b errors. Via1 is placed on
+  the guard-ring taps only.
+- The first drawing added 218 fF on ``xdown`` and 79 fF on ``bias_down``,
+  and the step overshot 39.7% and settled in 151.6 us at ``tt``. The down
+  loop was gathered under the north pins with the BAL array beside it,
+  array gates leave on the ``vdd`` side, and ``xdown``, ``bias_down``,
+  ``amp_mirror`` and ``fold`` get an empty slot on either side. The
+  overshoot that remained was the loop's own (3.22).
+- ``start`` first ran on a band row across the block, where 63 fF of wiring
+  stood against the 96 fF of ``CST``, and the extracted block stayed idle
+  until about 360 us at ``ss_cold``. The start devices were moved beside
+  ``CST``, which left 21 fF on ``start``.
+- The long 0.15 um fingers carry most of their poly outside the channel, so
+  ``pref`` and ``pbal`` extract 0.80 pF and 0.95 pF of extra capacitance.
+  Cutting the gate-contact metal made no difference.
+
+10.4 Fault
+----------
+
+The layout fault ``bias_bal_leg_short`` types ``XMB4`` with 15 units
+instead of 16 in the script, and LVS catches it.

@@ -146,6 +146,18 @@ proc wire {layer x1 y1 x2 y2} {
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
+# A pin's run ends exactly on the macro's edge, so it does not widen the
+# abstract.
+proc edge_wire {layer x1 y1 x2 y2} {
+    global wire_width
+    set half [expr {$wire_width/2.0}]
+    if {$x1 == $x2} {
+        paint_rect $layer [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2
+    } else {
+        paint_rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y2 + $half}]
+    }
+}
+
 proc layer_level {layer} {
     return [dict get {metal3 3 metal4 4 metal5 5} $layer]
 }
@@ -210,7 +222,7 @@ set drop_x [expr {$macro_width - $rail_width - 2.0}]
 via 4 $yx $yy
 wire metal5 $yx $yy $drop_x $yy
 via 4 $drop_x $yy
-wire metal4 $drop_x $yy $macro_width $yy
+edge_wire metal4 [expr {$drop_x - $wire_width/2.0}] $yy $macro_width $yy
 set macro_pin(y) [list metal4 [expr {$macro_width - 0.2}] $yy]
 
 # ----------------------------------------------------------------------------
@@ -218,12 +230,12 @@ set macro_pin(y) [list metal4 [expr {$macro_width - 0.2}] $yy]
 # ----------------------------------------------------------------------------
 foreach port {inp inn} {
     lassign [pin_at asdm_ota $port] x y layer
-    wire $layer $x $y $x $macro_height
+    edge_wire $layer $x $y $x $macro_height
     set macro_pin($port) [list $layer $x [expr {$macro_height - 0.2}]]
 }
 foreach port {iref freq3 freq2 freq1 freq0 bal4 bal3 bal2 bal1 bal0} {
     lassign [pin_at asdm_bias $port] x y layer
-    wire $layer $x $y $x 0
+    edge_wire $layer $x $y $x 0
     set macro_pin($port) [list $layer $x 0.2]
 }
 
