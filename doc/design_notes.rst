@@ -2444,3 +2444,132 @@ coordinates (um).
 
 The layout fault ``bias_bal_leg_short`` types ``XMB4`` with 15 units
 instead of 16 in the script, and LVS catches it.
+
+11. Macro layout
+================
+
+The macro ``asdm`` is drawn by ``layout/asdm.tcl``, which reads the three
+blocks' GDS, places them and draws only the top's wires. The oscillator core
+sits between the OTA above it and the bias block below it. The OTA is placed
+so that its ``out`` pin lies over the core's ``p`` spine column, so ``p`` is
+one straight Metal4 run from the core into the OTA, between the core's
+``vdd`` and ``vss`` columns. The bias block is placed so that its
+``bias_down`` pin lies under the core's ``bias_down`` column, and
+``bias_up`` jogs 1.6 um on Metal5 across it to its pin. ``bias_tail`` runs up
+the west channel on Metal3 from the bias block to the OTA, ``y`` leaves the
+core's column eastwards on Metal5 and drops to Metal4 under the ``vss`` rail
+to the east edge. No ``y``, ``kick`` or trim line runs beside or across
+``p`` or a bias line. ``vdd`` is a Metal5 rail on the west edge and ``vss``
+one on the east edge, and each block's rails and the core's supply columns
+are strapped to them. The macro measures 333.5 um by 557.5 um.
+
+11.1 Pins
+---------
+
+Every port of the macro is a pin on metal at its edge. The table below gives
+the pin map in macro coordinates (um), origin at the lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Place
+   * - ``vdd``
+     - west
+     - Metal5
+     - x 0 to 3, full height
+   * - ``vss``
+     - east
+     - Metal5
+     - x 330.46 to 333.46, full height
+   * - ``inp``, ``inn``
+     - north
+     - Metal4
+     - x 152.96 to 153.36 and 158.96 to 159.36
+   * - ``y``
+     - east
+     - Metal4
+     - y 301.34 to 301.74
+   * - ``iref``
+     - south
+     - Metal4
+     - x 27.02 to 27.42
+   * - ``bal0``, ``bal1`` to ``bal4``, ``freq0`` to ``freq3``
+     - south
+     - Metal4
+     - x 151.94 to 152.34, then 153.54 to 159.54 at a 0.8 um pitch
+
+Magic writes the LEF abstract (``build/layout/asdm.lef``) beside the GDS
+with ``lef write -hide``: ``CLASS BLOCK``, the pins above, and every layer
+of the inner drawing under obstructions, so that the patch's router cannot
+run over ``p`` or the bias lines.
+
+11.2 Wiring of the top
+----------------------
+
+``make wiring`` extracts the drawn macro flat with capacitance only and
+subtracts each block's own extraction with ``tcl/wiring.tcl``. A pair that
+joins a top net to a net inside a block is added to that top net's
+capacitance to ``vss``, because the benches reach a block only through its
+ports. The result is ``spice/asdm_wiring.spice``, which ``make netlists``
+puts beside the three instances of the simulated top cell, and never into
+the top cell that LVS reads. The largest values are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Capacitance
+   * - ``vdd`` to ``vss``
+     - 62.97 fF
+   * - ``bias_tail`` to ``vss``
+     - 14.48 fF
+   * - ``bias_up`` to ``vss``
+     - 3.45 fF
+   * - ``bias_down`` to ``bias_up``
+     - 2.93 fF
+   * - ``p`` to ``vss``
+     - 2.51 fF
+   * - ``y`` to ``vss``
+     - 1.26 fF
+   * - ``bias_up`` to ``vdd``
+     - 1.11 fF
+   * - ``bias_tail`` to ``vdd``
+     - 0.96 fF
+   * - neighbouring trim pins
+     - 0.74 fF each
+   * - ``bias_down`` to ``vss``
+     - 0.51 fF
+   * - ``p`` to ``vdd``
+     - 0.49 fF
+
+No pair of ``y`` with ``p`` or a bias line reaches 0.01 fF. Before the top
+was drawn the benches carried an estimate of 10 fF a net on ``p`` and the
+three bias lines.
+
+11.3 Failures met
+-----------------
+
+- The first bias block had its bias pins at the west end of its north edge.
+  With ``bias_down`` under the core's column, the block stood 240 um east of
+  the core while the OTA stood 290 um west of it, and the macro came out
+  580.7 um by 559.1 um. The bias block's columns were mirrored so that its
+  bias pins sit at its north-east corner (10.2), which gave 333.5 um by
+  557.5 um.
+- The pin runs ended half a wire width past the edge, which moved the LEF's
+  origin to 0.2 um and widened the abstract. Pin runs now end on the edge.
+
+11.4 Sign-off of the macro
+--------------------------
+
+``signoff/asdm_macro.toml`` lists only the cell ``asdm``, with the LEF. Its
+schematic, ``build/macro/asdm.spice``, joins the three leaf netlists and the
+top cell. It judges DRC in the kit's KLayout deck, LVS, the LEF and one row
+on the flat capacitance-only extraction: the input-referred offset at
+FREQ 6, BAL 15 from the three DC points of ``benches/offset.sp``, within
+1 mV. ``signoff run signoff/asdm_macro.toml`` gave -0.221 mV, 0.221 mV and
+-0.249 mV at ``tt``, ``ss_cold`` and ``ff_hot``. The planted fault
+``y_via_missing`` leaves out the via that takes ``y`` down to Metal4 before
+the ``vss`` rail, and LVS catches it.

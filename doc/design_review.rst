@@ -10,7 +10,8 @@ Design review of the ASDM plan
 ===========
 
 The plan was reviewed before design work by reviewers who had no part in it,
-and the first cut and the revised plan were reviewed again (R9 to R17).
+the first cut and the revised plan were reviewed again (R9 to R17), and
+the plan for the drawn OTA, bias block and macro once more (R18 to R25).
 Each finding below is listed with its failing case, its severity, the fix
 taken into the plan, and the test or run that covers it. A finding whose
 cover is not built yet says so and stays open in ``signoff/pending``.
@@ -227,3 +228,56 @@ cover is not built yet says so and stays open in ``signoff/pending``.
        the sign-off's LVS matches the folded netlist (58 devices, 6 ports)
        with all 427.3 fF of wiring kept, and the ``osc`` bench at ``tt``
        gives a step ratio of 0.1232 on either netlist.
+   * - R22
+     - The amplifier that holds ``xdown`` at ``vdd/2`` through
+       ``bias_down`` had rung with a period of about 60 us, drawing adds
+       capacitance at ``amp_mirror`` and ``bias_down``, and the drafted
+       block rows (``Gm`` from a DC sweep, ``Ic/Im`` from an operating
+       point) cannot see a drawing.
+     - serious
+     - The bias block's rows are the overshoot and settling of ``Idown``
+       after a BAL step on its extraction, and the OTA's row is the -3 dB
+       frequency of its ``Gm`` from ``.ac``. The first drawn bias block
+       overshot 32% to 37%, so the amplifier's input pair was split into
+       straight and crossed halves and ``CDC`` set to 16u x 16u (design
+       notes 3.22).
+     - ``signoff run signoff/asdm_bias.toml``: 14.4%, 11.8% and 9.0%
+       overshoot, 40.0, 36.1 and 55.5 us settling at ``tt``, ``ss_cold``
+       and ``ff_hot``. ``signoff run signoff/asdm_ota.toml``: 7.12, 7.69
+       and 6.52 kHz (design notes 9.3).
+   * - R23
+     - ``spice/asdm.spice`` held four ideal wire capacitors, which the
+       sign-off's LVS refuses, and the flat extraction's net totals already
+       hold the blocks' own parts.
+     - serious
+     - The top cell holds only the three instances. The macro's LVS
+       schematic ``build/macro/asdm.spice`` joins it with the leaf
+       netlists, and the top's wiring, the flat extraction less each
+       block's own, is put beside the instances of the simulated top cell
+       only (``make wiring``, ``tcl/wiring.tcl``).
+     - The macro's LVS in ``signoff run signoff/asdm_macro.toml``,
+       ``tests/wiring.test``, and the wiring values of design notes 11.2.
+   * - R24
+     - ``ota_tail_width`` and ``ota_mirror_area`` patched only the OTA's
+       schematic, so with the OTA drawn they would have tested nothing.
+     - serious
+     - Each patch writes the same slip into ``xschem/asdm_ota.sch`` and
+       ``layout/asdm_ota.tcl``, and its build rebuilds the netlists and the
+       OTA's folded extraction, so LVS still matches and only the aimed row
+       can catch it.
+     - The faults of ``signoff run signoff/asdm.toml``: ``duty_slope`` and
+       ``sndr`` fail at every corner with the OTA drawn (design notes 9.5).
+   * - R25
+     - No row saw coupling in the drawn top, the core's ports leave on
+       Metal4 columns at a 1.2 um pitch beside ``y``, and a LEF that shows
+       the inner metal would let the patch's router run logic over ``p`` and
+       the bias lines.
+     - serious
+     - ``p`` and the bias lines get their own columns and channels with no
+       ``y``, ``kick`` or trim line beside them, the macro's row is the
+       input-referred offset at FREQ 6, BAL 15 on its flat extraction, the
+       top's capacitances, coupling included, enter the macro's benches,
+       and the LEF hides the inner drawing under obstructions.
+     - ``offset_fixed_codes`` in ``signoff run signoff/asdm_macro.toml``:
+       -0.221, 0.221 and -0.249 mV against 1 mV. No pair of ``y`` with
+       ``p`` or a bias line reaches 0.01 fF (design notes 11.2).
