@@ -99,14 +99,24 @@ build/folded/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml tcl
 	signoff extract build/folded/$*.magic.toml $*
 	tclsh tcl/fold.tcl build/extracted/$*.spice build/xschem/$*.spice $@
 
+# The macro's flat extraction folds against its joined schematic.
+extracted: build/folded/asdm.spice
+
+build/folded/asdm.spice: build/layout/asdm.gds build/macro/asdm.spice signoff/asdm_macro.toml \
+                         tcl/fold.tcl
+	@mkdir -p build/folded
+	grep -v '^[[:space:]]*extracted[[:space:]]*=' signoff/asdm_macro.toml \
+	    > build/folded/asdm_macro.magic.toml
+	signoff extract build/folded/asdm_macro.magic.toml asdm
+	tclsh tcl/fold.tcl build/extracted/asdm.spice build/macro/asdm.spice $@
+
 # ----------------------------------------------------------------------------
 # Wiring of the drawn top
 # ----------------------------------------------------------------------------
 # The flat extraction of the macro less the blocks' own extractions gives
 # the capacitors that the benches put beside the blocks.  The file is
 # committed, so this runs after the top or a block is redrawn.
-wiring: layout extracted build/macro/asdm.spice
-	signoff extract signoff/asdm_macro.toml asdm
+wiring: extracted
 	tclsh tcl/wiring.tcl build/extracted/asdm.spice spice/asdm.spice spice/asdm_wiring.spice \
 	    $(FOLDED_CELLS:%=build/extracted/%.spice)
 

@@ -126,6 +126,117 @@ proc ::asdm::fold::read_netlist {path} {
     return $netlist
 }
 
+# The subcircuit top of a file that also defines the cells it instantiates,
+# flattened into the form read_netlist returns.  Instance names join
+# their nets and devices by an underscore (xbias and nim give xbias_nim),
+# as Magic names the nets of a flat extraction.
+proc ::asdm::fold::read_flat {path top} {
+    if {![file readable $path]} {
+        error "fold: no netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # subcircuits, each its ports and lines of words
+    set cells [dict create]
+    set current {}
+    set number 0
+    set lines {}
+    foreach raw [split $text \n] {
+        incr number
+        set line [string trim $raw]
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "fold: $path:$number continues no line"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        } else {
+            lappend lines [list $number $line]
+        }
+    }
+    foreach entry $lines {
+        lassign $entry number line
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {
+                set current [lindex $words 1]
+                dict set cells $current [dict create ports [lrange $words 2 end] lines {}]
+            }
+            .ends {
+                set current {}
+            }
+            .end {
+            }
+            default {
+                if {$current eq ""} {
+                    error "fold: $path:$number: '$line' stands outside a subcircuit"
+                }
+                set body [dict get $cells $current lines]
+                lappend body [list "$path:$number" $words]
+                dict set cells $current lines $body
+            }
+        }
+    }
+    if {![dict exists $cells $top]} {
+        error "fold: $path defines no subcircuit $top"
+    }
+
+    set ports [dict get $cells $top ports]
+    set netlist [dict create name $top ports $ports devices {} parasitics {}]
+    set port_map [dict create]
+    foreach port $ports {
+        dict set port_map $port $port
+    }
+    flatten_cell $cells $top {} $port_map netlist
+    return $netlist
+}
+
+# Appends the devices of one instance of cell to the netlist, with its
+# devices and inner nets named under prefix and its ports on the nets of
+# port_map.
+proc ::asdm::fold::flatten_cell {cells cell prefix port_map netlist_name} {
+    upvar 1 $netlist_name netlist
+    foreach entry [dict get $cells $cell lines] {
+        lassign $entry where words
+        set name [lindex $words 0]
+        set positional [lsearch -all -inline -not -regexp [lrange $words 1 end] {=}]
+        set child [lindex $positional end]
+        if {[string match -nocase x* $name] && [dict exists $cells $child]} {
+            set nodes [lrange $positional 0 end-1]
+            set child_ports [dict get $cells $child ports]
+            if {[llength $nodes] != [llength $child_ports]} {
+                error "fold: $where: $name has [llength $nodes] nets for the\
+                    [llength $child_ports] ports of $child"
+            }
+            set child_map [dict create]
+            foreach port $child_ports node $nodes {
+                dict set child_map $port [flat_net $prefix $port_map $node]
+            }
+            flatten_cell $cells $child "$prefix[string tolower $name]_" $child_map netlist
+            continue
+        }
+        if {[string match -nocase c* $name] && ![string match -nocase x* $name]} {
+            error "fold: $where: a capacitor '$name' in a schematic is not folded"
+        }
+        set device [device $words $where]
+        dict set device name $prefix$name
+        dict set device nodes [lmap node [dict get $device nodes] \
+            {flat_net $prefix $port_map $node}]
+        dict lappend netlist devices $device
+    }
+}
+
+proc ::asdm::fold::flat_net {prefix port_map net} {
+    if {[dict exists $port_map $net]} {
+        return [dict get $port_map $net]
+    }
+    return $prefix$net
+}
+
 # One X line: MOS of four nodes or cap_cmim of two, with key=value sizes.
 proc ::asdm::fold::device {words where} {
     set name [lindex $words 0]
@@ -480,11 +591,11 @@ proc ::asdm::fold::folded_cap {device units} {
 # extraction and of the result.
 proc ::asdm::fold::fold_files {extracted_path schematic_path out_path} {
     set extracted [read_netlist $extracted_path]
-    set schematic [read_netlist $schematic_path]
+    set schematic [read_flat $schematic_path [dict get $extracted name]]
     set text [fold $extracted $schematic]
     set devices 0
     foreach line [split $text \n] {
-        if {[string match {X*} $line]} {
+        if {[string match -nocase {X*} $line]} {
             incr devices
         }
     }

@@ -90,5 +90,41 @@ test fold-12 {the command exits non-zero and names the device} -body {
     list $status [string match {*XMP:*} $message] [file exists $out]
 } -result {1 1 0}
 
+# ----------------------------------------------------------------------------
+# Flat extraction of a top cell
+# ----------------------------------------------------------------------------
+# Instance xa's input device is drawn as three fingers and xb's as one, and
+# each tail as two halves.  Inner nets take the instance's name.
+proc fold_top_case {} {
+    global cases
+    return [::asdm::fold::fold \
+        [::asdm::fold::read_netlist [file join $cases fold_top_extracted.spice]] \
+        [::asdm::fold::read_flat [file join $cases fold_top.spice] fold_top]]
+}
+
+test fold-top-1 {a top cell's instances are flattened under their names} -body {
+    lrange [folded_line [fold_top_case] xa_XMIN] 0 9
+} -result {xa_XMIN mid in xa_tail vss sg13_lv_nmos w=3u l=1u ng=3 m=1}
+
+test fold-top-2 {a finger of the second instance folds on its own nets} -body {
+    lrange [folded_line [fold_top_case] xb_XMT1] 0 9
+} -result {xb_XMT1 xb_tail bias vss vss sg13_lv_nmos w=2u l=5u ng=2 m=1}
+
+test fold-top-3 {a top cell that the file does not define fails} -body {
+    ::asdm::fold::read_flat [file join $cases fold_top.spice] fold_none
+} -returnCodes error -match glob -result {*defines no subcircuit fold_none*}
+
+test fold-top-4 {an instance with too few nets fails} -body {
+    set path [file join [::tcltest::temporaryDirectory] fold_short.spice]
+    set channel [open $path w]
+    puts $channel ".subckt fold_cell a b\nXM1 a b b b sg13_lv_nmos w=1u l=1u\n.ends"
+    puts $channel ".subckt fold_top a b\nxa a fold_cell\n.ends"
+    close $channel
+    ::asdm::fold::read_flat $path fold_top
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*xa has 1 nets for the 2 ports*}
+
 rename fold_case {}
+rename fold_top_case {}
 rename folded_line {}
