@@ -2569,7 +2569,75 @@ schematic, ``build/macro/asdm.spice``, joins the three leaf netlists and the
 top cell. It judges DRC in the kit's KLayout deck, LVS, the LEF and one row
 on the flat capacitance-only extraction: the input-referred offset at
 FREQ 6, BAL 15 from the three DC points of ``benches/offset.sp``, within
-1 mV. ``signoff run signoff/asdm_macro.toml`` gave -0.221 mV, 0.221 mV and
--0.249 mV at ``tt``, ``ss_cold`` and ``ff_hot``. The planted fault
+1 mV. The flat extraction is folded against the joined schematic as the
+blocks are (12). ``signoff run signoff/asdm_macro.toml`` gave -0.220 mV,
+0.222 mV and -0.249 mV at ``tt``, ``ss_cold`` and ``ff_hot``, and -0.221 mV,
+0.221 mV and -0.249 mV on Magic's unfolded flat netlist before. The planted fault
 ``y_via_missing`` leaves out the via that takes ``y`` down to Metal4 before
 the ``vss`` rail, and LVS catches it.
+
+12. Sign-off on the extracted blocks
+====================================
+
+Magic extracts every drawn finger and dummy as a device of its own, and the
+simulation cost grows with the device count. ``tcl/fold.tcl`` folds Magic's
+capacitance-only extraction back into the schematic's instances: shorted
+dummies are dropped, the fingers of each instance are summed into one device
+of the schematic's name, with their junction areas and perimeters added,
+matched units drawn as separate instances stay separate, so each keeps its
+own mismatch draw, and every parasitic capacitor is kept. ``make extracted``
+writes the folded netlists into ``build/folded/``, and every configuration
+takes them through the sign-off's ``extracted`` key, which accepts a netlist
+that matches the schematic and holds at least half of Magic's capacitance.
+The macro's flat extraction is folded against its joined schematic, which
+``read_flat`` flattens under the instance names that Magic gives the inner
+nets (``xbias_nim``). The load of ``y``, the kit's ``sg13g2_buf_1``, is
+taken from the kit's own drawing, so no part of a deck's circuit stays a
+schematic. The device counts are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Schematic
+     - Magic's extraction
+     - Folded
+   * - ``asdm_osc``
+     - 58
+     - 96
+     - 58
+   * - ``asdm_ota``
+     - 28
+     - 41
+     - 28
+   * - ``asdm_bias``
+     - 130
+     - 342
+     - 130
+   * - ``asdm``, flat
+     - 216
+     - 479
+     - 216
+
+One trim point at ``tt`` (``signoff sim signoff/asdm.toml trim --corner tt
+--samples 0``, the trim at 0.6 V and 27 C and the four held points, before
+the down loop was changed in 3.22) took 373.6 s of CPU on the folded
+extractions and 335.7 s on the schematics, run side by side, 11% more. The
+same command repeated on the final blocks took 343.2 s and 312.3 s, so such
+figures vary by about 10% between runs on this machine. The macro's own
+configuration took 350 s of CPU on Magic's flat netlist and 198 s on the
+folded one.
+
+The whole ``signoff run signoff/asdm.toml`` took 101.9 CPU minutes with
+every block extracted. The testbench table of the run of 930e173, with the
+OTA and the bias block as schematics, adds up to 83.8 minutes for the same
+configuration. The trim bench's 55 runs took about 58 minutes of it, each about
+11 records of one cycle. Two ways to cut the cost of a record were tried
+and not taken:
+
+- ``reltol=1e-3`` moved the period and high time of a trim record by less
+  than 0.001%, but saved only 7% of a trim run, and a ``startup`` run at
+  ``ff_hot`` stopped with a timestep too small.
+- Node sets from the first operating point cut the next operating point
+  from 463 to 46 iterations when nothing changed, but a BAL step sent it
+  back to gmin stepping (578 iterations).

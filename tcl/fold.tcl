@@ -58,10 +58,9 @@ proc ::asdm::fold::area {value} {
 # Reading
 # ----------------------------------------------------------------------------
 
-# One flat subcircuit: a dict of name, ports, devices (each a dict of
-# name, kind, nodes, model and params) and parasitics (lines kept as read).
-# Every line that is not understood is an error.
-proc ::asdm::fold::read_netlist {path} {
+# The lines of a netlist file with their continuations joined, each with
+# its line number.
+proc ::asdm::fold::joined_lines {path} {
     if {![file readable $path]} {
         error "fold: no netlist $path"
     }
@@ -69,7 +68,6 @@ proc ::asdm::fold::read_netlist {path} {
     set text [read $channel]
     close $channel
 
-    # continuation lines
     set lines {}
     set number 0
     foreach raw [split $text \n] {
@@ -84,7 +82,14 @@ proc ::asdm::fold::read_netlist {path} {
         }
         lappend lines [list $number $line]
     }
+    return $lines
+}
 
+# One flat subcircuit: a dict of name, ports, devices (each a dict of
+# name, kind, nodes, model and params) and parasitics (lines kept as read).
+# Every line that is not understood is an error.
+proc ::asdm::fold::read_netlist {path} {
+    set lines [joined_lines $path]
     set netlist [dict create name {} ports {} devices {} parasitics {}]
     set state before
     foreach entry $lines {
@@ -131,31 +136,10 @@ proc ::asdm::fold::read_netlist {path} {
 # their nets and devices by an underscore (xbias and nim give xbias_nim),
 # as Magic names the nets of a flat extraction.
 proc ::asdm::fold::read_flat {path top} {
-    if {![file readable $path]} {
-        error "fold: no netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     # subcircuits, each its ports and lines of words
     set cells [dict create]
     set current {}
-    set number 0
-    set lines {}
-    foreach raw [split $text \n] {
-        incr number
-        set line [string trim $raw]
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                error "fold: $path:$number continues no line"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-        } else {
-            lappend lines [list $number $line]
-        }
-    }
-    foreach entry $lines {
+    foreach entry [joined_lines $path] {
         lassign $entry number line
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue

@@ -45,20 +45,12 @@ proc ::asdm::wiring::read_top {path} {
     if {![file readable $path]} {
         error "wiring: no top cell $path"
     }
-    set channel [open $path r]
-    set lines {}
-    foreach raw [split [read $channel] \n] {
-        set line [string trim $raw]
-        if {[string index $line 0] eq "+"} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } elseif {$line ne "" && [string index $line 0] ne "*"} {
-            lappend lines $line
-        }
-    }
-    close $channel
-
     set top [dict create ports {} blocks {}]
-    foreach line $lines {
+    foreach entry [::asdm::fold::joined_lines $path] {
+        set line [lindex $entry 1]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
         set words [regexp -all -inline {\S+} $line]
         switch -glob -- [string tolower [lindex $words 0]] {
             .subckt { dict set top ports [lrange $words 2 end] }
