@@ -138,13 +138,13 @@ test: netlists tcltest signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-sim: netlists layout
+sim: netlists layout extracted
 	signoff sim $(CONFIG) modulate --corner tt
 	signoff sim $(CONFIG) power --corner tt
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 # The plot needs matplotlib, which CI does not install.
-plots: netlists layout
+plots: netlists layout extracted
 	signoff sim $(CONFIG) waveform --corner tt
 	python3 doc/plot_waveform.py \
 	    build/signoff/asdm.sim.waveform/spec/waveform/tt/waveform.txt doc/waveform_tt.png
@@ -158,7 +158,7 @@ model-check:
 # ----------------------------------------------------------------------------
 # The model bench fits the parameters from block runs at each corner, as
 # it does in CI, and the files it writes are kept under model/.
-model-params: netlists layout
+model-params: netlists layout extracted
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 \
 	    --out build/signoff/model
 	for corner in tt ss_cold ff_hot; do \
@@ -183,7 +183,7 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_passive_bcs,ff_passive_wcs
 
 # each block's shortest testbench, the whole macro and the drawn core at
 # the crossings
-crossings: netlists layout
+crossings: netlists layout extracted
 	signoff sim benches/crossings.toml osc ota bias modulate \
 	    --corner $(CROSSINGS) --out build/signoff/crossings
 	signoff sim benches/crossings.toml osc_devices --schematic \
@@ -200,7 +200,7 @@ blocks: netlists
 
 # one-cycle records of the sessions and of the modulate deck against
 # longer records
-records: netlists layout
+records: netlists layout extracted
 	signoff sim benches/crossings.toml records plain_records \
 	    --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/records
 

@@ -1315,6 +1315,14 @@ The CPU of the 10 MHz deck follows the time from the onset to the end of
 the window after it, which moves with the phase of the cycle at the
 onset. Over the three corners it fell from 585 s to 522 s.
 
+The first cut of the start placement printed ``t_fall``, ``t_rise`` and
+``p_level`` as figures of ``modulate``, because the sign-off reads every
+``name = value`` line of a deck's log, so the ``meas`` lines' output is
+discarded. The records of ``modulate``, ``slope`` and the macro's
+``offset`` deck live in ``benches/dc_records.spice``, which each deck
+includes after setting its codes and its list of inputs, and
+``plain_records`` inlines that file to carry the records on.
+
 5. Layout
 =========
 
@@ -2627,6 +2635,12 @@ same command repeated on the final blocks took 343.2 s and 312.3 s, so such
 figures vary by about 10% between runs on this machine. The macro's own
 configuration took 350 s of CPU on Magic's flat netlist and 198 s on the
 folded one.
+
+Once a configuration has the ``extracted`` key, ``signoff extract`` writes
+the netlist that the key names in place of Magic's, so a fold taken from it
+would fold its own output and a clean clone could not start. ``make
+extracted`` therefore extracts each cell with a copy of its configuration
+that leaves the key out (``build/folded/CELL.magic.toml``).
 
 The whole ``signoff run signoff/asdm.toml`` took 101.9 CPU minutes with
 every block extracted. The testbench table of the run of 930e173, with the
