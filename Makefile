@@ -126,7 +126,7 @@ wiring: extracted
 tcltest:
 	tclsh tests/run.tcl
 
-# Both configurations run, and either failing fails the target.
+# Every configuration runs, and any failing fails the target.
 signoff: netlists layout extracted
 	@status=0; \
 	for config in $(CONFIGS); do \

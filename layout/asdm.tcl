@@ -283,6 +283,22 @@ foreach port $ports {
     lassign $macro_pin($port) layer x y
     put_label $port $layer $x $y 1
 }
+# direction and use of each pin in the LEF
+foreach port $ports {
+    switch $port {
+        vdd     { set kind {inout power} }
+        vss     { set kind {inout ground} }
+        y       { set kind {output signal} }
+        default { set kind {input signal} }
+    }
+    lassign $macro_pin($port) layer x y
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    select area label
+    port class [lindex $kind 0]
+    port use [lindex $kind 1]
+    select clear
+}
+
 foreach net {p bias_up bias_down} {
     lassign [pin_at asdm_osc $net] x y layer
     put_label $net $layer $x $y 0
