@@ -12,7 +12,7 @@ tayra-pulse asynchronous sigma-delta modulator
 The macro converts a differential biopotential of +-10 mV full scale at a
 0.1 V common mode into one duty-cycled line ``y`` near 50 kHz. It is built
 in ``sg13_lv`` MOS and ``cap_cmim`` of IHP SG13G2, runs from 0.6 V
-(0.55 V to 0.65 V) over 0 C to 70 C and draws 112.9 nW at typical.
+(0.55 V to 0.65 V) over 0 C to 70 C and draws 113.5 nW at typical.
 
 A weak-inversion symmetrical OTA (``asdm_ota``) injects ``i = Gm*vin``
 into the node ``p`` of a relaxation oscillator (``asdm_osc``), which is
@@ -75,7 +75,7 @@ reference current ``iref`` 10 nA, sunk          source with 1 GOhm and 1 pF
 input common mode          0.1 V                100 kOhm and 1 pF at each pin
 differential input         +-10 mV full scale   DC inputs and a 10 Hz tone
 trim pins                  static levels        driven through 1 kOhm
-load on ``y``              one ``sg13g2_buf_1`` with 20 fF of wire
+load on ``y``              one ``sg13g2_buf_1`` with 20 fF of wire, the buffer from the kit's drawing
 ========================== ==================== =============================
 
 Every row is judged at the three corners below, except ``function_tt``
@@ -98,65 +98,70 @@ Corner      MOS ``vdd`` Temperature Resistors, capacitors, HBT
 -----------------------------
 
 Each row of the specification is listed below with its limit, its worst
-figure, where that figure lies and what it was simulated on. The view
-"macro, core extracted" is the whole macro with ``asdm_ota`` and
-``asdm_bias`` from their schematic netlists and the oscillator core
-``asdm_osc`` from its capacitance-only extraction. The run column names the
-command, both from the clean-clone ``.ci/run`` of commit 930e173: ``asdm``
-is ``signoff run signoff/asdm.toml`` and ``asdm_osc`` is ``signoff run
-signoff/asdm_osc.toml``. The model rows come from the ``model`` testbench
-of the first. Mismatch rows hold 10 samples at each of the four supply and
-temperature extremes of ``tt``. Every row is met, and both runs end with
-``SIGNOFF PASS``.
+figure, where that figure lies and what it was simulated on. Every drawn
+block enters the macro as its capacitance-only extraction, with Magic's
+fingers folded back into the schematic's instances (section 12.1). The view
+"macro, blocks extracted" is therefore the whole macro with the oscillator
+core, the OTA and the bias block all extracted and folded, the drawn top's
+wiring capacitance beside them, and the kit's ``sg13g2_buf_1`` from its own
+drawing as the load on ``y``. The run column names the configuration, each
+run as ``signoff run signoff/NAME.toml`` in the clean-clone ``.ci/run`` of
+commit 51c9ac3. ``asdm`` judges every locked row, and the model rows come
+from its ``model`` testbench. Mismatch rows hold 10 samples at each of the
+four supply and temperature extremes of ``tt``. Every row with a limit is
+met, and all five configurations of that run end with ``SIGNOFF PASS``.
 
-=========================== ================== ============== ========================== ===================== ============
-Row                         Limit              Worst          Where                      Simulated on          Run
-=========================== ================== ============== ========================== ===================== ============
-``function_tt``             0.2 to 0.8         0.487          tt                         macro, core extracted ``asdm``
-``function``                0.2 to 0.8         0.401          ff_hot                     macro, core extracted ``asdm``
-``startup``                 at most 200 us     49.8 us        ss_cold                    macro, core extracted ``asdm``
-``freq_trimmed``            47.5 to 52.5 kHz   48.88 kHz      ss_cold                    macro, core extracted ``asdm``
-``freq_held``               42.5 to 57.5 kHz   54.45 kHz      tt, 0.55 V, 70 C           macro, core extracted ``asdm``
-``freq_trimmed_mismatch``   47.5 to 52.5 kHz   48.71 kHz      tt, 0.55 V, 0 C, sample 8  macro, core extracted ``asdm``
-``freq_held_mismatch``      42.5 to 57.5 kHz   54.42 kHz      tt, 0.55 V, 70 C, sample 1 macro, core extracted ``asdm``
-``offset_trimmed``          +-1 mV             -0.071 mV      tt                         macro, core extracted ``asdm``
-``offset_trimmed_mismatch`` +-1 mV             -0.239 mV      tt, 0.55 V, 0 C, sample 2  macro, core extracted ``asdm``
-``offset_held``             +-3 mV             0.422 mV       ss_cold, 0.55 V, 0 C       macro, core extracted ``asdm``
-``offset_held_mismatch``    +-3 mV             -0.534 mV      tt, 0.65 V, 70 C, sample 3 macro, core extracted ``asdm``
-``offset_sigma_untrimmed``  reported           0.884 mV sigma tt, 10 samples             macro, core extracted ``asdm``
-``duty_slope``              15 to 30 /V        26.83 /V       ss_cold                    macro, core extracted ``asdm``
-``psr_step``                +-2 mV             -0.482 mV      ff_hot                     macro, core extracted ``asdm``
-``psr_ripple``              +-2 mV             0.024 mV       tt                         macro, core extracted ``asdm``
-``psr_ripple_10mhz``        +-2 mV (stretch)   0.058 mV       ff_hot                     macro, core extracted ``asdm``
-``power``                   at most 150 nW     112.9 nW       tt                         macro, core extracted ``asdm``
-``sndr``                    at least 50 dB     57.90 dB       ff_hot                     model                 ``asdm``
-``sndr_54``                 54 dB (stretch)    57.90 dB       ff_hot                     model                 ``asdm``
-``model_agreement``         at most 0.01       0.0042         ss_cold                    model against macro,  ``asdm``
-                                                                                         core extracted
-``hysteresis_step``         0.11875 to 0.13125 0.1198         ff_hot                     core alone, extracted ``asdm_osc``
-=========================== ================== ============== ========================== ===================== ============
+=========================== ================== ============== ========================== ======================= ============
+Row                         Limit              Worst          Where                      Simulated on            Run
+=========================== ================== ============== ========================== ======================= ============
+``function_tt``             0.2 to 0.8         0.488          tt                         macro, blocks extracted ``asdm``
+``function``                0.2 to 0.8         0.403          ff_hot                     macro, blocks extracted ``asdm``
+``startup``                 at most 200 us     68.6 us        ss_cold                    macro, blocks extracted ``asdm``
+``freq_trimmed``            47.5 to 52.5 kHz   48.71 kHz      tt                         macro, blocks extracted ``asdm``
+``freq_held``               42.5 to 57.5 kHz   54.31 kHz      ff_hot, 0.55 V, 70 C       macro, blocks extracted ``asdm``
+``freq_trimmed_mismatch``   47.5 to 52.5 kHz   48.74 kHz      tt, 0.55 V, 0 C, sample 8  macro, blocks extracted ``asdm``
+``freq_held_mismatch``      42.5 to 57.5 kHz   54.65 kHz      tt, 0.55 V, 70 C, sample 5 macro, blocks extracted ``asdm``
+``offset_trimmed``          +-1 mV             -0.197 mV      tt                         macro, blocks extracted ``asdm``
+``offset_trimmed_mismatch`` +-1 mV             -0.208 mV      tt, 0.55 V, 0 C, sample 2  macro, blocks extracted ``asdm``
+``offset_held``             +-3 mV             -0.354 mV      tt, 0.65 V, 70 C           macro, blocks extracted ``asdm``
+``offset_held_mismatch``    +-3 mV             -0.539 mV      tt, 0.65 V, 70 C, sample 2 macro, blocks extracted ``asdm``
+``offset_sigma_untrimmed``  reported           0.903 mV sigma tt, 10 samples             macro, blocks extracted ``asdm``
+``duty_slope``              15 to 30 /V        26.87 /V       ss_cold                    macro, blocks extracted ``asdm``
+``psr_step``                +-2 mV             -1.212 mV      ff_hot                     macro, blocks extracted ``asdm``
+``psr_ripple``              +-2 mV             0.028 mV       tt                         macro, blocks extracted ``asdm``
+``psr_ripple_10mhz``        +-2 mV (stretch)   0.026 mV       ff_hot                     macro, blocks extracted ``asdm``
+``power``                   at most 150 nW     113.5 nW       tt                         macro, blocks extracted ``asdm``
+``sndr``                    at least 50 dB     57.87 dB       ff_hot                     model                   ``asdm``
+``sndr_54``                 54 dB (stretch)    57.87 dB       ff_hot                     model                   ``asdm``
+``model_agreement``         at most 0.01       0.0042         ss_cold                    model against macro,    ``asdm``
+                                                                                         blocks extracted
+``hysteresis_step``         0.11875 to 0.13125 0.1195         ff_hot                     core alone, extracted   ``asdm_osc``
+=========================== ================== ============== ========================== ======================= ============
 
 The ranges behind the worst figures are listed below.
 
-=========================== ==========================================
+=========================== =========================================
 Row                         Range over the corners and extremes
-=========================== ==========================================
-``function``                0.401 (ff_hot) to 0.537 (ss_cold)
-``startup``                 9.3 us (ff_hot) to 49.8 us (ss_cold)
-``freq_trimmed``            48.88 kHz (ss_cold) to 49.92 kHz (tt)
-``freq_held``               45.95 kHz (ss_cold, 0.55 V, 0 C) to
-                            54.45 kHz (tt, 0.55 V, 70 C)
-``freq_trimmed_mismatch``   48.71 kHz to 50.00 kHz
-``freq_held_mismatch``      45.93 kHz to 54.42 kHz
-``offset_trimmed``          -0.071 mV (tt) to 0.053 mV (ss_cold)
-``offset_held``             -0.265 mV to 0.422 mV
-``offset_held_mismatch``    -0.534 mV to 0.477 mV
-``duty_slope``              20.07 /V (ff_hot) to 26.83 /V (ss_cold)
-``psr_step``                -0.482 mV to -0.321 mV
-``sndr``                    57.90 dB (ff_hot) to 58.78 dB (ss_cold)
+=========================== =========================================
+``function``                0.403 (ff_hot) to 0.537 (ss_cold)
+``startup``                 9.5 us (ff_hot) to 68.6 us (ss_cold)
+``freq_trimmed``            48.71 kHz (tt) to 49.11 kHz (ff_hot)
+``freq_held``               45.83 kHz (tt, 0.65 V, 0 C) to
+                            54.31 kHz (ff_hot, 0.55 V, 70 C)
+``freq_trimmed_mismatch``   48.74 kHz to 50.00 kHz
+``freq_held_mismatch``      45.82 kHz to 54.65 kHz
+``offset_trimmed``          -0.197 mV (tt) to -0.059 mV (ss_cold)
+``offset_trimmed_mismatch`` -0.208 mV to 0.130 mV
+``offset_held``             -0.354 mV to 0.292 mV
+``offset_held_mismatch``    -0.539 mV to 0.389 mV
+``duty_slope``              20.17 /V (ff_hot) to 26.87 /V (ss_cold)
+``psr_step``                -1.212 mV (ff_hot) to -1.014 mV (ss_cold)
+``psr_ripple``              -0.005 mV to 0.028 mV
+``psr_ripple_10mhz``        -0.011 mV to 0.026 mV
+``sndr``                    57.87 dB (ff_hot) to 58.83 dB (ss_cold)
 ``model_agreement``         0.0011 (tt) to 0.0042 (ss_cold)
-``hysteresis_step``         0.1198 (ff_hot) to 0.1254 (ss_cold)
-=========================== ==========================================
+``hysteresis_step``         0.1195 (ff_hot) to 0.1249 (ss_cold)
+=========================== =========================================
 
 The SNDR is taken from the model's output with an estimate of the in-band
 noise added as power. ngspice has no periodic noise analysis and its
@@ -164,35 +169,82 @@ devices are silent in transient, so the noise of this clocked circuit is an
 estimate from ``.noise`` of the OTA, the bias block and the sources
 (section 10).
 
-The table of that sign-off labels every row of the macro "met on the
-schematic", although the run simulated the oscillator core from its
-extraction and, as its notes state, only ``asdm_ota`` and ``asdm_bias``
-from their netlists.
+The sign-off's own table of ``asdm`` marks every row "met", the stretch
+rows "met (stretch)" and ``offset_sigma_untrimmed`` "measured (stretch)".
+The descriptions of the frequency and offset rows of the trim (all but
+``offset_sigma_untrimmed``), of ``trim_freq_code`` and
+``trim_freq_code_mismatch``, and of ``ota_gm``, ``ota_noise``,
+``bias_ic_ratio`` and ``bias_ic_drift`` end in "extracted". The other rows
+name neither an extraction nor a schematic, and the column above gives what
+each was simulated on. No row of that table says "on the schematic".
 
 4.2 Stretch rows of the project
 -------------------------------
 
 The configuration ``signoff/asdm.toml`` adds the stretch rows below, which
 hold the budgets of the blocks and gate nothing. Their figures are from the
-same ``signoff run signoff/asdm.toml``.
+same ``signoff run signoff/asdm.toml``. The ``osc`` testbench feeds the
+extracted core from testbench mirrors built of kit devices, and the OTA and
+bias block rows come from operating points, DC sweeps and ``.noise`` of the
+folded extractions.
 
-=========================== ======================= ============= ========================= ==========================
-Row                         Limit                   Worst         Where                     Simulated on
-=========================== ======================= ============= ========================= ==========================
-``osc_trip_current``        at least 0.5 at ss_cold 0.584         ss_cold                   oscillator, core extracted
-``osc_p_margin``            at least 0.12 V         0.167 V       ss_cold                   oscillator, core extracted
-``ota_gm``                  370 to 730 nS           652.5 nS      ss_cold                   OTA, schematic
-``ota_noise``               at most 8 uVrms         7.72 uVrms    ff_hot                    OTA, schematic
-``bias_ic_ratio``           2.367 to 2.513          2.415         ss_cold                   bias block, schematic
-``bias_ic_drift``           -3% to +2.5%            +0.56%        ff_hot, 0.55 V, 70 C      bias block, schematic
-``bias_bal_step``           at least 0.27 nA        0.546 nA      ss_cold                   bias block, schematic
-``bias_freq_step``          at least 1.56%          2.92%         ff_hot                    bias block, schematic
-``trim_freq_code``          2 to 13                 12            ss_cold                   macro, core extracted
-``trim_freq_code_mismatch`` 2 to 13                 5             tt, 0.55 V, 0 C, sample 8 macro, core extracted
-=========================== ======================= ============= ========================= ==========================
+=========================== ======================= ========== ========================= ==============================
+Row                         Limit                   Worst      Where                     Simulated on
+=========================== ======================= ========== ========================= ==============================
+``osc_trip_current``        at least 0.5 at ss_cold 0.584      ss_cold                   core extracted, testbench bias
+``osc_p_margin``            at least 0.12 V         0.167 V    ss_cold                   core extracted, testbench bias
+``ota_gm``                  370 to 730 nS           653.7 nS   ss_cold                   OTA, extracted
+``ota_noise``               at most 8 uVrms         7.73 uVrms ff_hot                    OTA, extracted
+``bias_ic_ratio``           2.367 to 2.513          2.416      ss_cold                   bias block, extracted
+``bias_ic_drift``           -3% to +2.5%            +0.44%     ff_hot, 0.55 V, 70 C      bias block, extracted
+``bias_bal_step``           at least 0.27 nA        0.546 nA   ss_cold                   bias block, extracted
+``bias_freq_step``          at least 1.56%          2.91%      ff_hot                    bias block, extracted
+``trim_freq_code``          2 to 13                 12         ss_cold                   macro, blocks extracted
+``trim_freq_code_mismatch`` 2 to 13                 5          tt, 0.55 V, 0 C, sample 8 macro, blocks extracted
+=========================== ======================= ========== ========================= ==============================
 
-Every stretch row is met. ``Ic/Im`` drifts from -0.11% (``ss_cold``,
-0.55 V, 0 C) to +0.56% (``ff_hot``, 0.55 V, 70 C) over the extremes.
+Every stretch row is met. ``Ic/Im`` drifts from -0.10% (``ss_cold``,
+0.55 V, 0 C) to +0.44% (``ff_hot``, 0.55 V, 70 C) over the extremes.
+
+4.3 Rows of the drawn blocks
+----------------------------
+
+Each drawn block and the drawn macro has a configuration of its own, with
+one row or two that the drawing can move and limits of the project's own,
+not locked. Their figures at the three corners are listed below, from the
+same clean-clone run.
+
+======================= ============== ========= ======== ========= =========================== ==============
+Row                     Limit          tt        ss_cold  ff_hot    Simulated on                Run
+======================= ============== ========= ======== ========= =========================== ==============
+``gm_bandwidth``        at least 3 kHz 7.12 kHz  7.69 kHz 6.52 kHz  OTA alone, extracted        ``asdm_ota``
+``down_step_overshoot`` at most 20%    14.4%     11.8%    9.0%      bias block alone, extracted ``asdm_bias``
+``down_step_settling``  at most 100 us 40.0 us   36.1 us  55.5 us   bias block alone, extracted ``asdm_bias``
+``offset_fixed_codes``  +-1 mV         -0.220 mV 0.222 mV -0.249 mV macro, extracted flat       ``asdm_macro``
+======================= ============== ========= ======== ========= =========================== ==============
+
+The reasons of the limits are the following.
+
+- ``gm_bandwidth`` is the -3 dB frequency of the OTA's ``Gm`` from ``.ac``
+  with the output held at ``vdd/2``. ``Gm`` must stay flat over the 30 Hz
+  band, so the limit is 100 times the band. The large gates at ``sum_p``,
+  ``sum_n`` and ``mirror`` set it, so the drawing's wiring shows here
+  (design notes, section 9.3).
+- ``down_step_overshoot`` is the overshoot of ``Idown`` after a BAL step
+  from 16 to 24, the largest step of the BAL search, after a start from a
+  dead supply. The down loop must keep a damping ratio of at least 0.45,
+  about 45 degrees of phase margin, and a second-order loop with that
+  damping overshoots 20%.
+- ``down_step_settling`` is the time after the same step until
+  ``Idown - Iup`` stays within half a BAL step (0.27 nA) of its final
+  value. The production trim discards the first five periods after each
+  code change, 100 us at 50 kHz, before it counts.
+- ``offset_fixed_codes`` is the input-referred offset of the flat
+  extraction of the drawn macro at FREQ 6, BAL 15, from DC inputs of -10, 0
+  and +10 mV. A bias line kicked by ``y`` at each edge settles over a phase
+  and shifts the offset with the duty, so the row holds the offset within
+  the specification's 1 mV at the trim point. The flat extraction carries
+  the coupling of the top's wiring.
 
 5. Operation
 ============
@@ -230,8 +282,8 @@ drain follows ``p`` while it discharges and rests on its dump node at
    :width: 90%
 
    Zero input at ``tt``, FREQ 6, BAL 16, from the ``waveform`` testbench
-   (``make plots``, ``signoff sim signoff/asdm.toml waveform --corner tt``),
-   macro with the core extracted.
+   (``make plots``, ``signoff sim signoff/asdm.toml waveform --corner tt``
+   on commit 51c9ac3's circuits), macro with every block extracted.
 
 6. Circuit
 ==========
@@ -239,7 +291,7 @@ drain follows ``p`` while it discharges and rests on its dump node at
 Every transistor is an ``sg13_lv`` device, whose model cards state a valid
 range of L from 0.13 um to 10 um and of W from 0.15 um to 10 um. Widths
 above 10 um are split into fingers of at most 10 um, and long gates stay
-single gates. 102 of the macro's 178 transistors are longer than 10 um,
+single gates. 102 of the macro's 180 transistors are longer than 10 um,
 every device of the OTA among them (design notes, section 8). The kit
 characterises neither flicker noise nor mismatch beyond 10 um of length,
 so the figures that rest on them rest on the model's extrapolation: the
@@ -257,16 +309,16 @@ and input devices in the ratio 4:1, crossed, over NMOS diode loads mirrored
 by 3 to the output. Its main devices are listed below. Every unit is its own
 instance, so that mismatch is drawn per device.
 
-======================== ================ ===================================================
-Devices                  Size             Role
-======================== ================ ===================================================
-8 tail units             PMOS 5u/20u      two tails on ``bias_tail``, 100 um2 a unit for
-                                          flicker noise
-10 input units           PMOS 10u/20u     doublet, 4:1 each pair, wells at ``vdd``
-8 loads and mirrors      NMOS 0.8u/150u   diode loads and ``B = 3`` copies, 120 um2 a unit
-2 output mirror devices  PMOS 30u/30u     1:1 mirror into ``p``, 900 um2 a device for
-                                          flicker noise
-======================== ================ ===================================================
+======================== ================= ===================================================
+Devices                  Size              Role
+======================== ================= ===================================================
+8 tail units             PMOS 5u/20u       two tails on ``bias_tail``, 100 um2 a unit for
+                                           flicker noise
+10 input units           PMOS 10u/20u      doublet, 4:1 each pair, wells at ``vdd``
+8 loads and mirrors      NMOS 0.8u/150u    diode loads and ``B = 3`` copies, 120 um2 a unit
+2 output mirror devices  PMOS 30u/30u, in  1:1 mirror into ``p``, 900 um2 a device for
+                         three 10u fingers flicker noise, fingers within the cards' width
+======================== ================= ===================================================
 
 6.2 Oscillator
 --------------
@@ -305,10 +357,21 @@ diode, whose drain an amplifier holds at half the supply (section 13). A
 start-up pulse pulls every line toward its level and is off once ``start``
 has fallen to ``vss``.
 
-The code steps fitted by ``make model-params`` from operating points of the
-bias block, with the source copies held at the mean level of ``p`` in
-their phase, are listed below. The FREQ step is ``1/(freq_offset + 6)`` of
-the currents at code 6.
+The down amplifier compares the down diode's drain ``xdown`` with
+``half_vdd`` and drives ``bias_down``. Each input of its PMOS pair is split
+into a straight 2.7u/1u device (``XMA1``, ``XMA2``) and a crossed 1.3u/1u
+device (``XMA1X``, ``XMA2X``), which leaves 0.35 of the pair's ``gm`` at the
+same tail current. The loop is compensated by ``CDC``, a 16u x 16u
+``cap_cmim`` from ``xdown`` to ``bias_down``, with no further capacitor on
+``bias_down``. The lower ``gm`` raises the phase margin from about 42 to
+about 70 degrees at ``tt`` and keeps the overshoot of a BAL step within the
+row ``down_step_overshoot`` (design notes, section 3.22).
+
+The code steps fitted from operating points of the bias block, with the
+source copies held at the mean level of ``p`` in their phase, are listed
+below. The FREQ step is ``1/(freq_offset + 6)`` of the currents at code 6.
+They come from the parameter files of section 11.3, which the ``model``
+testbench of the run of 51c9ac3 wrote again unchanged.
 
 =============================================== ========= ========= =========
 Step                                            tt        ss_cold   ff_hot
@@ -321,9 +384,11 @@ FREQ step of ``Iup + Idown``, % at code 6       3.01      3.01      2.89
 -----------------
 
 The figures of the blocks alone are listed below. The OTA rows are from the
-``ota`` testbench of the same ``signoff run signoff/asdm.toml`` on the
-schematic. The oscillator rows are from the oscillator testbench of ``make
-blocks`` on the schematic, fed from ideal testbench bias at 12.2 nA.
+``ota`` testbench of ``signoff run signoff/asdm.toml`` in the clean-clone
+run of 51c9ac3, on the folded extraction of the OTA. The oscillator rows are
+from the oscillator testbench of ``make blocks`` on the schematic, fed from
+ideal testbench bias at 12.2 nA, from a run before the blocks were drawn,
+which the clean-clone run does not repeat.
 
 =============================================== ========= ========= =========
 Figure                                          tt        ss_cold   ff_hot
@@ -333,21 +398,56 @@ loop delay ``4*tau``, % of the period           4.3       15.4      1.9
 first stage at its trip point, nA               70.9      6.87      288
 first stage, average, nA                        37.1      3.14      183
 trip point, V                                   0.293     0.244     0.369
-OTA ``Gm``, nS                                  599       652       502
-OTA in-band noise, 0.5 Hz to 30 Hz, uVrms       7.10      6.80      7.72
-OTA third harmonic at 10 mV peak, dBc           -88.4     -91.1     -83.9
-OTA ``Gm*rout``                                 128       131       115
+OTA ``Gm``, nS                                  600       654       503
+OTA in-band noise, 0.5 Hz to 30 Hz, uVrms       7.11      6.81      7.73
+OTA third harmonic at 10 mV peak, dBc           -89.2     -89.5     -84.8
+OTA ``Gm*rout``                                 129       131       117
 =============================================== ========= ========= =========
 
-7. Drawn core
-=============
+7. Layout
+=========
 
-The oscillator core is drawn by the Magic script ``layout/asdm_osc.tcl``
-(``make layout``) and measures 101.4 um by 167.3 um (16961 um2). The
-capacitor array is an eight by eight grid with ``C3`` in the centre, ``C1``
-and ``C2`` interleaved around it on a common centroid and a ring of dummy
-units tied to ``vss``. ``p`` is the top plate of every unit and runs on
-TopMetal1. The source rows carry dummies at their ends, and the inverter
+7.1 Blocks and macro
+--------------------
+
+Every block is drawn by a Magic script of its own, which places the kit's
+generators from a device table in the schematic's names and wires them on
+fixed tracks without a router (``make layout``). The macro's script reads
+the three blocks' GDS, places them and draws only the top's wires. The
+cells and their sizes, from the sign-off's area figures, are listed below.
+
+============= ======================== =================== ==========
+Cell          Script                   Size                Area
+============= ======================== =================== ==========
+``asdm_osc``  ``layout/asdm_osc.tcl``  101.4 um x 167.3 um 16961 um2
+``asdm_ota``  ``layout/asdm_ota.tcl``  296.1 um x 133.7 um 39580 um2
+``asdm_bias`` ``layout/asdm_bias.tcl`` 295.4 um x 226.6 um 66941 um2
+``asdm``      ``layout/asdm.tcl``      333.5 um x 557.5 um 185917 um2
+============= ======================== =================== ==========
+
+The results of the DRC, LVS and extraction checks of the four
+configurations with a drawing, in the clean-clone run of commit 51c9ac3,
+are listed below.
+DRC is the kit's KLayout deck, LVS is netgen on Magic's extraction, and the
+wiring is the capacitance that the capacitance-only extraction adds over
+the cell.
+
+============= ============ ===================== ================
+Cell          DRC          LVS                   Wiring extracted
+============= ============ ===================== ================
+``asdm_osc``  no violation 58 devices, 6 ports   427.3 fF
+``asdm_ota``  no violation 28 devices, 6 ports   1589 fF
+``asdm_bias`` no violation 130 devices, 15 ports 3562 fF
+``asdm``      no violation 216 devices, 15 ports 5675 fF
+============= ============ ===================== ================
+
+7.2 Oscillator core
+-------------------
+
+The capacitor array is an eight by eight grid with ``C3`` in the centre,
+``C1`` and ``C2`` interleaved around it on a common centroid and a ring of
+dummy units tied to ``vss``. ``p`` is the top plate of every unit and runs
+on TopMetal1. The source rows carry dummies at their ends, and the inverter
 chains and switches sit below the array with ``a1`` on one short track.
 
 .. figure:: asdm_osc_layout.png
@@ -356,12 +456,70 @@ chains and switches sit below the array with ``a1`` on one short track.
    The drawn core, from the GDS of ``make layout`` by ``make
    layout-plot``.
 
-``signoff run signoff/asdm_osc.toml`` gives no error in the kit's KLayout
-DRC deck, an LVS match in netgen (58 devices, 6 ports) and the row
-``hysteresis_step`` met on the extracted core. Its step ratio is 0.1232 at
-``tt``, 0.1254 at ``ss_cold`` and 0.1198 at ``ff_hot``, against 0.11875 to
-0.13125. The extraction adds 61 fF at ``p``, 4.6 fF at ``a1`` and 18 fF at
-``a2``. Every row of the macro in section 4 simulates this extracted core.
+The step ratio of ``hysteresis_step`` on the extracted core is 0.1232 at
+``tt``, 0.1249 at ``ss_cold`` and 0.1195 at ``ff_hot``, against 0.11875 to
+0.13125 (``signoff run signoff/asdm_osc.toml``, run of 51c9ac3). The
+extraction adds 61.4 fF of wiring at ``p`` (design notes, section 5.3).
+
+7.3 OTA and bias block
+----------------------
+
+The OTA is drawn in thirteen rows: the doublet input row, the tail row, ten
+rows of one 150 um load each, and the PMOS output mirror in 10 um fingers.
+Its input units share one centroid with a dummy in the centre slot, and the
+tail, load and mirror groups are interleaved with dummies at their ends
+(design notes, section 9). The bias block is drawn as columns of flat kit
+units, with the reference stacks, the mirrors, the FREQ array, the logic,
+the two BAL columns and the loads from west to east. The FREQ and BAL legs
+are placed in mirrored pairs about each array's centre, and the down loop
+sits at the top of the loads column under the block's north-east bias pins
+(design notes, section 10).
+
+7.4 Macro
+---------
+
+The oscillator core sits at the east side between the OTA above it and the
+bias block below it. The OTA's ``out`` pin lies over the core's ``p`` column, so ``p`` is one
+straight Metal4 run between the core's ``vdd`` and ``vss`` columns, and the
+bias block's ``bias_down`` pin lies under the core's ``bias_down`` column.
+No ``y``, ``kick`` or trim line runs beside or across ``p`` or a bias line,
+and ``vdd`` and ``vss`` are Metal5 rails on the west and east edges,
+strapped to every block. The pin map is listed below in macro coordinates,
+with the origin at the lower left corner.
+
+====================== ===== ====== ================================
+Pin                    Edge  Layer  Place (um)
+====================== ===== ====== ================================
+``vdd``                west  Metal5 x 0 to 3, full height
+``vss``                east  Metal5 x 330.46 to 333.46, full height
+``inp``                north Metal4 x 152.96 to 153.36
+``inn``                north Metal4 x 158.96 to 159.36
+``y``                  east  Metal4 y 301.34 to 301.74
+``iref``               south Metal4 x 27.02 to 27.42
+``bal0``               south Metal4 x 151.94 to 152.34
+``bal1`` to ``bal4``   south Metal4 x 153.54 to 156.34, 0.8 um pitch
+``freq0`` to ``freq3`` south Metal4 x 156.74 to 159.54, 0.8 um pitch
+====================== ===== ====== ================================
+
+Magic writes the LEF abstract ``build/layout/asdm.lef`` beside the GDS with
+``lef write -hide``. It holds ``CLASS BLOCK``, a size of 333.46 um by
+557.54 um, the 15 pins above, and every layer of the inner drawing under
+obstructions, so that the router of the surrounding chip cannot run over
+``p`` or the bias lines. The sign-off's LEF check of
+``signoff/asdm_macro.toml`` passes with 15 pins, the size above and every
+piece of metal under a pin or an obstruction. Each pin carries its
+direction and use: ``vdd`` and ``vss`` are ``INOUT`` of ``POWER`` and
+``GROUND``, ``y`` is an ``OUTPUT`` and every other pin an ``INPUT``, all of
+``SIGNAL``. The script set them after the run of 51c9ac3, which changed no
+shape of the GDS, and ``signoff run signoff/asdm_macro.toml`` on the
+project's tree then passed the LEF check again.
+
+.. figure:: asdm_layout.png
+   :width: 60%
+
+   The drawn macro, from the GDS of ``make layout`` by ``make
+   layout-plot``, with the OTA at the top, the core in the middle and the
+   bias block at the bottom.
 
 8. Production trim
 ==================
@@ -383,10 +541,11 @@ and falls by about 7.7% at 0.65 V. From 49.3 kHz these give 53.8 kHz and
 leave the drift of the currents and of the loop delay the same room on
 either side.
 
-The trim of the same ``signoff run signoff/asdm.toml`` chose FREQ 7 at
-``tt``, 12 at ``ss_cold`` and 3 at ``ff_hot`` with BAL 15 at each, and 5 to
-8 over the mismatch samples, and left the offset within -0.071 mV to
-0.053 mV at the corners. The figure below shows the frequency at zero input with that trim
+The trim of ``signoff run signoff/asdm.toml`` in the clean-clone run of
+51c9ac3 chose FREQ 6 at ``tt``, 12 at ``ss_cold`` and 3 at ``ff_hot`` with
+BAL 15 at each, and 5 to 8 over the mismatch samples, and left the offset
+within -0.197 mV to -0.059 mV at the corners. Each search took 9 or 11
+records. The figure below shows the frequency at zero input with the trim
 held.
 
 .. figure:: freq_held.png
@@ -394,44 +553,45 @@ held.
 
    Frequency at zero input with the trim from 0.6 V and 27 C held, rows
    ``freq_held`` and ``freq_trimmed`` of ``signoff run signoff/asdm.toml``
-   in the clean-clone ``.ci/run`` of commit 930e173 (``trim`` testbench, macro with the core extracted),
-   drawn by ``make datasheet-plots``.
+   in the clean-clone ``.ci/run`` of commit 51c9ac3 (``trim`` testbench,
+   macro with every block extracted), drawn by ``make datasheet-plots``.
 
-The highest held frequency is at ``tt``, 0.55 V and 70 C, and the lowest at
-``ss_cold``, 0.55 V and 0 C, where the loop delay at cold outweighs the
-``1/vdd`` rise.
+In the run of 51c9ac3 the highest held frequency is at ``ff_hot``, 0.55 V
+and 70 C, and the lowest at ``tt``, 0.65 V and 0 C.
 
 9. Power
 ========
 
-The macro draws 112.9 nW at ``tt``, 0.6 V, zero input, with the reference
-current counted at ``vdd`` (row ``power``, 188.2 nA). The macro's own
+The macro draws 113.5 nW at ``tt``, 0.6 V, zero input, with the reference
+current counted at ``vdd`` (row ``power``, 189.1 nA). The macro's own
 transient does not split its supply current, so the branches below are
-taken from the block testbenches at ``tt``, and the last line is the
-difference from the total.
+taken from the block testbenches at ``tt`` of the same ``signoff run
+signoff/asdm.toml`` in the clean-clone run of 51c9ac3, except the first
+stage, which comes from ``make blocks`` (section 6.4). The last line but
+one is the difference from the total.
 
-============================================== ======== ======== ==============================================
+============================================== ======== ======== =========================================
 Branch                                         Current  Power    Source
-============================================== ======== ======== ==============================================
-reference ``iref``                             10.3 nA  6.2 nW   ``bias`` testbench of the sign-off
-bias block                                     22.4 nA  13.4 nW  ``bias`` testbench of the sign-off
-OTA                                            79.2 nA  47.5 nW  ``ota`` testbench of the sign-off
-charge source ``Iup``, always drawn            12.5 nA  7.5 nW   ``bias`` testbench of the sign-off
-discharge source ``Idown``, while ``y`` is low 6.4 nA   3.9 nW   12.6 nA times ``1 - D`` (0.51)
+============================================== ======== ======== =========================================
+reference ``iref``                             10.3 nA  6.2 nW   ``bias`` testbench
+bias block                                     22.4 nA  13.4 nW  ``bias`` testbench
+OTA                                            79.4 nA  47.6 nW  ``ota`` testbench
+charge source ``Iup``, always drawn            12.5 nA  7.5 nW   ``bias`` testbench
+discharge source ``Idown``, while ``y`` is low 6.4 nA   3.8 nW   12.6 nA times ``1 - D`` (0.51, ``power``)
 first stage of ``inv1``, average               37.1 nA  22.3 nW  oscillator testbench of ``make blocks``
-chains, ``C3`` kicks, ``y`` load, leakage      20.3 nA  12.2 nW  difference from the total
-total                                          188.2 nA 112.9 nW row ``power``
-============================================== ======== ======== ==============================================
+chains, ``C3`` kicks, ``y`` load, leakage      21.0 nA  12.6 nW  difference from the total
+total                                          189.1 nA 113.5 nW row ``power``
+============================================== ======== ======== =========================================
 
 10. Noise and SNDR
 ==================
 
 The in-band noise is taken from ``.noise`` over 0.5 Hz to 30 Hz. The OTA
-alone (``ota`` testbench) gives 7.10, 6.80 and 7.72 uVrms at ``tt``,
+alone (``ota`` testbench) gives 7.11, 6.81 and 7.73 uVrms at ``tt``,
 ``ss_cold`` and ``ff_hot``. The ``model`` testbench runs ``.noise`` on the
 OTA, the bias block and copies of the charge and discharge units together,
 with their outputs held at levels of ``p``. It refers the noise of
-``Iup - Idown`` to the input beside the OTA's own and gives 8.18, 7.89 and
+``Iup - Idown`` to the input beside the OTA's own and gives 8.18, 7.90 and
 8.94 uVrms. This is the figure that the SNDR uses.
 
 The SNDR is measured on the model with a 10 Hz, 20 mVpp input at the codes
@@ -439,16 +599,17 @@ that the production trim chose on the model. The model's ``y`` is averaged
 over 2000 frames of 1 ms, a 10 Hz sine is fitted, and the residue from
 0.5 Hz to 30 Hz (the 30 Hz bin included) is the model's own error. The
 ``.noise`` estimate, referred to the duty by the tone's own gain, is added
-to it as power. The results are listed below.
+to it as power. The results of the ``model`` testbench of ``signoff run
+signoff/asdm.toml`` in the clean-clone run of 51c9ac3 are listed below.
 
-=============================================== ========= ========= =========
-Figure (``model`` testbench)                    tt        ss_cold   ff_hot
-=============================================== ========= ========= =========
-codes of the trim on the model, FREQ and BAL    7, 15     14, 14    4, 15
-in-band noise from ``.noise``, uVrms            8.18      7.89      8.94
-SNDR of the model alone, dB                     72.74     71.10     76.38
-SNDR with the noise estimate, dB                58.57     58.78     57.90
-=============================================== ========= ========= =========
+============================================ ===== ======= ======
+Figure (``model`` testbench)                 tt    ss_cold ff_hot
+============================================ ===== ======= ======
+codes of the trim on the model, FREQ and BAL 7, 15 14, 14  4, 16
+in-band noise from ``.noise``, uVrms         8.18  7.90    8.94
+SNDR of the model alone, dB                  72.62 72.18   74.72
+SNDR with the noise estimate, dB             58.56 58.83   57.87
+============================================ ===== ======= ======
 
 The noise estimate dominates at every corner. The model's trim runs at each
 corner's own supply and temperature, so its codes differ from those of the
@@ -460,7 +621,7 @@ production trim in section 8, which runs at 0.6 V and 27 C.
    Spectrum of the model's frame averages at ``ff_hot``, the corner of the
    lowest SNDR, relative to the 10 Hz tone, from the ``model`` testbench
    of ``signoff run signoff/asdm.toml`` in the clean-clone ``.ci/run`` of
-   commit 930e173 (``tone/frames.txt``), drawn by ``make datasheet-plots``. The
+   commit 51c9ac3 (``tone/frames.txt``), drawn by ``make datasheet-plots``. The
    ``.noise`` estimate is not in these samples and enters the SNDR as
    power.
 
@@ -500,8 +661,9 @@ tried again when an input moves.
 --------
 
 The ``model`` testbench fits every parameter at the run's corner from
-block runs in ngspice, with the oscillator core extracted and the OTA and
-the bias block from their schematics.
+block runs in ngspice, on the folded extractions of the oscillator core, the
+OTA and the bias block. The fit is static: it rests on DC sweeps and
+operating points of the blocks and on DC records of the oscillator.
 
 - ``trip`` is where a reference copy of the first stage crosses
   ``vdd/2`` in a DC sweep.
@@ -519,15 +681,18 @@ the bias block from their schematics.
   ``ota_freq_offset``.
 - ``noise_uvrms`` is the ``.noise`` figure of section 10.
 
-The largest fit residues are 0.014% of ``Iup + Idown`` for the sources,
-0.0034% of full-scale current for the OTA, and 0.61%, 3.35% and 1.01% of
-``Q`` for the charge at ``tt``, ``ss_cold`` and ``ff_hot``.
+In the run of 51c9ac3 the largest fit residues are 0.014% of
+``Iup + Idown`` for the sources, 0.0043% of full-scale current for the OTA,
+and 0.61%, 3.35% and 1.01% of ``Q`` for the charge at ``tt``, ``ss_cold``
+and ``ff_hot``.
 
 11.3 Parameters
 ---------------
 
 The parameters written by ``make model-params`` (``model/asdm_tt.par``,
 ``model/asdm_ss_cold.par``, ``model/asdm_ff_hot.par``) are listed below.
+The ``model`` testbench of the clean-clone run of 51c9ac3 fitted the same
+values at every corner.
 
 =================== ========= ========= ========= =========
 Parameter           Unit      tt        ss_cold   ff_hot
@@ -557,153 +722,244 @@ Parameter           Unit      tt        ss_cold   ff_hot
 11.4 Agreement with the transistors
 -----------------------------------
 
-The ``model`` testbench runs the whole macro, core extracted, at six DC
+The ``model`` testbench runs the whole macro, blocks extracted, at six DC
 points, -10, 0 and +10 mV at FREQ 6, BAL 16 and at FREQ 13, BAL 6, each a
-record of one cycle, and the model at the same points. In the sign-off of
-commit 930e173 the largest duty difference is 0.0011 at ``tt`` and 0.0042
+record of one cycle, and the model at the same points. In the clean-clone
+run of 51c9ac3 the largest duty difference is 0.0011 at ``tt`` and 0.0042
 at ``ss_cold`` (FREQ 6, BAL 16, +10 mV), and 0.0040 at ``ff_hot`` (FREQ 13,
 BAL 6, zero input), against 0.01. The frequency, which no row holds,
-differs from the transistors' by at most -0.46% at ``tt``, +5.9% at
-``ss_cold`` (FREQ 13, BAL 6, +10 mV) and -1.1% at ``ff_hot``. The model's
-duty slope at FREQ 6, BAL 16 is 24.32, 26.65 and 20.16 /V, against the
-``duty_slope`` row's 24.35, 26.83 and 20.07 /V.
+differs from the transistors' by at most -0.72% at ``tt``, +6.2% at
+``ss_cold`` (FREQ 13, BAL 6, +10 mV) and -1.5% at ``ff_hot``. The model's
+duty slope at FREQ 6, BAL 16 is 24.36, 26.70 and 20.24 /V, against the
+``duty_slope`` row's 24.39, 26.87 and 20.17 /V.
+
+The model's duty follows the transistors over the band of inputs that are
+slow against the OTA's ``Gm`` bandwidth. The fit is static, and
+``model_agreement`` compares the model with the macro at DC inputs of -10,
+0 and +10 mV only. The -3 dB frequency of ``Gm`` on the extracted OTA is
+6.5 kHz or more (``gm_bandwidth``, section 4.3), and ``Gm`` carries
+0.3 degrees of phase at 30 Hz at ``tt`` (design notes, section 9.3). The
+fit therefore holds over the 30 Hz band. Faster inputs lie outside what the
+model was compared on.
 
 .. figure:: model_duty.png
    :width: 80%
 
    Duty against input, model curves at FREQ 6, BAL 16 and transistor
-   points (macro, core extracted) from the same ``model`` testbench at
-   ``tt``, ``ss_cold`` and ``ff_hot``, drawn by ``make datasheet-plots``.
+   points from the ``model`` testbench at ``tt``, ``ss_cold`` and
+   ``ff_hot`` in the clean-clone run of commit 51c9ac3 (macro with every
+   block extracted), drawn by ``make datasheet-plots``.
 
 .. figure:: model_freq.png
    :width: 80%
 
-   Frequency against input from the same runs.
+   Frequency against input from the same runs of commit 51c9ac3.
 
 12. Verification
 ================
 
-12.1 Testbenches
-----------------
+12.1 Configurations and testbenches
+-----------------------------------
 
-Every testbench is a plain ngspice deck except the trim and the model,
-which are command testbenches. Inputs are driven through 100 kOhm with
-1 pF at each pin, ``iref`` by a 10 nA source with 1 GOhm across it and
+CI runs ``make test``, which netlists, runs the Tcl tests, draws every
+block and the macro, extracts and folds them (``make extracted``), and then
+runs ``signoff run`` on the five configurations listed below. Every row is
+judged at ``tt``, ``ss_cold`` and ``ff_hot``. The limits of ``asdm`` and
+``asdm_osc`` are the locked limits of the specification, and those of the
+other three are the project's own.
+
+=========================== =============== ===================================== ======================
+Configuration               Cells           Checks and rows                       Fault
+=========================== =============== ===================================== ======================
+``signoff/asdm.toml``       three blocks    every locked row, stretch rows        ``ota_tail_width``,
+                                                                                  ``ota_mirror_area``
+``signoff/asdm_osc.toml``   ``asdm_osc``    DRC, LVS, ``hysteresis_step``         ``c3_lost_in_array``
+``signoff/asdm_ota.toml``   ``asdm_ota``    DRC, LVS, ``gm_bandwidth``            ``ota_input_gate``
+``signoff/asdm_bias.toml``  ``asdm_bias``   DRC, LVS, ``down_step_overshoot``,    ``bias_bal_leg_short``
+                                            ``down_step_settling``
+``signoff/asdm_macro.toml`` ``asdm``, flat  DRC, LVS, LEF, ``offset_fixed_codes`` ``y_via_missing``
+=========================== =============== ===================================== ======================
+
+Every drawn block is simulated from its capacitance-only extraction. Magic
+extracts every finger and dummy as a device of its own, so ``tcl/fold.tcl``
+folds the extraction back into the schematic's instances, drops shorted
+dummies and keeps every capacitor, and the configurations take the folded
+netlists through the sign-off's ``extracted`` key (design notes, section
+12). The macro's flat extraction is folded the same way against its joined
+schematic. The top cell ``spice/asdm.spice`` holds only the three
+instances, which LVS reads. The drawn top's wiring capacitance,
+``spice/asdm_wiring.spice`` from ``make wiring``, is put beside them in the
+simulated top cell ``build/spice/asdm.spice`` only, and every net carries
+1 fF more (``cshunt``). The ``[spice]`` options of ``asdm`` and
+``asdm_macro`` are ``method=gear reltol=1e-4 cshunt=1e-15 trtol=1
+bypass=1``, and the block configurations use the same options without
+``bypass``. Without ``cshunt`` and ``trtol=1``, which keeps the step small
+into each edge of ``y``, the kit's MOS models stop the transient at some
+edges with a timestep too small. ``bypass=1`` skips the models of devices
+whose terminals have not moved, which cut a trim record from 5.4 s to
+3.9 s with the same figures to five digits.
+
+Every testbench of ``asdm`` is a plain ngspice deck except the trim and the
+model, which are command testbenches. Inputs are driven through 100 kOhm
+with 1 pF at each pin, ``iref`` by a 10 nA source with 1 GOhm across it and
 1 pF, trim pins through 1 kOhm, and ``y`` drives ``sg13g2_buf_1`` with
-20 fF of wire. Each inter-block net of the top cell carries 10 fF for the
-wiring between blocks, which is not drawn, and every net 1 fF
-(``cshunt``). Each DC input is its own transient from its own operating
-point, with ``p`` set beside the trip point, and ends at the second rising
-edge of ``y``, one whole cycle after the first. The testbenches are listed
-below.
+20 fF of wire. Each DC input is its own transient from its own operating
+point and ends at the second rising edge of ``y``, one whole cycle after
+the first. The sessions of the trim and the model, and the ``modulate``
+and ``slope`` decks, start every record with ``p`` at the level that a
+first record at zero input measured beside the trip point (design notes,
+sections 4.8 and 4.9). The records of ``modulate``, ``slope`` and
+``offset`` are kept in ``benches/dc_records.spice``. The testbenches are
+listed below.
 
-========================================== =======================================================================
+========================================== ========================================================================
 Testbench                                  What it runs
-========================================== =======================================================================
-``modulate``, ``slope``                    DC inputs of -10, 0 and +10 mV, one cycle each
+========================================== ========================================================================
+``modulate``, ``slope``                    a first record at zero input that places ``p``, then DC inputs of -10, 0
+                                           and +10 mV, one cycle each
 ``startup``                                supply ramp over 10 us, every node from 0 V, to the third edge of ``y``
 ``psr_step``                               slope records, then 0.55 V to 0.65 V at 300 us and back at 600 us
-``psr_ripple``, ``psr_ripple_10mhz``       slope records, then 20 mVpp square ripple with 1 ns edges
+``psr_ripple``, ``psr_ripple_10mhz``       slope records, then 20 mVpp square ripple with 1 ns edges, the 10 MHz
+                                           ripple from 100 us
 ``power``                                  zero input, 8 cycles after one, supply current with ``iref``
 ``trim``                                   the production trim, then the held codes at the run's supply and
                                            temperature
 ``model``                                  block runs, fit, transistor and model DC points, the trim and the
                                            tone on the model
 ``osc``, ``ota``, ``bias``, ``bias_codes`` the blocks alone, printed as stretch rows
-``osc`` (core configuration)               the drawn core fed from testbench mirrors, step of ``p`` at each kick
-========================================== =======================================================================
+``osc`` (``asdm_osc``)                     the drawn core fed from testbench mirrors, step of ``p`` at each kick
+``ota_ac`` (``asdm_ota``)                  ``.ac`` of the drawn OTA with its output held at ``vdd/2``
+``bias_step`` (``asdm_bias``)              the drawn bias block from a dead supply, then a BAL step from 16 to 24
+``offset`` (``asdm_macro``)                the flat extraction at FREQ 6, BAL 15, DC inputs of -10, 0 and +10 mV
+========================================== ========================================================================
 
 ``make crossings`` runs the blocks, the macro and the drawn core at four
 crossings of the ranges (slow and cold at high supply, fast and hot at low
 supply, and passives against transistors), ``make blocks`` the oscillator's
 first-stage terms on the schematic, and ``make records`` records of one
-cycle against records of four. No block stopped working at a crossing, and
-every row that these testbenches feed holds there. Their figures are in the
-design notes (sections 4.5 and 6).
+cycle against records of four, both in the sessions and in the
+``modulate`` deck. No block stopped working at a crossing, and every row
+that these testbenches feed holds there. Their figures are in the design
+notes (sections 4.5, 4.9 and 6).
 
 12.2 Runs and CPU time
 ----------------------
 
-CI runs ``make test``, which netlists, draws the core, runs the Tcl tests
-(147 passed, 0 failed) and then ``signoff run`` on both configurations.
-The clean-clone ``.ci/run`` of commit 930e173 took 85.3 CPU minutes
-(5077 s user and 38 s system time of ``/usr/bin/time``) and 13 min 1 s on
-8 cores, and both configurations ended with ``SIGNOFF PASS``. Its sign-off
-of the macro is split by testbench below, each figure the wall time of
-that testbench's single-thread runs added up. The CPU of one commit varies
-by up to 15% between runs on this machine. The clean-clone run of commit
-08eefb0, which adds a model test and documents, gave the same figure for
-every row in 79.1 CPU minutes and 11 min 40 s, with 148 Tcl tests passed,
-and that of commit 7cab253 gave them again in 84.4 CPU minutes and
-12 min 29 s.
+The clean-clone ``.ci/run`` of commit 51c9ac3 ended every one of the five
+configurations with ``SIGNOFF PASS``, with 173 Tcl tests passed and 0
+failed. It took 107.7 CPU minutes (6403.83 s user and 58.64 s system time
+of ``/usr/bin/time``) and 18 min 56 s on 8 cores. This is over the 90 CPU
+minutes budgeted (section 13). The trim testbench alone takes about 61
+minutes: its 55 runs are set by the mismatch samples and the supply and
+temperature points of the locked rows, and each runs about 11 one-cycle
+records of the extracted macro. A looser ``reltol`` and node sets from the
+first operating point were tried and did not cut a record enough (design
+notes, section 12).
 
-================================================ ==== =========
-Testbench                                        Runs CPU (min)
-================================================ ==== =========
-``trim``                                         55   48.1
-``psr_ripple_10mhz``                             3    7.8
-``psr_step``                                     3    7.2
-``psr_ripple``                                   3    5.7
-``startup``                                      3    3.7
-``model``                                        3    3.1
-``bias_codes``                                   3    1.5
-``modulate``                                     3    1.0
-``slope``                                        3    0.8
-``power``                                        1    0.6
-``bias``                                         15   0.5
-``osc``                                          3    0.3
-``ota``                                          3    0.0
-fault ``ota_mirror_area`` (``model``)            3    2.8
-fault ``ota_tail_width`` (``slope``)             3    0.7
-core configuration (DRC, LVS, extraction, fault) 3    about 1
-total of the testbenches above                        84.8
-================================================ ==== =========
+The sign-off of ``signoff/asdm.toml`` in that run is split by testbench
+below, each figure the wall time of that testbench's single-thread runs
+added up.
 
-``make model-params``, ``make crossings``, ``make blocks``, ``make
-records`` and ``make datasheet-plots`` run outside CI.
+===================================== ==== =========
+Testbench                             Runs CPU (min)
+===================================== ==== =========
+``trim``                              55   60.7
+``psr_step``                          3    8.0
+``psr_ripple_10mhz``                  3    7.1
+``psr_ripple``                        3    5.2
+``startup``                           3    4.5
+``model``                             3    3.0
+``bias_codes``                        3    1.4
+``modulate``                          3    1.3
+``slope``                             3    1.1
+``power``                             1    0.5
+``bias``                              15   0.5
+``osc``                               3    0.3
+``ota``                               3    0.0
+fault ``ota_mirror_area`` (``model``) 3    3.4
+fault ``ota_tail_width`` (``slope``)  3    1.0
+total of the testbenches above             98.0
+===================================== ==== =========
+
+The checks of the configurations of the three drawn blocks and the drawn
+macro took the wall times below in the same run, in seconds from its log, with checks partly
+in parallel. The runs of ``osc``, ``bias_step`` and ``offset`` add up to
+0.3, 0.3 and 1.2 minutes. The last column gives the CPU seconds of the
+whole configuration in separate runs on this machine, ``asdm_bias`` before
+it took the folded extraction.
+
+============== === === ========== === ==== ===== =================
+Configuration  DRC LVS Extraction LEF Rows Fault CPU, separate run
+============== === === ========== === ==== ===== =================
+``asdm_osc``   9   1   1              9    26    99.5
+``asdm_ota``   15  6   5              6    9     69.5
+``asdm_bias``  26  11  10             18   26    143.6
+``asdm_macro`` 34  18  16         3   47   30    197.9
+============== === === ========== === ==== ===== =================
+
+``make model-params``, ``make wiring``, ``make crossings``, ``make
+blocks``, ``make records`` and ``make datasheet-plots`` run outside CI.
 
 12.3 Planted faults
 -------------------
 
 The faults below are applied to a copy by the sign-off and must fail the
-named check.
+named check. A circuit fault in the OTA writes the same slip into the
+schematic and the layout script, so the drawn OTA still matches and only
+the aimed row can catch it. The results are those of the clean-clone run of
+51c9ac3, at ``tt``, ``ss_cold`` and ``ff_hot`` for the two circuit faults.
 
-==================== =================================================== ==============
-Fault                Slip                                                Must fail
-==================== =================================================== ==============
-``ota_tail_width``   OTA tail units left 2.5 um wide at the 20 um length ``duty_slope``
-``ota_mirror_area``  OTA output mirror drawn 3u/3u in place of 30u/30u   ``sndr``
-``c3_lost_in_array`` the array map reads the ``C3`` units as ``C1``      LVS
-==================== =================================================== ==============
+====================== ========================================= ============== ============================
+Fault                  Slip                                      Must fail      Result
+====================== ========================================= ============== ============================
+``ota_tail_width``     OTA tail units left 2.5 um wide at the    ``duty_slope`` 13.35, 14.44 and 11.58 /V
+                       20 um length, in schematic and script
+``ota_mirror_area``    OTA output mirror drawn 3u/3u in place of ``sndr``       46.75, 47.03 and 45.96 dB
+                       30u/30u, in schematic and script
+``c3_lost_in_array``   the array map reads the ``C3`` units as   LVS            ``p`` lacks one ``cap_cmim``
+                       ``C1``
+``ota_input_gate``     the gate of ``XMA3`` on ``inn`` in the    LVS            nine PMOS against eight
+                       OTA's script
+``bias_bal_leg_short`` BAL leg ``XMB4`` typed with 15 units in   LVS            ``XMB4`` 2.25u against 2.4u
+                       place of 16
+``y_via_missing``      the via that takes ``y`` down to Metal4   LVS            ``y`` cut from the core
+                       before the ``vss`` rail left out
+====================== ========================================= ============== ============================
 
-The sign-off of commit 930e173 caught each of them at every corner:
-``ota_tail_width`` gave a duty slope of 11.53 to 14.46 /V, ``ota_mirror_area``
-an SNDR of 46.09 to 47.19 dB, and ``c3_lost_in_array`` failed LVS.
+Each fault was caught: the two circuit faults failed their row at every
+corner, and the four layout faults failed LVS.
 
 13. Open items
 ==============
 
-Every row of the specification is met, but the items below stay open and
-stand in ``signoff/pending`` or in the runs above.
+Every row of the specification is met, but the items below stay open. The
+first four stand in ``signoff/pending``, the last in the runs above.
 
+- The CPU of the sign-off (``cpu_budget``). The clean-clone run of 51c9ac3
+  took 107.7 CPU minutes against the 90 budgeted, about 61 of them in the
+  trim testbench's 55 runs (section 12.2, design notes, section 12).
 - The in-band noise of the OTA, the sources and the bias from ``.noise``
-  is 8.18, 7.89 and 8.94 uVrms at ``tt``, ``ss_cold`` and ``ff_hot``,
-  above the 8 uVrms budgeted for it. ``sndr`` and its 54 dB stretch row are
-  met with it.
-- The sign-off's own table marks every row of the macro "met on the
-  schematic", the rows on the extracted core and the model rows too. Section
-  4.1 gives what each row was simulated on.
-- Records of one cycle differ from records of four by 0.104% in frequency
-  at ``ff_hot`` and +10 mV, against an aim of 0.1% (``make records``,
-  design notes, section 4.8). ``tt`` gives 0.050% and ``ss_cold`` 0.026%,
-  and the duty agrees within 0.00033 at every corner.
+  is 8.18, 7.90 and 8.94 uVrms at ``tt``, ``ss_cold`` and ``ff_hot``,
+  above the 8 uVrms budgeted for it (``noise_budget``). ``sndr`` and its
+  54 dB stretch row are met with it.
+- Records of one cycle differ from records of four by 0.103% in frequency
+  at ``ff_hot`` and +10 mV in the sessions and by 0.119% in the
+  ``modulate`` deck, against an aim of 0.1% (``records``, ``make records``,
+  design notes, sections 4.8 and 4.9). ``tt`` gives 0.050% and 0.056%,
+  ``ss_cold`` 0.028% in both, and the duty agrees within 0.00045 at every
+  corner.
 - The down diode sits at 101 mV (3.4 Ut) at ``ff_hot``, and its drain is
   held at ``vdd/2``, 31 mV and 44 mV from the trip point at ``ss_cold`` and
-  ``ff_hot``. Neither mirror rule holds there, and the copy error measured
-  is -0.76% and +0.85% of ``Idown`` (design notes, section 3.21). Every
-  held frequency and offset row is met with this error in the circuit.
+  ``ff_hot`` (``down_mirror``). Neither mirror rule holds there, and the
+  copy error measured is -0.76% and +0.85% of ``Idown`` (design notes,
+  section 3.21). The split amplifier pair moves the down drain a further
+  9.7 mV at ``ff_hot``, -0.2% of ``Idown`` (design notes, section 3.22).
+  Every held frequency and offset row is met with these errors in the
+  circuit.
 - Transients of the whole macro still stop now and then at an edge of
   ``y`` with a timestep too small in the kit's MOS models. The ``[spice]
   options`` of the configuration make the stops rare, and the ``trim`` and
   ``model`` testbenches rerun a stopped record with a shorter largest step
-  (design notes, sections 2.6 and 4.1). The cause is not resolved.
+  (design notes, sections 2.6 and 4.1). The cause is not resolved. No
+  record was rerun in the ``model`` testbench of the run of 51c9ac3, nor in
+  the trim.

@@ -1809,6 +1809,87 @@ carries at least 0.594 ``Ic`` at its trip point and ``p`` keeps at least
 0.167 V from either rail at these crossings. The first stage's average
 current, budgeted at ``tt`` alone, reaches 181 nA at ``ff_passive_wcs``.
 
+6.1 Crossings with every block extracted
+----------------------------------------
+
+``make crossings`` was run again once the OTA and the bias block were drawn,
+with every block of the macro from its folded extraction and the bias
+block's down loop damped (3.22). The figures are listed below, with the
+first table's order of crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ss_cold_high``
+     - ``ff_hot_low``
+     - ``ss_passive_bcs``
+     - ``ff_passive_wcs``
+   * - macro duty swing, +-10 mV
+     - 0.542
+     - 0.386
+     - 0.537
+     - 0.404
+   * - macro frequency at zero input, kHz
+     - 39.65
+     - 59.24
+     - 46.95
+     - 43.26
+   * - macro offset at FREQ 6, BAL 16, mV
+     - 0.25
+     - 0.49
+     - 0.68
+     - 0.30
+   * - core ``step_ratio``
+     - 0.1254
+     - 0.1196
+     - 0.1235
+     - 0.1215
+   * - oscillator loop delay, % of the period
+     - 10.7
+     - 4.5
+     - 24.1
+     - 2.4
+   * - first stage at trip over ``Ic``
+     - 2.66
+     - 23.2
+     - 0.594
+     - 48.5
+   * - ``p`` from the nearer rail, V
+     - 0.216
+     - 0.183
+     - 0.167
+     - 0.199
+   * - OTA ``Gm``, nS
+     - 665
+     - 478
+     - 654
+     - 503
+   * - OTA noise, uVrms
+     - 6.79
+     - 7.88
+     - 6.81
+     - 7.73
+   * - bias ``Ic/Im``
+     - 2.424
+     - 2.446
+     - 2.416
+     - 2.445
+   * - bias drift of ``Ic/Im`` from 27 C, %
+     - -0.07
+     - 0.44
+     - -0.10
+     - 0.43
+
+Again no block stopped working at a crossing, and ``function``,
+``hysteresis_step`` and the blocks' stretch rows hold. The oscillator's own
+testbench runs on its extracted core here, so its loop delay is longer than
+in the first table, which took the schematic with ideal bias. The lowest
+margins are the same two as before: the core's step at ``ff_hot_low``
+(0.1196 against 0.11875) and the OTA's noise there (7.88 uVrms against 8).
+The first stage's average current, budgeted at ``tt`` alone, reaches
+181 nA at ``ff_passive_wcs`` as before, which the stretch row
+``osc_first_stage`` of ``benches/crossings.toml`` prints as missed there.
 
 7. Model
 ========
@@ -1996,7 +2077,9 @@ the patched schematic netlist, gave 31.7 uV, 30.6 uV and 34.7 uV of noise
 at ``tt``, ``ss_cold`` and ``ff_hot`` against 7.10 uV, 6.80 uV and 7.72 uV,
 with ``Gm`` unchanged, so of the gating rows only the model's SNDR can see
 it. In the sign-off of commit 930e173 the fault gave an SNDR of 46.09 dB to
-47.19 dB and failed ``sndr`` at every corner.
+47.19 dB and failed ``sndr`` at every corner. With the OTA drawn, the patch
+writes the slip into its layout script too (9.5), and the clean-clone run
+of 51c9ac3 gave 45.96 dB to 47.03 dB.
 
 The in-band noise of the OTA, the sources and the bias, 8.18 uV, 7.89 uV
 and 8.94 uV, exceeds the plan's 8 uV at ``tt`` and ``ff_hot``. The sources
@@ -2655,3 +2738,22 @@ and not taken:
 - Node sets from the first operating point cut the next operating point
   from 463 to 46 iterations when nothing changed, but a BAL step sent it
   back to gmin stepping (578 iterations).
+
+12.1 Rows moved by the extraction
+---------------------------------
+
+Most rows moved by less than their resolution once the OTA and the bias
+block ran from their extractions. Two moved further, and are met. The
+supply step's input-referred shift at ``ff_hot`` was -0.482 mV with both
+blocks as schematics (run of 930e173), -1.083 mV with the first drawn bias
+block folded and -1.194 mV with the damped one, in the same ``psr_step``
+deck, and -1.212 mV in the clean-clone run of 51c9ac3, against 2 mV. The
+bias block's gate lines ``pref`` and ``pbal`` carry 0.80 pF and 0.95 pF of
+extracted poly capacitance (10.3), which a supply step divides against the
+PMOS mirrors' own gate capacitance to ``vdd``. That is a likely share of
+the change, but it was not isolated by a run of its own. ``CD`` removed
+from ``bias_down`` (3.22) moved the shift by -0.11 mV. The start-up to the
+third edge of ``y`` at ``ss_cold`` went from 49.8 us to 68.6 us, which the
+same deck gave as 48.5 us with the damped bias block as a schematic, so the
+extraction accounts for it.
+

@@ -276,7 +276,7 @@ def held_plot(held, trimmed, limits, path):
     axes.set_ylabel("frequency at zero input (kHz)")
     axes.set_xlim(0.53, 0.67)
     axes.set_ylim(limits[0] - 4.0, limits[1] + 1.0)
-    axes.set_title("Trim from 0.6 V and 27 C held, extracted core", fontsize=9)
+    axes.set_title("Trim from 0.6 V and 27 C held, blocks extracted", fontsize=9)
     axes.grid(alpha=0.3)
     save(figure, path)
 

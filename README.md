@@ -31,101 +31,133 @@ currents, and the duty cycle is `D = (Iup + Gm*vin)/(Iup + Idown)`.
 The table below gives each row of the specification with its worst value
 over the corners `tt` (0.6 V, 27 C), `ss_cold` (0.55 V, 0 C) and `ff_hot`
 (0.65 V, 70 C), and over the supply and temperature extremes and the 10
-mismatch samples where the row has them. Every figure is from
-`signoff run signoff/asdm.toml` and `signoff run signoff/asdm_osc.toml`, the
-full sign-off that `make test` ran in the clean-clone `.ci/run` of commit
-930e173, where both ended with `SIGNOFF PASS`. The oscillator core
-`asdm_osc` is simulated from its extracted layout and the bias block and the
-OTA from their schematics, so every row of the macro has the extracted core
-in it. The three model rows come from the `model` testbench of the same
-run, which fits the real-number model `model/asdm.sv` to runs of the three
-cells at the run's corner, runs it in Icarus, and compares it with the whole
-macro. The datasheet (`doc/datasheet.rst`) gives every row with its run and
-the figures behind it.
+mismatch samples where the row has them, followed by the rows of the three
+drawn blocks and the drawn macro. Every figure is from the clean-clone
+`.ci/run` of commit 51c9ac3, in which `make test` ran `signoff run` on all
+five configurations. Its log shows `SIGNOFF PASS` for `asdm_bias`,
+`asdm_macro`, `asdm_osc`, `asdm_ota` and `asdm`, 173 Tcl tests passed and 0
+failed, and an exit status of 0. Every row with a limit was met. The
+oscillator core, the OTA and the bias block are simulated from their
+capacitance-only extractions with Magic's fingers folded back into the
+schematic's instances (`make extracted`), with the drawn top's wiring
+capacitance beside them, and the load on `y` is the kit's `sg13g2_buf_1`
+from the kit's drawing. The model rows come from the `model` testbench of
+the same run, which fits the real-number model `model/asdm.sv` to runs of
+the three blocks at the run's corner, runs it in Icarus, and compares it
+with the whole macro. The datasheet (`doc/datasheet.rst`) gives every row
+with its run and the figures behind it.
 
-| Row | Limit | Worst value | Where | Status |
-|---|---|---|---|---|
-| `function_tt` duty swing, +-10 mV | 0.2 to 0.8 | 0.487 | tt | met |
-| `function` duty swing, +-10 mV | 0.2 to 0.8 | 0.401 (0.537 at ss_cold) | ff_hot | met |
-| `startup` to the third edge of `y` | at most 200 us | 49.8 us | ss_cold | met |
-| `freq_trimmed`, extracted core | 47.5 to 52.5 kHz | 48.88 to 49.92 kHz | ss_cold, tt | met |
-| `freq_held`, extracted core | 42.5 to 57.5 kHz | 45.95 to 54.45 kHz | tt 70 C 0.55 V | met |
-| `freq_trimmed_mismatch`, extracted core | 47.5 to 52.5 kHz | 48.71 to 50.00 kHz | tt | met |
-| `freq_held_mismatch`, extracted core | 42.5 to 57.5 kHz | 45.93 to 54.42 kHz | tt 70 C 0.55 V | met |
-| `offset_trimmed`, extracted core | +-1 mV | -0.071 mV | tt | met |
-| `offset_trimmed_mismatch`, extracted core | +-1 mV | -0.239 mV | tt 0 C 0.55 V | met |
-| `offset_held`, extracted core | +-3 mV | 0.422 mV | ss_cold 0 C 0.55 V | met |
-| `offset_held_mismatch`, extracted core | +-3 mV | -0.534 mV | tt 70 C 0.65 V | met |
-| `offset_sigma_untrimmed` (reported), extracted core | none | 0.884 mV sigma | tt | reported |
-| `duty_slope` | 15 to 30 /V | 20.1 and 26.8 /V | ff_hot, ss_cold | met |
-| `psr_step` | +-2 mV | -0.482 mV | ff_hot | met |
-| `psr_ripple`, 1 MHz | +-2 mV | 0.024 mV | tt | met |
-| `psr_ripple_10mhz` (stretch) | +-2 mV | 0.058 mV | ff_hot | met |
-| `power` | at most 150 nW | 112.9 nW | tt | met |
-| `sndr`, model, noise estimated from `.noise` | at least 50 dB | 57.90 dB | ff_hot | met |
-| `sndr_54` (stretch), model, noise estimated | at least 54 dB | 57.90 dB | ff_hot | met |
-| `model_agreement`, model against the macro with the extracted core | at most 0.01 | 0.0042 | ss_cold | met |
-| `hysteresis_step`, drawn core, extracted | 0.11875 to 0.13125 | 0.1198 to 0.1254 | ff_hot, ss_cold | met |
+| Row | Limit | Worst value | Where | Simulated on | Status |
+|---|---|---|---|---|---|
+| `function_tt` duty swing, +-10 mV | 0.2 to 0.8 | 0.488 | tt | macro, blocks extracted | met |
+| `function` duty swing, +-10 mV | 0.2 to 0.8 | 0.403 (0.537 at ss_cold) | ff_hot | macro, blocks extracted | met |
+| `startup` to the third edge of `y` | at most 200 us | 68.6 us | ss_cold | macro, blocks extracted | met |
+| `freq_trimmed` | 47.5 to 52.5 kHz | 48.71 to 49.11 kHz | tt, ff_hot | macro, blocks extracted | met |
+| `freq_held` | 42.5 to 57.5 kHz | 45.83 to 54.31 kHz | ff_hot 70 C 0.55 V | macro, blocks extracted | met |
+| `freq_trimmed_mismatch` | 47.5 to 52.5 kHz | 48.74 to 50.00 kHz | tt 0 C 0.55 V | macro, blocks extracted | met |
+| `freq_held_mismatch` | 42.5 to 57.5 kHz | 45.82 to 54.65 kHz | tt 70 C 0.55 V | macro, blocks extracted | met |
+| `offset_trimmed` | +-1 mV | -0.197 mV | tt | macro, blocks extracted | met |
+| `offset_trimmed_mismatch` | +-1 mV | -0.208 mV | tt 0 C 0.55 V | macro, blocks extracted | met |
+| `offset_held` | +-3 mV | -0.354 mV | tt 70 C 0.65 V | macro, blocks extracted | met |
+| `offset_held_mismatch` | +-3 mV | -0.539 mV | tt 70 C 0.65 V | macro, blocks extracted | met |
+| `offset_sigma_untrimmed` (reported) | none | 0.903 mV sigma | tt | macro, blocks extracted | reported |
+| `duty_slope` | 15 to 30 /V | 20.2 and 26.9 /V | ff_hot, ss_cold | macro, blocks extracted | met |
+| `psr_step` | +-2 mV | -1.212 mV | ff_hot | macro, blocks extracted | met |
+| `psr_ripple`, 1 MHz | +-2 mV | 0.028 mV | tt | macro, blocks extracted | met |
+| `psr_ripple_10mhz` (stretch) | +-2 mV | 0.026 mV | ff_hot | macro, blocks extracted | met |
+| `power` | at most 150 nW | 113.5 nW | tt | macro, blocks extracted | met |
+| `sndr`, noise estimated from `.noise` | at least 50 dB | 57.87 dB | ff_hot | model | met |
+| `sndr_54` (stretch), noise estimated | at least 54 dB | 57.87 dB | ff_hot | model | met |
+| `model_agreement` | at most 0.01 | 0.0042 | ss_cold | model against macro, blocks extracted | met |
+| `hysteresis_step` | 0.11875 to 0.13125 | 0.1195 to 0.1249 | ff_hot, ss_cold | core alone, extracted | met |
+| `gm_bandwidth` (block row) | at least 3 kHz | 6.52 kHz | ff_hot | OTA alone, extracted | met |
+| `down_step_overshoot` (block row) | at most 20% | 14.4% | tt | bias block alone, extracted | met |
+| `down_step_settling` (block row) | at most 100 us | 55.5 us | ff_hot | bias block alone, extracted | met |
+| `offset_fixed_codes` (block row) | +-1 mV | -0.249 mV | ff_hot | macro, extracted flat | met |
 
-The SNDR adds the in-band noise of the OTA, the sources and the bias from
-`.noise` (7.9 to 8.9 uVrms) to the model's own error as power, because
-ngspice's devices are silent in a transient, so its noise is an estimate.
-The model alone gives 71.1 to 76.4 dB.
+The first 21 rows are judged by `signoff/asdm.toml`, `hysteresis_step` by
+`signoff/asdm_osc.toml`, and the block rows by `signoff/asdm_ota.toml`,
+`signoff/asdm_bias.toml` and `signoff/asdm_macro.toml`, whose limits are
+the project's own. The SNDR adds the in-band noise of the OTA, the sources
+and the bias from `.noise` (7.9 to 8.9 uVrms) to the model's own error as
+power, because ngspice's devices are silent in a transient, so its noise
+is an estimate. The model alone gives 72.2 to 74.7 dB.
 
 The trim aims at 49.3 kHz and chose FREQ codes 3 to 12 over the corners and
-5 to 8 over the mismatch samples, two or more codes from either end. The
-drawn core passes the kit's KLayout DRC deck with no error, matches its
-schematic in netgen, and measures 101.4 um by 167.3 um. The planted faults
-are caught at every corner: an OTA tail width slip fails `duty_slope`
-(11.5 to 14.5 /V), the OTA's output mirror drawn with a hundredth of its
-area raises the noise estimate so that the model's `sndr` fails (46.1 to
-47.2 dB), and a `C3` unit drawn as `C1` fails LVS.
+5 to 8 over the mismatch samples, two or more codes from either end. Every
+drawn block and the drawn macro pass the kit's KLayout DRC deck with no
+error and match their schematics in netgen. The core measures 101.4 um by
+167.3 um, the OTA 296.1 um by 133.7 um, the bias block 295.4 um by 226.6 um,
+and the macro, which places the three and draws only the top's wires, 333.5
+um by 557.5 um, with a LEF abstract that passes the sign-off's LEF check.
+The five planted faults are caught: an OTA tail width slip fails
+`duty_slope` at every corner (11.58 to 14.44 /V), the OTA's output mirror
+drawn with a hundredth of its area raises the noise estimate so that `sndr`
+fails at every corner (45.96 to 47.03 dB), and a `C3` unit drawn as `C1`
+(`c3_lost_in_array`), an OTA input gate on the wrong input
+(`ota_input_gate`), a BAL leg drawn one unit short (`bias_bal_leg_short`)
+and a missing via on `y` in the macro (`y_via_missing`) each fail LVS.
 
-Two items of the plan stay open in `signoff/pending`, with their reasons:
-records of one cycle against records of four (0.104% in frequency at
-`ff_hot` against a 0.1% aim) and the down mirror's diode voltage at
-`ff_hot`.
+Four items stay open in `signoff/pending`, with their reasons. Records of
+one cycle differ from records of four by 0.103% in frequency at `ff_hot`
+and +10 mV in the sessions and by 0.119% in the `modulate` deck, against a
+0.1% aim, while the duty agrees within 0.00045 at every corner. The down
+mirror's diode sits at 101 mV (3.4 Ut) at `ff_hot` and its drain is held
+at `vdd/2`, 31 mV and 44 mV from the trip point at `ss_cold` and `ff_hot`,
+so neither mirror rule of the plan holds there. The copy error is -0.76%
+and +0.85% of `Idown`, and the split amplifier pair moves `Idown` by a
+further -0.2% at `ff_hot`. The in-band noise from `.noise` (8.18, 7.90 and
+8.94 uVrms) is above the 8 uVrms budgeted for it, while `sndr` and its
+54 dB stretch row are met. The CPU of the sign-off, 107.7 minutes, is over
+its 90-minute budget (`cpu_budget`, next section).
 
 ## CPU time of the sign-off
 
-The clean-clone `.ci/run` of commit 930e173 took 13 min 1 s of wall time on
-8 cores and 85.3 CPU minutes (5077 s user and 38 s system time of
-`/usr/bin/time`), which includes netlisting, drawing, the Tcl tests (147
-passed, 0 failed) and both sign-off runs. The first clean-clone run with the
-`model` testbench, of commit 0fb371f, took 91.2 CPU minutes, over the 90
-budgeted; the records of a session then moved their start nearer the trip
-point (design notes 4.8). The clean-clone run of commit 08eefb0, whose
-changes since 930e173 are a model test and documents, gave the same figure
-for every row and took 11 min 40 s and 79.1 CPU minutes (4709 s user and
-35 s system time), with 148 Tcl tests passed. The clean-clone run of commit
-7cab253, which shares one least-squares solver between the fit and the SNDR
-code, also gave the same figure for every row, with both sign-offs ending in
-`SIGNOFF PASS`, and took 12 min 29 s and 84.4 CPU minutes (5026 s user and
-36 s system time). Earlier runs of one commit varied by up to 15%
-on this machine (77.4 and 87.3 CPU minutes for commits whose figures were
-identical). The table below splits the macro's sign-off of commit 930e173
-by testbench. Each figure adds up the wall time of that testbench's run
-folders, each run a single ngspice thread, so it stands for CPU time.
+The clean-clone `.ci/run` of commit 51c9ac3 took 18 min 56 s of wall time
+on 8 cores and 107.7 CPU minutes (6403.83 s user and 58.64 s system time of
+`/usr/bin/time`), which includes netlisting, drawing, extraction and
+folding, the Tcl tests and all five sign-off runs. This is over the 90 CPU
+minutes budgeted. The trim testbench alone takes about 61 minutes: its 55
+runs are set by the mismatch samples and the supply and temperature points
+of the locked rows, and each runs about 11 one-cycle records of the
+extracted macro. A looser `reltol` and node sets were tried and did not cut
+a record enough (design notes, section 12). The table below splits the
+sign-off of `signoff/asdm.toml` in that run by testbench. Each figure adds
+up the wall time of that testbench's run folders, each run a single
+ngspice thread, so it stands for CPU time.
 
 | Testbench | Runs | CPU (min) |
 |---|---|---|
-| `trim` | 55 | 48.1 |
-| `psr_ripple_10mhz` | 3 | 7.8 |
-| `psr_step` | 3 | 7.2 |
-| `psr_ripple` | 3 | 5.7 |
-| `startup` | 3 | 3.7 |
-| `model` | 3 | 3.1 |
-| `bias_codes` | 3 | 1.5 |
-| `modulate` | 3 | 1.0 |
-| `slope` | 3 | 0.8 |
-| `power` | 1 | 0.6 |
+| `trim` | 55 | 60.7 |
+| `psr_step` | 3 | 8.0 |
+| `psr_ripple_10mhz` | 3 | 7.1 |
+| `psr_ripple` | 3 | 5.2 |
+| `startup` | 3 | 4.5 |
+| `model` | 3 | 3.0 |
+| `bias_codes` | 3 | 1.4 |
+| `modulate` | 3 | 1.3 |
+| `slope` | 3 | 1.1 |
+| `power` | 1 | 0.5 |
 | `bias` | 15 | 0.5 |
 | `osc` | 3 | 0.3 |
 | `ota` | 3 | 0.0 |
-| fault `ota_mirror_area` (reruns `model`) | 3 | 2.8 |
-| fault `ota_tail_width` (reruns `slope`) | 3 | 0.7 |
-| core configuration (DRC, LVS, extraction, `osc`, fault) | 3 | about 1 |
-| total of the testbenches above | | 84.8 |
+| fault `ota_mirror_area` (reruns `model`) | 3 | 3.4 |
+| fault `ota_tail_width` (reruns `slope`) | 3 | 1.0 |
+| total of the testbenches above | | 98.0 |
+
+The configurations of the three drawn blocks and the drawn macro took the
+wall times below in the same run, in seconds from its log, with checks
+partly in parallel. Separate runs on this machine measured 99.5 s
+(`asdm_osc`), 69.5 s (`asdm_ota`), 143.6 s (`asdm_bias`, before it took the
+folded extraction) and 197.9 s (`asdm_macro`) of CPU for the whole
+configurations.
+
+| Configuration | DRC | LVS | Extraction | LEF | Rows | Fault |
+|---|---|---|---|---|---|---|
+| `asdm_osc` | 9 | 1 | 1 | | 9 (`osc`, 0.3 min of runs) | 26 |
+| `asdm_ota` | 15 | 6 | 5 | | 6 | 9 |
+| `asdm_bias` | 26 | 11 | 10 | | 18 (`bias_step`, 0.3 min of runs) | 26 |
+| `asdm_macro` | 34 | 18 | 16 | 3 | 47 (`offset`, 1.2 min of runs) | 30 |
 
 ## Ports
 
@@ -145,38 +177,43 @@ by bit (`freq3` to `freq0`, `bal4` to `bal0`).
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem,
 Magic, KLayout, netgen, Icarus Verilog 13 (`iverilog`, `vvp`), Verilator 5,
-Tcl 8.6 with tcllib, GNU make and `signoff`, the sign-off command of this
-machine. `signoff run` judges every row of the
-specification on `signoff/asdm.toml` (the macro) and `signoff/asdm_osc.toml`
-(the drawn core), and only a last line of `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in
+Tcl 8.6 with tcllib, GNU make and `signoff`, the project's sign-off
+command. `signoff run` judges every row of the specification on
+`signoff/asdm.toml` (the macro and the model, every locked row), the drawn
+core on `signoff/asdm_osc.toml`, the drawn OTA on `signoff/asdm_ota.toml`,
+the drawn bias block on `signoff/asdm_bias.toml` and the drawn macro with
+its LEF on `signoff/asdm_macro.toml`. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, with its reason.
 
 | Command | What it does |
 |---|---|
-| `make netlists` | netlists the xschem leaf cells into `build/xschem/` |
-| `make layout` | draws the oscillator core with Magic into `build/layout/asdm_osc.gds` |
+| `make netlists` | netlists the xschem leaf cells into `build/xschem/`, and writes the simulated top cell with the top's wiring and the macro's joined LVS schematic |
+| `make layout` | draws every block with Magic into `build/layout/CELL.gds`, then the macro's `build/layout/asdm.gds` and its LEF `build/layout/asdm.lef` |
+| `make extracted` | extracts every drawn block and the flat macro with capacitance only and folds Magic's fingers back into the schematic's instances (`build/folded/`) |
+| `make wiring` | writes the top's wiring capacitors, the flat extraction less each block's own, into `spice/asdm_wiring.spice`, outside CI, committed |
 | `make sim` | runs the modulator, its power and its trim at the typical corner and prints the figures |
-| `make tcltest` | runs the Tcl tests of the duty extraction, the figures, the trim search, the ngspice sessions, the SNDR measurement, the model fit and the model in Icarus and Verilator |
+| `make tcltest` | runs the Tcl tests of the duty extraction, the figures, the trim search, the ngspice sessions, the SNDR measurement, the model fit, the fold, the wiring and the model in Icarus and Verilator |
 | `make model-check` | builds the model in Icarus and Verilator and runs its tests alone |
 | `make model-params` | runs the `model` bench at the three corners and copies the fitted parameter files into `model/` |
 | `make datasheet-plots` | redraws the datasheet's curves from the runs of the model and the sign-off (needs matplotlib) |
-| `make test` | all of the above, then `signoff run` on both configurations and the pending list; `.ci/run` calls it |
-| `make plots`, `make layout-plot` | redraw `doc/waveform_tt.png` (needs matplotlib) and `doc/asdm_osc_layout.png` |
+| `make test` | netlists, the Tcl tests, drawing and extraction, then `signoff run` on the five configurations and the pending list; `.ci/run` calls it |
+| `make plots` | redraws `doc/waveform_tt.png` (needs matplotlib) |
+| `make layout-plot` | redraws the plots of the core and the macro, `doc/asdm_osc_layout.png` and `doc/asdm_layout.png` |
 | `make crossings` | the blocks, the macro and the drawn core at the crossings of the ranges, outside CI |
 | `make blocks` | the oscillator's first-stage terms on the schematic and the bias block's settling, outside CI |
-| `make records` | records of one cycle against records of four at `tt`, `ss_cold` and `ff_hot`, outside CI |
+| `make records` | records of one cycle against records of four in the sessions and in the `modulate` deck at `tt`, `ss_cold` and `ff_hot`, outside CI |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics `asdm_bias`, `asdm_ota`, `asdm_osc` |
-| `spice/` | the top cell `asdm.spice` |
-| `layout/` | the Magic script of the oscillator core |
-| `benches/` | ngspice testbenches and fixtures, the trim command bench, the figure script and the configurations for runs outside CI |
-| `tcl/` | duty-cycle extraction, bench figures, the production trim, the ngspice sessions, the SNDR measurement and the model's driver |
+| `spice/` | the top cell `asdm.spice`, which holds only the three instances, and the top's wiring `asdm_wiring.spice` |
+| `layout/` | shared painting helpers `draw.tcl`, one Magic script for each drawn block and the macro's script `asdm.tcl` |
+| `benches/` | ngspice testbenches and fixtures, the shared DC records, the trim command bench, the figure script and the configurations for runs outside CI |
+| `tcl/` | duty-cycle extraction, bench figures, the production trim, the ngspice sessions, the SNDR measurement, the model's driver, the fold and the wiring |
 | `model/` | the SystemVerilog model and its testbench, the fit, and the parameter files of each corner |
 | `tests/` | Tcl tests, the synthetic modulator they use, their inputs in `cases/` and the planted faults in `faults/` |
-| `signoff/` | the sign-off configurations, the copied limits and `pending` |
+| `signoff/` | the five sign-off configurations, the copied limits, the limits of the block rows and `pending` |
 | `doc/` | datasheet, design review, design notes and the plots with their scripts |
