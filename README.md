@@ -121,10 +121,14 @@ minutes budgeted. The trim testbench alone takes about 61 minutes: its 55
 runs are set by the mismatch samples and the supply and temperature points
 of the locked rows, and each runs about 11 one-cycle records of the
 extracted macro. A looser `reltol` and node sets were tried and did not cut
-a record enough (design notes, section 12). The table below splits the
-sign-off of `signoff/asdm.toml` in that run by testbench. Each figure adds
-up the wall time of that testbench's run folders, each run a single
-ngspice thread, so it stands for CPU time.
+a record enough (design notes, section 12). The clean-clone run of commit
+4c1b6dd, whose changes since 51c9ac3 are a shared line reader in the fold
+and wiring scripts, the LEF pins' direction and use, and documents, gave the
+same figure for every row of all five configurations and took 20 min 7 s
+and 109.0 CPU minutes (6479.85 s user and 62.94 s system time). The table
+below splits the sign-off of `signoff/asdm.toml` in the run of 51c9ac3 by
+testbench. Each figure adds up the wall time of that testbench's run
+folders, each run a single ngspice thread, so it stands for CPU time.
 
 | Testbench | Runs | CPU (min) |
 |---|---|---|
