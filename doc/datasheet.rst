@@ -854,9 +854,11 @@ minutes: its 55 runs are set by the mismatch samples and the supply and
 temperature points of the locked rows, and each runs about 11 one-cycle
 records of the extracted macro. A looser ``reltol`` and node sets from the
 first operating point were tried and did not cut a record enough (design
-notes, section 12).
+notes, section 12). The clean-clone run of commit 4c1b6dd gave the same
+figure for every row of the five configurations and took 109.0 CPU
+minutes and 20 min 7 s.
 
-The sign-off of ``signoff/asdm.toml`` in that run is split by testbench
+The sign-off of ``signoff/asdm.toml`` in the run of 51c9ac3 is split by testbench
 below, each figure the wall time of that testbench's single-thread runs
 added up.
 
