@@ -516,18 +516,7 @@ foreach row $row_names {
         lassign $fixed_box($name) fx1 fy1 fx2 fy2
         set dx [snap $row_shift($row)]
         set dy [snap [expr {$row_centre($row) - ($fy1 + $fy2)/2.0 - $origin_y($name)}]]
-        select cell $name
-        if {$dx < 0} {
-            move w [expr {-$dx}]um
-        } else {
-            move e ${dx}um
-        }
-        if {$dy < 0} {
-            move s [expr {-$dy}]um
-        } else {
-            move n ${dy}um
-        }
-        select clear
+        move_cell $name $dx $dy
         set origin_y($name) [expr {$origin_y($name) + $dy}]
     }
 }

@@ -52,3 +52,19 @@ proc put_label {name layer x y isport} {
         select clear
     }
 }
+
+# Magic's move takes a direction and a positive distance.
+proc move_cell {name dx dy} {
+    select cell $name
+    if {$dx < 0} {
+        move w [expr {-$dx}]um
+    } elseif {$dx > 0} {
+        move e ${dx}um
+    }
+    if {$dy < 0} {
+        move s [expr {-$dy}]um
+    } elseif {$dy > 0} {
+        move n ${dy}um
+    }
+    select clear
+}
