@@ -856,7 +856,8 @@ records of the extracted macro. A looser ``reltol`` and node sets from the
 first operating point were tried and did not cut a record enough (design
 notes, section 12). The clean-clone run of commit 4c1b6dd gave the same
 figure for every row of the five configurations and took 109.0 CPU
-minutes and 20 min 7 s.
+minutes and 20 min 7 s, and that of 7d8a1dd, which draws the same geometry,
+took 97.7 CPU minutes and 18 min 1 s with the same figures again.
 
 The sign-off of ``signoff/asdm.toml`` in the run of 51c9ac3 is split by testbench
 below, each figure the wall time of that testbench's single-thread runs

@@ -125,7 +125,11 @@ a record enough (design notes, section 12). The clean-clone run of commit
 4c1b6dd, whose changes since 51c9ac3 are a shared line reader in the fold
 and wiring scripts, the LEF pins' direction and use, and documents, gave the
 same figure for every row of all five configurations and took 20 min 7 s
-and 109.0 CPU minutes (6479.85 s user and 62.94 s system time). The table
+and 109.0 CPU minutes (6479.85 s user and 62.94 s system time). The run of
+7d8a1dd, which only shares a helper between two layout scripts and draws
+the same geometry, again gave the same figure for every row and took
+18 min 1 s and 97.7 CPU minutes (5803.67 s user and 57.03 s system time),
+which shows how far one commit's CPU varies on this machine. The table
 below splits the sign-off of `signoff/asdm.toml` in the run of 51c9ac3 by
 testbench. Each figure adds up the wall time of that testbench's run
 folders, each run a single ngspice thread, so it stands for CPU time.
