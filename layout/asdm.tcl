@@ -5,31 +5,42 @@
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The core sits between the OTA above it and the bias block below it, so p
-# runs straight up its own spine column into the OTA's output and the bias
-# lines straight down into the bias block.  bias_tail takes the west
-# channel and y the east one, so no y, kick or trim line runs beside p or
-# a bias line.  vdd is fed from a rail on the west edge, vss from one on
-# the east edge.
+# The bias block is turned a quarter clockwise and stands in the south-west
+# with its trim pins on the west edge.  The core stands east of it, right
+# under the OTA, which spans the north, so p runs straight up the core's p
+# column into the OTA's output.  The bias lines run straight down the
+# core's columns and west under the core into the bias block's corner, and
+# bias_tail takes the gap between the bias block and the OTA.  y leaves east,
+# so no y, kick or trim line runs beside p or a bias line.  vdd is fed from
+# a rail on the west edge, vss from one on the east edge.
+set west_channel  6.0
+set east_channel  8.0
+set gap_core      8.0
+set gap_north     8.0
 set gap_ota       6.0
-set gap_bias      12.0
-set west_channel  12.0
-set east_channel  12.0
-set edge_margin   6.0
+set edge_south    4.0
+set edge_north    4.0
 
 set rail_width    3.0
 set wire_width    0.4
 set strap_width   2.0
 
-# x of bias_tail's Metal3 run, from the west edge
-set tail_x        7.0
+# the core's vdd feed, its column in the gap west of the core, and the
+# rows of the north gap, above the bias block's top edge
+set feed_x        4.0
+set vdd_row       2.0
+set tail_row      5.0
+set tail_x        3.0
 
-# the bias lines' jogs below the core, from the bias block's top edge
-array set jog_y {bias_down 4.0  bias_up 8.0}
+# the bias block's vss strap, under its south edge
+set vss_row       -2.0
 
-# core straps from the rails, in the core's own coordinates, where only
-# the supply's own column and analog lines are crossed
+# core straps from the supply columns, in the core's own coordinates, where
+# only the supply's own column and analog lines are crossed
 array set core_strap_y {vdd -50.0  vss -95.0}
+
+# quarter turns clockwise of each block
+array set turns {asdm_osc 0  asdm_ota 0  asdm_bias 1}
 
 set port_sides {
     asdm_ota   {out south  bias_tail west  inp north  inn north}
@@ -87,53 +98,65 @@ proc box_height {cell} {
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
-# Offsets map a block's own coordinates into the macro's.  The core comes
-# first, then the OTA's out is put over the core's p column and the bias
-# block's bias_down under the core's.
-lassign $block_box(asdm_osc) cx1 cy1 cx2 cy2
-set bias_bottom $edge_margin
-set core_bottom [expr {$bias_bottom + [box_height asdm_bias] + $gap_bias}]
-set ota_bottom [expr {$core_bottom + [box_height asdm_osc] + $gap_ota}]
-
-set offset_y(asdm_osc) [expr {$core_bottom - $cy1}]
-set offset_y(asdm_bias) [expr {$bias_bottom - [lindex $block_box(asdm_bias) 1]}]
-set offset_y(asdm_ota) [expr {$ota_bottom - [lindex $block_box(asdm_ota) 1]}]
-
-set offset_x(asdm_osc) 0.0
-set offset_x(asdm_ota) [expr {[lindex $local_pin(asdm_osc,p) 0] \
-    - [lindex $local_pin(asdm_ota,out) 0]}]
-set offset_x(asdm_bias) [expr {[lindex $local_pin(asdm_osc,bias_down) 0] \
-    - [lindex $local_pin(asdm_bias,bias_down) 0]}]
-
-# the west channel sets x = 0
-set west_edge 1e9
-set east_edge -1e9
-foreach cell {asdm_osc asdm_ota asdm_bias} {
-    lassign $block_box($cell) x1 y1 x2 y2
-    set west_edge [expr {min($west_edge, $x1 + $offset_x($cell))}]
-    set east_edge [expr {max($east_edge, $x2 + $offset_x($cell))}]
+# A block's lower-left corner in the macro is corner($cell).  Magic turns a
+# cell about that corner, so a point of the block maps as below.
+proc placed_width {cell} {
+    global turns
+    expr {$turns($cell) % 2 ? [box_height $cell] : [box_width $cell]}
 }
-set shift [expr {$west_channel - $west_edge}]
-foreach cell {asdm_osc asdm_ota asdm_bias} {
-    set offset_x($cell) [snap [expr {$offset_x($cell) + $shift}]]
-    set offset_y($cell) [snap $offset_y($cell)]
+
+proc placed_height {cell} {
+    global turns
+    expr {$turns($cell) % 2 ? [box_width $cell] : [box_height $cell]}
 }
-set macro_width [snap [expr {$east_edge + $shift + $east_channel}]]
-set macro_height [snap [expr {$ota_bottom + [box_height asdm_ota] + $edge_margin}]]
+
+proc to_macro {cell x y} {
+    global block_box turns corner
+    lassign $block_box($cell) x1 y1
+    lassign $corner($cell) cx cy
+    set u [expr {$x - $x1}]
+    set v [expr {$y - $y1}]
+    if {$turns($cell) == 1} {
+        return [list [expr {$cx + $v}] [expr {$cy + [box_width $cell] - $u}]]
+    }
+    return [list [expr {$cx + $u}] [expr {$cy + $v}]]
+}
 
 proc pin_at {cell port} {
-    global local_pin offset_x offset_y
+    global local_pin
     lassign $local_pin($cell,$port) x y layer
-    return [list [expr {$x + $offset_x($cell)}] [expr {$y + $offset_y($cell)}] $layer]
+    return [concat [to_macro $cell $x $y] $layer]
 }
+
+# bias block in the south-west corner
+set corner(asdm_bias) [list $west_channel $edge_south]
+set bias_east [expr {$west_channel + [placed_width asdm_bias]}]
+set bias_top [expr {$edge_south + [placed_height asdm_bias]}]
+
+# OTA over the bias block, the core under the OTA's output
+set ota_bottom [expr {$bias_top + $gap_north}]
+set core_west [expr {$bias_east + $gap_core}]
+lassign $block_box(asdm_osc) cx1 cy1 cx2 cy2
+set core_bottom [expr {$ota_bottom - $gap_ota - [box_height asdm_osc]}]
+set corner(asdm_osc) [list $core_west $core_bottom]
+lassign [pin_at asdm_osc p] px
+lassign $block_box(asdm_ota) ox1 oy1
+set corner(asdm_ota) [list     [expr {$px - ([lindex $local_pin(asdm_ota,out) 0] - $ox1)}] $ota_bottom]
+
+foreach cell {asdm_osc asdm_ota asdm_bias} {
+    set corner($cell) [lmap value $corner($cell) {snap $value}]
+}
+if {[lindex $corner(asdm_ota) 0] < $west_channel} {
+    error "the OTA reaches past the west channel"
+}
+set macro_width [snap [expr {$core_west + [box_width asdm_osc] + $east_channel}]]
+set macro_height [snap [expr {$ota_bottom + [box_height asdm_ota] + $edge_north}]]
 
 load asdm
 foreach cell {asdm_osc asdm_ota asdm_bias} {
-    lassign $block_box($cell) x1 y1
-    set x [snap [expr {$x1 + $offset_x($cell)}]]
-    set y [snap [expr {$y1 + $offset_y($cell)}]]
+    lassign $corner($cell) x y
     box $x $y $x $y
-    getcell $cell
+    getcell $cell [expr {90 * $turns($cell)}]
 }
 
 # ============================================================================
@@ -171,6 +194,18 @@ proc via_stack {x y from to} {
     }
 }
 
+proc strap {layer x1 x2 y} {
+    global strap_width
+    set half [expr {$strap_width/2.0}]
+    paint_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc column {layer x y1 y2} {
+    global strap_width
+    set half [expr {$strap_width/2.0}]
+    paint_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
 # ----------------------------------------------------------------------------
 # p
 # ----------------------------------------------------------------------------
@@ -185,32 +220,36 @@ wire metal4 $px $py $ox $oy
 # ----------------------------------------------------------------------------
 # Bias lines
 # ----------------------------------------------------------------------------
-# Each core column runs down to its jog, across on Metal5 and down into the
-# bias block.  bias_down needs no jog, because the block is placed under it.
-set bias_top [expr {$bias_bottom + [box_height asdm_bias]}]
+# Each core column runs down past the core and turns west to the bias
+# block's corner.  bias_down, whose pin is nearer the corner, stays on
+# Metal4, and bias_up crosses it on Metal5.
 foreach net {bias_down bias_up} {
     lassign [pin_at asdm_osc $net] tx ty
-    lassign [pin_at asdm_bias $net] bx by
-    set jy [expr {$bias_top + $jog_y($net)}]
-    if {abs($tx - $bx) < 0.001} {
-        wire metal4 $tx $ty $bx $by
-        continue
+    lassign [pin_at asdm_bias $net] bx by blayer
+    wire metal4 $tx $ty $tx $by
+    if {$net eq "bias_down"} {
+        wire metal4 $tx $by $bx $by
+    } else {
+        via 4 $tx $by
+        wire metal5 $tx $by $bx $by
+        via 4 $bx $by
     }
-    wire metal4 $tx $ty $tx $jy
-    via 4 $tx $jy
-    wire metal5 $tx $jy $bx $jy
-    via 4 $bx $jy
-    wire metal4 $bx $jy $bx $by
 }
 
-# bias_tail runs on Metal3 up the west channel, below the vdd feeds.
+# bias_tail leaves the bias block's corner into the north gap, runs west
+# on Metal3 and climbs the OTA's west side to its pin.
 lassign [pin_at asdm_bias bias_tail] bx by blayer
 lassign [pin_at asdm_ota bias_tail] ox oy olayer
-foreach {x y layer} [list $bx $by $blayer $ox $oy $olayer] {
-    wire $layer $tail_x $y $x $y
-    via_stack $tail_x $y $layer metal3
-}
-wire metal3 $tail_x $by $tail_x $oy
+set jog_x [expr {$bias_east + $tail_x}]
+set row_y [expr {$bias_top + $tail_row}]
+set climb_x [expr {[lindex $corner(asdm_ota) 0] - $tail_x}]
+wire $blayer $bx $by $jog_x $by
+wire $blayer $jog_x $by $jog_x $row_y
+via_stack $jog_x $row_y $blayer metal3
+wire metal3 $jog_x $row_y $climb_x $row_y
+wire metal3 $climb_x $row_y $climb_x $oy
+wire metal3 $climb_x $oy $ox $oy
+via_stack $ox $oy metal3 $olayer
 
 # ----------------------------------------------------------------------------
 # y
@@ -235,8 +274,8 @@ foreach port {inp inn} {
 }
 foreach port {iref freq3 freq2 freq1 freq0 bal4 bal3 bal2 bal1 bal0} {
     lassign [pin_at asdm_bias $port] x y layer
-    edge_wire $layer $x $y $x 0
-    set macro_pin($port) [list $layer $x 0.2]
+    edge_wire $layer 0 $y $x $y
+    set macro_pin($port) [list $layer 0.2 $y]
 }
 
 # ----------------------------------------------------------------------------
@@ -250,29 +289,36 @@ set macro_pin(vss) [list metal5 [expr {$macro_width - $rail_width/2.0}] \
 set rail_x(vdd) [expr {$rail_width/2.0}]
 set rail_x(vss) [expr {$macro_width - $rail_width/2.0}]
 
-proc strap {layer x1 x2 y} {
-    global strap_width
-    set half [expr {$strap_width/2.0}]
-    paint_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+# OTA rails run the block's width on Metal5 and extend to the rail of
+# their net.
+foreach net {vdd vss} {
+    lassign [pin_at asdm_ota $net] x y layer
+    strap $layer $x $rail_x($net) $y
 }
 
-# OTA and bias block rails extend to the rail of their net.
-foreach cell {asdm_ota asdm_bias} {
-    foreach net {vdd vss} {
-        lassign [pin_at $cell $net] x y layer
-        strap $layer $x $rail_x($net) $y
-        if {$layer ne "metal5"} {
-            via_stack $rail_x($net) $y $layer metal5
-        }
-    }
-}
+# The bias block's rails stand upright once it is turned.  vss takes a
+# strap under the block's south edge, vdd one above its north edge, which
+# the core's vdd feed joins.
+set vdd_y [expr {$bias_top + $vdd_row}]
+set vss_y [expr {$edge_south + $vss_row}]
+lassign [pin_at asdm_bias vss] x
+column metal5 $x $vss_y $edge_south
+strap metal5 $x $rail_x(vss) $vss_y
+lassign [pin_at asdm_bias vdd] x
+column metal5 $x $bias_top $vdd_y
+strap metal5 $rail_x(vdd) [expr {$bias_east + $feed_x}] $vdd_y
 
-# The core's supply columns take a Metal5 strap each.
+# The core's supply columns take a Metal5 strap each.  vdd's runs west into
+# the gap beside the core and up to the north gap's strap.
 foreach net {vdd vss} {
     lassign [pin_at asdm_osc $net] x
-    set y [expr {$core_strap_y($net) + $offset_y(asdm_osc)}]
-    strap metal5 $x $rail_x($net) $y
+    lassign [to_macro asdm_osc 0 $core_strap_y($net)] unused y
+    set end [expr {$net eq "vdd" ? $bias_east + $feed_x : $rail_x(vss)}]
+    strap metal5 $x $end $y
     via 4 $x $y
+    if {$net eq "vdd"} {
+        column metal5 $end $y $vdd_y
+    }
 }
 
 # ----------------------------------------------------------------------------
