@@ -2540,19 +2540,27 @@ instead of 16 in the script, and LVS catches it.
 ================
 
 The macro ``asdm`` is drawn by ``layout/asdm.tcl``, which reads the three
-blocks' GDS, places them and draws only the top's wires. The oscillator core
-sits between the OTA above it and the bias block below it. The OTA is placed
-so that its ``out`` pin lies over the core's ``p`` spine column, so ``p`` is
-one straight Metal4 run from the core into the OTA, between the core's
-``vdd`` and ``vss`` columns. The bias block is placed so that its
-``bias_down`` pin lies under the core's ``bias_down`` column, and
-``bias_up`` jogs 1.6 um on Metal5 across it to its pin. ``bias_tail`` runs up
-the west channel on Metal3 from the bias block to the OTA, ``y`` leaves the
-core's column eastwards on Metal5 and drops to Metal4 under the ``vss`` rail
-to the east edge. No ``y``, ``kick`` or trim line runs beside or across
-``p`` or a bias line. ``vdd`` is a Metal5 rail on the west edge and ``vss``
-one on the east edge, and each block's rails and the core's supply columns
-are strapped to them. The macro measures 333.5 um by 557.5 um.
+blocks' GDS, places them and draws only the top's wires. The bias block is
+turned a quarter clockwise and stands in the south-west corner, so its trim
+pins face the west edge and its bias pins sit at its south-east corner. The
+oscillator core stands east of it, right under the OTA, which spans the
+north. The OTA is placed so that its ``out`` pin lies over the core's ``p``
+spine column, so ``p`` is one straight Metal4 run from the core into the
+OTA, between the core's ``vdd`` and ``vss`` columns, as before. The bias
+lines run straight down the core's columns past its south edge and turn
+west under the core into the bias block's corner, ``bias_down`` on Metal4
+and ``bias_up`` crossing it on Metal5. ``bias_tail`` leaves the bias block's
+north-east corner into the 8 um gap under the OTA, runs west on Metal3 and
+climbs the OTA's west side to its pin. ``y`` leaves the core's column
+eastwards on Metal5 and drops to Metal4 under the ``vss`` rail to the east
+edge. No ``y``, ``kick`` or trim line runs beside or across ``p`` or a bias
+line. ``vdd`` is a Metal5 rail on the west edge and ``vss`` one on the east
+edge. The turned bias block's own rails stand upright near its west side,
+so ``vss`` takes a strap under its south edge to the east rail and ``vdd``
+one along the gap under the OTA to the west rail, which the core's ``vdd``
+strap joins through a column in the gap west of the core. The macro measures
+350.1 um by 445.1 um (0.156 mm2), against 333.5 um by 557.5 um (0.186 mm2)
+with the core stacked between the OTA and the bias block.
 
 11.1 Pins
 ---------
@@ -2574,23 +2582,23 @@ the pin map in macro coordinates (um), origin at the lower left corner.
    * - ``vss``
      - east
      - Metal5
-     - x 330.46 to 333.46, full height
+     - x 347.08 to 350.08, full height
    * - ``inp``, ``inn``
      - north
      - Metal4
-     - x 152.96 to 153.36 and 158.96 to 159.36
+     - x 173.58 to 173.98 and 179.58 to 179.98
    * - ``y``
      - east
      - Metal4
-     - y 301.34 to 301.74
+     - y 190.93 to 191.33
    * - ``iref``
-     - south
+     - west
      - Metal4
-     - x 27.02 to 27.42
-   * - ``bal0``, ``bal1`` to ``bal4``, ``freq0`` to ``freq3``
-     - south
+     - y 292.84 to 293.24
+   * - ``freq3`` to ``freq0``, ``bal4`` to ``bal1``, ``bal0``
+     - west
      - Metal4
-     - x 151.94 to 152.34, then 153.54 to 159.54 at a 0.8 um pitch
+     - y 160.72 to 167.12 at a 0.8 um pitch, then 167.92 to 168.32
 
 Magic writes the LEF abstract (``build/layout/asdm.lef``) beside the GDS
 with ``lef write -hide``: ``CLASS BLOCK``, the pins above, and every layer
@@ -2614,31 +2622,34 @@ the top cell that LVS reads. The largest values are listed below.
    * - Nets
      - Capacitance
    * - ``vdd`` to ``vss``
-     - 62.97 fF
-   * - ``bias_tail`` to ``vss``
-     - 14.48 fF
+     - 61.97 fF
    * - ``bias_up`` to ``vss``
-     - 3.45 fF
+     - 12.93 fF
+   * - ``bias_down`` to ``vss``
+     - 11.91 fF
+   * - ``bias_tail`` to ``vss``
+     - 11.82 fF
    * - ``bias_down`` to ``bias_up``
-     - 2.93 fF
+     - 10.88 fF
+   * - ``bias_tail`` to ``vdd``
+     - 3.79 fF
    * - ``p`` to ``vss``
      - 2.51 fF
-   * - ``y`` to ``vss``
-     - 1.26 fF
    * - ``bias_up`` to ``vdd``
      - 1.11 fF
-   * - ``bias_tail`` to ``vdd``
-     - 0.96 fF
+   * - ``y`` to ``vss``
+     - 1.04 fF
    * - neighbouring trim pins
      - 0.74 fF each
-   * - ``bias_down`` to ``vss``
-     - 0.51 fF
    * - ``p`` to ``vdd``
-     - 0.49 fF
+     - 0.52 fF
 
-No pair of ``y`` with ``p`` or a bias line reaches 0.01 fF. Before the top
-was drawn the benches carried an estimate of 10 fF a net on ``p`` and the
-three bias lines.
+No pair of ``y`` with ``p`` or a bias line reaches 0.01 fF. The bias lines'
+runs under the core put 10.9 fF between ``bias_up`` and ``bias_down``,
+against 2.9 fF when the bias block stood under the core. Both are DC lines
+decoupled to their own rail, and no switching line runs beside them. Before
+the top was drawn the benches carried an estimate of 10 fF a net on ``p``
+and the three bias lines.
 
 11.3 Failures met
 -----------------
@@ -2651,6 +2662,16 @@ three bias lines.
   557.5 um.
 - The pin runs ended half a wire width past the edge, which moved the LEF's
   origin to 0.2 um and widened the abstract. Pin runs now end on the edge.
+- Stacked as OTA, core and bias block, the macro measured 333.5 um by
+  557.5 um (0.186 mm2) while its blocks take 0.1235 mm2, and the area west
+  of the core held no device. The core cannot stand beside an unturned
+  stack of the OTA and the bias block, because the OTA's ``out`` and the
+  bias block's bias pins would then all face the 8 um gap between the two,
+  and the core's bias columns are free only below their pins and its ``p``
+  column only above. Turning the bias block a quarter clockwise puts its
+  bias pins at its south-east corner, below the core, and its trim pins on
+  the west edge, which gave 350.1 um by 445.1 um (0.156 mm2). DRC, LVS and
+  the LEF passed at the first drawing.
 
 11.4 Sign-off of the macro
 --------------------------
