@@ -16,14 +16,23 @@ currents, and the duty cycle is `D = (Iup + Gm*vin)/(Iup + Idown)`.
 
 ```
             +-----------+        p        +------------------------------------+
- inp ------>|           |-------------+-->| inv1 (even) --+--> inv2 (even) --> y
- inn ------>| asdm_ota  |             |   |               |                    |
-            +-----------+       C1 to vdd, C2 to vss      C3 bottom plate      |
-                  ^             Iup, Idown steered by y <----------------------+
-                  | bias_tail        ^ bias_up  ^ bias_down       asdm_osc
-            +-----+------------------+----------+------+
- iref ----->| asdm_bias   freq[3:0] master, bal[4:0]   |
-            +------------------------------------------+
+ inp ------>|           |-------------+-->| inv1 (even) --+--> inv2 (even) --> y ---+
+ inn ------>| asdm_ota  |             |   |               |                    |    |
+            +-----------+       C1 to vdd, C2 to vss      C3 bottom plate      |    |
+                  ^             Iup, Idown steered by y <----------------------+    |
+                  | bias_tail        ^ bias_up  ^ bias_down       asdm_osc          |
+            +-----+------------------+----------+------+                            |
+ iref ----->| asdm_bias   freq[3:0] master, bal[4:0]   |              asdm (0.6 V)  |
+            +------------------------------------------+                            |
+                                                                                    |
+     level shifter (to come) <------------------------------------------------------+
+            | y_core
+            v                                              asdm_readout (1.2 V core)
+     +--------------+   +-------------+   +----------------------+
+     | 2-flop sync  |-->| ones count  |-->| sinc^3, decimate R   |--> sample[15:0], sample_valid
+     +--------------+   | over W clks |   +----------------------+
+            |  clk      +-------------+
+            +---------------------------> 64-edge period count  --> period[15:0]
 ```
 
 ## Results
