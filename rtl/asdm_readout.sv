@@ -33,6 +33,8 @@ module asdm_readout #(
     // ------------------------------------------------------------------------
     // Full-rate clock
     // ------------------------------------------------------------------------
+    // rst_n must be released synchronously to clk by the core. The block
+    // has no reset synchroniser, to keep two more flip-flops off clk.
     logic             ys;
     logic [LOG_W-1:0] phase;
     logic             window_end;

@@ -19,8 +19,8 @@ module asdm_readout_period #(
     // ------------------------------------------------------------------------
     // Rising edges
     // ------------------------------------------------------------------------
-    logic ys_last;
-    logic edge_clock;
+    logic       ys_last;
+    logic       edge_clock;
     logic [5:0] edges;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -45,9 +45,11 @@ module asdm_readout_period #(
     // Windows since the last capture
     // ------------------------------------------------------------------------
     // A capture toggles its flag, and the next window edge restarts the
-    // count from there. The count saturates, so a slow y reads full scale.
-    logic             toggle, seen;
-    logic [LOG_W-1:0] start_phase;
+    // count. A capture on a window edge itself is seen one window late, so
+    // that edge is counted in. The count saturates, so a slow y reads full
+    // scale rather than wrapping.
+    logic               toggle, seen;
+    logic [LOG_W-1:0]   start_phase;
     logic [ELAPSED-1:0] elapsed;
 
     always_ff @(posedge window_clock or negedge rst_n)
@@ -64,10 +66,10 @@ module asdm_readout_period #(
     // ------------------------------------------------------------------------
     // Capture every 64 rising edges
     // ------------------------------------------------------------------------
-    // The clocks between two captures are the windows ended in between
-    // times W, plus the difference of the window phases.
-    logic capture_clock;
-    logic started;
+    // The clocks between two captures are W times the window edges from
+    // the first capture on, plus the difference of the window phases.
+    logic        capture_clock;
+    logic        started;
     logic [17:0] clocks;
 
     asdm_readout_gate capture_gate (

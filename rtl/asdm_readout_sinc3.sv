@@ -49,7 +49,9 @@ module asdm_readout_sinc3 #(
     // ------------------------------------------------------------------------
     // The last integral of each group is held on one clock, and the combs
     // take it one window later on another, so the subtractors see no
-    // window-rate activity.
+    // window-rate activity. The first output edge comes at the first window
+    // and takes only the reset state, so the outputs are counted on the
+    // hold clock.
     logic hold_clock, output_clock;
 
     asdm_readout_gate hold_gate (
@@ -82,10 +84,10 @@ module asdm_readout_sinc3 #(
     // ------------------------------------------------------------------------
     // Combs
     // ------------------------------------------------------------------------
-    logic [WIDTH-1:0] delayed1, delayed2, delayed3;
-    logic [WIDTH-1:0] comb1, comb2, comb3;
+    logic [WIDTH-1:0]   delayed1, delayed2, delayed3;
+    logic [WIDTH-1:0]   comb1, comb2, comb3;
     logic signed [15:0] scaled;
-    logic             settled;
+    logic               settled;
 
     assign comb1 = held  - delayed1;
     assign comb2 = comb1 - delayed2;
