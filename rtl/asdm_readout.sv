@@ -40,6 +40,7 @@ module asdm_readout #(
     logic             window_end;
     logic [LOG_W:0]   ones;
     logic             window_clock;
+    logic             edge_clock;
 
     asdm_readout_sync synchroniser (
         .clk    (clk),
@@ -49,12 +50,14 @@ module asdm_readout #(
     );
 
     asdm_readout_count #(.W(W)) count (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .ys         (ys),
-        .phase      (phase),
-        .window_end (window_end),
-        .ones       (ones)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .ys           (ys),
+        .window_clock (window_clock),
+        .phase        (phase),
+        .window_end   (window_end),
+        .ones         (ones),
+        .edge_clock   (edge_clock)
     );
 
     asdm_readout_gate window_gate (
@@ -76,11 +79,11 @@ module asdm_readout #(
     );
 
     asdm_readout_period #(.W(W)) period_count (
-        .clk          (clk),
         .rst_n        (rst_n),
         .ys           (ys),
         .phase        (phase),
         .window_clock (window_clock),
+        .edge_clock   (edge_clock),
         .period       (period)
     );
 

@@ -5,11 +5,11 @@
 module asdm_readout_period #(
     parameter int W = 16
 ) (
-    input  logic                 clk,
     input  logic                 rst_n,
     input  logic                 ys,
     input  logic [$clog2(W)-1:0] phase,
     input  logic                 window_clock,
+    input  logic                 edge_clock,
     output logic [15:0]          period
 );
 
@@ -19,26 +19,14 @@ module asdm_readout_period #(
     // ------------------------------------------------------------------------
     // Rising edges
     // ------------------------------------------------------------------------
-    logic       ys_last;
-    logic       edge_clock;
+    // The edge clock runs once for each edge of y, and y is high after a
+    // rising one.
     logic [5:0] edges;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            ys_last <= 1'b0;
-        else
-            ys_last <= ys;
-
-    asdm_readout_gate edge_gate (
-        .clk    (clk),
-        .enable (ys && !ys_last),
-        .gated  (edge_clock)
-    );
 
     always_ff @(posedge edge_clock or negedge rst_n)
         if (!rst_n)
             edges <= '0;
-        else
+        else if (ys)
             edges <= edges + 1'b1;
 
     // ------------------------------------------------------------------------
@@ -74,7 +62,7 @@ module asdm_readout_period #(
 
     asdm_readout_gate capture_gate (
         .clk    (edge_clock),
-        .enable (edges == '0),
+        .enable (ys && edges == '0),
         .gated  (capture_clock)
     );
 
