@@ -439,9 +439,11 @@ module readout_logic_tb;
             run_outputs(8.0);
 
             if (short_periods) begin
-                // Groups of 64 periods from two clocks each, which end at
-                // every window phase, and groups either side of the count's
-                // limit. A reset first, so that the first rise opens a group.
+                // Groups of 64 periods of two to five clocks, whose ends
+                // move through the window phases, then groups either side
+                // of the count's limit and one long enough to wrap the
+                // window count. A reset first, so that the first rise opens
+                // a group.
                 mode = HOLD_LOW;
                 run_outputs(1.0);
                 reset_for(2);
@@ -457,7 +459,7 @@ module readout_logic_tb;
                 foreach (counted_groups[group])
                     for (int k = 0; k < 64; k++)
                         counted_lengths.push_back(counted_groups[group] / 64
-                                               + (k < counted_groups[group] % 64 ? 1 : 0));
+                                                  + (k < counted_groups[group] % 64 ? 1 : 0));
                 counted_done = 1'b0;
                 mode = COUNTED;
                 wait (counted_done);
