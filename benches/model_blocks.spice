@@ -93,3 +93,13 @@ fnoise_ota   0     nnoise  vsense_ota   1
 fnoise_up    0     nnoise  vsense_up    0.5
 fnoise_down  nnoise  0     vsense_down  0.5
 rnoise   nnoise     0          1 noisy=0
+
+* The current into p in each phase, for the white density of the seeded
+* noise: Iup plus the OTA's output while p charges, and Idown less it
+* while p discharges.
+fcharge_ota     0           ncharge     vsense_ota   1
+fcharge_up      0           ncharge     vsense_up    1
+rcharge         ncharge     0           1 noisy=0
+fdischarge_ota  ndischarge  0           vsense_ota   1
+fdischarge_down 0           ndischarge  vsense_down  1
+rdischarge      ndischarge  0           1 noisy=0

@@ -29,16 +29,17 @@ module asdm #(
     real   up_center, up_step, down_center, down_step;
     real   ota_i0, ota_g1, ota_g2, ota_g3, ota_shift, ota_freq_offset, v_range;
     real   c3, tau_up, tau_down;
-    real   trip, noise_uvrms;
+    real   trip, noise_uvrms, noise_density;
     bit    loaded;
 
-    localparam int NAMES = 21;
+    localparam int NAMES = 22;
 
     string names [0:NAMES-1] = '{
         "corner", "vdd_fit", "temp_fit", "iref_fit", "freq_offset",
         "up_center", "up_step", "down_center", "down_step",
         "ota_i0", "ota_g1", "ota_g2", "ota_g3", "ota_shift", "ota_freq_offset",
-        "v_range", "c3", "tau_up", "tau_down", "trip", "noise_uvrms"};
+        "v_range", "c3", "tau_up", "tau_down", "trip", "noise_uvrms",
+        "noise_density"};
 
     function automatic int slot(input string name);
         for (int k = 0; k < NAMES; k++)
@@ -68,6 +69,7 @@ module asdm #(
         else if (name == "tau_down"   ) tau_down    = number;
         else if (name == "trip"       ) trip        = number;
         else if (name == "noise_uvrms") noise_uvrms = number;
+        else if (name == "noise_density") noise_density = number;
     endfunction
 
     // The sentinel after the value makes trailing characters ("1.2x") show
@@ -123,8 +125,56 @@ module asdm #(
         if (iref_fit <= 0.0 || freq_offset <= 0.0 || ota_freq_offset <= 0.0 || v_range <= 0.0)
             $fatal(1, "asdm: %s: iref_fit, freq_offset, ota_freq_offset and v_range must be positive",
                    path);
+        if (noise_density < 0.0)
+            $fatal(1, "asdm: %s: noise_density must not be negative", path);
         loaded = 1'b1;
     endtask
+
+    // ------------------------------------------------------------------------
+    // Seeded noise
+    // ------------------------------------------------------------------------
+    // With +noise_seed=N each half period's current gains one Gaussian draw
+    // of sigma sqrt(noise_density/(2*T)), the mean over the half period T of
+    // a white current of that one-sided density.  The draws come from a
+    // splitmix64 sequence through Box-Muller in the model's own code, so a
+    // seed gives the same edges in Icarus and in Verilator.
+    bit              noisy;
+    longint unsigned noise_state;
+
+    task automatic seed_noise();
+        string  text, rest;
+        longint seed;
+
+        noisy = 1'b0;
+        if (!$value$plusargs("noise_seed=%s", text))
+            return;
+        rest = "";
+        if ($sscanf({text, " ;"}, "%d %s", seed, rest) != 2 || rest != ";" || seed < 0)
+            $fatal(1, "asdm: +noise_seed=%s is not a whole number at or above zero", text);
+        noise_state = seed;
+        noisy       = 1'b1;
+    endtask
+
+    function automatic longint unsigned next_word();
+        longint unsigned z;
+        noise_state += 64'h9E37_79B9_7F4A_7C15;
+        z = noise_state;
+        z = (z ^ (z >> 30)) * 64'hBF58_476D_1CE4_E5B9;
+        z = (z ^ (z >> 27)) * 64'h94D0_49BB_1331_11EB;
+        return z ^ (z >> 31);
+    endfunction
+
+    // uniform on (0, 1), never 0, so that the logarithm is finite
+    function automatic real uniform();
+        return (real'(next_word() >> 11) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    function automatic real gaussian();
+        real u1, u2;
+        u1 = uniform();
+        u2 = uniform();
+        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+    endfunction
 
     // ------------------------------------------------------------------------
     // Currents at the start of a half period
@@ -158,6 +208,19 @@ module asdm #(
     // ------------------------------------------------------------------------
     real t_low, t_high;
 
+    // Half period on a usable current.  Its noise draw is sized on the
+    // noiseless half period.
+    function automatic real half_period(input string phase, input real current);
+        real noise;
+        if (!noisy)
+            return charge / current;
+        noise = $sqrt(noise_density * current / (2.0 * charge)) * gaussian();
+        if (current + noise <= 0.0)
+            $fatal(1, "asdm: %s current %g A with its noise %g A is not positive at %g s",
+                   phase, current, noise, $realtime / 1s);
+        return charge / (current + noise);
+    endfunction
+
     // A phase without a positive current has no end, so y holds and the
     // phase is tried again when an input moves.
     function automatic bit usable(input string phase, input real current);
@@ -174,6 +237,7 @@ module asdm #(
     initial begin
         y = 1'b0;
         load();
+        seed_noise();
 
         // Inputs driven at time 0 must settle before the first sample.
         #0;
@@ -184,7 +248,7 @@ module asdm #(
                 @(inp or inn or vdd or freq or bal or iref);
                 sample();
             end
-            t_low = charge / i_charge;
+            t_low = half_period("charge", i_charge);
             #(t_low * 1s) y = 1'b1;
 
             sample();
@@ -192,7 +256,7 @@ module asdm #(
                 @(inp or inn or vdd or freq or bal or iref);
                 sample();
             end
-            t_high = charge / i_discharge;
+            t_high = half_period("discharge", i_discharge);
             #(t_high * 1s) y = 1'b0;
         end
     end

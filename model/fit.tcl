@@ -170,6 +170,7 @@ namespace eval ::asdm::fit {
         tau_down     s
         trip         V
         noise_uvrms  uV
+        noise_density A^2/Hz
     }
 }
 

@@ -177,7 +177,7 @@ proc ::asdm::model::parameters {path} {
         corner vdd_fit temp_fit iref_fit freq_offset
         up_center up_step down_center down_step
         ota_i0 ota_g1 ota_g2 ota_g3 ota_shift ota_freq_offset v_range
-        c3 tau_up tau_down trip noise_uvrms
+        c3 tau_up tau_down trip noise_uvrms noise_density
     }
     if {![file readable $path]} {
         error "model: cannot open parameter file '$path'"

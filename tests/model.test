@@ -52,7 +52,8 @@ proc expected {par freq bal vin} {
     set t_low  [expr {$q / ($up + $i + $s)}]
     set t_high [expr {$q / ($down - $i + $s)}]
     dict create t_low $t_low t_high $t_high period [expr {$t_low + $t_high}] \
-        duty [expr {($up + $i + $s) / ($up + $down + 2 * $s)}]
+        duty [expr {($up + $i + $s) / ($up + $down + 2 * $s)}] \
+        i_charge [expr {$up + $i + $s}] i_discharge [expr {$down - $i + $s}]
 }
 
 # ----------------------------------------------------------------------------
@@ -224,6 +225,102 @@ test model-tone-1 {a tone drives the duty and +stop ends the run} -body {
         [expr {[tcl::mathfunc::min {*}$duties] < 0.30}] \
         [expr {$last > 0.00195 && $last < 0.002}]
 } -result {1 1 1}
+
+# ----------------------------------------------------------------------------
+# Seeded noise
+# ----------------------------------------------------------------------------
+
+# Charge and discharge half periods of a run at +5 mV, as two lists, from
+# the first rising edge of y on.
+proc half_periods {image seed {periods 200}} {
+    set plusargs [list +params=[case_file model_tt.par] +freq=6 +bal=16 +vin=0.005 \
+        +periods=$periods]
+    if {$seed ne ""} {
+        lappend plusargs +noise_seed=$seed
+    }
+    set edges [::asdm::model::read_edges \
+        [::asdm::model::run $image [file join $::scratch noise] $plusargs]]
+    set rises [dict get $edges rise]
+    set falls [dict get $edges fall]
+    set lows {}
+    set highs {}
+    foreach rise [lrange $rises 0 end-1] fall $falls next [lrange $rises 1 end] {
+        lappend highs [expr {$fall - $rise}]
+        lappend lows [expr {$next - $fall}]
+    }
+    list $lows $highs
+}
+
+proc all_near {values expect tolerance} {
+    foreach value $values {
+        if {abs($value / $expect - 1.0) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# model_tt.par carries 4e-25 A^2/Hz, which moves a half period by about 1%.
+test model-noise-1 {the noise is off without a seed} -body {
+    lassign [half_periods [icarus] ""] lows highs
+    set expect [expected [::asdm::model::parameters [case_file model_tt.par]] 6 16 0.005]
+    list [llength $lows] [all_near $lows [dict get $expect t_low] 1e-9] \
+        [all_near $highs [dict get $expect t_high] 1e-9]
+} -result {199 1 1}
+
+test model-noise-2 {a seed repeats and another seed differs} -body {
+    set first [half_periods [icarus] 7]
+    set again [half_periods [icarus] 7]
+    set other [half_periods [icarus] 8]
+    set expect [expected [::asdm::model::parameters [case_file model_tt.par]] 6 16 0.005]
+    list [expr {$first eq $again}] [expr {$first eq $other}] \
+        [all_near [lindex $first 0] [dict get $expect t_low] 1e-6]
+} -result {1 0 0}
+
+# Each draw n sets the half period to Q/(I + n), so n/I = T0/T - 1, with
+# sigma sqrt(S/(2*T0)) against the noiseless half period T0.  2000 draws a
+# phase give the sigma within about 1.6% rms.
+test model-noise-3 {the draws have the sigma of the density} -body {
+    set params [::asdm::model::parameters [case_file model_tt.par]]
+    set expect [expected $params 6 16 0.005]
+    set density [dict get $params noise_density]
+    lassign [half_periods [icarus] 11 2001] lows highs
+    set result {}
+    foreach times [list $lows $highs] phase {charge discharge} t_name {t_low t_high} {
+        set t0 [dict get $expect $t_name]
+        set current [dict get $expect i_$phase]
+        set sigma [expr {sqrt($density / (2.0 * $t0)) / $current}]
+        set sum 0.0
+        set squares 0.0
+        foreach t $times {
+            set r [expr {$t0 / $t - 1.0}]
+            set sum [expr {$sum + $r}]
+            set squares [expr {$squares + $r * $r}]
+        }
+        set count [llength $times]
+        set mean [expr {$sum / $count}]
+        set deviation [expr {sqrt($squares / $count - $mean * $mean)}]
+        lappend result $count [expr {abs($deviation / $sigma - 1.0) < 0.06}] \
+            [expr {abs($mean) < 4.0 * $sigma / sqrt($count)}]
+    }
+    set result
+} -result {2000 1 1 2000 1 1}
+
+test model-noise-4 {both simulators give the same seeded half periods} -body {
+    lassign [half_periods [icarus] 5 40] icarus_lows icarus_highs
+    lassign [half_periods [verilator] 5 40] verilator_lows verilator_highs
+    set result {}
+    foreach a [concat $icarus_lows $icarus_highs] b [concat $verilator_lows $verilator_highs] {
+        if {abs($a / $b - 1.0) > 1e-9} {
+            return "differ at $a and $b"
+        }
+    }
+    llength $icarus_lows
+} -result 39
+
+test model-noise-5 {a seed that is not a whole number stops the run} -body {
+    half_periods [icarus] 1.5 4
+} -returnCodes error -match glob -result {*+noise_seed=1.5 is not a whole number*}
 
 # ----------------------------------------------------------------------------
 # Faulty inputs
