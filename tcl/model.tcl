@@ -23,28 +23,42 @@ namespace eval ::asdm::model {
 # ----------------------------------------------------------------------------
 
 # Compiles the model and its testbench into dir and returns the command
-# prefix that runs the image.
-proc ::asdm::model::build {dir {simulator icarus}} {
+# prefix that runs the image.  A bench of its own is a dict of its top
+# module (top), its sources beside the model (sources) and, optionally,
+# Verilator's make flags (make).
+proc ::asdm::model::build {dir {simulator icarus} {bench {}}} {
     variable root
     variable sources
     variable verilator_make
 
-    set paths [lmap source $sources {file join $root $source}]
+    set top asdm_tb
+    set files $sources
+    set make $verilator_make
+    if {[dict size $bench] > 0} {
+        set top [dict get $bench top]
+        set files [concat [lindex $sources 0] [dict get $bench sources]]
+        if {[dict exists $bench make]} {
+            set make [dict get $bench make]
+        }
+    }
+    set paths [lmap source $files {file join $root $source}]
     file mkdir $dir
     set dir [file normalize $dir]
+
+    # The read-out's RTL carries no time unit of its own.
     switch -- $simulator {
         icarus {
             set tool iverilog
-            set image [file join $dir asdm_tb.vvp]
-            set command [list iverilog -g2012 -Wall -s asdm_tb -o $image {*}$paths]
+            set image [file join $dir $top.vvp]
+            set command [list iverilog -g2012 -Wall -Wno-timescale -s $top -o $image {*}$paths]
             set prefix [list vvp -n $image]
         }
         verilator {
             set tool verilator
             set build [file join $dir verilator]
-            set image [file join $build asdm_tb]
-            set command [list verilator --binary --timing -j 1 --Mdir $build \
-                --top-module asdm_tb -o asdm_tb -MAKEFLAGS $verilator_make {*}$paths]
+            set image [file join $build $top]
+            set command [list verilator --binary --timing --timescale 1ns/1fs -j 1 \
+                --Mdir $build --top-module $top -o $top -MAKEFLAGS $make {*}$paths]
             set prefix [list $image]
         }
         default {
@@ -164,6 +178,39 @@ proc ::asdm::model::measurement {image dir params {periods 4}} {
 
 proc ::asdm::model::trim_point {image dir params periods freq bal} {
     dc_point $image $dir $params $freq $bal 0.0 $periods
+}
+
+# ----------------------------------------------------------------------------
+# Charge form
+# ----------------------------------------------------------------------------
+
+# Noiseless half periods of the model at the file's fitted supply and
+# reference current, from the parameters as ::asdm::model::parameters
+# reads them.  The dict holds t_low and t_high in s and the phase currents
+# i_charge and i_discharge in A.
+proc ::asdm::model::half_periods {params freq bal vin} {
+    dict with params {
+        set m      [expr {($freq_offset + $freq) / ($freq_offset + 6.0)}]
+        set m_ota  [expr {($ota_freq_offset + $freq) / ($ota_freq_offset + 6.0)}]
+        set up     [expr {$m * ($up_center + $up_step * ($bal - 16.0))}]
+        set down   [expr {$m * ($down_center + $down_step * ($bal - 16.0))}]
+        set v      [expr {max(-$v_range, min($v_range, double($vin)))}]
+        set ota    [expr {$m_ota * ($ota_i0 + $ota_g1 * $v + $ota_g2 * $v * $v
+            + $ota_g3 * $v * $v * $v)}]
+        set shift  [expr {$m_ota * $ota_shift}]
+        set charge_current    [expr {$up + $ota + $shift}]
+        set discharge_current [expr {$down - $ota + $shift}]
+        set charge [expr {$c3 * $vdd_fit + $charge_current * $tau_up
+            + $discharge_current * $tau_down}]
+    }
+    if {$charge_current <= 0 || $discharge_current <= 0} {
+        error "model: a phase current is not positive at FREQ $freq, BAL $bal and $vin V"
+    }
+    return [dict create \
+        t_low       [expr {$charge / $charge_current}] \
+        t_high      [expr {$charge / $discharge_current}] \
+        i_charge    $charge_current \
+        i_discharge $discharge_current]
 }
 
 # ----------------------------------------------------------------------------
