@@ -237,7 +237,12 @@ proc ::asdm::readout::compare {records edges} {
             incr value [expr {$tap * $one}]
             incr time [expr {$tap * $high}]
         }
-        set expect [expr {max(-32768, min(32767, ($value - $full / 2) >> $shift))}]
+        if {$shift >= 0} {
+            set scaled [expr {($value - $full / 2) >> $shift}]
+        } else {
+            set scaled [expr {($value - $full / 2) << -$shift}]
+        }
+        set expect [expr {max(-32768, min(32767, $scaled))}]
         incr compared
         if {$code != $expect} {
             incr differ

@@ -126,6 +126,17 @@ test model-phase-2 {FREQ 1, BAL 28, -5 mV with the phase shift} -body {
     format "%.5f %.3f" [dict get $result duty] [expr {1e-3 * [dict get $result freq]}]
 } -result {0.23638 29.463}
 
+test model-phase-3a {the Tcl charge form gives the same half periods} -body {
+    set params [::asdm::model::parameters [case_file model_phase.par]]
+    set result {}
+    foreach {freq bal vin} {13 4 0.005 1 28 -0.005} {
+        set times [::asdm::model::half_periods $params $freq $bal $vin]
+        lappend result [format "%.5g %.5g" [expr {1e6 * [dict get $times t_low]}] \
+            [expr {1e6 * [dict get $times t_high]}]]
+    }
+    set result
+} -result {{5.9939 17.143} {25.918 8.0228}}
+
 # At zero input the shift pulls the duty toward one half: (12 - 0.1 + 0.15)
 # over (24.2 + 0.3).  A shift of the wrong sign gives 0.48776.
 test model-phase-3 {the shift at zero input} -body {
