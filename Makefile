@@ -14,7 +14,8 @@ CONFIG   := signoff/asdm.toml
 CONFIGS  := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
 
 .PHONY: all netlists layout layout-plot extracted wiring tcltest signoff sim test plots crossings \
-        blocks records model-check model-params datasheet-plots clean
+        blocks records model-check model-params datasheet-plots readout-scan readout-clocks \
+        clean
 
 all: netlists
 
@@ -203,6 +204,21 @@ blocks: netlists
 records: netlists layout extracted
 	signoff sim benches/crossings.toml records plain_records \
 	    --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/records
+
+# ----------------------------------------------------------------------------
+# Read-out runs outside CI, recorded in the design notes
+# ----------------------------------------------------------------------------
+READOUT_CORNERS ?= tt,ss_cold,ff_hot
+
+# every lock point of each corner's trim, the model's seeded noise on
+readout-scan: netlists layout extracted
+	signoff sim benches/readout.toml readout_scan --corner $(READOUT_CORNERS) -j 3 \
+	    --out build/signoff/readout_scan
+
+# sndr_db and dc_error_uv at 2.048, 4.096 and 8.192 MHz, 250 S/s at each
+readout-clocks: netlists layout extracted
+	signoff sim benches/readout.toml readout_2mhz readout readout_8mhz \
+	    --corner $(READOUT_CORNERS) -j 3 --out build/signoff/readout_clocks
 
 clean:
 	rm -rf build

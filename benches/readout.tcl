@@ -19,16 +19,35 @@ set tone_samples   500
 set dc_samples 40
 set dc_seed    1
 
-# read-out clock, 4.096 MHz unless --clock HZ
+# read-out clock, 4.096 MHz unless --clock HZ, with the decimation scaled
+# to keep 250 S/s
 set clock_hz 4.096e6
 
 # Verilator's simulation at -O0 runs at a sixth of its -O1 speed, which
 # costs more than -O1 adds to the build.
-set readout_bench [dict create top readout_tb \
-    sources [concat [lmap path [lsort [glob -directory [file join $root rtl] *.sv]] {
+proc readout_bench {} {
+    global root
+    set sources [lmap path [lsort [glob -directory [file join $root rtl] *.sv]] {
         file join rtl [file tail $path]
-    }] benches/readout_tb.sv] \
-    make {OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1}]
+    }]
+    return [dict create top readout_tb sources [concat $sources benches/readout_tb.sv] \
+        parameters [dict create R $::asdm::readout::ratio] \
+        make {OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1}]
+}
+
+proc set_clock {hz} {
+    global clock_hz
+    if {![string is double -strict $hz] || $hz <= 0} {
+        error "readout: clock '$hz' is not a frequency"
+    }
+    set ratio [expr {round(16384 * $hz / 4.096e6)}]
+    if {$ratio < 2 * $::asdm::readout::window || ($ratio & ($ratio - 1)) != 0
+            || abs($ratio * 4.096e6 / $hz - 16384) > 1e-6} {
+        error "readout: $hz Hz gives no power-of-two decimation for 250 S/s"
+    }
+    set clock_hz $hz
+    set ::asdm::readout::ratio $ratio
+}
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -113,7 +132,7 @@ proc dc_runs {image dir params freq bal inputs slope} {
 # ----------------------------------------------------------------------------
 
 proc prepare {folder bench_name} {
-    global env root readout_bench
+    global env root
     set vdd $env(SIGNOFF_VDD)
     set corner $env(SIGNOFF_CORNER)
     set fit [fit_corner $folder [list \
@@ -128,7 +147,7 @@ proc prepare {folder bench_name} {
         [::asdm::model::measurement $image [file join $folder trim] $params]]
 
     set readout [::asdm::model::build [file join $folder readout_build] verilator \
-        $readout_bench]
+        [readout_bench]]
     return [dict create fit $fit params $params model $image readout $readout \
         freq [dict get $codes freq] bal [dict get $codes bal] \
         parameters [::asdm::model::parameters $params]]
@@ -144,13 +163,15 @@ proc locks {setup} {
         $period [expr {-$range}] $range
 }
 
-# Sigma of the seeded noise current over a half period at zero input.
+# Sigma of the seeded noise current over the charge half period at zero
+# input, the half period, and the rms jitter that it gives the half period.
 proc noise_sigma {setup} {
     set parameters [dict get $setup parameters]
     set times [::asdm::model::half_periods $parameters [dict get $setup freq] \
         [dict get $setup bal] 0.0]
-    set half [expr {0.5 * ([dict get $times t_low] + [dict get $times t_high])}]
-    return [list [expr {sqrt([dict get $parameters noise_density] / (2.0 * $half))}] $half]
+    set half [dict get $times t_low]
+    set sigma [expr {sqrt([dict get $parameters noise_density] / (2.0 * $half))}]
+    return [list $sigma $half [expr {$half * $sigma / [dict get $times i_charge]}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -223,7 +244,7 @@ proc main {} {
         $inputs $slope]
 
     # figures
-    lassign [noise_sigma $setup] sigma half
+    lassign [noise_sigma $setup] sigma half jitter
     set figures [dict create \
         sndr_db            [dict get $tone sndr_db] \
         sndr_bare_db       [dict get $tone sndr_bare_db] \
@@ -238,7 +259,8 @@ proc main {} {
         noise_estimate_uvrms [dict get $blocks noise_uvrms] \
         noise_density_e25  [expr {1e25 * [dict get $setup parameters noise_density]}] \
         noise_sigma_pa     [expr {1e12 * $sigma}] \
-        noise_half_us      [expr {1e6 * $half}]]
+        noise_half_us      [expr {1e6 * $half}] \
+        noise_jitter_ns    [expr {1e9 * $jitter}]]
     set worst 0.0
     set compared [dict get $tone compared]
     set differ [dict get $tone differ]
@@ -279,7 +301,10 @@ proc print_figures {figures} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] == 2 && [lindex $argv 0] eq "--clock"} {
-        set clock_hz [lindex $argv 1]
+        if {[catch {set_clock [lindex $argv 1]} message]} {
+            puts stderr $message
+            exit 2
+        }
     } elseif {[llength $argv] > 0} {
         puts stderr "readout: usage: readout.tcl ?--clock HZ?"
         exit 2

@@ -25,7 +25,8 @@ namespace eval ::asdm::model {
 # Compiles the model and its testbench into dir and returns the command
 # prefix that runs the image.  A bench of its own is a dict of its top
 # module (top), its sources beside the model (sources) and, optionally,
-# Verilator's make flags (make).
+# the top's parameters (parameters, a dict) and Verilator's make flags
+# (make).
 proc ::asdm::model::build {dir {simulator icarus} {bench {}}} {
     variable root
     variable sources
@@ -34,11 +35,15 @@ proc ::asdm::model::build {dir {simulator icarus} {bench {}}} {
     set top asdm_tb
     set files $sources
     set make $verilator_make
+    set parameters {}
     if {[dict size $bench] > 0} {
         set top [dict get $bench top]
         set files [concat [lindex $sources 0] [dict get $bench sources]]
         if {[dict exists $bench make]} {
             set make [dict get $bench make]
+        }
+        if {[dict exists $bench parameters]} {
+            set parameters [dict get $bench parameters]
         }
     }
     set paths [lmap source $files {file join $root $source}]
@@ -50,7 +55,11 @@ proc ::asdm::model::build {dir {simulator icarus} {bench {}}} {
         icarus {
             set tool iverilog
             set image [file join $dir $top.vvp]
-            set command [list iverilog -g2012 -Wall -Wno-timescale -s $top -o $image {*}$paths]
+            set command [list iverilog -g2012 -Wall -Wno-timescale -s $top -o $image]
+            dict for {name value} $parameters {
+                lappend command -P$top.$name=$value
+            }
+            lappend command {*}$paths
             set prefix [list vvp -n $image]
         }
         verilator {
@@ -58,7 +67,11 @@ proc ::asdm::model::build {dir {simulator icarus} {bench {}}} {
             set build [file join $dir verilator]
             set image [file join $build $top]
             set command [list verilator --binary --timing --timescale 1ns/1fs -j 1 \
-                --Mdir $build --top-module $top -o $top -MAKEFLAGS $make {*}$paths]
+                --Mdir $build --top-module $top -o $top -MAKEFLAGS $make]
+            dict for {name value} $parameters {
+                lappend command -G$name=$value
+            }
+            lappend command {*}$paths
             set prefix [list $image]
         }
         default {
