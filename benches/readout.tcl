@@ -66,8 +66,10 @@ proc readout_run {image dir name plusargs} {
     set records [::asdm::readout::read_samples $samples_path]
     set edges [::asdm::readout::read_edges $edges_path]
     set comparison [::asdm::readout::compare $records $edges]
-    dict set comparison rate [expr {1e15 / ([dict get $records clock_period_fs] \
-        * $::asdm::readout::ratio)}]
+    # The half period is rounded to whole fs, which moves the output rate by
+    # less than 1e-8.  The nominal rate keeps 500 samples exactly 2 s long,
+    # as the band's lowest bin of 0.5 Hz needs.
+    dict set comparison rate [expr {$clock_hz / $::asdm::readout::ratio}]
     dict set comparison edges $edges
     return $comparison
 }
