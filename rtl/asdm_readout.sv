@@ -33,11 +33,14 @@ module asdm_readout #(
     // ------------------------------------------------------------------------
     // Full-rate clock
     // ------------------------------------------------------------------------
+    // rst_n must be released synchronously to clk by the core. The block
+    // has no reset synchroniser, to keep two more flip-flops off clk.
     logic             ys;
     logic [LOG_W-1:0] phase;
     logic             window_end;
     logic [LOG_W:0]   ones;
     logic             window_clock;
+    logic             edge_clock;
 
     asdm_readout_sync synchroniser (
         .clk    (clk),
@@ -47,12 +50,14 @@ module asdm_readout #(
     );
 
     asdm_readout_count #(.W(W)) count (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .ys         (ys),
-        .phase      (phase),
-        .window_end (window_end),
-        .ones       (ones)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .ys           (ys),
+        .window_clock (window_clock),
+        .phase        (phase),
+        .window_end   (window_end),
+        .ones         (ones),
+        .edge_clock   (edge_clock)
     );
 
     asdm_readout_gate window_gate (
@@ -74,11 +79,11 @@ module asdm_readout #(
     );
 
     asdm_readout_period #(.W(W)) period_count (
-        .clk          (clk),
         .rst_n        (rst_n),
         .ys           (ys),
         .phase        (phase),
         .window_clock (window_clock),
+        .edge_clock   (edge_clock),
         .period       (period)
     );
 

@@ -5,11 +5,11 @@
 module asdm_readout_period #(
     parameter int W = 16
 ) (
-    input  logic                 clk,
     input  logic                 rst_n,
     input  logic                 ys,
     input  logic [$clog2(W)-1:0] phase,
     input  logic                 window_clock,
+    input  logic                 edge_clock,
     output logic [15:0]          period
 );
 
@@ -19,35 +19,25 @@ module asdm_readout_period #(
     // ------------------------------------------------------------------------
     // Rising edges
     // ------------------------------------------------------------------------
-    logic ys_last;
-    logic edge_clock;
+    // The edge clock runs once for each edge of y, and y is high after a
+    // rising one.
     logic [5:0] edges;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            ys_last <= 1'b0;
-        else
-            ys_last <= ys;
-
-    asdm_readout_gate edge_gate (
-        .clk    (clk),
-        .enable (ys && !ys_last),
-        .gated  (edge_clock)
-    );
 
     always_ff @(posedge edge_clock or negedge rst_n)
         if (!rst_n)
             edges <= '0;
-        else
+        else if (ys)
             edges <= edges + 1'b1;
 
     // ------------------------------------------------------------------------
     // Windows since the last capture
     // ------------------------------------------------------------------------
     // A capture toggles its flag, and the next window edge restarts the
-    // count from there. The count saturates, so a slow y reads full scale.
-    logic             toggle, seen;
-    logic [LOG_W-1:0] start_phase;
+    // count. A capture on a window edge itself is seen one window late, so
+    // that edge is counted in. The count saturates, so a slow y reads full
+    // scale rather than wrapping.
+    logic               toggle, seen;
+    logic [LOG_W-1:0]   start_phase;
     logic [ELAPSED-1:0] elapsed;
 
     always_ff @(posedge window_clock or negedge rst_n)
@@ -64,15 +54,15 @@ module asdm_readout_period #(
     // ------------------------------------------------------------------------
     // Capture every 64 rising edges
     // ------------------------------------------------------------------------
-    // The clocks between two captures are the windows ended in between
-    // times W, plus the difference of the window phases.
-    logic capture_clock;
-    logic started;
+    // The clocks between two captures are W times the window edges from
+    // the first capture on, plus the difference of the window phases.
+    logic        capture_clock;
+    logic        started;
     logic [17:0] clocks;
 
     asdm_readout_gate capture_gate (
         .clk    (edge_clock),
-        .enable (edges == '0),
+        .enable (ys && edges == '0),
         .gated  (capture_clock)
     );
 
