@@ -107,7 +107,7 @@ proc tone_run {image dir params freq bal noise_v} {
         first_difference [dict get $run first_difference]]
 }
 
-# Worst in-band error at DC inputs, each run on its own seed with the
+# In-band error at each DC input, each run on its own seed with the
 # model's noise on, input-referred through slope (duty per volt).
 proc dc_runs {image dir params freq bal inputs slope} {
     global dc_samples dc_seed
