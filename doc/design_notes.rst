@@ -2757,3 +2757,217 @@ third edge of ``y`` at ``ss_cold`` went from 49.8 us to 68.6 us, which the
 same deck gave as 48.5 us with the damped bias block as a schematic, so the
 extraction accounts for it.
 
+
+13. Read-out on the model
+=========================
+
+The read-out's RTL (``rtl/``) is driven by the model's ``y`` in the
+``readout`` bench (``benches/readout.tcl``), which runs at every corner,
+and in two make targets outside CI. Like the ``model`` bench, it fits the
+model from its own block runs at the run's corner (R30), through the
+procedures that both benches source from ``benches/model_fit.tcl``, and
+never reads ``model/asdm_*.par``. It leaves out the model bench's
+whole-macro records.
+
+13.1 Seeded noise of the model
+------------------------------
+
+A model without noise gives edges of fixed phase against the read-out's
+clock wherever its period is a whole number of clock periods, and the
+read-out's error then stops averaging out. The model therefore carries a
+noise current at ``p`` that a bench can turn on with ``+noise_seed=N``.
+Each half period draws one Gaussian current of sigma ``sqrt(S/(2*T))``,
+with ``T`` the noiseless half period and ``S`` the one-sided density of
+the white current noise at ``p``, and adds it to that half period's
+current. The draws come from a splitmix64 sequence through Box-Muller in
+the model's own code, so a seed gives the same edges in Icarus and in
+Verilator (``model-noise-4``). Without the plusarg the model draws nothing,
+and every figure of the ``model`` bench is unchanged.
+
+``S`` is the parameter ``noise_density`` of the model files. The ``model``
+bench reads it from ``.noise`` of the block fixture
+(``benches/model_blocks.spice``) at FREQ 6, at a node that carries the
+current into ``p`` in each phase: ``Iup`` plus the OTA's output with both
+held at the mean of ``p`` in the charge phase, and ``Idown`` less the
+OTA's output at the mean in the discharge phase. The spectra written by
+``make model-params`` (the run that wrote the files of 7ef854d) are
+listed below in A^2/Hz.
+
+============ =========== =========== =========== ===========
+Frequency    tt, charge  tt, disch.  ff_hot, ch. ff_hot, dis.
+============ =========== =========== =========== ===========
+31.6 Hz      7.15e-25    7.07e-25    6.25e-25    6.27e-25
+1 kHz        4.04e-25    4.12e-25    3.82e-25    4.05e-25
+10 kHz       1.55e-25    2.08e-25    1.38e-25    1.73e-25
+100 kHz      3.28e-26    2.86e-26    3.27e-26    2.83e-26
+============ =========== =========== =========== ===========
+
+The density still falls with flicker noise at 30 Hz, is flat from a few
+hundred Hz to about 2 kHz, and falls from there by the OTA's and the bias
+lines' poles. It is read at 1 kHz, on the flat part. A lock is broken by
+phase that wanders over many cycles, so the level below the poles is the
+one that the seeded noise must carry, and a draw a half period treats it
+as white up to 25 kHz. ``noise_density`` is the mean of the two phases.
+Run by hand in the same fixture at ``tt``, the OTA's output alone gave
+1.9e-25 A^2/Hz at 1 kHz, the charge source alone 2.3e-25 and the discharge
+source alone 2.1e-25, so the three share it about equally.
+
+The values below are those of the ``readout`` run of 550d971 (13.3), at
+the codes that each run trims to and zero input. The jitter is that of the
+charge half period, ``T*sigma/Icharge``.
+
+=========================== ========= ========= =========
+Figure                      tt        ss_cold   ff_hot
+=========================== ========= ========= =========
+noise_density (A^2/Hz)      4.08e-25  3.97e-25  3.93e-25
+charge half period (us)     9.94      10.02     10.31
+sigma a half period (pA)    143.3     140.8     138.2
+jitter a half period (ns)   107       90        119
+=========================== ========= ========= =========
+
+The architecture's estimate of about 20 ns took the OTA's white noise alone
+on the 1.6 pF at ``p``. The fitted density gives five times that, so with
+the noise on the lock points of section 13.3 no longer stand out from the
+inputs between them.
+
+13.2 Reference of the readout bench
+-----------------------------------
+
+The bench's testbench (``benches/readout_tb.sv``) joins the model and
+``asdm_readout`` in Verilator, with ``y_core`` taken from the model's ``y``.
+The clock's half period is a whole number of femtoseconds (122070313 fs at
+4.096 MHz), and the testbench writes every edge of ``y`` in femtoseconds and
+every strobed sample with the clock edge it came on. ``tcl/readout.tcl``
+then rebuilds each sample from the edges. Window ``m`` holds ``y`` as
+sampled at clock edges ``m*W - 1`` to ``m*W + W - 2``, edge 1 being the
+first rising edge after reset, and the last window of a sample ends four
+windows before the window in whose first clock it is strobed. Two
+references are taken over the same windows.
+
+* The contract's ``sinc^3`` of ``y`` sampled at the clock edges, in
+  integers. Every strobed sample must equal it, and the count that differ
+  is printed as ``sample_mismatches``. An edge of ``y`` on a clock edge
+  could be sampled either way, so a sample whose windows hold one would be
+  left out. None has occurred.
+* The same filter of the exact time that ``y`` is high in each clock
+  period, from which ``dc_error_uv`` is taken.
+
+Every sample of the runs of 550d971 in 13.3 and 13.4 equalled the first
+reference, 700 a run. With the planted fault ``readout_last_edge`` applied to an archive of
+8d5b855, ``signoff sim signoff/asdm.toml readout --corner tt`` found all 700
+samples different from the first reference, and gave 40.64 dB for
+``sndr_db`` and 86.2 uV for ``dc_error_uv``, so ``readout_sndr`` fails on
+it.
+
+13.3 Figures of the readout bench
+---------------------------------
+
+The bench trims the model at the run's corner as the ``model`` bench does.
+``sndr_db`` is taken from 500 samples (2 s) of a 10 Hz, 20 mVpp tone with
+the seeded noise off and the ``.noise`` estimate added as power, referred
+by the tone's own gain. ``dc_error_uv`` is the worst in-band rms error,
+referred through the same gain, at the two lock points nearest zero input
+and those nearest -10 mV and +10 mV, each a record of 40 samples with the
+seeded noise on and a seed of its own. With only four DFT bins in 30 Hz and
+the mean, each figure scatters by about 25% from record to record. The
+figures of ``signoff sim signoff/asdm.toml readout --corner
+tt,ss_cold,ff_hot -j 3`` on 8d5b855's code (the run was made on 550d971,
+which differs only in a comment) are listed below.
+
+=========================== ========= ========= =========
+Figure                      tt        ss_cold   ff_hot
+=========================== ========= ========= =========
+FREQ, BAL                   7, 15     14, 14    4, 16
+sndr_db                     56.73     57.24     55.69
+read-out alone (dB)         61.06     61.92     59.58
+model alone, estimate (dB)  58.56     58.83     57.87
+slope (/V)                  24.13     26.26     20.29
+lock points in +-15 mV      186       282       102
+dc_error_uv                 8.92      6.71      8.23
+error between locks (uV)    6.21      7.02      8.12
+=========================== ========= ========= =========
+
+The lock points of the DC records were at -9.963, -2.405, +2.008 and
++10.034 mV at ``tt`` (106, 83, 83 and 109 clocks), at -10.021, -1.325,
++1.767 and +9.964 mV at ``ss_cold`` (116, 83, 83 and 113 clocks), and at
+-9.892, -1.025, +1.428 and +10.041 mV at ``ff_hot`` (101, 84, 84 and 100
+clocks). The time quantisation of the two-flop synchroniser alone is
+``sqrt(B*fc/3)*Tclk``, 1.7e-4 of duty in 30 Hz at 49.3 kHz and 4.096 MHz,
+which is 7.1 uV at ``tt``, 6.5 uV at ``ss_cold`` and 8.4 uV at ``ff_hot``.
+The figures sit on that level, so ``readout_dc_error`` cannot be met at
+``ff_hot`` with a 4.096 MHz clock.
+
+The three corners took 206.8 s of user and 7.2 s of system CPU with
+``-j 3``, 71 s a corner, and one corner run alone took 83 s to 88 s. At
+``tt`` the block runs with the fit and Verilator's build took about 20 s
+each, the tone 12 s, the references about 6 s and the five DC records
+6 s, and the rest was the sign-off's own preparation.
+
+13.4 Read-out clocks and lock scan
+----------------------------------
+
+``make readout-clocks`` runs the bench at 2.048, 4.096 and 8.192 MHz, with
+the decimation scaled to keep 250 S/s (``R`` of 8192, 16384 and 32768). The
+figures of its run on 550d971 are listed below.
+
+============ ===================== =====================
+Clock        sndr_db               dc_error_uv
+             tt / ss_cold / ff_hot tt / ss_cold / ff_hot
+============ ===================== =====================
+2.048 MHz    54.42 / 54.27 / 53.13 13.1 / 17.7 / 18.1
+4.096 MHz    56.73 / 57.24 / 55.69 8.9 / 6.7 / 8.2
+8.192 MHz    58.11 / 58.51 / 57.19 3.6 / 4.3 / 4.0
+============ ===================== =====================
+
+The read-out alone gave 54.9 dB to 56.4 dB at 2.048 MHz and 65.0 dB to
+67.9 dB at 8.192 MHz. The run took 539.3 s of user and 16.5 s of system
+CPU with ``-j 3``.
+
+``make readout-scan`` (``benches/readout_scan.tcl``) runs every lock point
+of each corner's trim over the model's input range of +-15 mV at
+4.096 MHz, each a record of 40 samples with the seeded noise on and a seed
+of its own, and writes ``scan.txt`` into its run folder. The figures of
+its run on 8d5b855 are listed below. It took 854.9 s of user and 9.0 s of
+system CPU with ``-j 3``.
+
+=========================== ========= ========= =========
+Figure                      tt        ss_cold   ff_hot
+=========================== ========= ========= =========
+lock points                 186       282       102
+worst error (uV)            8.17      8.98      12.11
+at (mV)                     +9.74     +8.08     +6.62
+rms over the points (uV)    5.34      4.66      7.22
+points above 8 uV           3         4         29
+=========================== ========= ========= =========
+
+No lock point stands out above the level between lock points in 13.3.
+The error follows the square root of the frequency of ``y``, as the
+synchroniser's white level does: at ``tt``
+the points within 5 mV of zero give 5.8 uV to 6.0 uV rms and those beyond
+10 mV 5.1 uV to 5.3 uV, and at ``ff_hot`` 7.6 uV to 8.2 uV and 6.5 uV to
+6.8 uV.
+
+13.5 Failures met on the way
+----------------------------
+
+* Icarus ran the model and the read-out at 18 ms of simulated time a
+  second, about 110 s for the 2 s tone. The bench runs Verilator, which
+  does 139 ms a second.
+* Verilator's build at ``-O0``, as the model's tests use it, ran the same
+  design at 22 ms a second, and ``-O1`` for the design with ``-O0`` for
+  the runtime at 53 ms a second. Both are built at ``-O1``, which costs
+  18 s of build against 15.5 s.
+* Verilator stopped on TIMESCALEMOD, because the RTL carries no time unit
+  beside the model's ``timeunit``. The build gives ``--timescale 1ns/1fs``,
+  and Icarus ``-Wno-timescale``.
+* Reading 177000 edges written as seconds with fifteen decimals took 5.7 s
+  in Tcl. The testbench writes whole femtoseconds, which one ``regexp``
+  checks and a list split reads in 0.3 s.
+* At 8.192 MHz the half period is 61035156.25 fs. Rounded to whole
+  femtoseconds, it raised the output rate by 4e-9, so 500 samples fell
+  short of the 2 s that the band's lowest bin of 0.5 Hz needs and the SNDR
+  stopped. The bench takes the nominal rate.
+* With the fitted noise on, the lock points are no longer seen, and the
+  error is the synchroniser's white level everywhere (13.3). At 4.096 MHz
+  that level is 8.4 uV at ``ff_hot``, above the 8 uV of
+  ``readout_dc_error``, which 8.192 MHz meets at every corner (13.4).
