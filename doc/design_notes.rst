@@ -2992,3 +2992,111 @@ the points within 5 mV of zero give 5.8 uV to 6.0 uV rms and those beyond
   error is the synchroniser's white level everywhere (13.3). At 4.096 MHz
   that level is 8.4 uV at ``ff_hot``, above the 8 uV of
   ``readout_dc_error``, which 8.192 MHz meets at every corner (13.4).
+
+14. Read-out logic
+==================
+
+``asdm_readout`` (``rtl/``) samples ``y_core`` with a two-flop
+synchroniser, counts the ones of each window of ``W`` clocks, and decimates
+the window counts by ``K = R/W`` in a ``sinc^3`` at the window rate. Full
+scale is ``W*K^3`` (2^34 at the defaults ``R`` = 16384 and ``W`` = 16),
+and the output is ``(v - F/2)`` shifted down to 16 bits, saturated at
++32767 and -32768. ``period`` counts clocks over groups of 64 rising edges of
+the synchronised ``y``.
+
+14.1 Clocks
+-----------
+
+Only the synchroniser, the window counter and the previous level of the
+synchronised ``y`` run on ``clk``, seven flip-flops. Every other register
+runs on a clock gated by an ``sg13g2_lgcp_1`` (``rtl/asdm_readout_gate.sv``,
+a latch and an AND gate in simulation). The gates and their loads at the
+defaults, from Yosys synthesis to the typical Liberty, are listed below.
+
+==================== ============================== ==========
+Clock                Enabled                        Flip-flops
+==================== ============================== ==========
+``clk``              always                         7
+window clock         last clock of each window      134
+edge clock           each edge of the synchronised y 11
+hold clock           last window of each group      37
+output clock         first window after it          122
+capture clock        every 64th rising edge         22
+==================== ============================== ==========
+
+The ones count is kept off ``clk``: a window holds ``W`` times its last
+level, plus the window phases of its falling edges, less those of its
+rising edges. These sums are kept modulo ``2*W`` on the edge clock, which
+also drives the rising-edge count of ``period``, and they give the count
+exactly. ``period`` counts windows on the window clock and takes the window
+phase at the first and the 64th rising edge through the capture clock, so
+it adds no flip-flop on ``clk``. It reads 0 until the first group ends,
+saturates at 65535 and keeps its last value if ``y`` stops.
+
+14.2 Latency
+------------
+
+Edge 0 is the rising edge of ``clk`` after which ``rst_n`` rises, and
+cycle ``n`` is the period after edge ``n``. The synchronised stream
+``ys[n]`` is 0 in cycles 0 and 1 and ``y_core`` at edge ``n - 1`` from
+cycle 2 on. Window ``m`` is ``ys[m*W]`` to ``ys[m*W + W - 1]``. Valid sample
+``i`` is the filter over windows ``i*K`` to ``i*K + 3*K - 3``, which is
+``ys[i*R]`` to ``ys[i*R + 3*R - 2*W - 1]``, and ``sample_valid`` is high in
+cycle ``(i + 3)*R + W``, ``3*W + 1`` clocks after the last sample it uses.
+The first valid sample comes in cycle 49168 at the defaults, 12.0 ms after
+the release at 4.096 MHz. ``rst_n`` must be released synchronously to
+``clk`` by the core, because the block holds no reset synchroniser.
+``sample_valid`` is decoded from registers of the output clock and is to be
+sampled on ``clk``.
+
+14.3 Logic testbench
+--------------------
+
+``benches/readout_logic.tcl`` builds ``benches/readout_logic_tb.sv`` in
+Icarus four times (``R`` = 1024, 128 and 16384 with ``W`` = 16, and ``R`` =
+256 with ``W`` = 64) and prints the count of failures. The testbench writes
+its own streams: duties from 0.2 to 0.8, a slow tone with a reset in the
+middle, ``y`` held high and held low for four output periods, edges of
+``y`` 1 ps either side of a clock edge, groups of 64 periods of 2 to 5
+clocks, and groups of 65535 to 140001 clocks for ``period``. It compares
+every valid sample exactly with a direct-sum ``sinc^3`` of ``dut.ys``,
+checks ``ys`` against its own two-flop model of ``y_core``, ``sample_valid``
+in every cycle and ``period`` against its own count, fails on any X or Z at
+an output from the first clock after each reset from an unknown start, and
+requires the first valid sample after each reset within one LSB of its
+reference. Its run through ``signoff sim signoff/asdm.toml readout_logic``
+took 21 s to 24 s of CPU and gave 0 failures over 939 samples, 233
+``period`` values and 10 resets.
+
+The planted fault ``readout_last_edge`` takes the registered sum of edge
+phases into the ones count in place of the one that includes the present
+clock, so an edge of ``y`` in a window's last clock is counted in the next
+window. The testbench reported 460 failures on a copy with it applied. Fourteen
+other slips were tried by hand on copies while the testbench was written
+(lost saturation, valid one output early, wrong decimation phase, wrong
+comb delay, a one-flop synchroniser, the offset's sign, and several in
+``period``), and the final testbench failed on each. They are not kept as
+faults.
+
+14.4 Failures met
+-----------------
+
+* The clock gate's instance was named ``cell``, a SystemVerilog keyword,
+  which ``read_slang`` refused. It is ``latch_and``, and ``read_slang``
+  reads the kit's Liberty first with ``read_liberty -lib`` for the cell.
+* Verilator's lint asked for a blocking assignment in the latch, named
+  generate blocks and a pragma on the filter's unused low bits.
+* The first cut counted ones on ``clk``, eleven flip-flops, which gave
+  about 2.6 uW of clock energy by the Liberty's figures before the tree.
+  The count moved to the edge clock, which left seven.
+* Two slips in ``period`` went uncaught at first, because no capture had
+  landed on a window edge and no group was longer than 131072 clocks. The
+  groups of 2 to 5 clocks and of 140001 clocks were added, and the
+  testbench requires a capture on a window edge.
+* The held-high stream at ``R`` = 128 was shorter than four outputs,
+  because the stream generator finished its cycle first. The hold now
+  starts when the generator confirms it.
+* The kit's cell Verilog carries ``ifnone`` specify paths that Icarus does
+  not compile. The synthesised netlist was run once through the testbench
+  at ``R`` = 1024 on a copy of the cell models without them, and passed.
+  That run is not part of CI.
