@@ -3013,16 +3013,16 @@ runs on a clock gated by an ``sg13g2_lgcp_1`` (``rtl/asdm_readout_gate.sv``,
 a latch and an AND gate in simulation). The gates and their loads at the
 defaults, from Yosys synthesis to the typical Liberty, are listed below.
 
-==================== ============================== ==========
-Clock                Enabled                        Flip-flops
-==================== ============================== ==========
-``clk``              always                         7
-window clock         last clock of each window      134
-edge clock           each edge of the synchronised y 11
-hold clock           last window of each group      37
-output clock         first window after it          122
-capture clock        every 64th rising edge         22
-==================== ============================== ==========
+==================== ==================================== ==========
+Clock                Enabled                              Flip-flops
+==================== ==================================== ==========
+``clk``              always                               7
+window clock         last clock of each window            134
+edge clock           each edge of the synchronised ``y``  11
+hold clock           last window of each group            37
+output clock         first window after it                122
+capture clock        every 64th rising edge               22
+==================== ==================================== ==========
 
 The ones count is kept off ``clk``: a window holds ``W`` times its last
 level, plus the window phases of its falling edges, less those of its
