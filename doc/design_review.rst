@@ -11,7 +11,8 @@ Design review of the ASDM plan
 
 The plan was reviewed before design work by reviewers who had no part in it,
 the first cut and the revised plan were reviewed again (R9 to R17), and
-the plan for the drawn OTA, bias block and macro once more (R18 to R25).
+the plan for the drawn OTA, bias block and macro once more (R18 to R25),
+and the plan for the read-out with the drawn macro last (R26 to R34).
 Each finding below is listed with its failing case, its severity, the fix
 taken into the plan, and the test or run that covers it. A finding whose
 cover is not built yet says so and stays open in ``signoff/pending``.
@@ -281,3 +282,93 @@ cover is not built yet says so and stays open in ``signoff/pending``.
      - ``offset_fixed_codes`` in ``signoff run signoff/asdm_macro.toml``:
        -0.221, 0.221 and -0.249 mV against 1 mV. No pair of ``y`` with
        ``p`` or a bias line reaches 0.01 fF (design notes 11.2).
+   * - R26
+     - A flip-flop on the 4.096 MHz clock costs about 126 nW of clock
+       energy whatever its data does, and with the platform's clock gates
+       on its dont-use list the window-rate registers would become enable
+       flip-flops on the full clock, about 31 uW.
+     - serious
+     - Only the synchroniser, the window counter and the previous level of
+       ``y`` run on ``clk`` (seven flip-flops). Every other register runs
+       on a clock gated by an instantiated ``sg13g2_lgcp_1``, whose
+       dont-use the flow lifts for these instances. The ones count is kept
+       on a clock gated by the edges of ``y``. The budget is 2.5 uW at
+       4.096 MHz.
+     - ``power_uw`` of the ``readout_flow`` bench and the stretch row
+       ``readout_power``, and ``make readout-power`` at each clock (design
+       notes 15).
+   * - R27
+     - A transistor run of the whole chain at ``R`` = 16384 needs 12 ms to
+       its first settled sample, about 90 CPU minutes for three corners.
+     - serious
+     - ``R`` and ``W`` are parameters. The logic testbench runs at
+       ``R`` = 1024, 256 and 128, with one short run at the default, and
+       the ``readout`` bench drives the RTL from the model in Verilator.
+       The scan of lock points over the input range is ``make
+       readout-scan``, outside CI. The chain's transistor run belongs to the
+       level shifter's work and is not built.
+     - The CPU of each read-out bench in the README's table, within the
+       10 minutes budgeted.
+   * - R28
+     - With the filter's registers reset, a stream at a duty of 0.5 reads
+       far off for the first two decimated outputs, and a reset test that
+       asks only for known outputs passes.
+     - moderate
+     - ``sample_valid`` stays low until the third decimated output after
+       reset.
+     - ``readout_failures`` of ``readout_logic``: no X or Z at an output from
+       the first clock after each of ten resets, from an unknown start, and
+       the first valid sample within one LSB of the reference.
+   * - R29
+     - Above about 24 mV ``y`` stays high, and a plain shift of the full
+       filter wraps to -32768, the code of ``y`` stuck low.
+     - moderate
+     - The output saturates at +32767 and -32768.
+     - ``readout_failures``: ``y`` held high and held low for four output
+       periods, at ``R`` = 1024 and 128.
+   * - R30
+     - A chain bench on the committed model parameters would keep
+       reporting about 55 dB with ``ota_mirror_area`` planted.
+     - moderate
+     - The ``readout`` bench makes its own block runs and fit at the run's
+       corner through the procedures it shares with the ``model`` bench,
+       and never reads ``model/asdm_*.par``. The model's new noise
+       parameter changed the fit, the files, the loaders and their tests
+       together.
+     - ``readout_sndr`` at every corner, and ``tests/model.test``.
+   * - R31
+     - The duty does not depend on FREQ, so once ``y`` feeds only the
+       read-out the production trim has no period to count.
+     - moderate
+     - ``period[15:0]`` gives the clocks over 64 rising edges of the
+       synchronised ``y``, and the datasheet gives the offset-free
+       frequency ``1/(4*T*D*(1-D))`` from it and the sample.
+     - ``readout_failures``: ``period`` against the testbench's own count
+       in every cycle, over groups of 2 to 140001 clocks. The trim through
+       the read-out waits for the chain's run.
+   * - R32
+     - The level shifter's delay difference adds an in-band second
+       harmonic, about 2.8 uV rms for 20 ns at ``ff_hot``.
+     - minor
+     - The chain's tone run will carry the shifter's measured difference.
+     - Not built: the level shifter follows the read-out, and the item
+       stays in ``signoff/pending``.
+   * - R33
+     - The lock-point example took FREQ 6 and BAL 16 at ``ff_hot``, codes
+       that no trim picks there.
+     - minor
+     - The ``readout`` bench trims the model at the run's corner and takes
+       its lock points from the codes it trimmed to, and prints both.
+     - ``dc_error_uv`` of ``readout`` at every corner, and ``make
+       readout-scan`` (design notes 13.3 and 13.4).
+   * - R34
+     - The drawn macro measured 333.5 um by 557.5 um (0.186 mm2) for
+       0.1235 mm2 of blocks, with no device west of the core.
+     - moderate
+     - The bias block is turned a quarter clockwise in the south-west,
+       the core stands east of it under the OTA, and ``p`` and the bias
+       lines keep their own columns. The macro measures 350.1 um by
+       445.1 um, and ``make wiring`` remeasured the top's capacitance.
+     - ``macro_area`` (at most 160000 um2) and ``offset_fixed_codes`` in
+       ``signoff run signoff/asdm_macro.toml``, and every configuration
+       rerun on the new wiring.
