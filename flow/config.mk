@@ -1,0 +1,67 @@
+# ============================================================================
+# config.mk  stock-flow settings of the read-out
+# ============================================================================
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
+ROOT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
+
+# ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+export DESIGN_NAME        = asdm_readout
+export PLATFORM           = ihp-sg13g2
+export VERILOG_FILES     ?= $(sort $(wildcard $(ROOT_DIR)/rtl/*.sv))
+export SDC_FILE          ?= $(ROOT_DIR)/rtl/asdm_readout.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# The flow unsets SDC_FILE before its later steps, so the hook after the
+# clock tree reads the constraints under a name of its own.
+export READOUT_SDC       := $(SDC_FILE)
+
+# The gated clocks of the window and output rates instantiate the kit's
+# latch gate, which the platform lists as dont-use.  The override keeps
+# the platform's later append from putting it back.
+override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# ----------------------------------------------------------------------------
+# Floorplan and placement
+# ----------------------------------------------------------------------------
+export CORE_UTILIZATION  = 55
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY     = 0.7
+
+# ----------------------------------------------------------------------------
+# Clock tree
+# ----------------------------------------------------------------------------
+# The Liberty's fanout limit of 8 binds the tree too, at the leaves and at
+# the root.
+export CTS_CLUSTER_SIZE  = 8
+export CTS_BUF_DISTANCE  = 100
+
+# Port budgets follow the built tree, so the constraints are read again
+# after it and timing is repaired there, in the hook.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+# The platform's tracks miss the cells' grid.
+export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Decap cells break M1.b beside some cells, so rows are filled with plain
+# fill cells, placed before detailed routing.
+export FILL_CELLS           = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl
+
