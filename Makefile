@@ -14,7 +14,7 @@ CONFIG   := signoff/asdm.toml
 CONFIGS  := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
 
 .PHONY: all netlists layout layout-plot extracted wiring tcltest signoff sim test plots crossings \
-        blocks records model-check model-params datasheet-plots clean
+        blocks records model-check model-params datasheet-plots readout-flow readout-power clean
 
 all: netlists
 
@@ -203,6 +203,19 @@ blocks: netlists
 records: netlists layout extracted
 	signoff sim benches/crossings.toml records plain_records \
 	    --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/records
+
+# ----------------------------------------------------------------------------
+# Read-out through the stock flow
+# ----------------------------------------------------------------------------
+# The flow alone writes build/flow.  The power target runs the flow bench
+# on that routed design, with its activity scaled to each clock.
+READOUT_CLOCKS := 2.048,4.096,8.192
+
+readout-flow:
+	tclsh flow/run.tcl
+
+readout-power:
+	tclsh benches/readout_flow.tcl --work build/flow --clocks $(READOUT_CLOCKS)
 
 clean:
 	rm -rf build

@@ -6,10 +6,17 @@
 
 module readout_flow_tb;
 
-    // 4.096 MHz clock, y at 50 kHz and duty 0.5
-    localparam real CLOCK_PERIOD = 1.0e3 / 4.096;
-    localparam real Y_PERIOD     = 20.0e3;
-    localparam int  DECIMATION   = 16384;
+    // y at 50 kHz and duty 0.5 against a 4.096 MHz clock.  Another clock
+    // (+clock_mhz) scales every time of the bench, so each clock sees the
+    // same activity per cycle.
+    localparam real REFERENCE_MHZ = 4.096;
+    localparam real Y_PERIOD      = 20.0e3;
+    localparam real Y_START       = 3.3e3;
+    localparam int  DECIMATION    = 16384;
+
+    real clock_mhz    = REFERENCE_MHZ;
+    real clock_period;
+    real scale;
 
     logic        clk    = 1'b0;
     logic        rst_n  = 1'b0;
@@ -28,16 +35,22 @@ module readout_flow_tb;
         .period       (period)
     );
 
-    always #(CLOCK_PERIOD / 2) clk = ~clk;
+    initial begin
+        void'($value$plusargs("clock_mhz=%f", clock_mhz));
+        scale        = REFERENCE_MHZ / clock_mhz;
+        clock_period = 1.0e3 / clock_mhz;
+        forever #(clock_period / 2) clk = ~clk;
+    end
 
     // y starts off the clock's grid so that its edges drift against clk
     initial begin
-        #(3.3e3);
+        #0;
+        #(Y_START * scale);
         forever begin
             y_core = 1'b1;
-            #(Y_PERIOD / 2);
+            #(Y_PERIOD * scale / 2);
             y_core = 1'b0;
-            #(Y_PERIOD / 2);
+            #(Y_PERIOD * scale / 2);
         end
     end
 
@@ -51,7 +64,7 @@ module readout_flow_tb;
     // three, so every register of the filter has settled into its pattern.
     initial begin
         repeat (4) @(posedge clk);
-        #(CLOCK_PERIOD / 4) rst_n = 1'b1;
+        #(clock_period / 4) rst_n = 1'b1;
         repeat (3 * DECIMATION) @(posedge clk);
         $dumpfile("activity.vcd");
         $dumpvars(2, dut);

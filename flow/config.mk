@@ -13,6 +13,7 @@ export PLATFORM           = ihp-sg13g2
 export VERILOG_FILES     ?= $(sort $(wildcard $(ROOT_DIR)/rtl/*.sv))
 export SDC_FILE          ?= $(ROOT_DIR)/rtl/asdm_readout.sdc
 export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA           = 1
 
 # The flow unsets SDC_FILE before its later steps, so the hook after the
 # clock tree reads the constraints under a name of its own.
@@ -48,6 +49,10 @@ export PLACE_DENSITY     = 0.7
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 
+# The tree builder otherwise takes buf_8 and buf_16, which cost 2.8 uW on
+# the 4.096 MHz tree that feeds seven registers and two gates.
+export CTS_BUF_LIST      = sg13g2_buf_2
+
 # Port budgets follow the built tree, so the constraints are read again
 # after it and timing is repaired there, in the hook.
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -59,6 +64,9 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 # The platform's tracks miss the cells' grid.
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/pin_access.tcl
+export DETAILED_ROUTE_ARGS  = -min_access_points 1 -verbose 1
 
 # Decap cells break M1.b beside some cells, so rows are filled with plain
 # fill cells, placed before detailed routing.
