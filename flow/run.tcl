@@ -4,8 +4,12 @@
 # ============================================================================
 # Extra arguments go to make, for example a target or VERILOG_FILES=...
 
-set root  [file normalize [file join [file dirname [info script]] ..]]
-set cores [expr {[info exists env(NUM_CORES)] ? $env(NUM_CORES) : 2}]
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# One thread by default: the detailed router's first iteration took 55 s
+# of CPU on one thread and 182 s on three, where threads wait on the
+# allocator.
+set cores [expr {[info exists env(NUM_CORES)] ? $env(NUM_CORES) : 1}]
 
 if {![info exists env(FLOW_HOME)]} {
     puts stderr "run.tcl: FLOW_HOME is not set"
