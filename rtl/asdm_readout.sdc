@@ -59,11 +59,12 @@ set_input_delay  {*}$outside -min 0.0     [get_ports rst_n]
 set_output_delay {*}$outside -max $budget $outputs
 set_output_delay {*}$outside -min 0.0     $outputs
 
-# No gate opens in reset or in the clock after its release, because every
-# enable comes from registers held in reset (the window clock first fires
-# W clocks after the release, the edge clock two clocks after it at the
-# earliest).  The release therefore has two clocks of recovery at the gated
-# registers and no removal check there.
+# No gated clock pulses in reset or in the clock after its release.  The
+# window and edge gates take their enables from registers held in reset,
+# so the window clock first fires W clocks after the release and the edge
+# clock two clocks after it at the earliest, and the other gates are fed
+# by those two.  The release therefore has two clocks of recovery at the
+# gated registers and no removal check there.
 set gated_clocks [get_clocks {window_clock edge_clock hold_clock output_clock capture_clock}]
 set_multicycle_path 2 -setup -from [get_ports rst_n] -to $gated_clocks
 set_false_path -hold -from [get_ports rst_n] -to $gated_clocks
