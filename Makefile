@@ -207,14 +207,21 @@ records: netlists layout extracted
 # ----------------------------------------------------------------------------
 # Read-out through the stock flow
 # ----------------------------------------------------------------------------
-# The flow alone writes build/flow.  The power target runs the flow bench
-# on that routed design, with its activity scaled to each clock.
-READOUT_CLOCKS := 2.048,4.096,8.192
+# The stock flow tracks files, not settings, so a change of the RTL, the
+# constraints or the flow's own files starts it afresh in build/flow.  The
+# power target runs the flow bench on that routed design, with its
+# activity scaled to each clock.
+READOUT_SOURCES := $(wildcard rtl/*.sv rtl/*.sdc flow/*.mk flow/*.tcl)
+READOUT_GDS     := build/flow/results/ihp-sg13g2/asdm_readout/base/6_final.gds
+READOUT_CLOCKS  := 2.048,4.096,8.192
 
-readout-flow:
+readout-flow: $(READOUT_GDS)
+
+$(READOUT_GDS): $(READOUT_SOURCES)
+	rm -rf build/flow
 	tclsh flow/run.tcl
 
-readout-power:
+readout-power: $(READOUT_GDS)
 	tclsh benches/readout_flow.tcl --work build/flow --clocks $(READOUT_CLOCKS)
 
 clean:
