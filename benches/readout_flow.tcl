@@ -75,6 +75,9 @@ set sdc     [file join $root rtl asdm_readout.sdc]
 set libs    [file join $env(FLOW_HOME) platforms $platform lib]
 set cells   [file join $env(PDK_ROOT) $platform libs.ref sg13g2_stdcell verilog]
 
+# The switching activity is simulated, not set.  The routed netlist runs
+# in Icarus (readout_flow_tb.sv), and its VCD gives every pin's activity
+# but those of clk's own tree, which follow the clock's waveform.
 puts stderr "readout_flow: switching activity is simulated, not set: the routed\
     netlist runs in Icarus from a stream of duty 0.5 at 50 kHz against 4.096 MHz\
     over one output period after three, and other clocks scale every time of\
