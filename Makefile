@@ -15,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(C
 
 .PHONY: all netlists layout layout-plot extracted wiring tcltest signoff sim test plots crossings \
         blocks records model-check model-params datasheet-plots readout-scan readout-clocks \
-        clean
+        readout-flow readout-power clean
 
 all: netlists
 
@@ -219,6 +219,26 @@ readout-scan: netlists layout extracted
 readout-clocks: netlists layout extracted
 	signoff sim benches/readout.toml readout_2mhz readout readout_8mhz \
 	    --corner $(READOUT_CORNERS) -j 3 --out build/signoff/readout_clocks
+
+# ----------------------------------------------------------------------------
+# Read-out through the stock flow
+# ----------------------------------------------------------------------------
+# The stock flow tracks files, not settings, so a change of the RTL, the
+# constraints or the flow's own files starts it afresh in build/flow.  The
+# power target runs the flow bench on that routed design, with its
+# activity scaled to each clock.
+READOUT_SOURCES := $(wildcard rtl/*.sv rtl/*.sdc flow/*.mk flow/*.tcl)
+READOUT_GDS     := build/flow/results/ihp-sg13g2/asdm_readout/base/6_final.gds
+READOUT_CLOCKS  := 2.048,4.096,8.192
+
+readout-flow: $(READOUT_GDS)
+
+$(READOUT_GDS): $(READOUT_SOURCES)
+	rm -rf build/flow
+	tclsh flow/run.tcl
+
+readout-power: $(READOUT_GDS)
+	tclsh benches/readout_flow.tcl --work build/flow --clocks $(READOUT_CLOCKS)
 
 clean:
 	rm -rf build
