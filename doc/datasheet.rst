@@ -100,7 +100,7 @@ Corner      MOS ``vdd`` Temperature Resistors, capacitors, HBT
 Each row of the specification is listed below with its limit, its worst
 figure, where that figure lies and what it was simulated on. Every drawn
 block enters the macro as its capacitance-only extraction, with Magic's
-fingers folded back into the schematic's instances (section 12.1). The view
+fingers folded back into the schematic's instances (section 13.1). The view
 "macro, blocks extracted" is therefore the whole macro with the oscillator
 core, the OTA and the bias block all extracted and folded, the drawn top's
 wiring capacitance beside them, and the kit's ``sg13g2_buf_1`` from its own
@@ -353,7 +353,7 @@ carries ``Im/4`` in one tail unit. A BAL reference built of the same
 fingers sets the BAL legs, which PMOS switches steer between the down
 branch and the fold branch of the up side. Every diode on the path to
 ``Iup`` and ``Idown`` sits at 4 Ut or more at ``ff_hot``, except the down
-diode, whose drain an amplifier holds at half the supply (section 13). A
+diode, whose drain an amplifier holds at half the supply (section 14). A
 start-up pulse pulls every line toward its level and is off once ``start``
 has fallen to ``vss``.
 
@@ -755,10 +755,10 @@ model was compared on.
 
    Frequency against input from the same runs of commit 51c9ac3.
 
-12. Verification
+13. Verification
 ================
 
-12.1 Configurations and testbenches
+13.1 Configurations and testbenches
 -----------------------------------
 
 CI runs ``make test``, which netlists, runs the Tcl tests, draws every
@@ -842,14 +842,14 @@ cycle against records of four, both in the sessions and in the
 that these testbenches feed holds there. Their figures are in the design
 notes (sections 4.5, 4.9 and 6).
 
-12.2 Runs and CPU time
+13.2 Runs and CPU time
 ----------------------
 
 The clean-clone ``.ci/run`` of commit 51c9ac3 ended every one of the five
 configurations with ``SIGNOFF PASS``, with 173 Tcl tests passed and 0
 failed. It took 107.7 CPU minutes (6403.83 s user and 58.64 s system time
 of ``/usr/bin/time``) and 18 min 56 s on 8 cores. This is over the 90 CPU
-minutes budgeted (section 13). The trim testbench alone takes about 61
+minutes budgeted (section 14). The trim testbench alone takes about 61
 minutes: its 55 runs are set by the mismatch samples and the supply and
 temperature points of the locked rows, and each runs about 11 one-cycle
 records of the extracted macro. A looser ``reltol`` and node sets from the
@@ -903,7 +903,7 @@ Configuration  DRC LVS Extraction LEF Rows Fault CPU, separate run
 ``make model-params``, ``make wiring``, ``make crossings``, ``make
 blocks``, ``make records`` and ``make datasheet-plots`` run outside CI.
 
-12.3 Planted faults
+13.3 Planted faults
 -------------------
 
 The faults below are applied to a copy by the sign-off and must fail the
@@ -932,7 +932,7 @@ Fault                  Slip                                      Must fail      
 Each fault was caught: the two circuit faults failed their row at every
 corner, and the four layout faults failed LVS.
 
-13. Open items
+14. Open items
 ==============
 
 Every row of the specification is met, but the items below stay open. The
@@ -940,7 +940,7 @@ first four stand in ``signoff/pending``, the last in the runs above.
 
 - The CPU of the sign-off (``cpu_budget``). The clean-clone run of 51c9ac3
   took 107.7 CPU minutes against the 90 budgeted, about 61 of them in the
-  trim testbench's 55 runs (section 12.2, design notes, section 12).
+  trim testbench's 55 runs (section 13.2, design notes, section 12).
 - The in-band noise of the OTA, the sources and the bias from ``.noise``
   is 8.18, 7.90 and 8.94 uVrms at ``tt``, ``ss_cold`` and ``ff_hot``,
   above the 8 uVrms budgeted for it (``noise_budget``). ``sndr`` and its
