@@ -12,7 +12,7 @@ set runs {
     {main         1024 16 {+slow}}
     {fine_scale    128 16 {+periods}}
     {wide_window   256 64 {+periods}}
-    {default     16384 16 {+quick}}
+    {default     16384 64 {+quick}}
 }
 
 # counts of the testbench that are summed over the runs and printed

@@ -2999,7 +2999,7 @@ the points within 5 mV of zero give 5.8 uV to 6.0 uV rms and those beyond
 ``asdm_readout`` (``rtl/``) samples ``y_core`` with a two-flop
 synchroniser, counts the ones of each window of ``W`` clocks, and decimates
 the window counts by ``K = R/W`` in a ``sinc^3`` at the window rate. Full
-scale is ``W*K^3`` (2^34 at the defaults ``R`` = 16384 and ``W`` = 16),
+scale is ``W*K^3`` (2^30 at the defaults ``R`` = 16384 and ``W`` = 64),
 and the output is ``(v - F/2)`` shifted down to 16 bits, saturated at
 +32767 and -32768. ``period`` counts clocks over groups of 64 rising edges of
 the synchronised ``y``.
@@ -3008,21 +3008,22 @@ the synchronised ``y``.
 -----------
 
 Only the synchroniser, the window counter and the previous level of the
-synchronised ``y`` run on ``clk``, seven flip-flops. Every other register
+synchronised ``y`` run on ``clk``, nine flip-flops at ``W`` = 64. Every other register
 runs on a clock gated by an ``sg13g2_lgcp_1`` (``rtl/asdm_readout_gate.sv``,
 a latch and an AND gate in simulation). The gates and their loads at the
-defaults, from Yosys synthesis to the typical Liberty, are listed below.
+defaults, from Yosys synthesis to the typical Liberty, are listed below,
+with the first cut's ``W`` of 16 beside them.
 
-==================== ==================================== ==========
-Clock                Enabled                              Flip-flops
-==================== ==================================== ==========
-``clk``              always                               7
-window clock         last clock of each window            134
-edge clock           each edge of the synchronised ``y``  11
-hold clock           last window of each group            37
-output clock         first window after it                122
-capture clock        every 64th rising edge               22
-==================== ==================================== ==========
+==================== ==================================== ======= =======
+Clock                Enabled                              W = 64  W = 16
+==================== ==================================== ======= =======
+``clk``              always                               9       7
+window clock         last clock of each window            120     134
+edge clock           each edge of the synchronised ``y``  13      11
+hold clock           last window of each group            33      37
+output clock         first window after it                110     122
+capture clock        every 64th rising edge               24      22
+==================== ==================================== ======= =======
 
 The ones count is kept off ``clk``: a window holds ``W`` times its last
 level, plus the window phases of its falling edges, less those of its
@@ -3043,7 +3044,7 @@ cycle 2 on. Window ``m`` is ``ys[m*W]`` to ``ys[m*W + W - 1]``. Valid sample
 ``i`` is the filter over windows ``i*K`` to ``i*K + 3*K - 3``, which is
 ``ys[i*R]`` to ``ys[i*R + 3*R - 2*W - 1]``, and ``sample_valid`` is high in
 cycle ``(i + 3)*R + W``, ``3*W + 1`` clocks after the last sample it uses.
-The first valid sample comes in cycle 49168 at the defaults, 12.0 ms after
+The first valid sample comes in cycle 49216 at the defaults, 12.0 ms after
 the release at 4.096 MHz. ``rst_n`` must be released synchronously to
 ``clk`` by the core, because the block holds no reset synchroniser.
 ``sample_valid`` is decoded from registers of the output clock and is to be
@@ -3053,8 +3054,8 @@ sampled on ``clk``.
 --------------------
 
 ``benches/readout_logic.tcl`` builds ``benches/readout_logic_tb.sv`` in
-Icarus four times (``R`` = 1024, 128 and 16384 with ``W`` = 16, and ``R`` =
-256 with ``W`` = 64) and prints the count of failures. The testbench writes
+Icarus four times (``R`` = 1024 and 128 with ``W`` = 16, and ``R`` = 256
+and 16384 with ``W`` = 64) and prints the count of failures. The testbench writes
 its own streams: duties from 0.2 to 0.8, a slow tone with a reset in the
 middle, ``y`` held high and held low for four output periods, edges of
 ``y`` 1 ps either side of a clock edge, groups of 64 periods of 2 to 5
@@ -3100,3 +3101,146 @@ faults.
   not compile. The synthesised netlist was run once through the testbench
   at ``R`` = 1024 on a copy of the cell models without them, and passed.
   That run is not part of CI.
+
+14.5 Window of 64 clocks
+------------------------
+
+The first cut counted ones over 16 clocks. The flow's power report (15.3)
+gave 8.71 uW at 4.096 MHz, of which the integrators took 1.89 uW and the
+other window-rate registers 0.79 uW. A window of 64 clocks clocks them four
+times less often and takes four bits off each wide register, for two more
+bits of the window counter on ``clk``. It gave 6.74 uW in the same bench,
+and the ``readout`` bench at ``tt`` gave 56.75 dB and 8.95 uV against 56.73
+dB and 8.92 uV with 16, because the ones count is exact either way and the
+error is the synchroniser's. The ones count's ``sinc`` of 64 clocks has its
+first null at 64 kHz, and the ``sinc^3`` at the window rate still rejects
+the carrier at 45 kHz to 55 kHz by over 100 dB. ``W`` = 64 is the default.
+
+15. Read-out flow
+=================
+
+``benches/readout_flow.tcl`` takes the RTL through the kit's stock
+OpenROAD flow (``flow/config.mk``, run by ``flow/run.tcl`` as ``make -C
+$FLOW_HOME`` with its work folder in the run's own folder), and then judges
+the routed design itself. The bench counts the detailed router's
+violations, runs the kit's main KLayout deck on the final GDS on one thread
+without the density and extra rules, times the routed netlist with its
+extracted parasitics at the slow and the fast Liberty corner one at a time
+with a 5% derate (``flow/timing.tcl``), simulates the routed netlist in
+Icarus for its switching activity, and reads the power at the typical
+Liberty from it (``flow/power.tcl``). A flow that stops, a missing report or
+an unparsed figure fails the bench.
+
+15.1 Constraints
+----------------
+
+``rtl/asdm_readout.sdc`` constrains ``clk`` at 8.192 MHz, the highest clock
+of the datasheet, with 0.25 ns of setup and 0.05 ns of hold uncertainty.
+Each of the five clock gates carries a ``-combinational`` generated clock
+on its output, whose master is the clock at the gate's input. ``y_core``
+feeds only the synchroniser, so it takes a 5 ns maximum delay that ignores
+clock latency and no hold check. Hold is false from the hold clock to the
+output clock, because their gates never open on the same window edge, and
+``rst_n`` takes a two-cycle recovery check and no removal check at the
+gated registers, because no gated clock pulses in reset or in the clock
+after its release. The outputs and ``rst_n`` take budgets of 30% of the
+period from the tree's mean arrival.
+
+15.2 Flow settings
+------------------
+
+The settings below depart from the platform's defaults.
+
+========================================== ==================================================================
+Setting                                    Reason
+========================================== ==================================================================
+``CORNERS = slow fast``                    the flow repairs both Liberty corners, with 0.1 ns margins
+``DONT_USE_CELLS``                         lifts ``sg13g2_lgcp_1`` for the instantiated clock gates
+``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE`` 8 and 100, because the Liberty's fanout limit of 8 binds the tree
+``CTS_BUF_LIST = sg13g2_buf_2``            ``buf_8`` and ``buf_16`` drew 2.8 uW on the tree of ``clk``, 1.0 uW
+``SKIP_CTS_REPAIR_TIMING``                 the constraints are read again and timing repaired after the tree
+tracks of 0.48 um and 0.42 um              the platform's tracks miss the cells' grid
+one access point a pin                     pin access from 110 s to 13 s
+plain fill cells                           decaps break M1.b beside some cells
+``CORE_UTILIZATION = 65``                  a small block needs no large die
+``ABC_AREA = 1``                           2164 cells against 2629
+one thread                                 the detailed router took three times the CPU on three threads
+========================================== ==================================================================
+
+15.3 Figures
+------------
+
+The figures of ``signoff sim signoff/asdm.toml readout_flow`` with ``W`` of
+16 (the flow's run of 9503ee9) and of 64 (the run of the default that was
+committed after it) are listed below.
+
+============================== ============= =============
+Figure                         W = 16        W = 64
+============================== ============= =============
+setup slack, slow / fast (ns)  4.316 / 4.715 4.284 / 4.701
+hold slack, slow / fast (ns)   0.212 / 0.063 0.219 / 0.062
+violations                     0             0
+core area (um2)                48829         45316
+die area (um2)                 66554         62360
+flip-flops on ``clk``          7             9
+power at 4.096 MHz (uW)        8.71          6.74
+CPU (min)                      6.6           5.0
+============================== ============= =============
+
+The worst setup path is the 5 ns bound of ``y_core``, and the worst hold
+path at the fast corner runs from the last integrator to its held copy.
+The 8.71 uW of ``W`` = 16 split as below in the per-instance report.
+
+======================================= =======
+Part                                    Power
+======================================= =======
+seven flip-flops on ``clk``             2.03 uW
+integrators, 105 flip-flops             1.89 uW
+combinational logic                     1.55 uW
+tree of ``clk``, seven ``buf_2``        0.98 uW
+other gated flip-flops                  0.79 uW
+trees of the gated clocks               0.64 uW
+18 hold buffers                         0.54 uW
+five clock gates                        0.18 uW
+output-rate flip-flops                  0.13 uW
+======================================= =======
+
+A flip-flop on ``clk`` costs about 245 nW at 4.096 MHz with its data idle,
+twice the 126 nW of the plan, so the part on ``clk`` (its flip-flops, its
+tree and its two gates) is about 3.2 uW at ``W`` = 16 and more at 64, over
+the 2.5 uW budgeted for the whole read-out before any window-rate
+register. The budget cannot be met with a synchroniser, a window counter
+and a tree on the 4.096 MHz clock in this library. The hold buffers sit
+mostly on ``phase[0]`` and ``phase[1]``, which the capture clock samples
+two gates behind ``clk``.
+
+15.4 Failures met
+-----------------
+
+* The detailed router took 182 s of CPU on three threads against 55 s on
+  one, so the flow runs on one thread.
+* With the platform's tracks pin access saw 918 cell patterns and took
+  585 s. Tracks of 0.48 um and 0.42 um gave 64 patterns and 110 s, and one
+  access point a pin 13 s.
+* With both corners loaded, the generated clocks carried the slow corner's
+  latency into the fast one, and repair found 414 to 455 hold endpoints
+  and added up to 432 buffers, against 14 misses at the fast corner
+  alone. In the hook after the tree only, the gated registers are timed on
+  ``clk`` itself with the clock exceptions moved onto their registers,
+  which left 21 endpoints and 18 buffers. The committed SDC keeps its
+  generated clocks, and the bench judges one corner at a time with it.
+* 211 removal endpoints of ``rst_n`` and the paths from the hold clock to
+  the output clock showed as hold misses that cannot occur, and became the
+  two exceptions of 15.1.
+* The zero-delay run of the routed netlist races across the gated clocks
+  and once gave ``period`` 5242 where the RTL gave 5243, with equal
+  samples. Delays from SDF did not load in Icarus (about 3200 errors on
+  interconnect and escaped names), so the bench prints a difference as a
+  note and takes only the activity from that run. Static timing meets hold
+  on that path.
+* The kit's extra DRC rules cost 263 s of CPU and are left out of CI. They
+  found no error in one run on an earlier layout of the block.
+* The stock flow does not rerun when its settings change, so the make
+  targets clear ``build/flow`` when a source changes.
+* The platform finds the clock period for synthesis by a pattern that
+  needs a line ``set clk_period``, which the SDC has.

@@ -4,7 +4,7 @@
 
 module asdm_readout #(
     parameter int R = 16384,
-    parameter int W = 16
+    parameter int W = 64
 ) (
     input  logic               clk,
     input  logic               rst_n,

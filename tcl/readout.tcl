@@ -10,7 +10,7 @@ if {[info commands ::asdm::sndr::band_power] eq ""} {
 
 namespace eval ::asdm::readout {
     # window of the ones count and total decimation, the RTL's defaults
-    variable window 16
+    variable window 64
     variable ratio  16384
 
     # The last window in a sample ends this many windows before the window

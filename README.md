@@ -5,6 +5,15 @@ biopotential band, a differential input of +-10 mV full scale at a 0.1 V
 common mode, into one duty-cycled digital line `y` near 50 kHz. It runs from
 0.6 V (0.55 V to 0.65 V) over 0 C to 70 C and draws at most 150 nW.
 
+The read-out `asdm_readout` turns `y` into 16-bit samples for the patch's
+1.2 V digital core. It is a soft block in synthesisable SystemVerilog
+(`rtl/`) with its constraints, closed once in the kit's stock OpenROAD flow
+(`flow/`). A two-flop synchroniser, a count of ones over windows of `W`
+clocks and a `sinc^3` decimator by `R` give 250 S/s at 4.096 MHz, and
+`period[15:0]` counts clocks over 64 rising edges of `y` for the
+production trim. The level shifter from the macro's 0.6 V follows it and
+is not built yet, so the read-out's figures drive it from the model.
+
 The loop is a first-order asynchronous sigma-delta modulator. A
 weak-inversion OTA injects `Gm*vin` into the node `p` of a relaxation
 oscillator, which is the hysteretic element. Three `cap_cmim` capacitors set
@@ -194,8 +203,9 @@ by bit (`freq3` to `freq0`, `bal4` to `bal0`).
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem,
 Magic, KLayout, netgen, Icarus Verilog 13 (`iverilog`, `vvp`), Verilator 5,
-Tcl 8.6 with tcllib, GNU make and `signoff`, the project's sign-off
-command. `signoff run` judges every row of the specification on
+Tcl 8.6 with tcllib, GNU make, Yosys with `read_slang`, OpenROAD with
+the stock OpenROAD-flow-scripts at `$FLOW_HOME` (platform `ihp-sg13g2`)
+and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification on
 `signoff/asdm.toml` (the macro and the model, every locked row), the drawn
 core on `signoff/asdm_osc.toml`, the drawn OTA on `signoff/asdm_ota.toml`,
 the drawn bias block on `signoff/asdm_bias.toml` and the drawn macro with
@@ -220,6 +230,10 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 | `make crossings` | the blocks, the macro and the drawn core at the crossings of the ranges, outside CI |
 | `make blocks` | the oscillator's first-stage terms on the schematic and the bias block's settling, outside CI |
 | `make records` | records of one cycle against records of four in the sessions and in the `modulate` deck at `tt`, `ss_cold` and `ff_hot`, outside CI |
+| `make readout-flow` | takes the read-out through the stock flow into `build/flow` |
+| `make readout-power` | the read-out's power at 2.048, 4.096 and 8.192 MHz from that routed design, outside CI |
+| `make readout-clocks` | the `readout` bench's `sndr_db` and `dc_error_uv` at 2.048, 4.096 and 8.192 MHz, outside CI |
+| `make readout-scan` | the read-out's error at every lock point of the trimmed codes over the input range at each corner, outside CI |
 
 ## Layout of the repository
 
@@ -231,6 +245,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 | `benches/` | ngspice testbenches and fixtures, the shared DC records, the trim command bench, the figure script and the configurations for runs outside CI |
 | `tcl/` | duty-cycle extraction, bench figures, the production trim, the ngspice sessions, the SNDR measurement, the model's driver, the fold and the wiring |
 | `model/` | the SystemVerilog model and its testbench, the fit, and the parameter files of each corner |
+| `rtl/` | the read-out's SystemVerilog, one module a file, and its SDC |
+| `flow/` | the read-out's stock-flow configuration, its hooks and its timing and power scripts |
 | `tests/` | Tcl tests, the synthetic modulator they use, their inputs in `cases/` and the planted faults in `faults/` |
 | `signoff/` | the five sign-off configurations, the copied limits, the limits of the block rows and `pending` |
 | `doc/` | datasheet, design review, design notes and the plots with their scripts |
