@@ -15,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(C
 
 .PHONY: all netlists layout layout-plot extracted wiring tcltest signoff sim test plots crossings \
         blocks records model-check model-params datasheet-plots readout-scan readout-clocks \
-        readout-flow readout-power clean
+        readout-flow readout-power readout-plot clean
 
 all: netlists
 
@@ -238,7 +238,15 @@ $(READOUT_GDS): $(READOUT_SOURCES)
 	tclsh flow/run.tcl
 
 readout-power: $(READOUT_GDS)
-	tclsh benches/readout_flow.tcl --work build/flow --clocks $(READOUT_CLOCKS)
+	tclsh benches/readout_flow.tcl --work build/flow --clocks $(READOUT_CLOCKS) \
+	    > build/readout_power.txt
+	cat build/readout_power.txt
+
+# The plot reads the runs of make readout-clocks and make readout-power,
+# and needs matplotlib, which CI does not install.
+readout-plot:
+	python3 doc/plot_readout.py build/signoff/readout_clocks/spec build/readout_power.txt \
+	    doc/readout_clocks.png
 
 clean:
 	rm -rf build

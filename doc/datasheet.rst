@@ -41,6 +41,10 @@ block diagram is shown below.
    iref ----->| asdm_bias   FREQ[3:0] master, BAL[4:0]   |
               +------------------------------------------+
 
+The read-out ``asdm_readout`` (section 12) turns ``y`` into 16-bit samples
+at 250 S/s and a period count in the patch's 1.2 V digital core, behind a
+level shifter that is not built yet.
+
 2. Ports
 ========
 
@@ -106,7 +110,7 @@ core, the OTA and the bias block all extracted and folded, the drawn top's
 wiring capacitance beside them, and the kit's ``sg13g2_buf_1`` from its own
 drawing as the load on ``y``. The run column names the configuration, each
 run as ``signoff run signoff/NAME.toml`` in the clean-clone ``.ci/run`` of
-commit 51c9ac3. ``asdm`` judges every locked row, and the model rows come
+commit 8bffae0, with the macro drawn in its present outline. ``asdm`` judges every locked row, and the model rows come
 from its ``model`` testbench. Mismatch rows hold 10 samples at each of the
 four supply and temperature extremes of ``tt``. Every row with a limit is
 met, and all five configurations of that run end with ``SIGNOFF PASS``.
@@ -116,19 +120,19 @@ Row                         Limit              Worst          Where             
 =========================== ================== ============== ========================== ======================= ============
 ``function_tt``             0.2 to 0.8         0.488          tt                         macro, blocks extracted ``asdm``
 ``function``                0.2 to 0.8         0.403          ff_hot                     macro, blocks extracted ``asdm``
-``startup``                 at most 200 us     68.6 us        ss_cold                    macro, blocks extracted ``asdm``
+``startup``                 at most 200 us     69.3 us        ss_cold                    macro, blocks extracted ``asdm``
 ``freq_trimmed``            47.5 to 52.5 kHz   48.71 kHz      tt                         macro, blocks extracted ``asdm``
 ``freq_held``               42.5 to 57.5 kHz   54.31 kHz      ff_hot, 0.55 V, 70 C       macro, blocks extracted ``asdm``
 ``freq_trimmed_mismatch``   47.5 to 52.5 kHz   48.74 kHz      tt, 0.55 V, 0 C, sample 8  macro, blocks extracted ``asdm``
 ``freq_held_mismatch``      42.5 to 57.5 kHz   54.65 kHz      tt, 0.55 V, 70 C, sample 5 macro, blocks extracted ``asdm``
 ``offset_trimmed``          +-1 mV             -0.197 mV      tt                         macro, blocks extracted ``asdm``
-``offset_trimmed_mismatch`` +-1 mV             -0.208 mV      tt, 0.55 V, 0 C, sample 2  macro, blocks extracted ``asdm``
-``offset_held``             +-3 mV             -0.354 mV      tt, 0.65 V, 70 C           macro, blocks extracted ``asdm``
-``offset_held_mismatch``    +-3 mV             -0.539 mV      tt, 0.65 V, 70 C, sample 2 macro, blocks extracted ``asdm``
+``offset_trimmed_mismatch`` +-1 mV             -0.209 mV      tt, 0.55 V, 0 C, sample 2  macro, blocks extracted ``asdm``
+``offset_held``             +-3 mV             -0.355 mV      tt, 0.65 V, 70 C           macro, blocks extracted ``asdm``
+``offset_held_mismatch``    +-3 mV             -0.540 mV      tt, 0.65 V, 70 C, sample 2 macro, blocks extracted ``asdm``
 ``offset_sigma_untrimmed``  reported           0.903 mV sigma tt, 10 samples             macro, blocks extracted ``asdm``
 ``duty_slope``              15 to 30 /V        26.87 /V       ss_cold                    macro, blocks extracted ``asdm``
-``psr_step``                +-2 mV             -1.212 mV      ff_hot                     macro, blocks extracted ``asdm``
-``psr_ripple``              +-2 mV             0.028 mV       tt                         macro, blocks extracted ``asdm``
+``psr_step``                +-2 mV             -1.237 mV      ff_hot                     macro, blocks extracted ``asdm``
+``psr_ripple``              +-2 mV             0.030 mV       tt                         macro, blocks extracted ``asdm``
 ``psr_ripple_10mhz``        +-2 mV (stretch)   0.026 mV       ff_hot                     macro, blocks extracted ``asdm``
 ``power``                   at most 150 nW     113.5 nW       tt                         macro, blocks extracted ``asdm``
 ``sndr``                    at least 50 dB     57.87 dB       ff_hot                     model                   ``asdm``
@@ -144,19 +148,19 @@ The ranges behind the worst figures are listed below.
 Row                         Range over the corners and extremes
 =========================== =========================================
 ``function``                0.403 (ff_hot) to 0.537 (ss_cold)
-``startup``                 9.5 us (ff_hot) to 68.6 us (ss_cold)
+``startup``                 9.5 us (ff_hot) to 69.3 us (ss_cold)
 ``freq_trimmed``            48.71 kHz (tt) to 49.11 kHz (ff_hot)
 ``freq_held``               45.83 kHz (tt, 0.65 V, 0 C) to
                             54.31 kHz (ff_hot, 0.55 V, 70 C)
 ``freq_trimmed_mismatch``   48.74 kHz to 50.00 kHz
 ``freq_held_mismatch``      45.82 kHz to 54.65 kHz
 ``offset_trimmed``          -0.197 mV (tt) to -0.059 mV (ss_cold)
-``offset_trimmed_mismatch`` -0.208 mV to 0.130 mV
-``offset_held``             -0.354 mV to 0.292 mV
-``offset_held_mismatch``    -0.539 mV to 0.389 mV
+``offset_trimmed_mismatch`` -0.209 mV to 0.129 mV
+``offset_held``             -0.355 mV to 0.291 mV
+``offset_held_mismatch``    -0.540 mV to 0.388 mV
 ``duty_slope``              20.17 /V (ff_hot) to 26.87 /V (ss_cold)
-``psr_step``                -1.212 mV (ff_hot) to -1.014 mV (ss_cold)
-``psr_ripple``              -0.005 mV to 0.028 mV
+``psr_step``                -1.237 mV (ff_hot) to -1.031 mV (ss_cold)
+``psr_ripple``              -0.005 mV to 0.030 mV
 ``psr_ripple_10mhz``        -0.011 mV to 0.026 mV
 ``sndr``                    57.87 dB (ff_hot) to 58.83 dB (ss_cold)
 ``model_agreement``         0.0011 (tt) to 0.0042 (ss_cold)
@@ -220,7 +224,7 @@ Row                     Limit          tt        ss_cold  ff_hot    Simulated on
 ``gm_bandwidth``        at least 3 kHz 7.12 kHz  7.69 kHz 6.52 kHz  OTA alone, extracted        ``asdm_ota``
 ``down_step_overshoot`` at most 20%    14.4%     11.8%    9.0%      bias block alone, extracted ``asdm_bias``
 ``down_step_settling``  at most 100 us 40.0 us   36.1 us  55.5 us   bias block alone, extracted ``asdm_bias``
-``offset_fixed_codes``  +-1 mV         -0.220 mV 0.222 mV -0.249 mV macro, extracted flat       ``asdm_macro``
+``offset_fixed_codes``  +-1 mV         -0.220 mV 0.222 mV -0.250 mV macro, extracted flat       ``asdm_macro``
 ======================= ============== ========= ======== ========= =========================== ==============
 
 The reasons of the limits are the following.
@@ -245,6 +249,39 @@ The reasons of the limits are the following.
   and shifts the offset with the duty, so the row holds the offset within
   the specification's 1 mV at the trim point. The flat extraction carries
   the coupling of the top's wiring.
+- ``macro_area`` holds the drawn macro's outline to at most 160000 um2
+  (0.16 mm2), which leaves about 30% of the outline to the top's wiring,
+  rails and channels around 0.1235 mm2 of blocks. It is 155831 um2 in the
+  same run.
+
+4.4 Rows of the read-out
+------------------------
+
+The read-out's rows are the project's own and live in
+``signoff/asdm.toml``. Their figures from the clean-clone run of 8bffae0 are
+listed below. The logic and flow rows come from benches that no corner of
+the macro bears on, and the ``readout`` bench drives the RTL from the model
+fitted at each corner.
+
+======================== ================= ========================= ============================
+Row                      Limit             Figure                    Simulated on
+======================== ================= ========================= ============================
+``readout_failures``     0                 0                         RTL in Icarus
+``readout_sndr``         at least 50 dB    56.75 / 57.24 / 55.67 dB  RTL on the model, Verilator
+``readout_sndr_54``      54 dB (stretch)   55.67 dB at ff_hot        RTL on the model, Verilator
+``readout_dc_error``     8 uV (stretch)    8.95 / 6.74 / 8.17 uV     RTL on the model, Verilator
+``readout_setup_slow``   at least 0 ns     4.284 ns                  routed, slow Liberty
+``readout_setup_fast``   at least 0 ns     4.701 ns                  routed, fast Liberty
+``readout_hold_slow``    at least 0 ns     0.219 ns                  routed, slow Liberty
+``readout_hold_fast``    at least 0 ns     0.062 ns                  routed, fast Liberty
+``readout_violations``   0                 0                         routed GDS
+``readout_power``        2.5 uW (stretch)  6.74 uW                   routed, typical Liberty
+======================== ================= ========================= ============================
+
+The three figures of a row are those of ``tt``, ``ss_cold`` and ``ff_hot``.
+Every row with a limit is met. The stretch rows ``readout_dc_error`` and
+``readout_power`` are missed and stand in ``signoff/pending`` (section
+12).
 
 5. Operation
 ============
@@ -422,11 +459,11 @@ Cell          Script                   Size                Area
 ``asdm_osc``  ``layout/asdm_osc.tcl``  101.4 um x 167.3 um 16961 um2
 ``asdm_ota``  ``layout/asdm_ota.tcl``  296.1 um x 133.7 um 39580 um2
 ``asdm_bias`` ``layout/asdm_bias.tcl`` 295.4 um x 226.6 um 66941 um2
-``asdm``      ``layout/asdm.tcl``      333.5 um x 557.5 um 185917 um2
+``asdm``      ``layout/asdm.tcl``      350.1 um x 445.1 um 155831 um2
 ============= ======================== =================== ==========
 
 The results of the DRC, LVS and extraction checks of the four
-configurations with a drawing, in the clean-clone run of commit 51c9ac3,
+configurations with a drawing, in the clean-clone run of commit 8bffae0,
 are listed below.
 DRC is the kit's KLayout deck, LVS is netgen on Magic's extraction, and the
 wiring is the capacitance that the capacitance-only extraction adds over
@@ -438,7 +475,7 @@ Cell          DRC          LVS                   Wiring extracted
 ``asdm_osc``  no violation 58 devices, 6 ports   427.3 fF
 ``asdm_ota``  no violation 28 devices, 6 ports   1589 fF
 ``asdm_bias`` no violation 130 devices, 15 ports 3562 fF
-``asdm``      no violation 216 devices, 15 ports 5675 fF
+``asdm``      no violation 216 devices, 15 ports 5703 fF
 ============= ============ ===================== ================
 
 7.2 Oscillator core
@@ -478,48 +515,51 @@ sits at the top of the loads column under the block's north-east bias pins
 7.4 Macro
 ---------
 
-The oscillator core sits at the east side between the OTA above it and the
-bias block below it. The OTA's ``out`` pin lies over the core's ``p`` column, so ``p`` is one
-straight Metal4 run between the core's ``vdd`` and ``vss`` columns, and the
-bias block's ``bias_down`` pin lies under the core's ``bias_down`` column.
-No ``y``, ``kick`` or trim line runs beside or across ``p`` or a bias line,
-and ``vdd`` and ``vss`` are Metal5 rails on the west and east edges,
-strapped to every block. The pin map is listed below in macro coordinates,
-with the origin at the lower left corner.
+The bias block is turned a quarter clockwise and stands in the south-west
+corner with its trim pins on the west edge. The oscillator core stands east
+of it, under the OTA, which spans the north. The OTA's ``out`` pin lies
+over the core's ``p`` column, so ``p`` is one straight Metal4 run between
+the core's ``vdd`` and ``vss`` columns. The bias lines run down the core's
+columns and west under the core into the bias block's corner, and
+``bias_tail`` takes the gap between the bias block and the OTA. No ``y``,
+``kick`` or trim line runs beside or across ``p`` or a bias line, and
+``vdd`` and ``vss`` are Metal5 rails on the west and east edges, strapped to
+every block. The macro measures 350.1 um by 445.1 um, 0.156 mm2 for
+0.1235 mm2 of blocks, within the project's limit of 0.16 mm2
+(``macro_area``). The pin map is listed below in macro coordinates, with
+the origin at the lower left corner.
 
-====================== ===== ====== ================================
+====================== ===== ====== ======================================
 Pin                    Edge  Layer  Place (um)
-====================== ===== ====== ================================
+====================== ===== ====== ======================================
 ``vdd``                west  Metal5 x 0 to 3, full height
-``vss``                east  Metal5 x 330.46 to 333.46, full height
-``inp``                north Metal4 x 152.96 to 153.36
-``inn``                north Metal4 x 158.96 to 159.36
-``y``                  east  Metal4 y 301.34 to 301.74
-``iref``               south Metal4 x 27.02 to 27.42
-``bal0``               south Metal4 x 151.94 to 152.34
-``bal1`` to ``bal4``   south Metal4 x 153.54 to 156.34, 0.8 um pitch
-``freq0`` to ``freq3`` south Metal4 x 156.74 to 159.54, 0.8 um pitch
-====================== ===== ====== ================================
+``vss``                east  Metal5 x 347.08 to 350.08, full height
+``inp``                north Metal4 x 173.58 to 173.98
+``inn``                north Metal4 x 179.58 to 179.98
+``y``                  east  Metal4 y 190.93 to 191.33
+``iref``               west  Metal4 y 292.84 to 293.24
+``freq3`` to ``freq0`` west  Metal4 y 160.72 to 163.52, 0.8 um pitch
+``bal4`` to ``bal1``   west  Metal4 y 163.92 to 166.72, 0.8 um pitch
+``bal0``               west  Metal4 y 167.92 to 168.32
+====================== ===== ====== ======================================
 
 Magic writes the LEF abstract ``build/layout/asdm.lef`` beside the GDS with
-``lef write -hide``. It holds ``CLASS BLOCK``, a size of 333.46 um by
-557.54 um, the 15 pins above, and every layer of the inner drawing under
+``lef write -hide``. It holds ``CLASS BLOCK``, a size of 350.08 um by
+445.13 um, the 15 pins above, and every layer of the inner drawing under
 obstructions, so that the router of the surrounding chip cannot run over
 ``p`` or the bias lines. The sign-off's LEF check of
 ``signoff/asdm_macro.toml`` passes with 15 pins, the size above and every
 piece of metal under a pin or an obstruction. Each pin carries its
 direction and use: ``vdd`` and ``vss`` are ``INOUT`` of ``POWER`` and
 ``GROUND``, ``y`` is an ``OUTPUT`` and every other pin an ``INPUT``, all of
-``SIGNAL``. The script set them after the run of 51c9ac3, which changed no
-shape of the GDS, and ``signoff run signoff/asdm_macro.toml`` on the
-project's tree then passed the LEF check again.
+``SIGNAL``.
 
 .. figure:: asdm_layout.png
    :width: 60%
 
    The drawn macro, from the GDS of ``make layout`` by ``make
-   layout-plot``, with the OTA at the top, the core in the middle and the
-   bias block at the bottom.
+   layout-plot``, with the OTA at the top, the turned bias block at the
+   lower left and the core at the right.
 
 8. Production trim
 ==================
@@ -755,6 +795,167 @@ model was compared on.
 
    Frequency against input from the same runs of commit 51c9ac3.
 
+12. Read-out
+============
+
+``asdm_readout`` turns ``y`` into 16-bit samples for the patch's digital
+core. It is a soft block in synthesisable SystemVerilog (``rtl/``) with its
+constraints (``rtl/asdm_readout.sdc``), for the 1.2 V core domain, where
+the kit's standard cells are characterised, and it is closed once in the
+kit's stock OpenROAD flow to show that it routes and meets timing. ``y``
+swings 0.55 V to 0.65 V and reaches the core through a level shifter, which
+is not built yet, so every figure below drives ``y_core`` from the model.
+
+12.1 Ports
+----------
+
+The ports of ``asdm_readout`` are listed below. Its parameters are the
+decimation ``R`` (default 16384, a power of two) and the window ``W`` of the
+ones count (default 16, a power of two from 2 to 64).
+
+================ ========= ===============================================================
+Port             Direction Function
+================ ========= ===============================================================
+``clk``          input     read-out clock, 4.096 MHz nominal, constrained at 8.192 MHz
+``rst_n``        input     asynchronous reset, active low, released synchronously by the core
+``y_core``       input     the macro's ``y`` in the core domain, asynchronous to ``clk``
+``sample[15:0]`` output    signed ``D - 0.5`` scaled to full range, two's complement
+``sample_valid`` output    high for one ``clk`` period with each new sample, decoded from
+                           registers, to be sampled on ``clk``
+``period[15:0]`` output    ``clk`` periods over 64 rising edges of the synchronised ``y``,
+                           0 until the first group ends, saturating at 65535
+================ ========= ===============================================================
+
+12.2 Filter and latency
+-----------------------
+
+``y_core`` passes a two-flop synchroniser. Its ones are counted over
+windows of ``W`` clocks, and a ``sinc^3`` decimates the window counts by
+``K = R/W``. The response from the duty of ``y`` to the sample is
+
+``H(f) = [sin(pi*f*W/fc) / (W*sin(pi*f/fc))] * [sin(pi*f*R/fc) / (K*sin(pi*f*W/fc))]^3``
+
+with ``fc`` the clock. Full scale is ``W*K^3``, so ``sample = 65536*(D -
+0.5)``, saturated at +32767 and -32768, and one LSB is 1.5e-5 of duty, 0.6
+uV to 0.8 uV at the input. At 4.096 MHz with the defaults the block gives
+250 S/s, and the figures below follow from ``H``.
+
+=============================================== ===================
+Figure                                          4.096 MHz, defaults
+=============================================== ===================
+output rate                                     250 S/s
+droop at 10 Hz, 20 Hz, 30 Hz                    0.07, 0.27, 0.62 dB
+rejection of the carrier, 45 kHz to 55 kHz      at least 164 dB
+group delay of the filter                       24559.5 clocks, 6.00 ms
+last synchronised sample to ``sample_valid``    3*W + 1 clocks
+``rst_n`` released to the first valid sample    3*R + W clocks, 12.0 ms
+=============================================== ===================
+
+``sample_valid`` stays low for the first two decimated outputs after
+reset, whose filter history is incomplete. The synchroniser knows each edge
+of ``y`` to one clock period, so it adds white error to the duty of
+``sqrt(B*fy/3)/fc`` rms in a band ``B`` with ``y`` at ``fy``. It is not
+noise-shaped, since the high times of successive cycles do not telescope.
+At 49.3 kHz and 30 Hz that is 1.7e-4 of duty at 4.096 MHz, 7.1 uV, 6.5 uV
+and 8.4 uV at the input at ``tt``, ``ss_cold`` and ``ff_hot``. An input
+held above about 24 mV holds ``y`` high, and the sample then reads +32767.
+
+12.3 Clock, accuracy and power
+------------------------------
+
+The figures below give the chain's SNDR and its error at lock points from
+``make readout-clocks`` (the ``readout`` bench at each clock with ``R``
+scaled to keep 250 S/s) and the power from ``make readout-power`` (the
+flow's routed design with the same activity at each clock), both run on
+8bffae0. ``sndr_db`` is the tone's SNDR in 30 Hz with the modulator's
+``.noise`` estimate added, and ``dc_error_uv`` the worst rms error in 30 Hz
+at the four lock points of the codes that each corner trims to, with the
+model's seeded noise on.
+
+=========== ===================== ===================== ==========
+Clock       ``sndr_db`` (dB)      ``dc_error_uv`` (uV)  Power (uW)
+            tt / ss_cold / ff_hot tt / ss_cold / ff_hot typical
+=========== ===================== ===================== ==========
+2.048 MHz   54.41 / 54.28 / 53.14 13.2 / 17.7 / 18.1    3.56
+4.096 MHz   56.75 / 57.24 / 55.67 8.9 / 6.7 / 8.2       6.74
+8.192 MHz   58.11 / 58.51 / 57.19 3.6 / 4.3 / 4.1       13.08
+=========== ===================== ===================== ==========
+
+.. figure:: readout_clocks.png
+   :width: 80%
+
+   SNDR, error at lock points and power of the read-out against its clock,
+   from the runs named above, drawn by ``doc/plot_readout.py``.
+
+4.096 MHz is the default clock. It keeps ``sndr_db`` 1.6 dB or more above
+the 54 dB goal at every corner at half the power of 8.192 MHz, while
+2.048 MHz misses 54 dB at ``ff_hot`` and doubles the error at lock points.
+The error at lock points is the synchroniser's white level (section 12.2),
+so the 8 uV goal of ``dc_error_uv`` is met only at 8.192 MHz, where the
+read-out takes 13.08 uW. Neither clock meets the 2.5 uW budgeted for the
+read-out (section 12.5). The block is timed at 8.192 MHz, so either clock
+can be used, and both ``R`` and the consumer's sample rate are then set to
+suit.
+
+12.4 Lock points
+----------------
+
+Where the period of ``y`` is a whole number of clock periods, its edges keep
+their phase against the clock for many cycles, and a noiseless model reads
+up to hundreds of microvolts off there. The modulator's own noise breaks
+the lock: the white current noise at ``p`` that the model bench takes from
+``.noise`` (4e-25 A^2/Hz) moves each half period by about 100 ns rms,
+several clock periods. ``make readout-scan`` ran every lock point of each
+corner's trimmed codes over +-15 mV with the seeded noise on, in records
+of 40 samples (run on 8d5b855, with the first cut's window of 16 clocks;
+the ``readout`` bench gave the same errors within 0.06 uV with 16 and with
+64). The worst errors were 8.17 uV
+at ``tt`` (186 lock points), 8.98 uV at ``ss_cold`` (282) and 12.11 uV at
+``ff_hot`` (102), with 5.3, 4.7 and 7.2 uV rms over the points, the same
+level as between lock points, so no lock point stands out.
+
+12.5 Area and power
+-------------------
+
+The flow's figures at the defaults are listed below, from the ``readout_flow``
+bench of the clean-clone run of 8bffae0.
+
+=========================================== ==================
+Figure                                      Value
+=========================================== ==================
+core area, inside the supply ring           45316 um2
+die area                                    62360 um2
+flip-flops on ``clk``                       9
+power at 4.096 MHz, 1.2 V, 25 C             6.74 uW
+=========================================== ==================
+
+The power comes from OpenROAD's report on the routed netlist with its
+parasitics, with switching activity from an Icarus run of that netlist
+driven by ``y`` at a duty of 0.5 and 50 kHz. A flip-flop on ``clk`` costs
+about 245 nW at 4.096 MHz in the typical Liberty whatever its data does,
+so the nine on ``clk``, their tree and their gates take about half of it,
+and the 2.5 uW budgeted cannot be met with a synchroniser and a window
+counter on the full clock (``readout_power``, section 14). The macro itself
+draws 113.5 nW.
+
+12.6 Production trim through the read-out
+-----------------------------------------
+
+Once ``y`` feeds only the level shifter and the read-out, the trim reads
+both codes through it. With the clock at ``fc``, ``period`` gives the mean
+period of ``y`` as ``T = period/(64*fc)``, and a valid sample gives the duty
+as ``D = 0.5 + sample/65536``. The offset-free frequency is then
+
+``f = (1/T_low + 1/T_high)/4 = 1/(4*T*D*(1 - D))``
+
+which the FREQ search judges, and the BAL search drives ``sample`` toward 0.
+At 49.3 kHz and 4.096 MHz ``period`` reads about 5317, one count in 0.019%
+against a FREQ step of about 3%, and one LSB of ``sample`` is 1.5e-5 of
+duty against a BAL step of about 0.012. A sample spans three output periods
+of ``y``, so after each code change the tester discards the three samples
+that follow it and reads the fourth, 16 ms at the defaults, and it reads
+``period`` from the second group of 64 edges that ends after the change.
+
 13. Verification
 ================
 
@@ -771,13 +972,15 @@ other three are the project's own.
 =========================== =============== ===================================== ======================
 Configuration               Cells           Checks and rows                       Fault
 =========================== =============== ===================================== ======================
-``signoff/asdm.toml``       three blocks    every locked row, stretch rows        ``ota_tail_width``,
-                                                                                  ``ota_mirror_area``
+``signoff/asdm.toml``       three blocks    every locked row, the read-out's      ``ota_tail_width``,
+                                            rows, stretch rows                    ``ota_mirror_area``,
+                                                                                  ``readout_last_edge``
 ``signoff/asdm_osc.toml``   ``asdm_osc``    DRC, LVS, ``hysteresis_step``         ``c3_lost_in_array``
 ``signoff/asdm_ota.toml``   ``asdm_ota``    DRC, LVS, ``gm_bandwidth``            ``ota_input_gate``
 ``signoff/asdm_bias.toml``  ``asdm_bias``   DRC, LVS, ``down_step_overshoot``,    ``bias_bal_leg_short``
                                             ``down_step_settling``
-``signoff/asdm_macro.toml`` ``asdm``, flat  DRC, LVS, LEF, ``offset_fixed_codes`` ``y_via_missing``
+``signoff/asdm_macro.toml`` ``asdm``, flat  DRC, LVS, LEF, ``macro_area``,        ``y_via_missing``
+                                            ``offset_fixed_codes``
 =========================== =============== ===================================== ======================
 
 Every drawn block is simulated from its capacitance-only extraction. Magic
@@ -831,6 +1034,12 @@ Testbench                                  What it runs
 ``ota_ac`` (``asdm_ota``)                  ``.ac`` of the drawn OTA with its output held at ``vdd/2``
 ``bias_step`` (``asdm_bias``)              the drawn bias block from a dead supply, then a BAL step from 16 to 24
 ``offset`` (``asdm_macro``)                the flat extraction at FREQ 6, BAL 15, DC inputs of -10, 0 and +10 mV
+``readout_logic``                          the read-out's RTL in Icarus on streams of its own, every sample against
+                                           a direct-sum reference, no corner
+``readout``                                block runs, fit and trim on the model, then the read-out's RTL driven by
+                                           the model in Verilator: a tone and four DC inputs at lock points
+``readout_flow``                           the stock flow, then timing at the slow and fast Liberty, DRC counts and
+                                           power of the routed read-out, no corner
 ========================================== ========================================================================
 
 ``make crossings`` runs the blocks, the macro and the drawn core at four
@@ -845,63 +1054,74 @@ notes (sections 4.5, 4.9 and 6).
 13.2 Runs and CPU time
 ----------------------
 
-The clean-clone ``.ci/run`` of commit 51c9ac3 ended every one of the five
-configurations with ``SIGNOFF PASS``, with 173 Tcl tests passed and 0
-failed. It took 107.7 CPU minutes (6403.83 s user and 58.64 s system time
-of ``/usr/bin/time``) and 18 min 56 s on 8 cores. This is over the 90 CPU
-minutes budgeted (section 14). The trim testbench alone takes about 61
+The clean-clone ``.ci/run`` of commit 8bffae0 ended every one of the five
+configurations with ``SIGNOFF PASS``, with 190 Tcl tests passed and 0
+failed. It took 117.9 CPU minutes (6984.37 s user and 86.72 s system time
+of ``/usr/bin/time``) and 25 min 52 s on 8 cores. This is over the 90 CPU
+minutes budgeted (section 14). The trim testbench alone takes about 57
 minutes: its 55 runs are set by the mismatch samples and the supply and
 temperature points of the locked rows, and each runs about 11 one-cycle
 records of the extracted macro. A looser ``reltol`` and node sets from the
 first operating point were tried and did not cut a record enough (design
-notes, section 12). The clean-clone run of commit 4c1b6dd gave the same
-figure for every row of the five configurations and took 109.0 CPU
-minutes and 20 min 7 s, and that of 7d8a1dd, which draws the same geometry,
-took 97.7 CPU minutes and 18 min 1 s with the same figures again.
+notes, section 12). The earlier clean-clone runs of 51c9ac3, 4c1b6dd and
+7d8a1dd, before the read-out's testbenches, took 107.7, 109.0 and 97.7 CPU
+minutes, which shows how far one configuration's CPU varies on this
+machine.
 
-The sign-off of ``signoff/asdm.toml`` in the run of 51c9ac3 is split by testbench
-below, each figure the wall time of that testbench's single-thread runs
-added up.
+The sign-off of ``signoff/asdm.toml`` in the run of 8bffae0 is split by
+testbench below. Each figure is the span of the file times in each of that
+testbench's run folders, added up over its runs, and each run is a single
+thread, so it stands for CPU time.
 
 ===================================== ==== =========
 Testbench                             Runs CPU (min)
 ===================================== ==== =========
-``trim``                              55   60.7
-``psr_step``                          3    8.0
-``psr_ripple_10mhz``                  3    7.1
-``psr_ripple``                        3    5.2
-``startup``                           3    4.5
-``model``                             3    3.0
-``bias_codes``                        3    1.4
-``modulate``                          3    1.3
+``trim``                              55   56.6
+``psr_step``                          3    8.2
+``psr_ripple_10mhz``                  3    7.7
+``psr_ripple``                        3    6.0
+``startup``                           3    5.5
+``readout_flow``                      1    5.2
+``model``                             3    3.5
+``readout``                           3    3.2
+``modulate``                          3    1.5
+``bias_codes``                        3    1.2
 ``slope``                             3    1.1
-``power``                             1    0.5
+``power``                             1    0.6
 ``bias``                              15   0.5
-``osc``                               3    0.3
+``readout_logic``                     1    0.4
+``osc``                               3    0.4
 ``ota``                               3    0.0
-fault ``ota_mirror_area`` (``model``) 3    3.4
+fault ``ota_mirror_area`` (``model``) 3    3.3
 fault ``ota_tail_width`` (``slope``)  3    1.0
-total of the testbenches above             98.0
+fault ``readout_last_edge``           1    0.3
+total of the testbenches above             106.0
 ===================================== ==== =========
 
+The read-out's testbenches (``readout_flow``, ``readout``,
+``readout_logic`` and the fault that reruns the logic testbench) take
+9.1 CPU minutes of the run, within the 10 minutes budgeted for them.
+
 The checks of the configurations of the three drawn blocks and the drawn
-macro took the wall times below in the same run, in seconds from its log, with checks partly
-in parallel. The runs of ``osc``, ``bias_step`` and ``offset`` add up to
-0.3, 0.3 and 1.2 minutes. The last column gives the CPU seconds of the
-whole configuration in separate runs on this machine, ``asdm_bias`` before
-it took the folded extraction.
+macro took the wall times below in the same run, in seconds from its log,
+with checks partly in parallel. The last column gives the CPU seconds of
+the whole configuration in separate runs on this machine, from the run of
+51c9ac3's tree (``asdm_bias`` before it took the folded extraction) and,
+for ``asdm_macro``, from a run of the present outline.
 
 ============== === === ========== === ==== ===== =================
 Configuration  DRC LVS Extraction LEF Rows Fault CPU, separate run
 ============== === === ========== === ==== ===== =================
-``asdm_osc``   9   1   1              9    26    99.5
-``asdm_ota``   15  6   5              6    9     69.5
-``asdm_bias``  26  11  10             18   26    143.6
-``asdm_macro`` 34  18  16         3   47   30    197.9
+``asdm_osc``   16  2   2              10   36    99.5
+``asdm_ota``   18  5   5              6    9     69.5
+``asdm_bias``  34  11  10             20   35    143.6
+``asdm_macro`` 48  33  30         4   65   53    224.2
 ============== === === ========== === ==== ===== =================
 
 ``make model-params``, ``make wiring``, ``make crossings``, ``make
-blocks``, ``make records`` and ``make datasheet-plots`` run outside CI.
+blocks``, ``make records``, ``make datasheet-plots`` and the read-out's
+``make readout-flow``, ``make readout-power``, ``make readout-clocks``,
+``make readout-scan`` and ``make readout-plot`` run outside CI.
 
 13.3 Planted faults
 -------------------
@@ -910,37 +1130,54 @@ The faults below are applied to a copy by the sign-off and must fail the
 named check. A circuit fault in the OTA writes the same slip into the
 schematic and the layout script, so the drawn OTA still matches and only
 the aimed row can catch it. The results are those of the clean-clone run of
-51c9ac3, at ``tt``, ``ss_cold`` and ``ff_hot`` for the two circuit faults.
+8bffae0, at ``tt``, ``ss_cold`` and ``ff_hot`` for the two circuit faults.
 
-====================== ========================================= ============== ============================
-Fault                  Slip                                      Must fail      Result
-====================== ========================================= ============== ============================
-``ota_tail_width``     OTA tail units left 2.5 um wide at the    ``duty_slope`` 13.35, 14.44 and 11.58 /V
+====================== ========================================= ====================== ============================
+Fault                  Slip                                      Must fail              Result
+====================== ========================================= ====================== ============================
+``ota_tail_width``     OTA tail units left 2.5 um wide at the    ``duty_slope``         13.35, 14.44 and 11.58 /V
                        20 um length, in schematic and script
-``ota_mirror_area``    OTA output mirror drawn 3u/3u in place of ``sndr``       46.75, 47.03 and 45.96 dB
+``ota_mirror_area``    OTA output mirror drawn 3u/3u in place of ``sndr``               46.75, 47.03 and 45.96 dB
                        30u/30u, in schematic and script
-``c3_lost_in_array``   the array map reads the ``C3`` units as   LVS            ``p`` lacks one ``cap_cmim``
+``c3_lost_in_array``   the array map reads the ``C3`` units as   LVS                    ``p`` lacks one ``cap_cmim``
                        ``C1``
-``ota_input_gate``     the gate of ``XMA3`` on ``inn`` in the    LVS            nine PMOS against eight
+``ota_input_gate``     the gate of ``XMA3`` on ``inn`` in the    LVS                    nine PMOS against eight
                        OTA's script
-``bias_bal_leg_short`` BAL leg ``XMB4`` typed with 15 units in   LVS            ``XMB4`` 2.25u against 2.4u
+``bias_bal_leg_short`` BAL leg ``XMB4`` typed with 15 units in   LVS                    ``XMB4`` 2.25u against 2.4u
                        place of 16
-``y_via_missing``      the via that takes ``y`` down to Metal4   LVS            ``y`` cut from the core
+``y_via_missing``      the via that takes ``y`` down to Metal4   LVS                    ``y`` cut from the core
                        before the ``vss`` rail left out
-====================== ========================================= ============== ============================
+``readout_last_edge``  the ones count takes the registered sum   ``readout_failures``   460 failures
+                       of edge phases, so an edge in a window's
+                       last clock falls into the next window
+====================== ========================================= ====================== ============================
 
 Each fault was caught: the two circuit faults failed their row at every
-corner, and the four layout faults failed LVS.
+corner, the four layout faults failed LVS, and the logic fault failed the
+logic testbench. The same logic fault applied by hand to a copy also took
+``sndr_db`` of the ``readout`` bench at ``tt`` to 40.64 dB (design notes,
+section 13.2), but no fault entry reruns that bench.
 
 14. Open items
 ==============
 
 Every row of the specification is met, but the items below stay open. The
-first four stand in ``signoff/pending``, the last in the runs above.
+first eight stand in ``signoff/pending``, the last in the runs above.
 
-- The CPU of the sign-off (``cpu_budget``). The clean-clone run of 51c9ac3
-  took 107.7 CPU minutes against the 90 budgeted, about 61 of them in the
-  trim testbench's 55 runs (section 13.2, design notes, section 12).
+- The CPU of the sign-off (``cpu_budget``). The clean-clone run of 8bffae0
+  took 117.9 CPU minutes against the 90 budgeted, about 57 of them in the
+  trim testbench's 55 runs and 9.1 in the read-out's testbenches (section
+  13.2, design notes, section 12).
+- The read-out's power (``readout_power``): 6.74 uW at 4.096 MHz against
+  the 2.5 uW budgeted, because the flip-flops on the full clock and their
+  tree alone take more than that in the kit's library (section 12.5).
+- The read-out's error at lock points (``readout_dc_error``): 8.95 uV at
+  ``tt`` and 8.17 uV at ``ff_hot`` at 4.096 MHz against the 8 uV goal, the
+  synchroniser's own white level. 8.192 MHz meets it (section 12.3).
+- The level shifter ``asdm_ls`` from the macro's 0.6 V to the 1.2 V core
+  (``asdm_ls``) and the chain's transistor run through ``d_cosim`` with the
+  production trim through ``period`` and ``sample`` (``readout_chain``) are
+  not built. Until then the read-out's figures drive it from the model.
 - The in-band noise of the OTA, the sources and the bias from ``.noise``
   is 8.18, 7.90 and 8.94 uVrms at ``tt``, ``ss_cold`` and ``ff_hot``,
   above the 8 uVrms budgeted for it (``noise_budget``). ``sndr`` and its
@@ -964,5 +1201,5 @@ first four stand in ``signoff/pending``, the last in the runs above.
   options`` of the configuration make the stops rare, and the ``trim`` and
   ``model`` testbenches rerun a stopped record with a shorter largest step
   (design notes, sections 2.6 and 4.1). The cause is not resolved. No
-  record was rerun in the ``model`` testbench of the run of 51c9ac3, nor in
-  the trim.
+  record was rerun in the ``model``, ``readout`` or ``trim`` testbenches of
+  the run of 8bffae0.

@@ -2683,8 +2683,11 @@ on the flat capacitance-only extraction: the input-referred offset at
 FREQ 6, BAL 15 from the three DC points of ``benches/offset.sp``, within
 1 mV. The flat extraction is folded against the joined schematic as the
 blocks are (12). ``signoff run signoff/asdm_macro.toml`` gave -0.220 mV,
-0.222 mV and -0.249 mV at ``tt``, ``ss_cold`` and ``ff_hot``, and -0.221 mV,
-0.221 mV and -0.249 mV on Magic's unfolded flat netlist before. The planted fault
+0.222 mV and -0.249 mV at ``tt``, ``ss_cold`` and ``ff_hot`` with the
+stacked outline, and -0.221 mV, 0.221 mV and -0.249 mV on Magic's unfolded
+flat netlist before. With the bias block turned, the clean-clone run of
+8bffae0 gave -0.220 mV, 0.222 mV and -0.250 mV, and ``macro_area``, the
+outline's 155831 um2 against at most 160000 um2. The planted fault
 ``y_via_missing`` leaves out the via that takes ``y`` down to Metal4 before
 the ``vss`` rail, and LVS catches it.
 
@@ -2942,7 +2945,11 @@ Clock        sndr_db               dc_error_uv
 
 The read-out alone gave 54.9 dB to 56.4 dB at 2.048 MHz and 65.0 dB to
 67.9 dB at 8.192 MHz. The run took 539.3 s of user and 16.5 s of system
-CPU with ``-j 3``.
+CPU with ``-j 3``. The same target on 8bffae0, with the window of 64 clocks
+(14.5), gave 54.41 / 54.28 / 53.14 dB and 13.2 / 17.7 / 18.1 uV at
+2.048 MHz, 56.75 / 57.24 / 55.67 dB and 8.9 / 6.7 / 8.2 uV at 4.096 MHz,
+and 58.11 / 58.51 / 57.19 dB and 3.6 / 4.3 / 4.1 uV at 8.192 MHz, in
+530.9 s of user and 17.9 s of system CPU.
 
 ``make readout-scan`` (``benches/readout_scan.tcl``) runs every lock point
 of each corner's trim over the model's input range of +-15 mV at
@@ -3189,6 +3196,9 @@ CPU (min)                      6.6           5.0
 
 The worst setup path is the 5 ns bound of ``y_core``, and the worst hold
 path at the fast corner runs from the last integrator to its held copy.
+``make readout-power`` on 8bffae0 gave 3.56 uW at 2.048 MHz, 6.74 uW at
+4.096 MHz and 13.08 uW at 8.192 MHz from the one routed design, and the
+clean-clone run of 8bffae0 gave the figures of ``W`` = 64 above again.
 The 8.71 uW of ``W`` = 16 split as below in the per-instance report.
 
 ======================================= =======

@@ -50,11 +50,11 @@ The table below gives each row of the specification with its worst value
 over the corners `tt` (0.6 V, 27 C), `ss_cold` (0.55 V, 0 C) and `ff_hot`
 (0.65 V, 70 C), and over the supply and temperature extremes and the 10
 mismatch samples where the row has them, followed by the rows of the three
-drawn blocks and the drawn macro. Every figure is from the clean-clone
-`.ci/run` of commit 51c9ac3, in which `make test` ran `signoff run` on all
-five configurations. Its log shows `SIGNOFF PASS` for `asdm_bias`,
-`asdm_macro`, `asdm_osc`, `asdm_ota` and `asdm`, 173 Tcl tests passed and 0
-failed, and an exit status of 0. Every row with a limit was met. The
+drawn blocks, the drawn macro and the read-out. Every figure is from the
+clean-clone `.ci/run` of commit 8bffae0, in which `make test` ran `signoff
+run` on all five configurations. Its log shows `SIGNOFF PASS` for
+`asdm_bias`, `asdm_macro`, `asdm_osc`, `asdm_ota` and `asdm`, 190 Tcl tests
+passed and 0 failed, and an exit status of 0. Every row with a limit was met. The
 oscillator core, the OTA and the bias block are simulated from their
 capacitance-only extractions with Magic's fingers folded back into the
 schematic's instances (`make extracted`), with the drawn top's wiring
@@ -69,19 +69,19 @@ with its run and the figures behind it.
 |---|---|---|---|---|---|
 | `function_tt` duty swing, +-10 mV | 0.2 to 0.8 | 0.488 | tt | macro, blocks extracted | met |
 | `function` duty swing, +-10 mV | 0.2 to 0.8 | 0.403 (0.537 at ss_cold) | ff_hot | macro, blocks extracted | met |
-| `startup` to the third edge of `y` | at most 200 us | 68.6 us | ss_cold | macro, blocks extracted | met |
+| `startup` to the third edge of `y` | at most 200 us | 69.3 us | ss_cold | macro, blocks extracted | met |
 | `freq_trimmed` | 47.5 to 52.5 kHz | 48.71 to 49.11 kHz | tt, ff_hot | macro, blocks extracted | met |
 | `freq_held` | 42.5 to 57.5 kHz | 45.83 to 54.31 kHz | ff_hot 70 C 0.55 V | macro, blocks extracted | met |
 | `freq_trimmed_mismatch` | 47.5 to 52.5 kHz | 48.74 to 50.00 kHz | tt 0 C 0.55 V | macro, blocks extracted | met |
 | `freq_held_mismatch` | 42.5 to 57.5 kHz | 45.82 to 54.65 kHz | tt 70 C 0.55 V | macro, blocks extracted | met |
 | `offset_trimmed` | +-1 mV | -0.197 mV | tt | macro, blocks extracted | met |
-| `offset_trimmed_mismatch` | +-1 mV | -0.208 mV | tt 0 C 0.55 V | macro, blocks extracted | met |
-| `offset_held` | +-3 mV | -0.354 mV | tt 70 C 0.65 V | macro, blocks extracted | met |
-| `offset_held_mismatch` | +-3 mV | -0.539 mV | tt 70 C 0.65 V | macro, blocks extracted | met |
+| `offset_trimmed_mismatch` | +-1 mV | -0.209 mV | tt 0 C 0.55 V | macro, blocks extracted | met |
+| `offset_held` | +-3 mV | -0.355 mV | tt 70 C 0.65 V | macro, blocks extracted | met |
+| `offset_held_mismatch` | +-3 mV | -0.540 mV | tt 70 C 0.65 V | macro, blocks extracted | met |
 | `offset_sigma_untrimmed` (reported) | none | 0.903 mV sigma | tt | macro, blocks extracted | reported |
 | `duty_slope` | 15 to 30 /V | 20.2 and 26.9 /V | ff_hot, ss_cold | macro, blocks extracted | met |
-| `psr_step` | +-2 mV | -1.212 mV | ff_hot | macro, blocks extracted | met |
-| `psr_ripple`, 1 MHz | +-2 mV | 0.028 mV | tt | macro, blocks extracted | met |
+| `psr_step` | +-2 mV | -1.237 mV | ff_hot | macro, blocks extracted | met |
+| `psr_ripple`, 1 MHz | +-2 mV | 0.030 mV | tt | macro, blocks extracted | met |
 | `psr_ripple_10mhz` (stretch) | +-2 mV | 0.026 mV | ff_hot | macro, blocks extracted | met |
 | `power` | at most 150 nW | 113.5 nW | tt | macro, blocks extracted | met |
 | `sndr`, noise estimated from `.noise` | at least 50 dB | 57.87 dB | ff_hot | model | met |
@@ -91,12 +91,22 @@ with its run and the figures behind it.
 | `gm_bandwidth` (block row) | at least 3 kHz | 6.52 kHz | ff_hot | OTA alone, extracted | met |
 | `down_step_overshoot` (block row) | at most 20% | 14.4% | tt | bias block alone, extracted | met |
 | `down_step_settling` (block row) | at most 100 us | 55.5 us | ff_hot | bias block alone, extracted | met |
-| `offset_fixed_codes` (block row) | +-1 mV | -0.249 mV | ff_hot | macro, extracted flat | met |
+| `offset_fixed_codes` (block row) | +-1 mV | -0.250 mV | ff_hot | macro, extracted flat | met |
+| `macro_area` (block row) | at most 160000 um2 | 155831 um2 | | drawn macro | met |
+| `readout_failures` | 0 | 0 | | read-out RTL in Icarus | met |
+| `readout_sndr` | at least 50 dB | 55.67 dB | ff_hot | read-out RTL on the model, Verilator | met |
+| `readout_sndr_54` (stretch) | at least 54 dB | 55.67 dB | ff_hot | read-out RTL on the model, Verilator | met |
+| `readout_dc_error` (stretch) | at most 8 uV | 8.95 uV | tt | read-out RTL on the model, Verilator | missed |
+| `readout_setup_slow`, `readout_setup_fast` | at least 0 ns | 4.284 ns, 4.701 ns | slow, fast Liberty | routed read-out | met |
+| `readout_hold_slow`, `readout_hold_fast` | at least 0 ns | 0.219 ns, 0.062 ns | slow, fast Liberty | routed read-out | met |
+| `readout_violations` | 0 | 0 | | routed read-out's GDS | met |
+| `readout_power` (stretch) | at most 2.5 uW | 6.74 uW | 4.096 MHz, typical Liberty | routed read-out | missed |
 
-The first 21 rows are judged by `signoff/asdm.toml`, `hysteresis_step` by
-`signoff/asdm_osc.toml`, and the block rows by `signoff/asdm_ota.toml`,
-`signoff/asdm_bias.toml` and `signoff/asdm_macro.toml`, whose limits are
-the project's own. The SNDR adds the in-band noise of the OTA, the sources
+The first 21 rows and the read-out's rows are judged by
+`signoff/asdm.toml`, `hysteresis_step` by `signoff/asdm_osc.toml`, and the
+block rows by `signoff/asdm_ota.toml`, `signoff/asdm_bias.toml` and
+`signoff/asdm_macro.toml`. The limits of the block rows and the read-out's
+rows are the project's own. The SNDR adds the in-band noise of the OTA, the sources
 and the bias from `.noise` (7.9 to 8.9 uVrms) to the model's own error as
 power, because ngspice's devices are silent in a transient, so its noise
 is an estimate. The model alone gives 72.2 to 74.7 dB.
@@ -106,17 +116,27 @@ The trim aims at 49.3 kHz and chose FREQ codes 3 to 12 over the corners and
 drawn block and the drawn macro pass the kit's KLayout DRC deck with no
 error and match their schematics in netgen. The core measures 101.4 um by
 167.3 um, the OTA 296.1 um by 133.7 um, the bias block 295.4 um by 226.6 um,
-and the macro, which places the three and draws only the top's wires, 333.5
-um by 557.5 um, with a LEF abstract that passes the sign-off's LEF check.
-The five planted faults are caught: an OTA tail width slip fails
+and the macro, which places the three and draws only the top's wires, 350.1
+um by 445.1 um, with a LEF abstract that passes the sign-off's LEF check.
+The read-out runs at 4.096 MHz by default, gives 250 S/s and routes in the
+stock flow in 45316 um2 of core with no violation. The six planted faults
+are caught: an OTA tail width slip fails
 `duty_slope` at every corner (11.58 to 14.44 /V), the OTA's output mirror
 drawn with a hundredth of its area raises the noise estimate so that `sndr`
 fails at every corner (45.96 to 47.03 dB), and a `C3` unit drawn as `C1`
 (`c3_lost_in_array`), an OTA input gate on the wrong input
 (`ota_input_gate`), a BAL leg drawn one unit short (`bias_bal_leg_short`)
-and a missing via on `y` in the macro (`y_via_missing`) each fail LVS.
+and a missing via on `y` in the macro (`y_via_missing`) each fail LVS, and
+an edge in a window's last clock counted in the next window
+(`readout_last_edge`) gives 460 failures in the read-out's logic
+testbench.
 
-Four items stay open in `signoff/pending`, with their reasons. Records of
+Eight items stay open in `signoff/pending`, with their reasons. The
+read-out takes 6.74 uW at 4.096 MHz against the 2.5 uW budgeted, because a
+flip-flop on the full clock costs about 245 nW in the kit's library, and
+its error at lock points (8.95 uV at `tt`, 8.17 uV at `ff_hot`) is the
+synchroniser's own level, over the 8 uV goal at 4.096 MHz. The level
+shifter and the chain's transistor run are not built yet. Records of
 one cycle differ from records of four by 0.103% in frequency at `ff_hot`
 and +10 mV in the sessions and by 0.119% in the `modulate` deck, against a
 0.1% aim, while the duty agrees within 0.00045 at every corner. The down
@@ -126,64 +146,64 @@ so neither mirror rule of the plan holds there. The copy error is -0.76%
 and +0.85% of `Idown`, and the split amplifier pair moves `Idown` by a
 further -0.2% at `ff_hot`. The in-band noise from `.noise` (8.18, 7.90 and
 8.94 uVrms) is above the 8 uVrms budgeted for it, while `sndr` and its
-54 dB stretch row are met. The CPU of the sign-off, 107.7 minutes, is over
+54 dB stretch row are met. The CPU of the sign-off, 117.9 minutes, is over
 its 90-minute budget (`cpu_budget`, next section).
 
 ## CPU time of the sign-off
 
-The clean-clone `.ci/run` of commit 51c9ac3 took 18 min 56 s of wall time
-on 8 cores and 107.7 CPU minutes (6403.83 s user and 58.64 s system time of
+The clean-clone `.ci/run` of commit 8bffae0 took 25 min 52 s of wall time
+on 8 cores and 117.9 CPU minutes (6984.37 s user and 86.72 s system time of
 `/usr/bin/time`), which includes netlisting, drawing, extraction and
 folding, the Tcl tests and all five sign-off runs. This is over the 90 CPU
-minutes budgeted. The trim testbench alone takes about 61 minutes: its 55
+minutes budgeted. The trim testbench alone takes about 57 minutes: its 55
 runs are set by the mismatch samples and the supply and temperature points
 of the locked rows, and each runs about 11 one-cycle records of the
 extracted macro. A looser `reltol` and node sets were tried and did not cut
-a record enough (design notes, section 12). The clean-clone run of commit
-4c1b6dd, whose changes since 51c9ac3 are a shared line reader in the fold
-and wiring scripts, the LEF pins' direction and use, and documents, gave the
-same figure for every row of all five configurations and took 20 min 7 s
-and 109.0 CPU minutes (6479.85 s user and 62.94 s system time). The run of
-7d8a1dd, which only shares a helper between two layout scripts and draws
-the same geometry, again gave the same figure for every row and took
-18 min 1 s and 97.7 CPU minutes (5803.67 s user and 57.03 s system time),
-which shows how far one commit's CPU varies on this machine. The table
-below splits the sign-off of `signoff/asdm.toml` in the run of 51c9ac3 by
-testbench. Each figure adds up the wall time of that testbench's run
-folders, each run a single ngspice thread, so it stands for CPU time.
+a record enough (design notes, section 12). The clean-clone runs of
+51c9ac3, 4c1b6dd and 7d8a1dd, before the read-out's testbenches, took
+107.7, 109.0 and 97.7 CPU minutes with the same figure for every row, which
+shows how far one commit's CPU varies on this machine. The table below
+splits the sign-off of `signoff/asdm.toml` in the run of 8bffae0 by
+testbench. Each figure adds up the span of file times in that testbench's
+run folders, each run a single thread, so it stands for CPU time.
 
 | Testbench | Runs | CPU (min) |
 |---|---|---|
-| `trim` | 55 | 60.7 |
-| `psr_step` | 3 | 8.0 |
-| `psr_ripple_10mhz` | 3 | 7.1 |
-| `psr_ripple` | 3 | 5.2 |
-| `startup` | 3 | 4.5 |
-| `model` | 3 | 3.0 |
-| `bias_codes` | 3 | 1.4 |
-| `modulate` | 3 | 1.3 |
+| `trim` | 55 | 56.6 |
+| `psr_step` | 3 | 8.2 |
+| `psr_ripple_10mhz` | 3 | 7.7 |
+| `psr_ripple` | 3 | 6.0 |
+| `startup` | 3 | 5.5 |
+| `readout_flow` | 1 | 5.2 |
+| `model` | 3 | 3.5 |
+| `readout` | 3 | 3.2 |
+| `modulate` | 3 | 1.5 |
+| `bias_codes` | 3 | 1.2 |
 | `slope` | 3 | 1.1 |
-| `power` | 1 | 0.5 |
+| `power` | 1 | 0.6 |
 | `bias` | 15 | 0.5 |
-| `osc` | 3 | 0.3 |
+| `readout_logic` | 1 | 0.4 |
+| `osc` | 3 | 0.4 |
 | `ota` | 3 | 0.0 |
-| fault `ota_mirror_area` (reruns `model`) | 3 | 3.4 |
+| fault `ota_mirror_area` (reruns `model`) | 3 | 3.3 |
 | fault `ota_tail_width` (reruns `slope`) | 3 | 1.0 |
-| total of the testbenches above | | 98.0 |
+| fault `readout_last_edge` (reruns `readout_logic`) | 1 | 0.3 |
+| total of the testbenches above | | 106.0 |
 
-The configurations of the three drawn blocks and the drawn macro took the
-wall times below in the same run, in seconds from its log, with checks
-partly in parallel. Separate runs on this machine measured 99.5 s
-(`asdm_osc`), 69.5 s (`asdm_ota`), 143.6 s (`asdm_bias`, before it took the
-folded extraction) and 197.9 s (`asdm_macro`) of CPU for the whole
-configurations.
+The read-out's testbenches and their fault take 9.1 CPU minutes, within the
+10 minutes budgeted for them. The configurations of the three drawn blocks
+and the drawn macro took the wall times below in the same run, in seconds
+from its log, with checks partly in parallel. Separate runs on this machine
+measured 99.5 s (`asdm_osc`), 69.5 s (`asdm_ota`), 143.6 s (`asdm_bias`,
+before it took the folded extraction) and 224.2 s (`asdm_macro`, present
+outline) of CPU for the whole configurations.
 
 | Configuration | DRC | LVS | Extraction | LEF | Rows | Fault |
 |---|---|---|---|---|---|---|
-| `asdm_osc` | 9 | 1 | 1 | | 9 (`osc`, 0.3 min of runs) | 26 |
-| `asdm_ota` | 15 | 6 | 5 | | 6 | 9 |
-| `asdm_bias` | 26 | 11 | 10 | | 18 (`bias_step`, 0.3 min of runs) | 26 |
-| `asdm_macro` | 34 | 18 | 16 | 3 | 47 (`offset`, 1.2 min of runs) | 30 |
+| `asdm_osc` | 16 | 2 | 2 | | 10 | 36 |
+| `asdm_ota` | 18 | 5 | 5 | | 6 | 9 |
+| `asdm_bias` | 34 | 11 | 10 | | 20 | 35 |
+| `asdm_macro` | 48 | 33 | 30 | 4 | 65 | 53 |
 
 ## Ports
 
@@ -202,14 +222,16 @@ by bit (`freq3` to `freq0`, `bal4` to `bal0`).
 ## Tools
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem,
-Magic, KLayout, netgen, Icarus Verilog 13 (`iverilog`, `vvp`), Verilator 5,
-Tcl 8.6 with tcllib, GNU make, Yosys with `read_slang`, OpenROAD with
-the stock OpenROAD-flow-scripts at `$FLOW_HOME` (platform `ihp-sg13g2`)
-and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification on
-`signoff/asdm.toml` (the macro and the model, every locked row), the drawn
-core on `signoff/asdm_osc.toml`, the drawn OTA on `signoff/asdm_ota.toml`,
-the drawn bias block on `signoff/asdm_bias.toml` and the drawn macro with
-its LEF on `signoff/asdm_macro.toml`. Only a last line of `SIGNOFF PASS` is
+Magic, KLayout with the kit's DRC through `$PYTHON_EXE`, netgen, Icarus
+Verilog 13 (`iverilog`, `vvp`), Verilator 5, Tcl 8.6 with tcllib, GNU make,
+Yosys with `read_slang`, OpenROAD with the stock OpenROAD-flow-scripts at
+`$FLOW_HOME` (platform `ihp-sg13g2`) and `signoff`, the project's sign-off
+command. `signoff run` judges every row of the specification on
+`signoff/asdm.toml` (the macro, the model and the read-out, every locked
+row), the drawn core on `signoff/asdm_osc.toml`, the drawn OTA on
+`signoff/asdm_ota.toml`, the drawn bias block on `signoff/asdm_bias.toml`
+and the drawn macro with its LEF on `signoff/asdm_macro.toml`. Only a last
+line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, with its reason.
 
@@ -234,6 +256,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 | `make readout-power` | the read-out's power at 2.048, 4.096 and 8.192 MHz from that routed design, outside CI |
 | `make readout-clocks` | the `readout` bench's `sndr_db` and `dc_error_uv` at 2.048, 4.096 and 8.192 MHz, outside CI |
 | `make readout-scan` | the read-out's error at every lock point of the trimmed codes over the input range at each corner, outside CI |
+| `make readout-plot` | redraws `doc/readout_clocks.png` from the last runs of `make readout-clocks` and `make readout-power` (needs matplotlib) |
 
 ## Layout of the repository
 
