@@ -845,17 +845,23 @@ Figure                                          4.096 MHz, defaults
 =============================================== ===================
 output rate                                     250 S/s
 droop at 10 Hz, 20 Hz, 30 Hz                    0.07, 0.27, 0.62 dB
-rejection of the carrier, 45 kHz to 55 kHz      at least 164 dB
-group delay of the filter                       24559.5 clocks, 6.00 ms
+rejection of the carrier, 45 kHz to 55 kHz      at least 138 dB
+group delay of the filter                       24511.5 clocks, 5.98 ms
 last synchronised sample to ``sample_valid``    3*W + 1 clocks
-``rst_n`` released to the first valid sample    3*R + W clocks, 12.0 ms
+``rst_n`` released to the first valid sample    3*R + W clocks, 12.02 ms
 =============================================== ===================
 
 ``sample_valid`` stays low for the first two decimated outputs after
-reset, whose filter history is incomplete. The synchroniser knows each edge
-of ``y`` to one clock period, so it adds white error to the duty of
-``sqrt(B*fy/3)/fc`` rms in a band ``B`` with ``y`` at ``fy``. It is not
-noise-shaped, since the high times of successive cycles do not telescope.
+reset, whose filter history is incomplete. A harmonic of ``y`` within 30 Hz
+of a multiple of ``fc/W`` (64 kHz) is aliased into the band by the window
+decimation and held only by the ones count's own notch. The worst case is
+the fourth harmonic of ``y`` near 48 kHz, at most 1.3 uV at the input at a
+duty of 0.375 or 0.625, and it vanishes at a duty of 0.5.
+
+The synchroniser knows each edge of ``y`` to one clock period, so it adds
+white error to the duty of ``sqrt(B*fy/3)/fc`` rms in a band ``B`` with
+``y`` at ``fy``. It is not noise-shaped, since the high times of successive
+cycles do not telescope.
 At 49.3 kHz and 30 Hz that is 1.7e-4 of duty at 4.096 MHz, 7.1 uV, 6.5 uV
 and 8.4 uV at the input at ``tt``, ``ss_cold`` and ``ff_hot``. An input
 held above about 24 mV holds ``y`` high, and the sample then reads +32767.
