@@ -290,7 +290,7 @@ proc main {} {
     dict set figures model_reruns $rerun_count
     if {$differ > 0} {
         puts stderr "readout: $differ of $compared samples differ from the\
-            contract's filter on the same sampled y, first at $difference"
+            read-out's filter on the same sampled y, first at $difference"
     }
     return $figures
 }

@@ -2868,7 +2868,7 @@ first rising edge after reset, and the last window of a sample ends four
 windows before the window in whose first clock it is strobed. Two
 references are taken over the same windows.
 
-* The contract's ``sinc^3`` of ``y`` sampled at the clock edges, in
+* The read-out's own filter of ``y`` sampled at the clock edges, in
   integers. Every strobed sample must equal it, and the count that differ
   is printed as ``sample_mismatches``. An edge of ``y`` on a clock edge
   could be sampled either way, so a sample whose windows hold one would be

@@ -184,7 +184,7 @@ proc ::asdm::readout::windows {edges first_edge period count} {
 }
 
 # The read-out's samples against the edges of y.  Each strobed sample is
-# compared exactly with the filter of the contract run on y as sampled at
+# compared exactly with the read-out's own filter run on y as sampled at
 # the clock edges, and the duty of the same windows is taken from the
 # exact high times.  Returns the count of samples compared, the count
 # that differ, the first that differs, the count left out on a tie, and
