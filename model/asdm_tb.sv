@@ -20,27 +20,7 @@ module asdm_tb;
     // ------------------------------------------------------------------------
     // Plusargs
     // ------------------------------------------------------------------------
-    function automatic bit given(input string name);
-        return $test$plusargs({name, "="}) != 0;
-    endfunction
-
-    function automatic real real_arg(input string name);
-        string text, rest;
-        real   value;
-        void'($value$plusargs({name, "=%s"}, text));
-        rest = "";
-        if ($sscanf({text, " ;"}, "%f %s", value, rest) != 2 || rest != ";")
-            $fatal(1, "asdm_tb: +%s=%s is not a number", name, text);
-        return value;
-    endfunction
-
-    function automatic int integer_arg(input string name);
-        real value;
-        value = real_arg(name);
-        if (value != $floor(value) || value < -1e9 || value > 1e9)
-            $fatal(1, "asdm_tb: +%s=%g is not an integer", name, value);
-        return int'(value);
-    endfunction
+    `include "plusargs.svh"
 
     int    freq_code, bal_code, periods;
     real   vin, amplitude, frequency, tone_step, stop;

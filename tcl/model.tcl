@@ -55,7 +55,8 @@ proc ::asdm::model::build {dir {simulator icarus} {bench {}}} {
         icarus {
             set tool iverilog
             set image [file join $dir $top.vvp]
-            set command [list iverilog -g2012 -Wall -Wno-timescale -s $top -o $image]
+            set command [list iverilog -g2012 -Wall -Wno-timescale \
+                -I [file join $root model] -s $top -o $image]
             dict for {name value} $parameters {
                 lappend command -P$top.$name=$value
             }
@@ -67,7 +68,8 @@ proc ::asdm::model::build {dir {simulator icarus} {bench {}}} {
             set build [file join $dir verilator]
             set image [file join $build $top]
             set command [list verilator --binary --timing --timescale 1ns/1fs -j 1 \
-                --Mdir $build --top-module $top -o $top -MAKEFLAGS $make]
+                -I[file join $root model] --Mdir $build --top-module $top -o $top \
+                -MAKEFLAGS $make]
             dict for {name value} $parameters {
                 lappend command -G$name=$value
             }
