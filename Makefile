@@ -215,8 +215,9 @@ readout-scan: netlists layout extracted
 	signoff sim benches/readout.toml readout_scan --corner $(READOUT_CORNERS) -j 3 \
 	    --out build/signoff/readout_scan
 
-# sndr_db and dc_error_uv at 2.048, 4.096 and 8.192 MHz, 250 S/s at each
-readout-clocks: netlists layout extracted
+# sndr_db and dc_error_uv at 2.048, 4.096 and 8.192 MHz, 250 S/s at each,
+# beside the flow's power at the same clocks
+readout-clocks: netlists layout extracted readout-power
 	signoff sim benches/readout.toml readout_2mhz readout readout_8mhz \
 	    --corner $(READOUT_CORNERS) -j 3 --out build/signoff/readout_clocks
 

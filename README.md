@@ -254,7 +254,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 | `make records` | records of one cycle against records of four in the sessions and in the `modulate` deck at `tt`, `ss_cold` and `ff_hot`, outside CI |
 | `make readout-flow` | takes the read-out through the stock flow into `build/flow` |
 | `make readout-power` | the read-out's power at 2.048, 4.096 and 8.192 MHz from that routed design, outside CI |
-| `make readout-clocks` | the `readout` bench's `sndr_db` and `dc_error_uv` at 2.048, 4.096 and 8.192 MHz, outside CI |
+| `make readout-clocks` | the `readout` bench's `sndr_db` and `dc_error_uv` at 2.048, 4.096 and 8.192 MHz, with the flow's power of `make readout-power` at the same clocks, outside CI |
 | `make readout-scan` | the read-out's error at every lock point of the trimmed codes over the input range at each corner, outside CI |
 | `make readout-plot` | redraws `doc/readout_clocks.png` from the last runs of `make readout-clocks` and `make readout-power` (needs matplotlib) |
 
