@@ -1072,7 +1072,10 @@ first operating point were tried and did not cut a record enough (design
 notes, section 12). The earlier clean-clone runs of 51c9ac3, 4c1b6dd and
 7d8a1dd, before the read-out's testbenches, took 107.7, 109.0 and 97.7 CPU
 minutes, which shows how far one configuration's CPU varies on this
-machine.
+machine. The clean-clone run of 31470b7, which shares the plusarg readers
+of the model's testbenches in one include file and changes comments and
+documents, gave the same figure for every row of the five configurations,
+each with ``SIGNOFF PASS``, in 23 min 28 s and 108.2 CPU minutes.
 
 The sign-off of ``signoff/asdm.toml`` in the run of 8bffae0 is split by
 testbench below. Each figure is the span of the file times in each of that

@@ -162,9 +162,13 @@ extracted macro. A looser `reltol` and node sets were tried and did not cut
 a record enough (design notes, section 12). The clean-clone runs of
 51c9ac3, 4c1b6dd and 7d8a1dd, before the read-out's testbenches, took
 107.7, 109.0 and 97.7 CPU minutes with the same figure for every row, which
-shows how far one commit's CPU varies on this machine. The table below
-splits the sign-off of `signoff/asdm.toml` in the run of 8bffae0 by
-testbench. Each figure adds up the span of file times in that testbench's
+shows how far one commit's CPU varies on this machine. The clean-clone run
+of 31470b7, which shares the plusarg readers of the model's testbenches in
+one include file and changes comments and documents, gave the same figure
+for every row of all five configurations, `SIGNOFF PASS` five times, 190
+tests passed and exit 0, in 23 min 28 s and 108.2 CPU minutes (6418.12 s
+user and 76.83 s system time). The table below splits the sign-off of
+`signoff/asdm.toml` in the run of 8bffae0 by testbench. Each figure adds up the span of file times in that testbench's
 run folders, each run a single thread, so it stands for CPU time.
 
 | Testbench | Runs | CPU (min) |
