@@ -913,12 +913,10 @@ the lock: the white current noise at ``p`` that the model bench takes from
 ``.noise`` (4e-25 A^2/Hz) moves each half period by about 100 ns rms,
 several clock periods. ``make readout-scan`` ran every lock point of each
 corner's trimmed codes over +-15 mV with the seeded noise on, in records
-of 40 samples (run on 8d5b855, with the first cut's window of 16 clocks;
-the ``readout`` bench gave the same errors within 0.06 uV with 16 and with
-64). The worst errors were 8.17 uV
-at ``tt`` (186 lock points), 8.98 uV at ``ss_cold`` (282) and 12.11 uV at
-``ff_hot`` (102), with 5.3, 4.7 and 7.2 uV rms over the points, the same
-level as between lock points, so no lock point stands out.
+of 40 samples (run on ebcda41). The worst errors were 8.24 uV at ``tt``
+(186 lock points), 9.01 uV at ``ss_cold`` (282) and 12.12 uV at ``ff_hot``
+(102), with 5.3, 4.7 and 7.2 uV rms over the points, the same level as
+between lock points, so no lock point stands out.
 
 12.5 Area and power
 -------------------

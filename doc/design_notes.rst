@@ -2968,6 +2968,11 @@ rms over the points (uV)    5.34      4.66      7.22
 points above 8 uV           3         4         29
 =========================== ========= ========= =========
 
+The same target on ebcda41, with the window of 64 clocks (14.5), gave
+8.24, 9.01 and 12.12 uV at worst (at +9.74, +8.08 and +6.62 mV), 5.34,
+4.66 and 7.22 uV rms over the points, and 3, 4 and 29 points above 8 uV, in
+746.0 s of user and 8.9 s of system CPU.
+
 No lock point stands out above the level between lock points in 13.3.
 The error follows the square root of the frequency of ``y``, as the
 synchroniser's white level does: at ``tt``
