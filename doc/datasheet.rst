@@ -901,7 +901,8 @@ so the 8 uV goal of ``dc_error_uv`` is met only at 8.192 MHz, where the
 read-out takes 13.08 uW. Neither clock meets the 2.5 uW budgeted for the
 read-out (section 12.5). The block is timed at 8.192 MHz, so either clock
 can be used, and both ``R`` and the consumer's sample rate are then set to
-suit.
+suit. The read-out samples ``y`` on the rising clock edge alone, so no
+figure is given for both edges.
 
 12.4 Lock points
 ----------------

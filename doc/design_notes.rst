@@ -2974,6 +2974,9 @@ The same target on ebcda41, with the window of 64 clocks (14.5), gave
 746.0 s of user and 8.9 s of system CPU.
 
 No lock point stands out above the level between lock points in 13.3.
+4.096 MHz stays the default clock: it keeps ``sndr_db`` above the 54 dB
+goal at every corner at half the power of 8.192 MHz (15.3), which alone
+meets the 8 uV goal of ``dc_error_uv`` (datasheet, section 12.3).
 The error follows the square root of the frequency of ``y``, as the
 synchroniser's white level does: at ``tt``
 the points within 5 mV of zero give 5.8 uV to 6.0 uV rms and those beyond
