@@ -4,13 +4,7 @@
 # Run by openroad with READOUT_LIB (the typical Liberty), READOUT_RESULTS,
 # READOUT_SDC, READOUT_CLOCK_MHZ, READOUT_VCD and READOUT_REPORT.
 
-read_liberty $::env(READOUT_LIB)
-read_db      [file join $::env(READOUT_RESULTS) 6_final.odb]
-read_spef    [file join $::env(READOUT_RESULTS) 6_final.spef]
-
-set ::clock_tree_built 1
-read_sdc  $::env(READOUT_SDC)
-read_spef [file join $::env(READOUT_RESULTS) 6_final.spef]
+source [file join [file dirname [info script]] routed.tcl]
 
 # The constraints hold the fastest clock of the datasheet.  The gated
 # clocks follow clk, and their pins take their rates from the simulation.

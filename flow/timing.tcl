@@ -4,16 +4,7 @@
 # Run by openroad with READOUT_LIB (one Liberty corner), READOUT_RESULTS
 # (the flow's results) and READOUT_SDC.
 
-read_liberty $::env(READOUT_LIB)
-read_db      [file join $::env(READOUT_RESULTS) 6_final.odb]
-read_spef    [file join $::env(READOUT_RESULTS) 6_final.spef]
-
-# The constraints place the port budgets on the built tree, and the
-# parasitics are read again because a load set in the SDC is timed wrongly
-# until they are.
-set ::clock_tree_built 1
-read_sdc  $::env(READOUT_SDC)
-read_spef [file join $::env(READOUT_RESULTS) 6_final.spef]
+source [file join [file dirname [info script]] routed.tcl]
 
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05

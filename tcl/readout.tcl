@@ -29,25 +29,24 @@ namespace eval ::asdm::readout {
 # Files of the testbench
 # ----------------------------------------------------------------------------
 
-proc ::asdm::readout::read_lines {path} {
+proc ::asdm::readout::read_text {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "readout: no file $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    return [split [string trimright $text \n] \n]
+    return $text
+}
+
+proc ::asdm::readout::read_lines {path} {
+    return [split [string trimright [read_text $path] \n] \n]
 }
 
 # Edges of y as a flat list of times in fs and levels, from the
 # testbench's lines of a time in fs and a level.
 proc ::asdm::readout::read_edges {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "readout: no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     if {![regexp {^([1-9][0-9]* [01]\n)+$} $text]} {
         regexp -line -indices {^(?![1-9][0-9]* [01]$).*$} $text where
         set row [regexp -all \n [string range $text 0 [lindex $where 0]]]
