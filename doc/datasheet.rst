@@ -1074,7 +1074,9 @@ minutes, which shows how far one configuration's CPU varies on this
 machine. The clean-clone run of 31470b7, which shares the plusarg readers
 of the model's testbenches in one include file and changes comments and
 documents, gave the same figure for every row of the five configurations,
-each with ``SIGNOFF PASS``, in 23 min 28 s and 108.2 CPU minutes.
+each with ``SIGNOFF PASS``, in 23 min 28 s and 108.2 CPU minutes, and that
+of ad83520, which loads the routed read-out through one script for timing
+and power, again in 26 min 46 s and 119.9 CPU minutes.
 
 The sign-off of ``signoff/asdm.toml`` in the run of 8bffae0 is split by
 testbench below. Each figure is the span of the file times in each of that

@@ -167,8 +167,13 @@ of 31470b7, which shares the plusarg readers of the model's testbenches in
 one include file and changes comments and documents, gave the same figure
 for every row of all five configurations, `SIGNOFF PASS` five times, 190
 tests passed and exit 0, in 23 min 28 s and 108.2 CPU minutes (6418.12 s
-user and 76.83 s system time). The table below splits the sign-off of
-`signoff/asdm.toml` in the run of 8bffae0 by testbench. Each figure adds up the span of file times in that testbench's
+user and 76.83 s system time). The last clean-clone run, of ad83520, which
+loads the routed read-out through one script for timing and power, gave
+the same figure for every row again, `SIGNOFF PASS` five times, 190 tests
+passed and exit 0, in 26 min 46 s and 119.9 CPU minutes (7107.45 s user and
+87.13 s system time), against the 90 CPU minutes budgeted. The table below
+splits the sign-off of `signoff/asdm.toml` in the run of 8bffae0 by
+testbench. Each figure adds up the span of file times in that testbench's
 run folders, each run a single thread, so it stands for CPU time.
 
 | Testbench | Runs | CPU (min) |
