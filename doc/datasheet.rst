@@ -75,7 +75,9 @@ Condition                  Range                In the testbenches
 ========================== ==================== =============================
 supply ``vdd``             0.55 V to 0.65 V     trimmed at 0.6 V
 temperature                0 C to 70 C          trimmed at 27 C
-reference current ``iref`` 10 nA, sunk          source with 1 GOhm and 1 pF
+reference current ``iref`` 10 nA, sunk          source from ``vdd`` with 1 GOhm to
+                                                ``vdd`` and 1 pF, so the pin receives
+                                                10 nA plus (vdd - v(iref))/1 GOhm
 input common mode          0.1 V                100 kOhm and 1 pF at each pin
 differential input         +-10 mV full scale   DC inputs and a 10 Hz tone
 trim pins                  static levels        driven through 1 kOhm
@@ -120,7 +122,7 @@ Row                         Limit              Worst          Where             
 =========================== ================== ============== ========================== ======================= ============
 ``function_tt``             0.2 to 0.8         0.488          tt                         macro, blocks extracted ``asdm``
 ``function``                0.2 to 0.8         0.403          ff_hot                     macro, blocks extracted ``asdm``
-``startup``                 at most 200 us     69.3 us        ss_cold                    macro, blocks extracted ``asdm``
+``startup``                 at most 200 us     69.3 us        ss_cold, ``iref`` from 0 V macro, blocks extracted ``asdm``
 ``freq_trimmed``            47.5 to 52.5 kHz   48.71 kHz      tt                         macro, blocks extracted ``asdm``
 ``freq_held``               42.5 to 57.5 kHz   54.31 kHz      ff_hot, 0.55 V, 70 C       macro, blocks extracted ``asdm``
 ``freq_trimmed_mismatch``   47.5 to 52.5 kHz   48.74 kHz      tt, 0.55 V, 0 C, sample 8  macro, blocks extracted ``asdm``
@@ -148,7 +150,8 @@ The ranges behind the worst figures are listed below.
 Row                         Range over the corners and extremes
 =========================== =========================================
 ``function``                0.403 (ff_hot) to 0.537 (ss_cold)
-``startup``                 9.5 us (ff_hot) to 69.3 us (ss_cold)
+``startup``                 9.5 us (ff_hot) to 69.3 us (ss_cold), with
+                            ``iref`` rising from 0 V with the supply
 ``freq_trimmed``            48.71 kHz (tt) to 49.11 kHz (ff_hot)
 ``freq_held``               45.83 kHz (tt, 0.65 V, 0 C) to
                             54.31 kHz (ff_hot, 0.55 V, 70 C)
@@ -166,6 +169,12 @@ Row                         Range over the corners and extremes
 ``model_agreement``         0.0011 (tt) to 0.0042 (ss_cold)
 ``hysteresis_step``         0.1195 (ff_hot) to 0.1249 (ss_cold)
 =========================== =========================================
+
+The ``startup`` row holds with the ``iref`` pin rising from 0 V together
+with the supply. With the reference already flowing into ``iref`` when the
+supply ramps, or after the supply alone drops out, the start pulse does not
+act and the bias settles one mirror stage after another, so the third edge
+of ``y`` comes later than 200 us. That case fails the row.
 
 The SNDR is taken from the model's output with an estimate of the in-band
 noise added as power. ngspice has no periodic noise analysis and its
@@ -242,7 +251,10 @@ The reasons of the limits are the following.
 - ``down_step_settling`` is the time after the same step until
   ``Idown - Iup`` stays within half a BAL step (0.27 nA) of its final
   value. The production trim discards the first five periods after each
-  code change, 100 us at 50 kHz, before it counts.
+  BAL change, 100 us at 50 kHz, before it counts. A FREQ change settles
+  more slowly, and 100 us after a step of four codes the duty is still
+  more than half a BAL step from its final value, so the tester waits
+  longer after a FREQ change.
 - ``offset_fixed_codes`` is the input-referred offset of the flat
   extraction of the drawn macro at FREQ 6, BAL 15, from DC inputs of -10, 0
   and +10 mV. A bias line kicked by ``y`` at each edge settles over a phase
@@ -570,7 +582,10 @@ successive approximation of the offset-free frequency
 ``(1/T_low + 1/T_high)/4``, so that the untrimmed offset cannot bias it.
 The nearer of the last code and the next one up is kept. BAL is then set
 by successive approximation of the duty toward 0.5, again keeping the
-nearer of two codes. The search needs 9 to 12 measurements.
+nearer of two codes. The search needs 9 to 12 measurements. Before it
+counts, the tester waits five periods (100 us at 50 kHz) after each BAL
+change and longer after each FREQ change, which settles more slowly
+(section 4.3).
 ``tcl/trim.tcl`` holds the search, and ``benches/trim.tcl`` drives it
 against ngspice.
 
@@ -585,8 +600,10 @@ The trim of ``signoff run signoff/asdm.toml`` in the clean-clone run of
 51c9ac3 chose FREQ 6 at ``tt``, 12 at ``ss_cold`` and 3 at ``ff_hot`` with
 BAL 15 at each, and 5 to 8 over the mismatch samples, and left the offset
 within -0.197 mV to -0.059 mV at the corners. Each search took 9 or 11
-records. The figure below shows the frequency at zero input with the trim
-held.
+records. These codes hold with the testbenches' reference source of
+section 3. A weaker reference raises every FREQ code and narrows the margin
+at the slow corner. The figure below shows the frequency at zero input with
+the trim held.
 
 .. figure:: freq_held.png
    :width: 80%
@@ -771,7 +788,8 @@ BAL 6, zero input), against 0.01. The frequency, which no row holds,
 differs from the transistors' by at most -0.72% at ``tt``, +6.2% at
 ``ss_cold`` (FREQ 13, BAL 6, +10 mV) and -1.5% at ``ff_hot``. The model's
 duty slope at FREQ 6, BAL 16 is 24.36, 26.70 and 20.24 /V, against the
-``duty_slope`` row's 24.39, 26.87 and 20.17 /V.
+``duty_slope`` row's 24.39, 26.87 and 20.17 /V. The model's ``iref_fit`` of
+10 nA stands for the testbenches' reference source of section 3.
 
 The model's duty follows the transistors over the band of inputs that are
 slow against the OTA's ``Gm`` bandwidth. The fit is static, and
@@ -811,7 +829,7 @@ is not built yet, so every figure below drives ``y_core`` from the model.
 
 The ports of ``asdm_readout`` are listed below. Its parameters are the
 decimation ``R`` (default 16384, a power of two) and the window ``W`` of the
-ones count (default 16, a power of two from 2 to 64).
+ones count (default 64, a power of two from 2 to 64).
 
 ================ ========= ===============================================================
 Port             Direction Function
@@ -823,7 +841,9 @@ Port             Direction Function
 ``sample_valid`` output    high for one ``clk`` period with each new sample, decoded from
                            registers, to be sampled on ``clk``
 ``period[15:0]`` output    ``clk`` periods over 64 rising edges of the synchronised ``y``,
-                           0 until the first group ends, saturating at 65535
+                           0 until the first group ends, saturating at 65535. The first
+                           value after reset is short by up to one period of ``y`` when
+                           ``y_core`` is high at the release, so read from the second group
 ================ ========= ===============================================================
 
 12.2 Filter and latency
@@ -864,7 +884,9 @@ white error to the duty of ``sqrt(B*fy/3)/fc`` rms in a band ``B`` with
 cycles do not telescope.
 At 49.3 kHz and 30 Hz that is 1.7e-4 of duty at 4.096 MHz, 7.1 uV, 6.5 uV
 and 8.4 uV at the input at ``tt``, ``ss_cold`` and ``ff_hot``. An input
-held above about 24 mV holds ``y`` high, and the sample then reads +32767.
+held more than about 0.5/S from the offset, 19 mV to 25 mV over the corners
+with the slopes ``S`` of section 4.1, holds ``y`` at a rail, and the sample
+then reads +32767 or -32768.
 
 12.3 Clock, accuracy and power
 ------------------------------
@@ -1009,23 +1031,23 @@ whose terminals have not moved, which cut a trim record from 5.4 s to
 
 Every testbench of ``asdm`` is a plain ngspice deck except the trim and the
 model, which are command testbenches. Inputs are driven through 100 kOhm
-with 1 pF at each pin, ``iref`` by a 10 nA source with 1 GOhm across it and
-1 pF, trim pins through 1 kOhm, and ``y`` drives ``sg13g2_buf_1`` with
-20 fF of wire. Each DC input is its own transient from its own operating
-point and ends at the second rising edge of ``y``, one whole cycle after
-the first. The sessions of the trim and the model, and the ``modulate``
-and ``slope`` decks, start every record with ``p`` at the level that a
-first record at zero input measured beside the trip point (design notes,
-sections 4.8 and 4.9). The records of ``modulate``, ``slope`` and
-``offset`` are kept in ``benches/dc_records.spice``. The testbenches are
-listed below.
+with 1 pF at each pin, ``iref`` by the source of section 3, trim pins
+through 1 kOhm, and ``y`` drives ``sg13g2_buf_1`` with 20 fF of wire. Each
+DC input is its own transient from its own operating point and ends at the
+second rising edge of ``y``, one whole cycle after the first. The sessions
+of the trim and the model, and the ``modulate`` and ``slope`` decks, start
+every record with ``p`` at the level that a first record at zero input
+measured beside the trip point (design notes, sections 4.8 and 4.9). The
+records of ``modulate``, ``slope`` and ``offset`` are kept in
+``benches/dc_records.spice``. The testbenches are listed below.
 
 ========================================== ========================================================================
 Testbench                                  What it runs
 ========================================== ========================================================================
 ``modulate``, ``slope``                    a first record at zero input that places ``p``, then DC inputs of -10, 0
                                            and +10 mV, one cycle each
-``startup``                                supply ramp over 10 us, every node from 0 V, to the third edge of ``y``
+``startup``                                supply ramp over 10 us, every node from 0 V and ``iref`` rising with the
+                                           supply, to the third edge of ``y``
 ``psr_step``                               slope records, then 0.55 V to 0.65 V at 300 us and back at 600 us
 ``psr_ripple``, ``psr_ripple_10mhz``       slope records, then 20 mVpp square ripple with 1 ns edges, the 10 MHz
                                            ripple from 100 us

@@ -372,3 +372,10 @@ cover is not built yet says so and stays open in ``signoff/pending``.
      - ``macro_area`` (at most 160000 um2) and ``offset_fixed_codes`` in
        ``signoff run signoff/asdm_macro.toml``, and every configuration
        rerun on the new wiring.
+   * - R35
+     - Six statements of the datasheet held under fewer conditions than
+       they gave, among them ``startup`` with ``iref`` already flowing as
+       the supply ramps.
+     - minor
+     - Each statement names its condition.
+     - Datasheet sections 3, 4.1, 4.3, 8, 11.4 and 12.

@@ -69,7 +69,7 @@ with its run and the figures behind it.
 |---|---|---|---|---|---|
 | `function_tt` duty swing, +-10 mV | 0.2 to 0.8 | 0.488 | tt | macro, blocks extracted | met |
 | `function` duty swing, +-10 mV | 0.2 to 0.8 | 0.403 (0.537 at ss_cold) | ff_hot | macro, blocks extracted | met |
-| `startup` to the third edge of `y` | at most 200 us | 69.3 us | ss_cold | macro, blocks extracted | met |
+| `startup` to the third edge of `y`, `iref` rising from 0 V with the supply | at most 200 us | 69.3 us | ss_cold | macro, blocks extracted | met |
 | `freq_trimmed` | 47.5 to 52.5 kHz | 48.71 to 49.11 kHz | tt, ff_hot | macro, blocks extracted | met |
 | `freq_held` | 42.5 to 57.5 kHz | 45.83 to 54.31 kHz | ff_hot 70 C 0.55 V | macro, blocks extracted | met |
 | `freq_trimmed_mismatch` | 47.5 to 52.5 kHz | 48.74 to 50.00 kHz | tt 0 C 0.55 V | macro, blocks extracted | met |
@@ -109,10 +109,16 @@ block rows by `signoff/asdm_ota.toml`, `signoff/asdm_bias.toml` and
 rows are the project's own. The SNDR adds the in-band noise of the OTA, the sources
 and the bias from `.noise` (7.9 to 8.9 uVrms) to the model's own error as
 power, because ngspice's devices are silent in a transient, so its noise
-is an estimate. The model alone gives 72.2 to 74.7 dB.
+is an estimate. The model alone gives 72.2 to 74.7 dB. With the reference
+already flowing into `iref` when the supply ramps, or after the supply alone
+drops out, the third edge of `y` comes later than 200 us and the `startup`
+row fails (datasheet, section 4.1).
 
 The trim aims at 49.3 kHz and chose FREQ codes 3 to 12 over the corners and
-5 to 8 over the mismatch samples, two or more codes from either end. Every
+5 to 8 over the mismatch samples, two or more codes from either end, with
+the testbenches' reference source (10 nA from `vdd` with 1 GOhm to `vdd`).
+A weaker reference raises every FREQ code and narrows the margin at the
+slow corner. Every
 drawn block and the drawn macro pass the kit's KLayout DRC deck with no
 error and match their schematics in netgen. The core measures 101.4 um by
 167.3 um, the OTA 296.1 um by 133.7 um, the bias block 295.4 um by 226.6 um,
