@@ -1098,7 +1098,10 @@ of the model's testbenches in one include file and changes comments and
 documents, gave the same figure for every row of the five configurations,
 each with ``SIGNOFF PASS``, in 23 min 28 s and 108.2 CPU minutes, and that
 of ad83520, which loads the routed read-out through one script for timing
-and power, again in 26 min 46 s and 119.9 CPU minutes.
+and power, again in 26 min 46 s and 119.9 CPU minutes. The clean-clone
+run of 7a62585, which changes documents alone, ended the same way in
+10 min 58 s and 45.1 CPU minutes (2658.13 s user and 50.02 s system time)
+on the present host.
 
 The sign-off of ``signoff/asdm.toml`` in the run of 8bffae0 is split by
 testbench below. Each figure is the span of the file times in each of that
@@ -1199,7 +1202,9 @@ first eight stand in ``signoff/pending``, the last in the runs above.
 - The CPU of the sign-off (``cpu_budget``). The clean-clone run of 8bffae0
   took 117.9 CPU minutes against the 90 budgeted, about 57 of them in the
   trim testbench's 55 runs and 9.1 in the read-out's testbenches (section
-  13.2, design notes, section 12).
+  13.2, design notes, section 12). The run of 7a62585 took 45.1 CPU
+  minutes on the present host, so the figure depends on the host and
+  stays open until a run on the CI host shows it.
 - The read-out's power (``readout_power``): 6.74 uW at 4.096 MHz against
   the 2.5 uW budgeted, because the flip-flops on the full clock and their
   tree alone take more than that in the kit's library (section 12.5).

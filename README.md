@@ -118,9 +118,8 @@ The trim aims at 49.3 kHz and chose FREQ codes 3 to 12 over the corners and
 5 to 8 over the mismatch samples, two or more codes from either end, with
 the testbenches' reference source (10 nA from `vdd` with 1 GOhm to `vdd`).
 A weaker reference raises every FREQ code and narrows the margin at the
-slow corner. Every
-drawn block and the drawn macro pass the kit's KLayout DRC deck with no
-error and match their schematics in netgen. The core measures 101.4 um by
+slow corner. Every drawn block and the drawn macro pass the kit's KLayout
+DRC deck with no error and match their schematics in netgen. The core measures 101.4 um by
 167.3 um, the OTA 296.1 um by 133.7 um, the bias block 295.4 um by 226.6 um,
 and the macro, which places the three and draws only the top's wires, 350.1
 um by 445.1 um, with a LEF abstract that passes the sign-off's LEF check.
@@ -152,8 +151,9 @@ so neither mirror rule of the plan holds there. The copy error is -0.76%
 and +0.85% of `Idown`, and the split amplifier pair moves `Idown` by a
 further -0.2% at `ff_hot`. The in-band noise from `.noise` (8.18, 7.90 and
 8.94 uVrms) is above the 8 uVrms budgeted for it, while `sndr` and its
-54 dB stretch row are met. The CPU of the sign-off, 117.9 minutes, is over
-its 90-minute budget (`cpu_budget`, next section).
+54 dB stretch row are met. The CPU of the sign-off was 117.9 minutes in
+the run of 8bffae0, over its 90-minute budget, and 45.1 minutes in the
+latest run, of 7a62585, on the present host (`cpu_budget`, next section).
 
 ## CPU time of the sign-off
 
@@ -177,7 +177,14 @@ user and 76.83 s system time). The last clean-clone run, of ad83520, which
 loads the routed read-out through one script for timing and power, gave
 the same figure for every row again, `SIGNOFF PASS` five times, 190 tests
 passed and exit 0, in 26 min 46 s and 119.9 CPU minutes (7107.45 s user and
-87.13 s system time), against the 90 CPU minutes budgeted. The table below
+87.13 s system time), against the 90 CPU minutes budgeted. The latest
+clean-clone run, of 7a62585, which changes documents alone, ended with
+`SIGNOFF PASS` five times, 190 tests passed and exit 0, in 10 min 58 s and
+45.1 CPU minutes (2658.13 s user and 50.02 s system time), within the 90
+budgeted. The rows compared with the results table above gave the same
+figures. The same work took 2.4 times the wall time and 2.7 times the CPU
+in the run of ad83520, so the figure depends on the host, and `cpu_budget`
+stays open until a run on the CI host itself shows it. The table below
 splits the sign-off of `signoff/asdm.toml` in the run of 8bffae0 by
 testbench. Each figure adds up the span of file times in that testbench's
 run folders, each run a single thread, so it stands for CPU time.
