@@ -119,8 +119,8 @@ The trim aims at 49.3 kHz and chose FREQ codes 3 to 12 over the corners and
 the testbenches' reference source (10 nA from `vdd` with 1 GOhm to `vdd`).
 A weaker reference raises every FREQ code and narrows the margin at the
 slow corner. Every drawn block and the drawn macro pass the kit's KLayout
-DRC deck with no error and match their schematics in netgen. The core measures 101.4 um by
-167.3 um, the OTA 296.1 um by 133.7 um, the bias block 295.4 um by 226.6 um,
+DRC deck with no error and match their schematics in netgen. The core
+measures 101.4 um by 167.3 um, the OTA 296.1 um by 133.7 um, the bias block 295.4 um by 226.6 um,
 and the macro, which places the three and draws only the top's wires, 350.1
 um by 445.1 um, with a LEF abstract that passes the sign-off's LEF check.
 The read-out runs at 4.096 MHz by default, gives 250 S/s and routes in the
@@ -173,7 +173,7 @@ of 31470b7, which shares the plusarg readers of the model's testbenches in
 one include file and changes comments and documents, gave the same figure
 for every row of all five configurations, `SIGNOFF PASS` five times, 190
 tests passed and exit 0, in 23 min 28 s and 108.2 CPU minutes (6418.12 s
-user and 76.83 s system time). The last clean-clone run, of ad83520, which
+user and 76.83 s system time). The clean-clone run of ad83520, which
 loads the routed read-out through one script for timing and power, gave
 the same figure for every row again, `SIGNOFF PASS` five times, 190 tests
 passed and exit 0, in 26 min 46 s and 119.9 CPU minutes (7107.45 s user and
