@@ -120,8 +120,8 @@ the testbenches' reference source (10 nA from `vdd` with 1 GOhm to `vdd`).
 A weaker reference raises every FREQ code and narrows the margin at the
 slow corner. Every drawn block and the drawn macro pass the kit's KLayout
 DRC deck with no error and match their schematics in netgen. The core
-measures 101.4 um by 167.3 um, the OTA 296.1 um by 133.7 um, the bias block 295.4 um by 226.6 um,
-and the macro, which places the three and draws only the top's wires, 350.1
+measures 101.4 um by 167.3 um, the OTA 296.1 um by 133.7 um, the bias
+block 295.4 um by 226.6 um, and the macro, which places the three and draws only the top's wires, 350.1
 um by 445.1 um, with a LEF abstract that passes the sign-off's LEF check.
 The read-out runs at 4.096 MHz by default, gives 250 S/s and routes in the
 stock flow in 45316 um2 of core with no violation. The six planted faults
